@@ -1,0 +1,65 @@
+MEESA whole reference from enable
+.include $ROOT/spice/meesa_top.sp
+.include $ROOT/benches/include/drive.inc
+
+.control
+set num_threads=1
+save vref ready v(xtop.o) v(xtop.x) v(xtop.xcore.e) v(xtop.xcore.c2l) i(vdd) i(v.xtop.vmseq) i(v.xtop.vmbias) i(v.xtop.vmamp) i(v.xtop.vmcore) i(v.xtop.vmhold)
+tran 50n 315u 0 0.5u
+
+* cycle 5 runs from 255 us: P2 fall 270, P3 fall 280, P4 fall 300, P5 fall 310
+meas tran vref_v find v(vref) at=314u
+
+* held-output ripple over cycles 4 and 5
+meas tran vref_max max v(vref) from=195u to=315u
+meas tran vref_min min v(vref) from=195u to=315u
+let ripple_mv = (vref_max - vref_min) * 1e3
+echo "ripple_mv = $&ripple_mv"
+
+* EN at 3 us to the later of READY and VREF staying inside 1 %
+meas tran ready_t when v(ready)=0.9 rise=1
+let outside = abs(v(vref) - vref_v) gt (0.01 * vref_v)
+let outside_t = vecmax(time * outside)
+let settled_t = (ready_t + outside_t + abs(ready_t - outside_t)) / 2
+let settle_periods = (settled_t - 3u) / 10u
+echo "settle_periods = $&settle_periods"
+
+* average supply current over cycles 4 and 5
+meas tran idd avg i(vdd) from=195u to=315u
+let idd_ua = -idd * 1e6
+echo "idd_ua = $&idd_ua"
+meas tran seq_avg avg i(v.xtop.vmseq) from=195u to=315u
+meas tran bias_avg avg i(v.xtop.vmbias) from=195u to=315u
+meas tran amp_avg avg i(v.xtop.vmamp) from=195u to=315u
+meas tran core_avg avg i(v.xtop.vmcore) from=195u to=315u
+meas tran hold_avg avg i(v.xtop.vmhold) from=195u to=315u
+let seq_ua = seq_avg * 1e6
+let bias_ua = bias_avg * 1e6
+let amp_ua = amp_avg * 1e6
+let core_ua = core_avg * 1e6
+let hold_ua = hold_avg * 1e6
+echo "seq_ua = $&seq_ua"
+echo "bias_ua = $&bias_ua"
+echo "amp_ua = $&amp_ua"
+echo "core_ua = $&core_ua"
+echo "hold_ua = $&hold_ua"
+
+* O at hold close minus O at hold open
+meas tran o_close find v(xtop.o) at=299.95u
+meas tran o_open find v(xtop.o) at=309.95u
+let o_step_mv = (o_close - o_open) * 1e3
+echo "o_step_mv = $&o_step_mv"
+
+* C2 left plate against E at the sampling instant
+meas tran c2l_s find v(xtop.xcore.c2l) at=269.95u
+meas tran e_s find v(xtop.xcore.e) at=269.95u
+let c2l_error_mv = (c2l_s - e_s) * 1e3
+echo "c2l_error_mv = $&c2l_error_mv"
+
+* X drift while it holds its sample
+meas tran x_sample find v(xtop.x) at=270.05u
+meas tran x_transfer find v(xtop.x) at=279.95u
+let x_drift_uv = (x_transfer - x_sample) * 1e6
+echo "x_drift_uv = $&x_drift_uv"
+.endc
+.end

@@ -1,0 +1,29 @@
+* MEESA op-amp: two-stage Miller, PMOS input, currents from VBP
+.subckt meesa_opamp INP INN OUT VDD VSS VBP
+
+* tail, 4 units
+xtail TAIL VBP VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=8 as=1.16 ad=1.16 ps=8.58 pd=8.58 m=4
+
+* input pair, weak inversion
+* The pair's bulk is its common source, in its own n-well, to keep headroom at ss, 1.62 V
+* and -40 C with VCM at 0.50 V.
+xinn NA INN TAIL TAIL sky130_fd_pr__pfet_01v8 w=20 l=2
+xinp NB INP TAIL TAIL sky130_fd_pr__pfet_01v8 w=20 l=2
+
+* mirror load
+xmd NA NA VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=2
+xmo NB NA VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=2
+
+* second stage, 4x mirror density
+xdrv OUT NB VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=2 m=4
+xload OUT VBP VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=8 as=1.16 ad=1.16 ps=8.58 pd=8.58 m=8
+
+* Miller capacitor and nulling resistor
+xrz NB NZ VSS sky130_fd_pr__res_high_po w=0.35 l=43
+xcc NZ OUT sky130_fd_pr__cap_mim_m3_1 w=50 l=50
+
+* wire and bottom-plate loads, estimates until the layout is drawn
+cout OUT VSS 150f
+cnz NZ VSS 10f
+
+.ends meesa_opamp
