@@ -55,7 +55,8 @@ pending:
 	@echo "Open items (signoff/pending):"
 	@cat signoff/pending
 
-test: seq unit check pending
+# CI's command: open items first, so they print even when sign-off fails
+test: seq unit pending check
 
 core drc lvs pex model sweep:
 	@echo "make $@: not built yet; see signoff/pending" >&2

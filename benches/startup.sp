@@ -7,7 +7,7 @@ vlogic vdd_logic 0 {vdd}
 
 * BIAS_EN from a kit buffer, rising at 10 us
 ven en_in 0 pwl(0 0 10u 0 10.001u {vdd})
-xdrv en_in 0 0 vdd_logic vdd_logic bias_en sky130_fd_sc_hd__buf_1
+xdrv en_in 0 0 vdd_logic vdd_logic bias_en sky130_fd_sc_hd__buf_2
 
 xdut vdd_bias 0 bias_en vbp vbpc vcm meesa_bias
 

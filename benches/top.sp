@@ -4,7 +4,7 @@ MEESA whole reference from enable
 
 .control
 set num_threads=1
-save vref ready v(xtop.o) v(xtop.x) v(xtop.xcore.e) v(xtop.xcore.c2l) i(vdd) i(v.xtop.vmseq) i(v.xtop.vmbias) i(v.xtop.vmamp) i(v.xtop.vmcore) i(v.xtop.vmhold)
+save vref ready xtop.hold v(xtop.o) v(xtop.x) v(xtop.xcore.e) v(xtop.xcore.c2l) i(vdd) i(v.xtop.vmseq) i(v.xtop.vmbias) i(v.xtop.vmamp) i(v.xtop.vmcore) i(v.xtop.vmhold)
 tran 50n 315u 0 0.5u
 
 * cycle 5 runs from 255 us: P2 fall 270, P3 fall 280, P4 fall 300, P5 fall 310
@@ -15,6 +15,11 @@ meas tran vref_max max v(vref) from=195u to=315u
 meas tran vref_min min v(vref) from=195u to=315u
 let ripple_mv = (vref_max - vref_min) * 1e3
 echo "ripple_mv = $&ripple_mv"
+
+* sequence check: the fifth hold update closes at 300 us
+meas tran hold_close_t when v(xtop.hold)=0.9 rise=5
+let hold_close_us = hold_close_t * 1e6
+echo "hold_close_us = $&hold_close_us"
 
 * EN at 3 us to the later of READY and VREF staying inside 1 %
 meas tran ready_t when v(ready)=0.9 rise=1

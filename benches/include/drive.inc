@@ -13,3 +13,14 @@ XEND ens 0 0 vdrv vdrv en sky130_fd_sc_hd__buf_2
 
 XTOP vdd 0 clk en vref ready meesa_top
 CLOAD vref 0 2p
+
+* timestep ticks
+* The kit's cell netlists carry no parasitic capacitance, so ngspice can step
+* across a flop's transition and settle its latch in the wrong state. These
+* unconnected sources put breakpoints 3 to 16 ns after every clock edge, which
+* keeps the steps short while the sequencer switches. trtol=1 in the sign-off
+* configuration does the rest.
+VTICKA ticka 0 PULSE(0 1 5.003u 1n 1n 1n 5u)
+RTICKA ticka 0 1meg
+VTICKB tickb 0 PULSE(0 1 5.007u 3n 3n 3n 5u)
+RTICKB tickb 0 1meg

@@ -1,0 +1,57 @@
+* MEESA core: pnp, switched source units, capacitor array and its switches
+.subckt meesa_core VDD VSS X O VBP VBPC AZ AZB E2 E2B G34 G34B HI HIB G2 G2B O34 O34B
+
+* reference pnp
+xq VSS VSS E sky130_fd_pr__pnp_05v5_W3p40L3p40
+
+* unit 0, always on E
+* Same unit and cascode as the bias block's mirror, 0.25 uA at tt.
+xunit0 SRC0 VBP VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=8 as=1.16 ad=1.16 ps=8.58 pd=8.58
+xcasc0 E VBPC SRC0 VDD sky130_fd_pr__pfet_01v8 w=4 l=1 as=1.16 ad=1.16 ps=8.58 pd=8.58
+
+* units 1 to 7, steered together
+xunit1 SRC1 VBP VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=8 as=1.16 ad=1.16 ps=8.58 pd=8.58
+xcasc1 STEER VBPC SRC1 VDD sky130_fd_pr__pfet_01v8 w=4 l=1 as=1.16 ad=1.16 ps=8.58 pd=8.58
+xunit2 SRC2 VBP VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=8 as=1.16 ad=1.16 ps=8.58 pd=8.58
+xcasc2 STEER VBPC SRC2 VDD sky130_fd_pr__pfet_01v8 w=4 l=1 as=1.16 ad=1.16 ps=8.58 pd=8.58
+xunit3 SRC3 VBP VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=8 as=1.16 ad=1.16 ps=8.58 pd=8.58
+xcasc3 STEER VBPC SRC3 VDD sky130_fd_pr__pfet_01v8 w=4 l=1 as=1.16 ad=1.16 ps=8.58 pd=8.58
+xunit4 SRC4 VBP VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=8 as=1.16 ad=1.16 ps=8.58 pd=8.58
+xcasc4 STEER VBPC SRC4 VDD sky130_fd_pr__pfet_01v8 w=4 l=1 as=1.16 ad=1.16 ps=8.58 pd=8.58
+xunit5 SRC5 VBP VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=8 as=1.16 ad=1.16 ps=8.58 pd=8.58
+xcasc5 STEER VBPC SRC5 VDD sky130_fd_pr__pfet_01v8 w=4 l=1 as=1.16 ad=1.16 ps=8.58 pd=8.58
+xunit6 SRC6 VBP VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=8 as=1.16 ad=1.16 ps=8.58 pd=8.58
+xcasc6 STEER VBPC SRC6 VDD sky130_fd_pr__pfet_01v8 w=4 l=1 as=1.16 ad=1.16 ps=8.58 pd=8.58
+xunit7 SRC7 VBP VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=8 as=1.16 ad=1.16 ps=8.58 pd=8.58
+xcasc7 STEER VBPC SRC7 VDD sky130_fd_pr__pfet_01v8 w=4 l=1 as=1.16 ad=1.16 ps=8.58 pd=8.58
+
+* steering pair
+* Twice the bottom-plate width, because it carries 1.75 uA: under 50 kOhm, so under 90 mV.
+xto_e STEER E HI HIB VDD VSS meesa_tg nw=2 nl=0.5 pw=2 pl=0.5
+xto_dump STEER DUMP HIB HI VDD VSS meesa_tg nw=2 nl=0.5 pw=2 pl=0.5
+
+* dump
+* Four small pnps in parallel track E over temperature and sit 60 to 100 mV above VBE(I)
+* at 1.75 uA. The keeper (about 50 nA) stops the dump sagging while HI is high, so the
+* cascodes see no step much larger than 0.1 V in either direction.
+xdump0 VSS VSS DUMP sky130_fd_pr__pnp_05v5_W0p68L0p68
+xdump1 VSS VSS DUMP sky130_fd_pr__pnp_05v5_W0p68L0p68
+xdump2 VSS VSS DUMP sky130_fd_pr__pnp_05v5_W0p68L0p68
+xdump3 VSS VSS DUMP sky130_fd_pr__pnp_05v5_W0p68L0p68
+xkeep DUMP VBP VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=8 as=0.2436 ad=0.2436 ps=2.26 pd=2.26
+
+* capacitor array
+xcaps X E C2L C34F VSS meesa_caps
+
+* autozero, the only switch on X when it samples
+* Short and narrow for little channel charge (about 1 fC, 1 mV at VREF), yet under
+* 10 kOhm at ss, 1.62 V, -40 C with X at 0.47 V. Its pmos is nearly off at X.
+xaz O X AZ AZB VDD VSS meesa_tg nw=0.6 nl=0.5 pw=0.42 pl=0.5
+
+* bottom-plate switches, sized for on-resistance (under 90 kOhm from 0 to 0.9 V at ss, -40 C)
+xe2 C2L E E2 E2B VDD VSS meesa_tg nw=1 nl=0.5 pw=1 pl=0.5
+xg2 C2L VSS G2 G2B VDD VSS meesa_tg nw=1 nl=0.5 pw=1 pl=0.5
+xg34 C34F VSS G34 G34B VDD VSS meesa_tg nw=1 nl=0.5 pw=1 pl=0.5
+xo34 C34F O O34 O34B VDD VSS meesa_tg nw=1 nl=0.5 pw=1 pl=0.5
+
+.ends meesa_core
