@@ -7,7 +7,7 @@ HD_SPICE := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.s
 HD_LIB := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
 SEQ := build/rtl/meesa_seq.sp
 
-.PHONY: all seq caps sim tc line mc loop startup check test unit pending core drc lvs pex model sweep clean
+.PHONY: all seq caps sim tc line mc loop startup opamp pnp switch check test unit pending core drc lvs pex model sweep clean
 
 all: seq
 
@@ -28,19 +28,23 @@ sim: seq
 	signoff sim $(CONFIG) top --corner $(CORNER) --at temp=$(TEMP)
 
 tc: seq
-	signoff sim $(CONFIG) tc
+	signoff sim $(CONFIG) tc --corner tt,ss,ff
 
 line: seq
 	signoff sim $(CONFIG) line
 
 mc: seq
-	signoff sim $(CONFIG) mc --corner tt
+	signoff sim $(CONFIG) mc
 
-loop: seq
-	signoff sim $(CONFIG) loop
+loop:
+	signoff sim $(CONFIG) loop --corner tt,ss,ff
 
 startup:
-	signoff sim $(CONFIG) startup
+	signoff sim $(CONFIG) startup --corner $(CORNER)
+
+# block benches, outside sign-off
+opamp pnp switch:
+	signoff sim $(CONFIG) $@ --corner $(CORNER) --at temp=$(TEMP)
 
 # every configuration in signoff/, whole
 check: seq

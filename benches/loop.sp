@@ -10,8 +10,10 @@ XCORE vdd 0 x o vbp vbpc az azb e2 e2b e2 e2b hi hib g2 g2b g2 g2b meesa_core
 XHOLD o vref vdd 0 hold holdb clear meesa_hold
 CLOAD vref 0 2p
 
-* DC path for the transfer's operating point, 1 TOhm: its pole is far below 1 Hz
-RDC o x 1T
+* DC path for the transfer's operating point. 1 GOhm into about 6 pF puts its pole
+* near 26 Hz, four decades under the unity-gain frequency; 1 TOhm would be no
+* stronger than ngspice's gmin to ground and leaves the op-amp railed
+RDC o x 1G
 
 VAZ az 0 {vdd}
 VAZB azb 0 0
