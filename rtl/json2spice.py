@@ -61,7 +61,13 @@ def convert(netlist, spice_text, top):
                 pins.append(net(cell["connections"][pin][0]))
             else:
                 raise ValueError(f"pin {pin} of {cell['type']} is not connected")
-        lines.append(f"X{index} {' '.join(pins)} {cell['type']}")
+        # a flop is named after the net that it drives, so benches can preset
+        # its state by name whatever order synthesis leaves the cells in
+        if "Q" in cell["connections"]:
+            instance = f"XFF_{net(cell['connections']['Q'][0])}"
+        else:
+            instance = f"X{index}"
+        lines.append(f"{instance} {' '.join(pins)} {cell['type']}")
     lines.append(f".ends {top}")
     return lines
 

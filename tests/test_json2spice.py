@@ -25,7 +25,7 @@ class Json2Spice(unittest.TestCase):
     def test_pins_follow_the_kit_order(self):
         lines = json2spice.convert(self.netlist, KIT, "meesa_seq")
         self.assertEqual(lines[0], ".subckt meesa_seq clk en ready VDD VSS")
-        self.assertEqual(lines[1], "X0 clk VDD en VSS VSS VDD VDD sync1 sky130_fd_sc_hd__dfrtp_1")
+        self.assertEqual(lines[1], "XFF_sync1 clk VDD en VSS VSS VDD VDD sync1 sky130_fd_sc_hd__dfrtp_1")
         self.assertEqual(lines[2], "X1 sync1 VSS VSS VDD VDD ready sky130_fd_sc_hd__inv_1")
         self.assertEqual(lines[-1], ".ends meesa_seq")
 
@@ -33,7 +33,7 @@ class Json2Spice(unittest.TestCase):
         netlist = copy.deepcopy(self.netlist)
         netlist["modules"]["meesa_seq"]["cells"]["$abc$1"]["connections"]["D"] = ["0"]
         lines = json2spice.convert(netlist, KIT, "meesa_seq")
-        self.assertTrue(lines[1].startswith("X0 clk VSS en "))
+        self.assertTrue(lines[1].startswith("XFF_sync1 clk VSS en "))
 
     def test_an_unknown_cell_fails(self):
         netlist = copy.deepcopy(self.netlist)
