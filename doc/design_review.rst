@@ -81,7 +81,10 @@ the open-items list (``signoff/pending``).
      - The op-amp's noise frozen on X when az opens reaches VREF times Ctot/C34,
        about 0.6 mV rms with a 1.5 pF Cc.
      - moderate
-     - The sampled-noise estimate includes the op-amp in autozero. Cc is 5 pF.
+     - The sampled-noise estimate includes the op-amp in autozero. Cc was first
+       5 pF and is now 2.6 pF, because 5 pF left O 3 mV short at ss when the hold
+       closed (op-amp Miller capacitor note); the estimate must show whether the
+       architecture's 0.3 mV rms budget still holds.
      - Pending with the datasheet: ``.noise`` on the op-amp in autozero,
        integrated, times Ctot/C34, plus kT/C, labelled an estimate.
    * - R9
@@ -94,8 +97,12 @@ the open-items list (``signoff/pending``).
    * - R10
      - About 87 whole-circuit runs would take 35 to 80 minutes of CI.
      - moderate
-     - Only the top bench runs to settling. tc, line and mc run three cycles
-       from EN (see below), and the fault reruns ``function_typical`` at tt alone.
+     - Only the top bench runs from EN. tc, line and mc start from the running
+       reference (the sequencer's flops, the bias and VREF preset) and run two
+       cycles of 121 us, 19 to 26 s a run on one thread; the fault reruns
+       ``function_typical`` at tt alone. tc runs its five temperatures in one
+       deck and takes over two minutes, past the one-minute aim (preset fixture
+       note).
      - The CI log's time for ``make test``; bench times in the README.
    * - R11
      - The autozero margin was defined with 6 pF directly on O. In the circuit that
@@ -105,14 +112,10 @@ the open-items list (``signoff/pending``).
      - serious
      - The loop bench closes both loops through the real az and o34 switches, with
        the capacitor array, the pnp and the hold behind them. az is sized for an
-       on-resistance below 10 kOhm at ss, -40 C.
-     - ``benches/loop.sp``, ``stability`` row at tt, ss and ff (CI).
+       on-resistance below 10 kOhm at X's voltage at ss, -40 C (8.2 kOhm in
+       ``signoff sim signoff/meesa.toml switch --corner ss``, schematic).
+     - ``benches/loop.sp``, ``stability`` row at tt, ss and ff (CI); autozero
+       margin 69.7, 70.5 and 70.2 deg at tt, ss and ff (``signoff sim
+       signoff/meesa.toml loop``, schematic).
 
 R11 came from a second reading of the plan, after the first circuit was planned.
-
-The plan asked tc, line and mc to start from preset bias and hold voltages. The
-sequencer holds the bias off and CLEAR on VREF until EN has passed the
-synchroniser, so a preset VREF would be discharged before the first update. These
-benches therefore start from EN and read the held output after the third update.
-Each cycle's result depends only on that cycle's charges, so the third update is
-already settled.

@@ -1,4 +1,4 @@
-* MEESA fixture for the short benches: the reference already running
+* Fixture for the short benches: the reference already running
 * EN is high throughout and the sequencer starts, by initial conditions on its
 * flops, in the second half of P5 with READY up, so the first rising clock edge,
 * at 1 us, opens P1 of cycle 1 and the second hold update ends at 116 us.

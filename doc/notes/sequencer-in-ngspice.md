@@ -22,3 +22,7 @@ in the runs made. With both, the transistor-level sequence matched the RTL at tt
 and ff (az, hi, g2 and hold edges and READY at 135 us), and the top bench prints
 `hold_close_us`, the fifth hold closing, which must read 300 us. A 10 ns maximum
 step also works but made a 280 us run take 2 min 15 s instead of 40 s.
+
+A later try of ngspice's default `trtol=7`, to shorten the runs, broke the latches
+again (the sequence went wrong in the first cycles), so `trtol=1` stays for every
+bench.
