@@ -56,14 +56,19 @@ let o_step_mv = (o_close - o_open) * 1e3
 echo "o_step_mv = $&o_step_mv"
 
 * C2 left plate against E at the sampling instant
-meas tran c2l_s find v(xtop.xcore.c2l) at=269.95u
-meas tran e_s find v(xtop.xcore.e) at=269.95u
-let c2l_error_mv = (c2l_s - e_s) * 1e3
-echo "c2l_error_mv = $&c2l_error_mv"
+* Taken as one difference vector, because meas keeps seven digits and the two
+* node voltages agree to more than that.
+let c2l_less_e = v(xtop.xcore.c2l) - v(xtop.xcore.e)
+meas tran c2l_error find c2l_less_e at=269.95u
+let c2l_error_uv = c2l_error * 1e6
+echo "c2l_error_uv = $&c2l_error_uv"
 
 * X drift while it holds its sample
-meas tran x_sample find v(xtop.x) at=270.05u
-meas tran x_transfer find v(xtop.x) at=279.95u
+* Read from 1 us after the sampling instant, once az's channel charge has shared
+* out, up to P3 rise, where e2 and g34 open and move X through the floating
+* plates without changing the charge on X.
+meas tran x_sample find v(xtop.x) at=271u
+meas tran x_transfer find v(xtop.x) at=274.95u
 let x_drift_uv = (x_transfer - x_sample) * 1e6
 echo "x_drift_uv = $&x_drift_uv"
 .endc

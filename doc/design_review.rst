@@ -56,19 +56,26 @@ the open-items list (``signoff/pending``).
      - At ff, 85 C, an off switch on X or VREF sees most of the supply while O is
        open-loop and leaks enough to move VREF by 8 to 13 mV.
      - serious
-     - az closes at P1 rise, so O is open-loop only from P2 fall to P3 fall; az and
-       the hold switch use long channels; leakage budget of 20 uV on X and 0.5 mV
-       on VREF a cycle.
+     - az closes at P1 rise, so O is open-loop only from P2 fall to P3 fall.
+       The hold switch has 1 um channels and the CLEAR pull-down a 4 um channel.
+       az stays short (0.5 um) and narrow, because its on-resistance sits inside
+       the autozero loop (R11). Leakage budget of 20 uV on X and 0.5 mV on VREF a
+       cycle.
      - top bench prints ``x_drift_uv`` and ``ripple_mv`` at ff (CI); ``tc`` at ff
-       (CI).
+       (CI). X is read from 1 us after the sampling instant, once az's channel
+       charge has shared out (X moves about 40 uV in that first microsecond), to
+       P3 rise, where e2 and g34 open. It moves 0.6 uV at tt, 0.5 uV at ff and
+       under 0.1 uV at ss (``signoff sim signoff/meesa.toml top``, schematic),
+       inside the 20 uV budget. tc at ff is 16.3 ppm/C and ripple 0.49 mV.
    * - R6
      - At ss, -40 C, E reaches 0.82 V and a minimum transmission gate on C2's
        plate sits in its dead zone, settling through megohms.
      - serious
      - Bottom-plate switches sized for at most 1 MOhm from 0 to 0.9 V at that
        corner; az and hold alone sized for low charge.
-     - ``benches/switch.sp`` (run by hand); top bench prints ``c2l_error_mv`` at
-       the sampling instant at every corner (CI).
+     - ``benches/switch.sp`` (run by hand); top bench prints ``c2l_error_uv`` at
+       the sampling instant at every corner (CI): 0.004 uV at tt and -0.014 uV
+       at ff (``signoff sim signoff/meesa.toml top``, schematic).
    * - R7
      - EN low for one period during the hold update: a raw-EN pull-down on VREF
        fights the op-amp while the synchronised sequencer misses the pulse.

@@ -27,8 +27,48 @@ the cycle.
 
 ## Results
 
-Figures from `signoff run signoff/meesa.toml` on the transistor-level schematic
-(view: schematic, no layout drawn yet). RESULTS_TABLE
+Figures come from the CI run of 2026-12-24 (`signoff run signoff/meesa.toml`,
+whole, in `.ci/run` on a fresh clone), simulated on the transistor-level schematic
+with the synthesised sequencer. No layout is drawn yet, so no figure comes from an
+extracted layout. The worst corner is over tt (1.8 V, 27 C), ss (1.62 V, -40 C)
+and ff (1.98 V, 85 C).
+
+| row | limit | tt | worst corner | bench |
+|---|---|---|---|---|
+| function_typical | 0.588 to 0.612 V | 0.59986 V | tt alone | top |
+| vref | 0.588 to 0.612 V | 0.59986 V | 0.59867 V (ss) | top |
+| tc | at most 60 ppm/C (30 stretch) | 16.7 ppm/C | 17.6 ppm/C (ss) | tc |
+| sigma | at most 5 mV (3 stretch) | 1.36 mV, 30 samples | tt alone | mc |
+| line | at most 3 mV | 0.95 mV | 1.05 mV (ff) | line |
+| ripple | at most 2 mV peak to peak | 0.33 mV | 0.49 mV (ff) | top |
+| settling | at most 25 periods | 13.2 periods | 17.7 periods (ss, the row's corner) | top |
+| supply_current | at most 9 uA | 6.14 uA | tt alone | top |
+| stability | at least 45 deg | 69.7 deg | 69.7 deg (tt) | loop |
+| startup | at most 20 us | 7.6 us | 9.5 us (ss) | startup |
+| model | at most 2 mV | not built | | |
+| sequencer_bench, sequencer_reset | no failure, no unknown output | not built | | |
+| setup_slack, hold_slack, routing | slack at least 0 ns, no violation | not built | | |
+
+The settling figure at tt is the top bench's printout at tt, which no row reads.
+The rows that are not built stand on the open-items list, `signoff/pending`, with
+the parts of the design that are still to come.
+
+The top bench also prints each block's average supply current at tt: 3.01 uA in
+the op-amp, 2.12 uA in the core, 1.00 uA in the bias and 0.03 uA in the sequencer.
+In the top bench at ss the first hold update is wrong, because the bias and the op-amp's common-mode
+voltage are still settling when it is sampled; the output is right from the third
+update on, well inside the settling row.
+
+| bench | what it runs | time a run, one thread |
+|---|---|---|
+| top | whole reference from EN, five cycles (315 us) | 61 to 70 s |
+| tc | two cycles from the running reference, five temperatures | 128 to 154 s |
+| line | two cycles from the running reference, two supplies | 47 to 51 s |
+| mc | two cycles from the running reference, one sample | 22 to 36 s |
+| loop, startup | loop gain through the real switches; bias start-up | 2 s or less |
+
+Times are wall-clock times of the CI run above, with up to eight runs sharing the
+machine. The whole `make test` took 276 s.
 
 ## Use
 
