@@ -61,14 +61,15 @@ update on, well inside the settling row.
 
 | bench | what it runs | time a run, one thread |
 |---|---|---|
-| top | whole reference from EN, five cycles (315 us) | 61 to 70 s |
-| tc | two cycles from the running reference, five temperatures | 128 to 154 s |
-| line | two cycles from the running reference, two supplies | 47 to 51 s |
-| mc | two cycles from the running reference, one sample | 22 to 36 s |
+| top | whole reference from EN, five cycles (315 us) | 52 to 66 s |
+| tc | two cycles from the running reference, five temperatures | 117 to 142 s |
+| line | two cycles from the running reference, two supplies | 47 to 52 s |
+| mc | two cycles from the running reference, one sample | 17 to 35 s |
 | loop, startup | loop gain through the real switches; bias start-up | 2 s or less |
 
 Times are wall-clock times of the CI run above, with up to eight runs sharing the
-machine. The whole `make test` took 276 s.
+machine. The whole `make test` took 260 s. The tc bench is over the one-minute aim for a
+short bench, and stands on the open-items list for it.
 
 ## Use
 
