@@ -7,15 +7,15 @@ xtail TAIL VBP VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=8 as=1.16 ad=1.16 ps=8.58 p
 * input pair, weak inversion
 * The pair's bulk is its common source, in its own n-well, to keep headroom at ss, 1.62 V
 * and -40 C with VCM at 0.50 V.
-xinn NA INN TAIL TAIL sky130_fd_pr__pfet_01v8 w=20 l=2
-xinp NB INP TAIL TAIL sky130_fd_pr__pfet_01v8 w=20 l=2
+xinn NA INN TAIL TAIL sky130_fd_pr__pfet_01v8 w=20 l=2 as=5.8 ad=5.8 ps=40.58 pd=40.58
+xinp NB INP TAIL TAIL sky130_fd_pr__pfet_01v8 w=20 l=2 as=5.8 ad=5.8 ps=40.58 pd=40.58
 
 * mirror load
-xmd NA NA VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=2
-xmo NB NA VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=2
+xmd NA NA VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=2 as=2.32 ad=2.32 ps=16.58 pd=16.58
+xmo NB NA VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=2 as=2.32 ad=2.32 ps=16.58 pd=16.58
 
 * second stage, 4x mirror density
-xdrv OUT NB VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=2 m=4
+xdrv OUT NB VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=2 as=2.32 ad=2.32 ps=16.58 pd=16.58 m=4
 xload OUT VBP VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=8 as=1.16 ad=1.16 ps=8.58 pd=8.58 m=8
 
 * Miller capacitor and nulling resistor
