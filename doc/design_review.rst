@@ -64,7 +64,7 @@ the open-items list (``signoff/pending``).
      - top bench prints ``x_drift_uv`` and ``ripple_mv`` at ff (CI); ``tc`` at ff
        (CI). X is read from 1 us after the sampling instant, once az's channel
        charge has shared out (X moves about 40 uV in that first microsecond), to
-       P3 rise, where e2 and g34 open. It moves 0.6 uV at tt, 0.5 uV at ff and
+       P3 rise, where e2 and g34 open. It moves 0.6 uV at tt, 0.4 uV at ff and
        under 0.1 uV at ss (``signoff sim signoff/meesa.toml top``, schematic),
        inside the 20 uV budget. tc at ff is 16.3 ppm/C and ripple 0.49 mV.
    * - R6
@@ -122,7 +122,7 @@ the open-items list (``signoff/pending``).
        on-resistance below 10 kOhm at X's voltage at ss, -40 C (8.2 kOhm in
        ``signoff sim signoff/meesa.toml switch --corner ss``, schematic).
      - ``benches/loop.sp``, ``stability`` row at tt, ss and ff (CI); autozero
-       margin 69.7, 70.5 and 70.2 deg at tt, ss and ff (``signoff sim
+       margin 69.6, 70.3 and 70.0 deg at tt, ss and ff (``signoff sim
        signoff/meesa.toml loop``, schematic).
 
 R11 came from a second reading of the plan, after the first circuit was planned.

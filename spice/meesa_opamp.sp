@@ -19,7 +19,7 @@ xdrv OUT NB VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=2 as=2.32 ad=2.32 ps=16.58 pd=
 xload OUT VBP VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=8 as=1.16 ad=1.16 ps=8.58 pd=8.58 m=8
 
 * Miller capacitor and nulling resistor
-* Cc of 2.6 pF puts the unity gain near 0.5 MHz, so the transfer loop's time constant
+* Cc of 2.6 pF puts the unity gain near 0.45 MHz, so the transfer loop's time constant
 * is about 2 us at ss and O is settled when the hold closes 20 us in. A larger Cc
 * lowers the sampled noise but left O 3 mV short at ss.
 xrz NB NZ VSS sky130_fd_pr__res_high_po w=0.35 l=43

@@ -41,9 +41,9 @@ and ff (1.98 V, 85 C).
 | sigma | at most 5 mV (3 stretch) | 1.36 mV, 30 samples | tt alone | mc |
 | line | at most 3 mV | 0.95 mV | 1.05 mV (ff) | line |
 | ripple | at most 2 mV peak to peak | 0.33 mV | 0.49 mV (ff) | top |
-| settling | at most 25 periods | 13.2 periods | 17.7 periods (ss, the row's corner) | top |
-| supply_current | at most 9 uA | 6.14 uA | tt alone | top |
-| stability | at least 45 deg | 69.7 deg | 69.7 deg (tt) | loop |
+| settling | at most 25 periods | 13.2 periods | 17.8 periods (ss, the row's corner) | top |
+| supply_current | at most 9 uA | 6.15 uA | tt alone | top |
+| stability | at least 45 deg | 69.6 deg | 69.6 deg (tt) | loop |
 | startup | at most 20 us | 7.6 us | 9.5 us (ss) | startup |
 | model | at most 2 mV | not built | | |
 | sequencer_bench, sequencer_reset | no failure, no unknown output | not built | | |
@@ -61,14 +61,14 @@ update on, well inside the settling row.
 
 | bench | what it runs | time a run, one thread |
 |---|---|---|
-| top | whole reference from EN, five cycles (315 us) | 52 to 66 s |
-| tc | two cycles from the running reference, five temperatures | 117 to 142 s |
-| line | two cycles from the running reference, two supplies | 47 to 52 s |
-| mc | two cycles from the running reference, one sample | 17 to 35 s |
+| top | whole reference from EN, five cycles (315 us) | 53 to 61 s |
+| tc | two cycles from the running reference, five temperatures | 121 to 130 s |
+| line | two cycles from the running reference, two supplies | 50 to 60 s |
+| mc | two cycles from the running reference, one sample | 19 to 33 s |
 | loop, startup | loop gain through the real switches; bias start-up | 2 s or less |
 
 Times are wall-clock times of the CI run above, with up to eight runs sharing the
-machine. The whole `make test` took 260 s. The tc bench is over the one-minute aim for a
+machine. The whole `make test` took 270 s. The tc bench is over the one-minute aim for a
 short bench, and stands on the open-items list for it.
 
 ## Use

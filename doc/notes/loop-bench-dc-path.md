@@ -11,4 +11,4 @@ junction to ground, so X was pulled towards ground as much as towards O.
 Fix: 1 GOhm. Into about 6 pF on X its pole sits near 26 Hz, four decades under the
 unity-gain frequency, and the operating point is the running one. The bench
 (`signoff sim signoff/meesa.toml loop`, schematic) then read 69.7 deg (autozero) and
-97.6 deg (transfer) at tt.
+97.6 deg (transfer) at tt, before every op-amp device had its junction areas.

@@ -15,7 +15,8 @@ constant; with 5 pF, 20 us was not enough at ss.
 Fix: Cc of 2.6 pF (a 36 x 36 um MIM); the loop bench reads a unity gain of 436 kHz in
 autozero at tt. The same bench at ss
 then printed o_step_mv of -0.32 mV and settling in 17.7 clock periods; the loop bench
-reads 69.7 deg in autozero and 97.6 deg in transfer at tt, and 70.5 and 97.0 deg at
-ss. The smaller Cc raises the sampled-noise estimate (kT/Cc scaled from the review's
+read 69.7 deg in autozero and 97.6 deg in transfer at tt, and 70.5 and 97.0 deg at
+ss, in runs made before every op-amp device had its junction areas (the CI run now
+reads 69.6 deg at tt). The smaller Cc raises the sampled-noise estimate (kT/Cc scaled from the review's
 0.6 mV rms at 1.5 pF gives about 0.46 mV rms at 2.6 pF, a hand estimate, not a run);
 the `.noise` estimate belongs to the datasheet and is on the open-items list.

@@ -15,5 +15,5 @@ still 44 uV at tt. A run that read X at several instants showed that it moves
 about 40 uV in the first microsecond after az opens, while az's channel charge
 shares out, and less than 1 uV in the four microseconds after. Fix: the window
 runs from 1 us after the sampling instant to P3 rise. `x_drift_uv` then reads
-0.6 uV at tt, 0.5 uV at ff and under 0.1 uV at ss, inside the 20 uV leakage
+0.6 uV at tt, 0.4 uV at ff and under 0.1 uV at ss, inside the 20 uV leakage
 budget.
