@@ -1,5 +1,6 @@
 MEESA held output at both ends of the supply range
 .include $ROOT/spice/meesa_top.sp
+.include $ROOT/benches/include/reference.inc
 .include $ROOT/benches/include/preset.inc
 
 .control
@@ -12,10 +13,8 @@ let index = 0
 
 while index < 2
   let supply = supplies[index]
-  alter vdd dc=$&supply
-  alter vdrv dc=$&supply
-  alter vens dc=$&supply
-  alter @vclks[pulse] = [ 0 $&supply 1u 2n 2n 5u 10u ]
+  alterparam vdd=$&supply
+  reset
   * two cycles from the running state; VREF read 4 us after the second update,
   * once the hold switch's charge has landed, as in the top bench
   tran 50n 121u 0 0.5u

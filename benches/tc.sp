@@ -1,5 +1,6 @@
 MEESA held output over temperature, box method
 .include $ROOT/spice/meesa_top.sp
+.include $ROOT/benches/include/reference.inc
 .include $ROOT/benches/include/preset.inc
 
 .control

@@ -1,5 +1,6 @@
 MEESA whole reference from enable
 .include $ROOT/spice/meesa_top.sp
+.include $ROOT/benches/include/reference.inc
 .include $ROOT/benches/include/drive.inc
 
 .control

@@ -4,7 +4,7 @@
 # square MIM unit, about 22.4 fF with the kit's 0.15 um edge growth
 UNIT_UM = 3.2
 
-# units per capacitor, from the pnp bench (doc/notes/core-capacitor-counts.md)
+# units per capacitor, from the pnp bench (see the note on the core capacitor counts)
 COUNTS = [
     ("c1", "E", 204),
     ("c2", "C2L", 21),

@@ -6,17 +6,8 @@
 * the preset hold voltage; the first cycle's update then moves VREF by millivolts
 * only, and the second update is the figure.
 
-VDD vdd 0 {vdd}
-VDRV vdrv 0 {vdd}
 VCLKS clks 0 PULSE(0 {vdd} 1u 2n 2n 5u 10u)
 VENS ens 0 {vdd}
-
-* clock and enable through kit buffers on their own supply
-XCLKD clks 0 0 vdrv vdrv clk sky130_fd_sc_hd__buf_2
-XEND ens 0 0 vdrv vdrv en sky130_fd_sc_hd__buf_2
-
-XTOP vdd 0 clk en vref ready meesa_top
-CLOAD vref 0 2p
 
 * timestep ticks after every clock edge, as in the whole-circuit fixture
 VTICKA ticka 0 PULSE(0 1 1.003u 1n 1n 1n 5u)

@@ -1,0 +1,12 @@
+* MEESA with its supplies, clock and enable drivers, and the ADC's load
+* The stimulus sources vclks and vens come from the fixture that includes this.
+
+VDD vdd 0 {vdd}
+VDRV vdrv 0 {vdd}
+
+* clock and enable through kit buffers on their own supply
+XCLKD clks 0 0 vdrv vdrv clk sky130_fd_sc_hd__buf_2
+XEND ens 0 0 vdrv vdrv en sky130_fd_sc_hd__buf_2
+
+XTOP vdd 0 clk en vref ready meesa_top
+CLOAD vref 0 2p
