@@ -108,7 +108,7 @@ the open-items list (``signoff/pending``).
        reference (the sequencer's flops, the bias and VREF preset) and run two
        cycles of 121 us, 19 to 26 s a run on one thread; the fault reruns
        ``function_typical`` at tt alone. tc runs its five temperatures in one
-       deck and takes about two minutes, past the one-minute aim (preset fixture
+       deck and takes two to three minutes, past the one-minute aim (preset fixture
        note).
      - The CI log's time for ``make test``; bench times in the README.
    * - R11

@@ -2,11 +2,13 @@
 
 MEESA is a 0.60 V switched-capacitor bandgap reference for the transceiver of a
 low-power radio chip on SKY130. It runs from a 1.62 to 1.98 V rail on the chip's
-100 kHz clock, draws under 9 uA, and drives the synthesizer bias and the receive
-ADC (2 pF) from a held output. A single substrate pnp is biased in turn at 8I and I
-by switched, cascoded PMOS sources. Four MIM capacitors store VBE and the 54 mV
-difference in VBE, apply a gain of about ten to the difference and scale the sum to
-0.60 V. The core has no resistor. An offset-cancelling op-amp moves the charge of
+100 kHz clock, draws 6.15 uA at tt against a 9 uA limit, and drives the
+synthesizer bias and the receive ADC (2 pF) from a held output. A single substrate
+pnp is biased in turn at 8I and I by switched, cascoded PMOS sources. Four MIM
+capacitors store VBE and the difference in VBE (54 mV at 27 C), apply a gain of
+about ten to the difference and scale the sum to 0.60 V. The current is from the CI
+run below and the difference in VBE from the pnp bench (`signoff sim
+signoff/meesa.toml pnp`), both on the schematic. The core has no resistor. An offset-cancelling op-amp moves the charge of
 each six-period cycle to its output, which a hold capacitor samples at the end of
 the cycle.
 
@@ -61,14 +63,14 @@ update on, well inside the settling row.
 
 | bench | what it runs | time a run, one thread |
 |---|---|---|
-| top | whole reference from EN, five cycles (315 us) | 53 to 61 s |
-| tc | two cycles from the running reference, five temperatures | 121 to 130 s |
-| line | two cycles from the running reference, two supplies | 50 to 60 s |
-| mc | two cycles from the running reference, one sample | 19 to 33 s |
+| top | whole reference from EN, five cycles (315 us) | 66 to 84 s |
+| tc | two cycles from the running reference, five temperatures | 149 to 175 s |
+| line | two cycles from the running reference, two supplies | 38 to 40 s |
+| mc | two cycles from the running reference, one sample | 22 to 42 s |
 | loop, startup | loop gain through the real switches; bias start-up | 2 s or less |
 
 Times are wall-clock times of the CI run above, with up to eight runs sharing the
-machine. The whole `make test` took 270 s. The tc bench is over the one-minute aim for a
+machine. The whole `make test` took 293 s. The tc bench is over the one-minute aim for a
 short bench, and stands on the open-items list for it.
 
 ## Use

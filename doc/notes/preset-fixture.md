@@ -31,5 +31,5 @@ deck that `signoff sim signoff/meesa.toml tc --corner tt` wrote, on the schemati
 
 Each run of 121 us takes 19 to 26 s on one thread (ngspice's own time, 27 C and
 -40 C), against 40 to 60 s for a top run from enable. The tc bench runs five
-temperatures in one deck, so it takes about two minutes, past the one-minute aim of
+temperatures in one deck, so it takes two to three minutes in CI, past the one-minute aim of
 the design review's CI-time case; line and mc stay under it.

@@ -19,10 +19,11 @@ We fixed it in two parts. Every simulation runs with `trtol=1`
 adds two unconnected pulse sources whose corners fall 3 to 16 ns after each clock
 edge, so the steps stay short while the sequencer switches. Neither alone was enough
 in the runs made. With both, the transistor-level sequence matched the RTL at tt, ss
-and ff (az, hi, g2 and hold edges and READY at 135 us), and the top bench prints
-`hold_close_us`, the fifth hold closing, which must read 300 us. A 10 ns maximum
-step also works but made a 280 us run take 2 min 15 s instead of 40 s.
+and ff (az, hi, g2 and hold edges and READY at 135 us) in the top bench (`signoff
+sim signoff/meesa.toml top`, schematic). That bench prints `hold_close_us`, the
+fifth hold closing, which must read 300 us. A 10 ns maximum step also works, but it
+made a 280 us whole-circuit run take 2 min 15 s instead of 40 s.
 
 A later try of ngspice's default `trtol=7`, to shorten the runs, broke the latches
-again (the sequence went wrong in the first cycles), so `trtol=1` stays for every
-bench.
+again in a whole-circuit run at tt on the schematic (the sequence went wrong in the
+first cycles), so `trtol=1` stays for every bench.
