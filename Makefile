@@ -3,11 +3,13 @@
 CORNER ?= tt
 TEMP ?= 27
 CONFIG := signoff/meesa.toml
+CROSSINGS := signoff/crossings/meesa-crossings.toml
+BLOCK_BENCHES := switch opamp loop startup pnp top
 HD_SPICE := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 HD_LIB := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
 SEQ := build/rtl/meesa_seq.sp
 
-.PHONY: all seq caps sim tc line mc loop startup opamp pnp switch check test unit pending core drc lvs pex model sweep clean
+.PHONY: all seq caps sim tc line mc loop startup ramp pulse opamp pnp switch crossings check test unit pending core drc lvs pex model sweep clean
 
 all: seq
 
@@ -42,9 +44,24 @@ loop:
 startup:
 	signoff sim $(CONFIG) startup --corner $(CORNER)
 
+# supply ramp with EN high, from zero and from forced flop states
+ramp: seq
+	signoff sim $(CONFIG) ramp --corner ss,ff --at forced=0,1
+
+# EN low for one period in each phase
+pulse: seq
+	signoff sim $(CONFIG) pulse --corner ss --at phase=1,2,3,4,5
+
 # block benches, outside sign-off
 opamp pnp switch:
 	signoff sim $(CONFIG) $@ --corner $(CORNER) --at temp=$(TEMP)
+
+# each block's bench at the crossings of the ranges, outside CI: slow and cold,
+# fast and hot at the low supply, and passives against transistors
+crossings: seq
+	signoff sim $(CONFIG) $(BLOCK_BENCHES) --corner ss --out build/crossings/ss_cold
+	signoff sim $(CONFIG) $(BLOCK_BENCHES) --corner ff --at vdd=1.62 --out build/crossings/ff_hot_low_supply
+	signoff sim $(CROSSINGS) $(BLOCK_BENCHES) --corner ss_passives_low,ff_passives_high --out build/crossings/passives
 
 # every configuration in signoff/, whole
 check: seq

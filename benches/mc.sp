@@ -2,6 +2,7 @@ MEESA held output, one mismatch sample
 .include $ROOT/spice/meesa_top.sp
 .include $ROOT/benches/include/reference.inc
 .include $ROOT/benches/include/preset.inc
+VENS ens 0 {vdd}
 
 .control
 set num_threads=1

@@ -1,14 +1,15 @@
 // MEESA sequencer.
-// The reference runs a six-period cycle in five phases (P1 reset, P2 sample,
-// P3 transfer for two periods, P4 hold update, P5 release), counted on rising
-// clock edges once EN has passed a two-flop synchroniser. A switch whose close
-// and open edges are of the same sense is one flop; where they differ it is the
-// AND of a rising-edge and a falling-edge flop whose inputs never change on the
-// same edge, so no control can glitch. EN low clears every flop at once.
+// Once EN has passed a two-flop synchroniser the bias is enabled and, after a
+// warm-up held in P1, the reference runs six-period cycles in five phases
+// (P1 reset, P2 sample, P3 transfer for two periods, P4 hold update, P5 release).
+// A switch whose close and open edges differ is the AND of a rising-edge and a
+// falling-edge flop, so no control can glitch. EN low or the power-on reset
+// clears every flop at once, and READY rises after the second hold update.
 
 module meesa_seq (
     input  logic clk,
     input  logic en,
+    input  logic por_n,
     output logic az,
     output logic az_b,
     output logic e2,
@@ -26,7 +27,13 @@ module meesa_seq (
 
     localparam logic [2:0] P1 = 3'd0, P2 = 3'd1, P3A = 3'd2, P3B = 3'd3, P4 = 3'd4, P5 = 3'd5;
 
+    // Extra P1 periods before the first sample: the bias, VCM and the autozero
+    // loop need about 25 us at ss, -40 C to settle from BIAS_EN.
+    localparam logic [1:0] WARM_PERIODS = 2'd2;
+
+    logic       enable;
     logic       sync1, run;
+    logic [1:0] warm;
     logic [2:0] count, count_next;
     logic [1:0] cycles;
 
@@ -36,10 +43,14 @@ module meesa_seq (
     // falling-edge halves and whole falling-edge controls
     logic fall_az, fall_e2, fall_g2, fall_hi, fall_hold;
 
+    assign enable = en & por_n;
+
     // Phase of the period that the next rising edge starts. The first period
-    // after the synchroniser is P1.
+    // after the synchroniser is P1, which lasts until the warm-up is over.
     always_comb begin
         if (!run)
+            count_next = P1;
+        else if (count == P1 && warm != WARM_PERIODS)
             count_next = P1;
         else if (count == P5)
             count_next = P1;
@@ -47,10 +58,11 @@ module meesa_seq (
             count_next = count + 3'd1;
     end
 
-    always_ff @(posedge clk or negedge en) begin
-        if (!en) begin
+    always_ff @(posedge clk or negedge enable) begin
+        if (!enable) begin
             sync1   <= 1'b0;
             run     <= 1'b0;
+            warm    <= 2'd0;
             count   <= P1;
             cycles  <= 2'd0;
             rise_sample   <= 1'b0;
@@ -60,7 +72,12 @@ module meesa_seq (
             run   <= sync1;
             count <= count_next;
 
-            // saturates at two complete cycles
+            if (run && warm != WARM_PERIODS)
+                warm <= warm + 2'd1;
+
+            // Saturates at two complete cycles. The first hold update starts from
+            // the cleared output, 0.6 V from O, and can end some 6 % off at ss;
+            // the second starts near O and settles, so READY waits for it.
             if (run && count == P5 && !cycles[1])
                 cycles <= cycles + 2'd1;
 
@@ -70,8 +87,8 @@ module meesa_seq (
         end
     end
 
-    always_ff @(negedge clk or negedge en) begin
-        if (!en) begin
+    always_ff @(negedge clk or negedge enable) begin
+        if (!enable) begin
             fall_az   <= 1'b0;
             fall_e2   <= 1'b0;
             fall_g2   <= 1'b0;

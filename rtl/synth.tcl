@@ -5,8 +5,10 @@ set out $::env(OUT_DIR)
 
 read_slang rtl/meesa_seq.sv
 synth -top meesa_seq -flatten
-dfflibmap -liberty $lib
-abc -liberty $lib
+# The lpflow isolation cells are for power-gated domains, which this block
+# does not have.
+dfflibmap -liberty $lib -dont_use *lpflow*
+abc -liberty $lib -dont_use *lpflow*
 opt_clean -purge
 stat -liberty $lib
 write_json $out/meesa_seq.json

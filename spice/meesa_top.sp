@@ -8,9 +8,12 @@ VMBIAS VDD VDD_BIAS 0
 VMAMP VDD VDD_AMP 0
 VMCORE VDD VDD_CORE 0
 VMHOLD VDD VDD_HOLD 0
+VMPOR VDD VDD_POR 0
+
+XPOR VDD_POR VSS POR_N meesa_por
 
 * sequencer, synthesised to hd cells
-XSEQ CLK EN AZ AZB E2 E2B HI HIB G2 G2B HOLD HOLDB CLEAR BIAS_EN READY VDD_SEQ VSS meesa_seq
+XSEQ CLK EN POR_N AZ AZB E2 E2B HI HIB G2 G2B HOLD HOLDB CLEAR BIAS_EN READY VDD_SEQ VSS meesa_seq
 
 XBIAS VDD_BIAS VSS BIAS_EN VBP VBPC VCM meesa_bias
 

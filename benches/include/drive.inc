@@ -1,9 +1,7 @@
 * MEESA whole-circuit fixture
-* Clock edges every 5 us from 5 us, EN at 3 us, so P1 of cycle n starts at
-* 15 us + (n - 1) x 60 us.
+* Clock edges every 5 us from 5 us; the deck drives ens.
 
 VCLKS clks 0 PULSE(0 {vdd} 5u 2n 2n 5u 10u)
-VENS ens 0 PULSE(0 {vdd} 3u 2n 2n 1 2)
 
 * timestep ticks
 * The kit's cell netlists carry no parasitic capacitance, so ngspice can step

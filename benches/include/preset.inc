@@ -1,13 +1,12 @@
 * Fixture for the short benches: the reference already running
-* EN is high throughout and the sequencer starts, by initial conditions on its
-* flops, in the second half of P5 with READY up, so the first rising clock edge,
-* at 1 us, opens P1 of cycle 1 and the second hold update ends at 116 us.
+* EN is high from the start (the deck drives ens), and the sequencer starts, by
+* initial conditions on its flops, in the second half of P5 with READY up, so the
+* first rising clock edge, at 1 us, opens P1 of cycle 1 and the second hold update ends at 116 us.
 * The bias starts from its operating point (node guesses below), and VREF from
 * the preset hold voltage; the first cycle's update then moves VREF by millivolts
 * only, and the second update is the figure.
 
 VCLKS clks 0 PULSE(0 {vdd} 1u 2n 2n 5u 10u)
-VENS ens 0 {vdd}
 
 * timestep ticks after every clock edge, as in the whole-circuit fixture
 VTICKA ticka 0 PULSE(0 1 1.003u 1n 1n 1n 5u)
@@ -15,12 +14,15 @@ RTICKA ticka 0 1meg
 VTICKB tickb 0 PULSE(0 1 1.007u 3n 3n 3n 5u)
 RTICKB tickb 0 1meg
 
-* sequencer state in the second half of P5: run, count = 5, transfer half set,
-* falling-edge az and g2 halves set, READY set (two cycles counted).
+* sequencer state in the second half of P5: run, warm-up over, count = 5,
+* transfer half set, falling-edge az and g2 halves set, READY set (two cycles
+* counted).
 * Q of a kit flop is its slave node a_1108_47#; a falling-edge flop's slave is
 * transparent while the clock is low, so its master node a_761_289# is set too.
 .ic v(xtop.xseq.xff_sync1.a_1108_47#)={vdd}
 .ic v(xtop.xseq.xff_bias_en.a_1108_47#)={vdd}
+.ic v(xtop.xseq.xff_warm_0.a_1108_47#)=0
+.ic v(xtop.xseq.xff_warm_1.a_1108_47#)={vdd}
 .ic v(xtop.xseq.xff_count_0.a_1108_47#)={vdd}
 .ic v(xtop.xseq.xff_count_1.a_1108_47#)=0
 .ic v(xtop.xseq.xff_count_2.a_1108_47#)={vdd}

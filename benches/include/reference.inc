@@ -1,5 +1,5 @@
 * MEESA with its supplies, clock and enable drivers, and the ADC's load
-* The stimulus sources vclks and vens come from the fixture that includes this.
+* The fixture drives clks and the deck drives ens.
 
 VDD vdd 0 {vdd}
 VDRV vdrv 0 {vdd}
