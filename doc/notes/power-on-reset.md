@@ -124,5 +124,6 @@ is void. The block uses l=15 units.
   and released 7 to 20 us after VDD is back above the release level.
 - The reference resistor is 4.5 mm of 0.35 um res_high_po, the largest part of the
   block's area.
-- The start-up capacitor kicks the reference on every rising VDD edge. A supply step of
-  several hundred mV within a microsecond while the chip runs has not been simulated.
+- The start-up capacitor kicks the reference on every rising VDD edge. Steps between
+  1.62 and 1.98 V in 1 us and in 100 ns, and 20 mV of ripple at 10 kHz, left POR_N above
+  0.997 x VDD at the five corners of the table (exploration deck `b_steps.sp`).
