@@ -44,7 +44,7 @@ xsn1 G G H1 VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=15 as=0.1218 ad=0.1218 ps=1
 xsn2 H1 G H VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 
 * stack current limit
-* Built like the threshold devices, so it follows them over the corners at 1.7 times the
+* Built like the threshold devices, so it follows them over the corners at 1.6 times the
 * reset threshold and the stack takes no more than it needs once VDD is up.
 xsl H NA VSS VSS sky130_fd_pr__nfet_01v8 w=22 l=4 as=6.38 ad=6.38 ps=44.58 pd=44.58
 
@@ -55,10 +55,10 @@ xmm2 B G B1 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=15 as=0.1218 ad=0.1218 ps=1.42 
 * threshold current
 * Standard-Vt devices on the lvt reference's gate. Their current rises about seven times
 * from ss at -40 C to ff at 85 C, which lifts the trip at hot and holds the release level
-* within about 200 mV over the corners. xmh2 adds a fifth while BB is high, for hysteresis
-* and so that B regenerates once it crosses.
-xmh1 B NA VSS VSS sky130_fd_pr__nfet_01v8 w=11 l=4 as=3.19 ad=3.19 ps=22.58 pd=22.58
-xmh2 BH NA VSS VSS sky130_fd_pr__nfet_01v8 w=2.2 l=4 as=0.638 ad=0.638 ps=4.98 pd=4.98
+* within about 200 mV over the corners. xmh2 adds a third while BB is high, for 20 to
+* 40 mV of hysteresis and so that B regenerates once it crosses.
+xmh1 B NA VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=4 as=2.9 ad=2.9 ps=20.58 pd=20.58
+xmh2 BH NA VSS VSS sky130_fd_pr__nfet_01v8 w=3.5 l=4 as=1.015 ad=1.015 ps=7.58 pd=7.58
 xhs B BB BH VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 
 * collapse detector

@@ -34,10 +34,10 @@ from standard-Vt devices on the gate of the lvt reference diode, so it rises abo
 times from ss at -40 C to ff at 85 C and lifts the trip at hot. In a DC sweep of VDD, B
 crosses VDD/2 on the way up between 1.25 and 1.40 V over the corners and crossings.
 
-Hysteresis comes from xmh2, which adds a fifth to the threshold current while BB is high.
+Hysteresis comes from xmh2, which adds a third to the threshold current while BB is high.
 The same switch makes B regenerate once it crosses, so POR_N switches once on a slow ramp.
-In the DC sweep, B falls again 10 to 20 mV below the level at which it rose. The release
-level in the table below is higher than the reassert level by 85 to 190 mV, mostly because
+In the DC sweep, B falls again 20 to 40 mV below the level at which it rose. The release
+level in the table below is higher than the reassert level by 105 to 210 mV, mostly because
 of the delay and the slow response of the nA comparator, which lags the 1 ms ramps in both
 directions. On a 10 ms ramp, release comes 30 to 80 mV lower than on the 1 ms ramp.
 
@@ -52,13 +52,13 @@ the time from the start of the drop to POR_N low.
 
 | corner | release_v | reassert_v | pulse_us | dip_us | idd_na |
 |---|---|---|---|---|---|
-| tt, 27 C | 1.397 | 1.282 | 11.4 | 4.3 | 18.1 |
-| ss, -40 C, res and cap high | 1.480 | 1.288 | 18.7 | 8.9 | 10.3 |
-| ff, 85 C, res and cap low | 1.316 | 1.230 | 7.7 | 2.5 | 32.2 |
-| ss, -40 C, res and cap low | 1.482 | 1.325 | 13.9 | 6.8 | 13.7 |
-| ff, 85 C, res and cap high | 1.290 | 1.191 | 9.1 | 4.1 | 25.4 |
-| ss, 85 C, res and cap high | 1.437 | 1.325 | 20.8 | 6.5 | 25.1 |
-| ff, -40 C, res and cap low | 1.428 | 1.263 | 8.9 | 3.4 | 13.7 |
+| tt, 27 C | 1.400 | 1.269 | 11.8 | 4.5 | 17.9 |
+| ss, -40 C, res and cap high | 1.484 | 1.277 | 18.5 | 8.9 | 10.3 |
+| ff, 85 C, res and cap low | 1.320 | 1.213 | 7.9 | 2.4 | 31.7 |
+| ss, -40 C, res and cap low | 1.484 | 1.313 | 14.5 | 7.0 | 13.6 |
+| ff, 85 C, res and cap high | 1.294 | 1.176 | 8.9 | 4.1 | 25.0 |
+| ss, 85 C, res and cap high | 1.441 | 1.308 | 21.1 | 6.4 | 24.6 |
+| ff, -40 C, res and cap low | 1.430 | 1.252 | 9.0 | 3.6 | 13.7 |
 
 The first three rows and the last two are from `signoff sim signoff/meesa.toml por
 --corner C [--at temp=T] --out build/run/por-... -j 1`. The two res and cap crossings are
@@ -70,16 +70,16 @@ In every run POR_N switched exactly three times on the slow run (`edges`), staye
 `low_ratio_fast`), above 0.997 x VDD once released (`high_ratio`), and went low during the
 0.9 V dip (`dip_ratio`). Every bench run takes about 5 s.
 
-Ten mismatch samples (`--samples 10`) gave a release level of 1.382 to 1.431 V (sigma 15
-mV) and 17.8 to 21.8 nA at tt, and 1.298 to 1.357 V (sigma 19 mV) and 31.5 to 37.1 nA at
+Ten mismatch samples (`--samples 10`) gave a release level of 1.386 to 1.434 V (sigma 15
+mV) and 17.5 to 21.5 nA at tt, and 1.302 to 1.362 V (sigma 20 mV) and 31.0 to 36.5 nA at
 ff.
 
 Hand-run exploration decks in `build/run/por-explore` (kit corner files included as
-signoff does) gave the rest. On a 10 ms ramp, release was at 1.25 to 1.42 V over the
+signoff does) gave the rest. On a 10 ms ramp, release was at 1.26 to 1.42 V over the
 corners and crossings. Between 0.2 and 0.5 V, POR_N stayed below 15 mV on the 1 us and 1
-ms ramps. A 20 us power cut followed by a 1 us ramp gave a new reset of 7 to 18 us. A dip
+ms ramps. A 20 us power cut followed by a 1 us ramp gave a new reset of 7 to 19 us. A dip
 to exactly 1.0 V is the slow case, since it is close to the reassert level at ff. Reset
-came 5.6 to 10.6 us after the drop began, the latest at ff with res and cap high.
+came 5.6 to 11.2 us after the drop began, the latest at ff with res and cap high.
 
 ## Problems met on the way
 
@@ -120,7 +120,7 @@ is void. The block uses l=15 units.
   ramp we ran.
 - The idle current is 18 nA at tt and 32 nA at ff, 85 C, 1.98 V. It flows in the reference
   (two branches), the stack, the threshold device and two small current-source loads.
-- The reset is asserted at once when VDD falls below the reassert level (1.19 to 1.33 V)
+- The reset is asserted at once when VDD falls below the reassert level (1.18 to 1.31 V)
   and released 7 to 20 us after VDD is back above the release level.
 - The reference resistor is 4.5 mm of 0.35 um res_high_po, the largest part of the
   block's area.
