@@ -82,7 +82,7 @@ xi1p3 BP3 VBP BP2 VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=8 as=0.1218 ad=0.1218
 xi1p4 BB VBP BP3 VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=8 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 xi1n BB B VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=1 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 
-* delay, about 11 us at tt, so a 1 us ramp still gives a reset pulse
+* delay, about 12 us at tt, so a 1 us ramp still gives a reset pulse
 xdc DLY VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=8 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 xdd DLY BB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 xcd DLY VSS sky130_fd_pr__cap_mim_m3_1 w=3 l=3

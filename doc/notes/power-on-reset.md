@@ -19,7 +19,7 @@ lvt nfet units, and a pfet copy of it feeds node B against the threshold current
 is high enough for the stack to carry that current, B rises, the comparison inverter pulls
 BB low, and a 2 nA source charges the delay node DLY. A Schmitt trigger on DLY drives RST
 and the output inverter gives POR_N. Whenever BB is high, DLY is discharged at once, so
-reset is asserted without delay and released only after DLY has charged (about 11 us at
+reset is asserted without delay and released only after DLY has charged (about 12 us at
 tt).
 
 All currents come from a small always-on reference, a 2 to 3 lvt beta multiplier on a 4.5
@@ -39,7 +39,7 @@ The same switch makes B regenerate once it crosses, so POR_N switches once on a 
 In the DC sweep, B falls again 20 to 40 mV below the level at which it rose. The release
 level in the table below is higher than the reassert level by 105 to 210 mV, mostly because
 of the delay and the slow response of the nA comparator, which lags the 1 ms ramps in both
-directions. On a 10 ms ramp, release comes 30 to 80 mV lower than on the 1 ms ramp.
+directions. On a 10 ms ramp, release comes 30 to 85 mV lower than on the 1 ms ramp.
 
 ## Figures
 
@@ -121,7 +121,7 @@ is void. The block uses l=15 units.
 - The idle current is 18 nA at tt and 32 nA at ff, 85 C, 1.98 V. It flows in the reference
   (two branches), the stack, the threshold device and two small current-source loads.
 - The reset is asserted at once when VDD falls below the reassert level (1.18 to 1.31 V)
-  and released 7 to 20 us after VDD is back above the release level.
+  and released 7 to 21 us after VDD is back above the release level.
 - The reference resistor is 4.5 mm of 0.35 um res_high_po, the largest part of the
   block's area.
 - The start-up capacitor kicks the reference on every rising VDD edge. Steps between
