@@ -7,7 +7,7 @@ HD_SPICE := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.s
 HD_LIB := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
 SEQ := build/rtl/meesa_seq.sp
 
-.PHONY: all seq caps sim tc line mc loop startup opamp pnp switch check test unit pending core drc lvs pex model sweep clean
+.PHONY: all seq caps sim tc line mc loop startup supply ripple-sweep opamp pnp switch check test unit pending core drc lvs pex model sweep clean
 
 all: seq
 
@@ -41,6 +41,19 @@ loop:
 
 startup:
 	signoff sim $(CONFIG) startup --corner $(CORNER)
+
+supply: seq
+	signoff sim $(CONFIG) supply --corner tt,ss,ff
+
+# held output against ripple frequency at tt, recorded for the datasheet
+# The multiples of 16.667 kHz (the 60 us cycle) are synchronous: every update sees
+# the same ripple phase, so they read near zero whatever the path.
+RIPPLE_HZ := 1000,2000,3000,5000,7000,8333.3333,10000,12500,15000,16666.667,20000,25000,30000,33333.333,40000,50000,60000,66666.667,75000,83333.333,90000,100000
+RIPPLE_RUNS := build/run/ripple-sweep
+
+ripple-sweep: seq
+	signoff sim $(CONFIG) supply --corner tt --at ripple_hz=$(RIPPLE_HZ) -j 2 --out $(RIPPLE_RUNS)
+	python3 benches/ripple_sweep.py $(RIPPLE_RUNS) "make ripple-sweep (signoff sim $(CONFIG) supply --corner tt --at ripple_hz=$(RIPPLE_HZ) -j 2)" doc/ripple-sweep.csv
 
 # block benches, outside sign-off
 opamp pnp switch:

@@ -27,6 +27,11 @@ VHOLD hold 0 0
 VHOLDB holdb 0 {vdd}
 VCLEAR clear 0 0
 
+* bias operating point guesses
+* The constant-gm loop also has a state with almost no current, and each AC analysis
+* solves its own operating point; without these the transfer case at ss landed there.
+.nodeset v(vbp)={vdd-1.1} v(xbias.na)=0.5
+
 .control
 set num_threads=1
 let supply = @vdd[dc]

@@ -6,15 +6,26 @@ xinvp ENB BIAS_EN VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.5 as=0.29 ad=0.29 ps=2
 xinvn ENB BIAS_EN VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 as=0.145 ad=0.145 ps=1.58 pd=1.58
 
 * pmos mirror, unit size
-xmp1 NA VBP VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=8 as=1.16 ad=1.16 ps=8.58 pd=8.58
+xmp1 NA2 VBP VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=8 as=1.16 ad=1.16 ps=8.58 pd=8.58
 xmp2 VBP VBP VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=8 as=1.16 ad=1.16 ps=8.58 pd=8.58
 
 * nmos pair, 1 to 4, weak inversion
-xmn1 NA NA VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=2 as=2.32 ad=2.32 ps=16.58 pd=16.58
-xmn2a VBP NA NR VSS sky130_fd_pr__nfet_01v8 w=8 l=2 as=2.32 ad=2.32 ps=16.58 pd=16.58
-xmn2b VBP NA NR VSS sky130_fd_pr__nfet_01v8 w=8 l=2 as=2.32 ad=2.32 ps=16.58 pd=16.58
-xmn2c VBP NA NR VSS sky130_fd_pr__nfet_01v8 w=8 l=2 as=2.32 ad=2.32 ps=16.58 pd=16.58
-xmn2d VBP NA NR VSS sky130_fd_pr__nfet_01v8 w=8 l=2 as=2.32 ad=2.32 ps=16.58 pd=16.58
+xmn1 M1 NA VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=2 as=2.32 ad=2.32 ps=16.58 pd=16.58
+xmn2a M2 NA NR VSS sky130_fd_pr__nfet_01v8 w=8 l=2 as=2.32 ad=2.32 ps=16.58 pd=16.58
+xmn2b M2 NA NR VSS sky130_fd_pr__nfet_01v8 w=8 l=2 as=2.32 ad=2.32 ps=16.58 pd=16.58
+xmn2c M2 NA NR VSS sky130_fd_pr__nfet_01v8 w=8 l=2 as=2.32 ad=2.32 ps=16.58 pd=16.58
+xmn2d M2 NA NR VSS sky130_fd_pr__nfet_01v8 w=8 l=2 as=2.32 ad=2.32 ps=16.58 pd=16.58
+
+* nmos cascodes
+* The pair's Early voltage is about 5 V, so with xmn2's drain on VBP the current moved
+* 13 %/V with VDD. Their gate sits I x 400 kOhm (about 0.1 V) above NA, so xmn2 stays out
+* of triode and xmc2 keeps 0.2 V at ss.
+xmc1 NA NA2 M1 VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=2 as=2.9 ad=2.9 ps=20.58 pd=20.58
+xmc2 VBP NA2 M2 VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=2 as=2.9 ad=2.9 ps=20.58 pd=20.58
+xrs1 NA2 RS1 VSS sky130_fd_pr__res_high_po w=0.35 l=100
+xrs2 RS1 RS2 VSS sky130_fd_pr__res_high_po w=0.35 l=100
+xrs3 RS2 RS3 VSS sky130_fd_pr__res_high_po w=0.35 l=100
+xrs4 RS3 NA VSS sky130_fd_pr__res_high_po w=0.35 l=100
 
 * degeneration, sets the unit current
 xr1 NR R1 VSS sky130_fd_pr__res_high_po w=0.35 l=46
@@ -35,10 +46,14 @@ xcn VBPC NA VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=2 as=2.32 ad=2.32 ps=16.58 pd=
 xcp VBPC VBPC VDD VDD sky130_fd_pr__pfet_01v8 w=0.5 l=20 as=0.145 ad=0.145 ps=1.58 pd=1.58
 
 * common-mode leg
-xvp VCM VBP VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=8 as=1.16 ad=1.16 ps=8.58 pd=8.58
+* cascoded like a core unit, so VCM does not follow VDD through xvp's own drain
+xvp VCMS VBP VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=8 as=1.16 ad=1.16 ps=8.58 pd=8.58
+xvpc VCM VBPC VCMS VDD sky130_fd_pr__pfet_01v8 w=4 l=1 as=1.16 ad=1.16 ps=8.58 pd=8.58
 xvr VCM ND VSS sky130_fd_pr__res_high_po w=0.35 l=100
 xvn ND ND VSS VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=1 as=2.9 ad=2.9 ps=20.58 pd=20.58
-xvc VCM VSS sky130_fd_pr__cap_mim_m3_1 w=28 l=28
+* 44 x 44 um keeps VCM's share of the noise frozen on X below what it was with the
+* standard-threshold op-amp pair
+xvc VCM VSS sky130_fd_pr__cap_mim_m3_1 w=44 l=44
 * VCM wire and bottom-plate load, an estimate until the layout is drawn
 cvcm VCM VSS 20f
 

@@ -4,11 +4,12 @@
 * tail, 4 units
 xtail TAIL VBP VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=8 as=1.16 ad=1.16 ps=8.58 pd=8.58 m=4
 
-* input pair, weak inversion
-* The pair's bulk is its common source, in its own n-well, to keep headroom at ss, 1.62 V
-* and -40 C with VCM at 0.50 V.
-xinn NA INN TAIL TAIL sky130_fd_pr__pfet_01v8 w=20 l=2 as=5.8 ad=5.8 ps=40.58 pd=40.58
-xinp NB INP TAIL TAIL sky130_fd_pr__pfet_01v8 w=20 l=2 as=5.8 ad=5.8 ps=40.58 pd=40.58
+* input pair, weak inversion, bulk on the common source in its own n-well
+* Low threshold, because a standard pair put TAIL at 1.565 V at ss, 1.62 V and -40 C,
+* which left the tail in triode with 55 mV across it and made the offset follow VDD.
+* This pair leaves 0.47 V there. L = 8 keeps A0 near 80 dB at ff, where TAIL is 0.67 V.
+xinn NA INN TAIL TAIL sky130_fd_pr__pfet_01v8_lvt w=40 l=8 as=11.6 ad=11.6 ps=80.58 pd=80.58
+xinp NB INP TAIL TAIL sky130_fd_pr__pfet_01v8_lvt w=40 l=8 as=11.6 ad=11.6 ps=80.58 pd=80.58
 
 * mirror load
 xmd NA NA VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=2 as=2.32 ad=2.32 ps=16.58 pd=16.58

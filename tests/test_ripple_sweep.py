@@ -1,0 +1,82 @@
+import pathlib
+import subprocess
+import sys
+import tempfile
+import unittest
+
+ROOT = pathlib.Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "benches"))
+
+import ripple_sweep  # noqa: E402
+
+
+def run_log(khz, phases, updates, held, whole):
+    return (f"ripple_khz = {khz}\nphases = {phases}\nupdates = {updates}\n"
+            f"held_now            =  5.994000e-01\n"
+            f"vref_max            =  5.998500e-01 at=  1.160037e-04\n"
+            f"held_ptp_mv = {held}\nvref_ptp_mv = {whole}\n")
+
+
+class RippleSweep(unittest.TestCase):
+    def test_figures_are_read_from_a_log(self):
+        figures = ripple_sweep.read_figures(run_log(12.5, 4, 5, 0.14, 0.4572))
+        self.assertEqual(figures["ripple_khz"], 12.5)
+        self.assertEqual(figures["phases"], 4)
+        self.assertAlmostEqual(figures["held_ptp_mv"], 0.14)
+        self.assertAlmostEqual(figures["vref_ptp_mv"], 0.4572)
+
+    def test_exponent_form_is_read(self):
+        figures = ripple_sweep.read_figures(run_log(1, 20, 20, "2.5e-02", "4.1E-01"))
+        self.assertAlmostEqual(figures["held_ptp_mv"], 0.025)
+        self.assertAlmostEqual(figures["vref_ptp_mv"], 0.41)
+
+    def test_only_one_phase_is_synchronous(self):
+        self.assertEqual(ripple_sweep.label(1), "synchronous")
+        self.assertEqual(ripple_sweep.label(2), "")
+        self.assertEqual(ripple_sweep.label(20), "")
+
+    def test_rows_follow_frequency_in_either_order(self):
+        low = ripple_sweep.read_figures(run_log(10, 5, 5, 0.126, 0.46))
+        high = ripple_sweep.read_figures(run_log(16.6667, 1, 5, 0.001, 0.40))
+        for runs in ([low, high], [high, low]):
+            rows = ripple_sweep.table(runs)
+            self.assertEqual(rows[1], "10,5,5,0.1260,0.4600,")
+            self.assertEqual(rows[2], "16.6667,1,5,0.0010,0.4000,synchronous")
+
+    def test_a_missing_figure_fails(self):
+        text = run_log(10, 5, 5, 0.126, 0.46).replace("held_ptp_mv = 0.126\n", "")
+        with self.assertRaises(ValueError):
+            ripple_sweep.read_figures(text)
+
+    def test_a_garbled_figure_fails(self):
+        text = run_log(10, 5, 5, 0.126, 0.46).replace("held_ptp_mv = 0.126", "held_ptp_mv = nan")
+        with self.assertRaises(ValueError):
+            ripple_sweep.read_figures(text)
+
+    def test_an_empty_folder_fails(self):
+        with tempfile.TemporaryDirectory() as folder:
+            result = subprocess.run([sys.executable, str(ROOT / "benches/ripple_sweep.py"), folder,
+                                     "make ripple-sweep", str(pathlib.Path(folder) / "out.csv")],
+                                    capture_output=True, text=True)
+            self.assertNotEqual(result.returncode, 0)
+            self.assertFalse((pathlib.Path(folder) / "out.csv").exists())
+
+    def test_a_sweep_folder_gives_a_csv(self):
+        with tempfile.TemporaryDirectory() as folder:
+            for name, text in (("tt_ripple_hz_50000.0", run_log(50, 1, 5, 0.002, 0.41)),
+                               ("tt_ripple_hz_10000.0", run_log(10, 5, 5, 0.126, 0.46))):
+                run = pathlib.Path(folder) / "spec/supply" / name
+                run.mkdir(parents=True)
+                (run / "run.log").write_text(text)
+            output = pathlib.Path(folder) / "out.csv"
+            subprocess.run([sys.executable, str(ROOT / "benches/ripple_sweep.py"), folder,
+                            "make ripple-sweep", str(output)], check=True)
+            lines = output.read_text().splitlines()
+            self.assertTrue(lines[0].startswith("# make ripple-sweep"))
+            self.assertIn("schematic", lines[0])
+            self.assertEqual(lines[2], "10,5,5,0.1260,0.4600,")
+            self.assertEqual(lines[3], "50,1,5,0.0020,0.4100,synchronous")
+
+
+if __name__ == "__main__":
+    unittest.main()
