@@ -31,6 +31,8 @@ Fix: low-threshold NMOS cascodes (xmc1, xmc2) hold both drains of the pair at ab
 
 The bias current is 3 % lower at tt (0.2426 against 0.2508 uA), because xmn1 and xmn2 no longer have unequal drain voltages. VREF at tt moved from 0.59986 to 0.59946 V, and the average supply current from 6.15 to 5.99 uA.
 
+The current also rises less with temperature, 1.391 times from -40 to 85 C against 1.433 before (bias block alone at tt), and VBE(8I) follows it. Hand-run copies of the tc deck at tt with only the bias changed moved VREF by -0.10 mV at -40 C and -0.65 mV at 85 C, which is k x VT x ln of the current ratio at each temperature. The tc bench now reads 19.95, 19.13 and 22.10 ppm/C at tt, ss and ff (16.7, 17.6 and 16.3 before), inside both tc rows. The op-amp change alone moved tc by less than 0.2 ppm/C. Bringing the current's temperature coefficient back is still open.
+
 ## Op-amp tail in triode at ss
 
 With the bias fixed, the supply bench at ss got worse (3.97 and 4.20 mV). The standard-threshold input pair needed 1.10 V of gate-source voltage at ss and -40 C, so TAIL sat at 1.565 V with VCM at 0.467 V, leaving 55 mV across the tail source at 1.62 V. In triode the tail current follows VDD, so the op-amp's offset moved by 2.6e-3 V/V of VDD at 1 kHz in autozero. The tail's gate capacitance to TAIL also coupled VDD into VBP (7.9e-3 V/V at 10 kHz). Before the bias fix this path and the VCM path partly cancelled at ss, which is why ss read lower than tt. The same fault cost the op-amp its gain at the low end of its output range at ss (58.6 dB in the op-amp bench).
@@ -43,6 +45,16 @@ The op-amp's noise on X in autozero, `.noise` from 5 kHz up on the loop deck's a
 
 ## What is left
 
-The sequencer's supply (switch drive levels, so az's channel charge at the sampling instant) gives about 0.06 mV, and the rest of the charge balance about 0.1 mV peak-to-peak at tt. The VCM, pnp and rest terms partly cancel, so the held output moves less than the VCM term alone. At the synchronous frequencies (multiples of 16.67 kHz) every update sees the same ripple phase and the held output hardly moves. `make ripple-sweep` records the sweep from 1 to 100 kHz at tt and labels those points (`doc/ripple-sweep.csv`).
+| term, peak-to-peak over updates 2 to 6, 10 kHz | tt before | tt after | ss before | ss after |
+|---|---|---|---|---|
+| VCM | 3.78 mV | 0.27 mV | 5.57 mV | 0.36 mV |
+| pnp current, both terms | 1.24 mV | 0.09 mV | 1.77 mV | 0.12 mV |
+| op-amp (X minus VCM) | 0.14 mV | 0.01 mV | 0.92 mV | 0.01 mV |
+| rest of the charge balance | 0.13 mV | 0.10 mV | 3.09 mV | 0.11 mV |
+| held output | 2.35 mV | 0.077 mV | 1.71 mV | 0.135 mV |
+
+The terms partly cancel, so the held output moves less than the VCM term alone. The sequencer's supply (switch drive levels, so az's channel charge at the sampling instant) gives 0.06 mV of the rest at tt, and the hold's supply nothing. Rippling VDRV as well changes the tt figure by 1 uV. These are hand-run copies of the supply deck, 20 mV peak at 10 kHz, schematic.
+
+`make ripple-sweep` records the held output from 1 to 100 kHz at tt (`doc/ripple-sweep.csv`). It stays under 0.1 mV up to 12.5 kHz and grows with frequency to 0.30 mV at 40 kHz and 0.37 mV at 90 kHz, where VBP's capacitance to ground takes over from the bias current's own supply gain. At 40 kHz, outside CI, ss reads 0.47 mV and ff 0.22 mV (`signoff sim signoff/meesa.toml supply --corner ss,ff --at ripple_hz=40e3`). At the multiples of 16.67 kHz every update sees the same ripple phase and the held output does not move, so those points are labelled synchronous. At 8.33, 25 and 75 kHz the updates alternate between two phases, and the figure depends on where they fall.
 
 The loop bench solves a fresh operating point for each AC analysis. With the new input pair, its transfer case at ss landed in the bias's state with almost no current (VBP at 0.98 V) and printed 64 deg from a crossing at 1.6 Hz. It now has the same operating-point guesses on VBP and NA as the preset fixture.
