@@ -31,7 +31,7 @@ Fix: low-threshold NMOS cascodes (xmc1, xmc2) hold both drains of the pair at ab
 
 The bias current is 3 % lower at tt (0.2426 against 0.2508 uA), because xmn1 and xmn2 no longer have unequal drain voltages. VREF at tt moved from 0.59986 to 0.59946 V, and the average supply current from 6.15 to 5.99 uA.
 
-The current also rises less with temperature, 1.391 times from -40 to 85 C against 1.433 before (bias block alone at tt), and VBE(8I) follows it. Hand-run copies of the tc deck at tt with only the bias changed moved VREF by -0.10 mV at -40 C and -0.65 mV at 85 C, which is k x VT x ln of the current ratio at each temperature. The tc bench now reads 19.95, 19.13 and 22.10 ppm/C at tt, ss and ff (16.7, 17.6 and 16.3 before), inside both tc rows. The op-amp change alone moved tc by less than 0.2 ppm/C. Bringing the current's temperature coefficient back is still open.
+The current also rises less with temperature, 1.391 times from -40 to 85 C against 1.433 before (bias block alone at tt), and VBE(8I) follows it. Hand-run copies of the tc deck at tt with only the bias changed moved VREF by -0.10 mV at -40 C and -0.65 mV at 85 C, which is k x VT x ln of the current ratio at each temperature. The tc bench now reads 19.95, 19.13 and 22.10 ppm/C at tt, ss and ff (16.7, 17.6 and 16.3 before), inside both tc rows. The op-amp change alone moved tc by less than 0.2 ppm/C. The old current's extra rise came from xmn2's drain sitting 0.12 V above xmn1's, the same mismatch that followed VDD. The pnp bench (`signoff sim signoff/meesa.toml pnp --corner tt`) now puts the zero-TC gain at 9.771 instead of 9.722, so C1 of 205 units rather than 204 would suit the new bias (21 x 9.771 = 205.2) and raise VREF by about 1.3 mV. The counts are left as they are in this change.
 
 ## Op-amp tail in triode at ss
 
