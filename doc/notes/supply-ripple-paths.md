@@ -31,13 +31,13 @@ Fix: low-threshold NMOS cascodes (xmc1, xmc2) hold both drains of the pair at ab
 
 The bias current is 3 % lower at tt (0.2426 against 0.2508 uA), because xmn1 and xmn2 no longer have unequal drain voltages. VREF at tt moved from 0.59986 to 0.59946 V, and the average supply current from 6.15 to 5.99 uA.
 
-The current also rises less with temperature, 1.391 times from -40 to 85 C against 1.433 before (bias block alone at tt), and VBE(8I) follows it. Hand-run copies of the tc deck at tt with only the bias changed moved VREF by -0.10 mV at -40 C and -0.65 mV at 85 C, which is k x VT x ln of the current ratio at each temperature. The tc bench now reads 19.95, 19.13 and 22.10 ppm/C at tt, ss and ff (16.7, 17.6 and 16.3 before), inside both tc rows. The op-amp change alone moved tc by less than 0.2 ppm/C. The old current's extra rise came from xmn2's drain sitting 0.12 V above xmn1's, the same mismatch that followed VDD. The pnp bench (`signoff sim signoff/meesa.toml pnp --corner tt`) now puts the zero-TC gain at 9.771 instead of 9.722, so C1 of 205 units rather than 204 would suit the new bias (21 x 9.771 = 205.2) and raise VREF by about 1.3 mV. The counts are left as they are in this change.
+The current also rises less with temperature, 1.391 times from -40 to 85 C against 1.433 before (bias block alone at tt, hand run), and VBE(8I) follows it. Hand-run copies of the tc deck at tt with only the bias changed moved VREF by -0.10 mV at -40 C and -0.65 mV at 85 C, which is k x VT x ln of the current ratio at each temperature. The tc bench now reads 19.95, 19.13 and 22.10 ppm/C at tt, ss and ff (16.7, 17.6 and 16.3 before), inside both tc rows. The op-amp change alone moved tc by less than 0.2 ppm/C. We think the old current's extra rise came from xmn2's drain sitting 0.12 V above xmn1's, the same mismatch that followed VDD, because the cascoded variants tried with less drain voltage on xmn2 rose less (1.334 to 1.393 times). The pnp bench (`signoff sim signoff/meesa.toml pnp --corner tt`) now puts the zero-TC gain at 9.771 instead of 9.722, so C1 of 205 units rather than 204 would suit the new bias (21 x 9.771 = 205.2) and raise VREF by about 1.3 mV. The counts are left as they are in this change.
 
 ## Op-amp tail in triode at ss
 
 With the bias fixed, the supply bench at ss got worse (3.97 and 4.20 mV). The standard-threshold input pair needed 1.10 V of gate-source voltage at ss and -40 C, so TAIL sat at 1.565 V with VCM at 0.467 V, leaving 55 mV across the tail source at 1.62 V. In triode the tail current follows VDD, so the op-amp's offset moved by 2.6e-3 V/V of VDD at 1 kHz in autozero. The tail's gate capacitance to TAIL also coupled VDD into VBP (7.9e-3 V/V at 10 kHz). Before the bias fix this path and the VCM path partly cancelled at ss, which is why ss read lower than tt. The same fault cost the op-amp its gain at the low end of its output range at ss (58.6 dB in the op-amp bench).
 
-Fix: a low-threshold input pair (`pfet_01v8_lvt`), which leaves 0.47 V across the tail at ss. With W/L of 20/2 it lost 6 to 8 dB of gain at tt and ff, because the pair's own output resistance is lower, so the pair is 40/8. The op-amp bench now reads A0 of 80.7, 81.3 and 79.0 dB at tt, ss and ff (82.6, 83.0 and 81.8 dB before). The op-amp term of the supply split is 6 uV peak-to-peak at ss. The top bench at ss now settles in 13.2 periods (17.8 before), because the first update is no longer taken with a crippled op-amp.
+Fix: a low-threshold input pair (`pfet_01v8_lvt`), which leaves 0.47 V across the tail at ss. With W/L of 20/2 it lost 6 to 8 dB of gain at tt and ff, because the pair's own output resistance is lower, so the pair is 40/8. The op-amp bench (VCM at 0.45 V) now reads A0 of 80.7, 81.3 and 79.0 dB at tt, ss and ff (82.6, 83.0 and 81.8 dB before). The op-amp term of the supply split is 6 uV peak-to-peak at ss. The top bench at ss now reads 13.2 periods of settling (17.8 before), which is READY's own time. We have not checked which update first lands within 1 %, but the op-amp no longer starts from a starved tail.
 
 ## Sampled noise
 
