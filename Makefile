@@ -7,7 +7,7 @@ HD_SPICE := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.s
 HD_LIB := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
 SEQ := build/rtl/meesa_seq.sp
 
-.PHONY: all seq caps sim tc line mc loop startup opamp pnp switch check test unit pending core drc lvs pex model sweep clean
+.PHONY: all seq caps sim tc line mc loop startup noise opamp pnp switch check test unit pending core drc lvs pex model sweep clean
 
 all: seq
 
@@ -41,6 +41,10 @@ loop:
 
 startup:
 	signoff sim $(CONFIG) startup --corner $(CORNER)
+
+# sampled-noise estimate for the datasheet
+noise:
+	signoff sim $(CONFIG) noise --corner tt,ss,ff
 
 # block benches, outside sign-off
 opamp pnp switch:

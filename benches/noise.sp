@@ -1,0 +1,129 @@
+MEESA sampled-noise estimate at VREF from .noise, autozero and transfer
+* An estimate, not a measurement: ngspice has no periodic noise analysis and its
+* devices are silent in transient, so each instant is a .noise run in the static
+* configuration that holds there and the spectra are combined below.
+
+.param c1_units=204 c2_units=21 c34_units=43
+
+VDD vdd 0 {vdd}
+XBIAS vdd 0 vdd vbp vbpc vcm meesa_bias
+VPROBE inp vcm dc 0 ac 1
+XAMP inp x o vdd 0 vbp meesa_opamp
+XCORE vdd 0 x o vbp vbpc az azb e2 e2b e2 e2b hi hib g2 g2b g2 g2b meesa_core
+XHOLD o vref vdd 0 hold holdb clear meesa_hold
+CLOAD vref 0 2p
+
+* DC path for the transfer's operating point
+* 1 TOhm with gmin at 1 fS puts its pole near 0.03 Hz, so the transfer's gain
+* from VCM to VREF is Ctot/C34 over the whole band; with 1 GOhm the bottom
+* decade of the two instants no longer matched. noisy=0 because it is not there.
+RDC o x 1T noisy=0
+
+* charge frozen on X when az opens, referred to VREF
+* Ctot/C34 (the gain of EKX) is read from the transfer's AC run. The unit counts
+* repeat those of spice/meesa_caps.py.
+EKX xsense 0 x 0 1
+BQ q 0 v = v(xsense) - {c1_units/c34_units}*v(xcore.e) - {c2_units/c34_units}*v(xcore.c2l) - v(xcore.c34f)
+
+* transfer: g2, o34 and the hold closed
+VAZ az 0 0
+VAZB azb 0 {vdd}
+VE2 e2 0 0
+VE2B e2b 0 {vdd}
+VHI hi 0 0
+VHIB hib 0 {vdd}
+VG2 g2 0 {vdd}
+VG2B g2b 0 0
+VHOLD hold 0 {vdd}
+VHOLDB holdb 0 0
+VCLEAR clear 0 0
+
+.control
+set num_threads=1
+option gmin=1e-15
+let supply = @vdd[dc]
+* az opens at P2 fall, the hold at P5 fall
+let interval = 40e-6
+
+* gain from VCM to VREF in transfer
+ac dec 10 100 10k
+meas ac ratio_db find vdb(vref) at=1k
+let ratio = 10^(ratio_db/20)
+alter ekx gain=$&ratio
+set ratio = $&ratio
+
+* transfer, VREF at the hold's opening
+noise v(vref) vprobe dec 20 1 10g 1
+
+* autozero: az, e2, g34 and hi closed
+alter vaz dc=$&supply
+alter vazb dc=0
+alter ve2 dc=$&supply
+alter ve2b dc=0
+alter vhi dc=$&supply
+alter vhib dc=0
+alter vg2 dc=0
+alter vg2b dc=$&supply
+alter vhold dc=0
+alter vholdb dc=$&supply
+noise v(q) vprobe dec 20 1 10g 1
+
+* split each spectrum: core devices (the array's switches, the pnp and its
+* sources), hold devices, and the rest (op-amp and bias, VCM with them)
+foreach run noise1 noise3
+  setplot $run
+  let core = 0*frequency
+  foreach device xunit0 xunit1 xunit2 xunit3 xunit4 xunit5 xunit6 xunit7 xcasc0 xcasc1 xcasc2 xcasc3 xcasc4 xcasc5 xcasc6 xcasc7 xkeep
+    let core = core + onoise.m.xcore.{$device}.msky130_fd_pr__pfet_01v8^2
+  end
+  foreach switch xaz xe2 xg2 xg34 xo34 xto_e xto_dump
+    let core = core + onoise.m.xcore.{$switch}.xn.msky130_fd_pr__nfet_01v8^2
+    let core = core + onoise.m.xcore.{$switch}.xp.msky130_fd_pr__pfet_01v8_lvt^2
+  end
+  foreach dump xdump0 xdump1 xdump2 xdump3
+    let core = core + onoise_q.xcore.{$dump}.qsky130_fd_pr__pnp_05v5_w0p68l0p68^2
+  end
+  let core = core + onoise_q.xcore.xq.qsky130_fd_pr__pnp_05v5_w3p40l3p40^2
+  let hold = onoise.m.xhold.xhn.msky130_fd_pr__nfet_01v8^2 + onoise.m.xhold.xcl.msky130_fd_pr__nfet_01v8^2
+  let hold = hold + onoise.m.xhold.xhp.msky130_fd_pr__pfet_01v8^2
+  let amp = onoise_spectrum^2 - core - hold
+end
+
+* double sampling
+* The op-amp's and VCM's noise enters both instants through the same input, so
+* their spectra combine as S_az + S_tr - 2 sqrt(S_az S_tr) cos(2 pi f T), which
+* is 4 sin^2(pi f T) S below both loops' bandwidths and the plain sum well above.
+* The phase difference of the two loops is ignored. The array's and the hold's
+* devices differ between the instants and add plainly.
+* Above a few kHz the cosine turns faster than the grid, so it is averaged over
+* each point's own band, from half a step below to half a step above.
+let upper = 2*pi*interval*frequency*10^(1/40)
+let lower = 2*pi*interval*frequency/10^(1/40)
+let cosine = (sin(upper) - sin(lower))/(upper - lower)
+let cds = amp + noise1.amp - 2*sqrt(amp*noise1.amp)*cosine
+let plain = onoise_spectrum^2 + noise1.onoise_spectrum^2
+let total = cds + core + noise1.core + noise1.hold
+
+* integrals, 20 points a decade
+let span = length(frequency)*ln(10)/20
+let az_uv = 1e6*sqrt(span*mean(amp*frequency))
+let transfer_uv = 1e6*sqrt(span*mean(noise1.amp*frequency))
+let cds_uv = 1e6*sqrt(span*mean(cds*frequency))
+let array_uv = 1e6*sqrt(span*mean((core + noise1.core)*frequency))
+let hold_uv = 1e6*sqrt(span*mean(noise1.hold*frequency))
+let total_est_uv = 1e6*sqrt(span*mean(total*frequency))
+let plain_est_uv = 1e6*sqrt(span*mean(plain*frequency))
+let top_decade_pct = 100*mean(total*frequency*(frequency gt 1.1e9))/mean(total*frequency)
+
+echo "estimate, uV rms at VREF, from .noise at both instants"
+echo "ratio = $ratio"
+echo "az_uv = $&az_uv"
+echo "transfer_uv = $&transfer_uv"
+echo "cds_uv = $&cds_uv"
+echo "array_uv = $&array_uv"
+echo "hold_uv = $&hold_uv"
+echo "total_est_uv = $&total_est_uv"
+echo "plain_est_uv = $&plain_est_uv"
+echo "top_decade_pct = $&top_decade_pct"
+.endc
+.end
