@@ -10,9 +10,20 @@ xtail TAIL VBP VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=8 as=1.16 ad=1.16 ps=8.58 p
 xinn NA INN TAIL TAIL sky130_fd_pr__pfet_01v8 w=20 l=2 as=5.8 ad=5.8 ps=40.58 pd=40.58
 xinp NB INP TAIL TAIL sky130_fd_pr__pfet_01v8 w=20 l=2 as=5.8 ad=5.8 ps=40.58 pd=40.58
 
-* mirror load
-xmd NA NA VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=2 as=2.32 ad=2.32 ps=16.58 pd=16.58
-xmo NB NA VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=2 as=2.32 ad=2.32 ps=16.58 pd=16.58
+* mirror load, degenerated
+* The kit's nfet makes about four times the pfet's channel noise at 0.5 uA, and the
+* undegenerated mirror was the largest term of the sampled noise. About 360 kOhm
+* under each side (0.18 V at tt) cuts its current noise by about 25.
+xmd NA NA SA VSS sky130_fd_pr__nfet_01v8 w=8 l=2 as=2.32 ad=2.32 ps=16.58 pd=16.58
+xmo NB NA SB VSS sky130_fd_pr__nfet_01v8 w=8 l=2 as=2.32 ad=2.32 ps=16.58 pd=16.58
+xra1 SA RA1 VSS sky130_fd_pr__res_high_po w=0.35 l=97
+xra2 RA1 RA2 VSS sky130_fd_pr__res_high_po w=0.35 l=97
+xra3 RA2 RA3 VSS sky130_fd_pr__res_high_po w=0.35 l=97
+xra4 RA3 VSS VSS sky130_fd_pr__res_high_po w=0.35 l=97
+xrb1 SB RB1 VSS sky130_fd_pr__res_high_po w=0.35 l=97
+xrb2 RB1 RB2 VSS sky130_fd_pr__res_high_po w=0.35 l=97
+xrb3 RB2 RB3 VSS sky130_fd_pr__res_high_po w=0.35 l=97
+xrb4 RB3 VSS VSS sky130_fd_pr__res_high_po w=0.35 l=97
 
 * second stage, 4x mirror density
 xdrv OUT NB VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=2 as=2.32 ad=2.32 ps=16.58 pd=16.58 m=4
