@@ -34,13 +34,15 @@ xsd S NA VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 as=0.58 ad=0.58 ps=4.58 p
 xcn VBPC NA VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=2 as=2.32 ad=2.32 ps=16.58 pd=16.58
 xcp VBPC VBPC VDD VDD sky130_fd_pr__pfet_01v8 w=0.5 l=20 as=0.145 ad=0.145 ps=1.58 pd=1.58
 
-* common-mode leg
-xvp VCM VBP VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=8 as=1.16 ad=1.16 ps=8.58 pd=8.58
-xvr VCM ND VSS sky130_fd_pr__res_high_po w=0.35 l=100
-xvn ND ND VSS VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=1 as=2.9 ad=2.9 ps=20.58 pd=20.58
-* 56 um square, about 6 pF: the op-amp samples VCM's noise at az opening, and 1.6 pF
-* gave about a third of the estimate. Larger slows VCM past 30 us from BIAS_EN at ss.
-xvc VCM VSS sky130_fd_pr__cap_mim_m3_1 w=56 l=56
+* common-mode leg, two units
+* The op-amp samples VCM's noise when az opens, so VCM gets a large capacitor. Twice
+* the unit current into half the resistor keeps VCM's level and lets the capacitor
+* double for the same start: VCM within 0.1 mV 28 us after BIAS_EN at ss.
+xvp1 VCM VBP VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=8 as=1.16 ad=1.16 ps=8.58 pd=8.58
+xvp2 VCM VBP VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=8 as=1.16 ad=1.16 ps=8.58 pd=8.58
+xvr VCM ND VSS sky130_fd_pr__res_high_po w=0.35 l=50
+xvn ND ND VSS VSS sky130_fd_pr__nfet_01v8_lvt w=20 l=1 as=5.8 ad=5.8 ps=40.58 pd=40.58
+xvc VCM VSS sky130_fd_pr__cap_mim_m3_1 w=80 l=80
 * VCM wire and bottom-plate load, an estimate until the layout is drawn
 cvcm VCM VSS 20f
 
