@@ -1,7 +1,7 @@
 MEESA sampled-noise estimate at VREF from .noise, autozero and transfer
-* An estimate, not a measurement: ngspice has no periodic noise analysis and its
-* devices are silent in transient, so each instant is a .noise run in the static
-* configuration that holds there and the spectra are combined below.
+* The figures are an estimate. ngspice has no periodic noise analysis and its devices
+* are silent in transient, so each sampling instant is a .noise run in the static
+* configuration that holds there, and the spectra are combined below.
 
 .param c1_units=204 c2_units=21 c34_units=43
 
@@ -14,9 +14,9 @@ XHOLD o vref vdd 0 hold holdb clear meesa_hold
 CLOAD vref 0 2p
 
 * DC path for the transfer's operating point
-* 1 TOhm with gmin at 1 fS puts its pole near 0.03 Hz, so the transfer's gain
-* from VCM to VREF is Ctot/C34 over the whole band; with 1 GOhm the bottom
-* decade of the two instants no longer matched. noisy=0 because it is not there.
+* 1 TOhm with gmin at 1 fS puts its pole near 0.03 Hz, so the transfer's gain from
+* VCM to VREF is Ctot/C34 over the whole band. With 1 GOhm the two instants no longer
+* matched in the bottom decades. noisy=0 because the chip has no such path.
 RDC o x 1T noisy=0
 
 * charge frozen on X when az opens, referred to VREF
@@ -25,7 +25,7 @@ RDC o x 1T noisy=0
 EKX xsense 0 x 0 1
 BQ q 0 v = v(xsense) - {c1_units/c34_units}*v(xcore.e) - {c2_units/c34_units}*v(xcore.c2l) - v(xcore.c34f)
 
-* transfer: g2, o34 and the hold closed
+* transfer, with g2, o34 and the hold closed
 VAZ az 0 0
 VAZB azb 0 {vdd}
 VE2 e2 0 0
@@ -55,7 +55,7 @@ set ratio = $&ratio
 * transfer, VREF at the hold's opening
 noise v(vref) vprobe dec 20 1 10g 1
 
-* autozero: az, e2, g34 and hi closed
+* autozero, with az, e2, g34 and hi closed
 alter vaz dc=$&supply
 alter vazb dc=0
 alter ve2 dc=$&supply
@@ -68,8 +68,9 @@ alter vhold dc=0
 alter vholdb dc=$&supply
 noise v(q) vprobe dec 20 1 10g 1
 
-* split each spectrum: core devices (the array's switches, the pnp and its
-* sources), hold devices, and the rest (op-amp and bias, VCM with them)
+* spectra split into core, hold and the rest
+* The core's devices are the array's switches, the pnp, its sources and the dump.
+* Anything not listed counts with the op-amp and the bias block, VCM included.
 foreach run noise1 noise3
   setplot $run
   let core = 0*frequency
