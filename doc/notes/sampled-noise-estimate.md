@@ -117,7 +117,10 @@ after). The top bench reads 13.2 clock
 periods of settling at ss (17.8 before), a ripple of 0.43 mV at ss and 0.48 mV at ff, and
 9.95 uA at ff against 8.27 uA before (the latter from the final ff deck run on the first
 circuit's cells; no row reads the current at ff). The tc bench reads
-16.9, 18.5 and 16.5 ppm/C and the line bench 0.96, 0.97 and 1.05 mV at tt, ss and ff.
+16.9, 18.5 and 16.5 ppm/C and the line bench 0.96, 0.97 and 1.05 mV at tt, ss and ff. The
+mc bench (`signoff sim signoff/meesa.toml mc --corner tt --samples 30`) reads a sigma of
+1.52 mV against 1.36 mV in the last CI run. New devices change every sample's draws, and the
+difference is within the spread of a 30-sample sigma (about 13 %).
 
 ## What is left
 
