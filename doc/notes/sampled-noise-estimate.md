@@ -18,10 +18,10 @@ az freezes on X, referred to VREF:
 
 A behavioural source only observes this sum. Noise on a bottom plate counts as much as noise
 on X, and charge that only moves between X and a plate through a switch's resistance does not
-count. This matters in practice: the plain noise on X was still rising at 1 GHz (163 uV on X
-at tt from 1 Hz to 10 GHz, series resistances of the devices on X), while q was within
-0.5 % of its total at 10 MHz. The design review's 137 uV was the noise on X above 5 kHz, so it is not directly
-comparable with the terms below.
+count. The difference is large in practice. The plain noise on X was still rising at 1 GHz
+(163 uV on X at tt from 1 Hz to 10 GHz, from the series resistances of the devices on X),
+while q was within 0.5 % of its total at 10 MHz. The design review's 137 uV was the noise on
+X above 5 kHz, so it is not directly comparable with the terms below.
 
 The transfer run closes g2, o34 and the hold, and its output is VREF. Ctot/C34 is read from
 its AC gain from VCM to VREF at 1 kHz and printed as `ratio` (6.28 at tt).
@@ -98,29 +98,28 @@ hold's closing against its opening, at ss.
 | 4d0ea99 | VCM leg at two units into half the resistor, capacitor 80 um square | 467 / 402 / 539 | 7.40 | 78.9 / 77.4 / 80.0 | -0.51 |
 
 The mirror was the largest term because the kit's nfet makes about four times the pfet's
-channel noise at the same current (a `.noise` run on single devices at 0.5 uA gave
-3.0e-25 A^2/Hz for the w = 8, l = 2 nfet and 0.8e-25 for the pair's pfet). Resizing it to
-w = 2, l = 8 cut its gm by 40 % but its noise power by less than 20 %, so it is degenerated
-instead. The VCM capacitor is
-limited by start-up: VCM charges from zero through its own source, so its start is slew-bound
-(C VCM / I). In a copy of the startup bench with a tenth of a millivolt as the band, VCM
-settled 19 us after BIAS_EN at ss with 1.6 pF, 28 us with 6 pF and 59 us with 13 pF on one
-unit, and 28 us with 13 pF on two units into half the resistor.
+channel noise at the same current (a `.noise` run on single devices at 0.5 uA gave 3.0e-25
+A^2/Hz for the w = 8, l = 2 nfet and 0.8e-25 for the pair's pfet). Resizing it to w = 2, l =
+8 cut its gm by 40 % but its noise power by less than 20 %, so it is degenerated instead.
+The VCM capacitor is limited by start-up. VCM charges from zero through its own source, so
+its start is bound by slewing (C VCM / I). In a copy of the startup bench with a tenth of a
+millivolt as the band, VCM settled 19 us after BIAS_EN at ss with 1.6 pF, 28 us with 6 pF
+and 59 us with 13 pF on one unit, and 28 us with 13 pF on two units into half the resistor.
 
 Other costs, from the schematic: the bias start-up (`signoff sim signoff/meesa.toml startup
 --corner tt,ss,ff`) reads 9.8 us at ss, against 9.5 us before. The startup bench still loads
-VBP with 20 units, and with the 24 that the op-amp's larger tail now hangs on VBP a copy of it
-reads 11.2 us. The op-amp bench (`signoff sim signoff/meesa.toml opamp --corner tt,ss,ff`)
-reads 94 dB of gain at 0.45 V against 83 dB before, but 77 to 80 dB at the 0.3 V and 1.0 V ends
-of the output range at tt and ff, against 80 to 85 dB before (about 60 dB at ss, before and
-after). The top bench reads 13.2 clock
-periods of settling at ss (17.8 before), a ripple of 0.43 mV at ss and 0.48 mV at ff, and
-9.95 uA at ff against 8.27 uA before (the latter from the final ff deck run on the first
-circuit's cells; no row reads the current at ff). The tc bench reads
-16.9, 18.5 and 16.5 ppm/C and the line bench 0.96, 0.97 and 1.05 mV at tt, ss and ff. The
-mc bench (`signoff sim signoff/meesa.toml mc --corner tt --samples 30`) reads a sigma of
-1.52 mV against 1.36 mV in the last CI run. New devices change every sample's draws, and the
-difference is within the spread of a 30-sample sigma (about 13 %).
+VBP with 20 units, and with the 24 that the op-amp's larger tail now hangs on VBP a copy of
+it reads 11.2 us. The op-amp bench (`signoff sim signoff/meesa.toml opamp --corner
+tt,ss,ff`) reads an A0 of 94 dB at tt against 83 dB before, but 77 to 80 dB at the 0.3 V and
+1.0 V ends of the output range at tt and ff, against 80 to 85 dB before (about 60 dB at ss,
+before and after). The top bench reads 13.2 clock periods of settling at ss (17.8 before), a
+ripple of 0.43 mV at ss and 0.48 mV at ff, and 9.95 uA at ff against 8.27 uA before. No row
+reads the current at ff, and the 8.27 uA comes from the final ff deck run on the first
+circuit's cells. The tc bench reads 16.9, 18.5 and 16.5 ppm/C and the line bench 0.96, 0.97
+and 1.05 mV at tt, ss and ff. The mc bench (`signoff sim signoff/meesa.toml mc --corner tt
+--samples 30`) reads a sigma of 1.52 mV against 1.36 mV in the last CI run. New devices
+change every sample's draws, and the difference is within the spread of a 30-sample sigma
+(about 13 %).
 
 ## What is left
 
@@ -130,7 +129,7 @@ the 0.3 mV budget. In the final runs at tt the groups give, plain and referred t
 | group | autozero | transfer |
 |---|---|---|
 | op-amp second stage and Rz | 213 | 38 |
-| bias core, mostly the flicker of xmn1 through VBP | 212 | 182 |
+| bias core through VBP, xmn1 the largest | 212 | 182 |
 | input pair | 179 | 89 |
 | VCM leg | 147 | 107 |
 | mirror and its resistors | 124 | 63 |
