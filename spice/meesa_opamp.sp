@@ -13,9 +13,9 @@ xinn NA INN TAIL TAIL sky130_fd_pr__pfet_01v8 w=40 l=2 as=11.6 ad=11.6 ps=80.58 
 xinp NB INP TAIL TAIL sky130_fd_pr__pfet_01v8 w=40 l=2 as=11.6 ad=11.6 ps=80.58 pd=80.58
 
 * mirror load, degenerated
-* The kit's nfet makes about four times the pfet's channel noise at 0.5 uA, and the
-* undegenerated mirror was the largest term of the sampled noise. About 180 kOhm
-* under each side (0.18 V at tt) cuts its current noise by about 25.
+* The kit's nfet makes about four times the pfet's channel noise at the same current,
+* and the plain mirror was the largest term of the sampled noise. About 180 kOhm under
+* each side (0.18 V at tt) takes its share at VREF from about 560 to 120 uV rms.
 xmd NA NA SA VSS sky130_fd_pr__nfet_01v8 w=8 l=2 as=2.32 ad=2.32 ps=16.58 pd=16.58
 xmo NB NA SB VSS sky130_fd_pr__nfet_01v8 w=8 l=2 as=2.32 ad=2.32 ps=16.58 pd=16.58
 xra1 SA RA1 VSS sky130_fd_pr__res_high_po w=0.35 l=97
