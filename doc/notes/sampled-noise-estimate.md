@@ -33,11 +33,13 @@ we combine their two spectra as
 
     S = S_az + S_tr - 2 sqrt(S_az S_tr) cos(2 pi f T),   T = 40 us
 
-Below both loops' bandwidths, where the two spectra are equal, this is the usual weight
-4 sin^2(pi f T) on the spectrum. Well above, it is the plain sum, because the cosine averages
-out. The phase difference between the two loops is ignored. The core's and the hold's
-devices are not the same at the two instants (az, e2 and g34 against g2, o34 and the hold
-switch), so they add plainly. The bench also prints the plain sum of both runs.
+Below both loops' bandwidths, where the two spectra are equal, this is the usual weight 4
+sin^2(pi f T) on the spectrum. Well above, it is the plain sum, because the cosine averages
+out. The phase difference between the two loops is ignored. A check with the two loops'
+complex gains from AC runs in both configurations, for a source at the op-amp's input, moved
+the combined figure by under 0.1 % at tt. The core's and the hold's devices are not the same
+at the two instants (az, e2 and g34 against g2, o34 and the hold switch), so they add
+plainly. The bench also prints the plain sum of both runs.
 
 The band is 1 Hz to 10 GHz at 20 points a decade. The top decade holds under 0.05 % of the
 total, and a run from 0.1 Hz to 100 GHz at 80 points a decade moved the total at tt by 0.1 %.
