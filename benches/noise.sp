@@ -71,6 +71,8 @@ noise v(q) vprobe dec 20 1 10g 1
 * spectra split into core, hold and the rest
 * The core's devices are the array's switches, the pnp, its sources and the dump.
 * Anything not listed counts with the op-amp and the bias block, VCM included.
+* ngspice numbers the plots after the analyses above, so a new analysis there
+* renames noise1 (transfer) and noise3 (autozero).
 foreach run noise1 noise3
   setplot $run
   let core = 0*frequency
