@@ -9,7 +9,7 @@ HD_SPICE := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.s
 HD_LIB := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
 SEQ := build/rtl/meesa_seq.sp
 
-.PHONY: all seq caps sim tc line mc loop startup ramp pulse supply ripple-sweep opamp pnp switch crossings check test unit pending core drc lvs pex model sweep clean
+.PHONY: all seq caps sim tc line mc loop startup ramp pulse supply ripple-sweep noise opamp pnp switch crossings check test unit pending core drc lvs pex model sweep clean
 
 all: seq
 
@@ -64,6 +64,10 @@ RIPPLE_RUNS := build/run/ripple-sweep
 ripple-sweep: seq
 	signoff sim $(CONFIG) supply --corner tt --at ripple_hz=$(RIPPLE_HZ) -j 2 --out $(RIPPLE_RUNS)
 	python3 benches/ripple_sweep.py $(RIPPLE_RUNS) "make ripple-sweep (signoff sim $(CONFIG) supply --corner tt --at ripple_hz=$(RIPPLE_HZ) -j 2)" doc/ripple-sweep.csv
+
+# sampled-noise estimate for the datasheet
+noise:
+	signoff sim $(CONFIG) noise --corner tt,ss,ff
 
 # block benches, outside sign-off
 opamp pnp switch:
