@@ -30,7 +30,7 @@ VCLEAR clear 0 0
 * bias operating point guesses
 * The constant-gm loop also has a state with almost no current, and each AC analysis
 * solves its own operating point; without these the transfer case at ss landed there.
-.nodeset v(vbp)={vdd-1.1} v(xbias.na)=0.5
+.nodeset v(vbp)={vdd-1.2} v(vbpc)={vdd-1.46} v(vcm)=0.43 v(xbias.na)=0.55
 
 .control
 set num_threads=1

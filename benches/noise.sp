@@ -20,7 +20,7 @@ CLOAD vref 0 2p
 RDC o x 1T noisy=0
 
 * bias operating point guesses, as in the loop bench
-.nodeset v(vbp)={vdd-1.1} v(xbias.na)=0.5
+.nodeset v(vbp)={vdd-1.2} v(vbpc)={vdd-1.46} v(vcm)=0.43 v(xbias.na)=0.55
 
 * charge frozen on X when az opens, referred to VREF
 * Ctot/C34 (the gain of EKX) is read from the transfer's AC run. The unit counts
@@ -56,6 +56,14 @@ alter ekx gain=$&ratio
 set ratio = $&ratio
 
 * transfer, VREF at the hold's opening
+* the bias must be running, not in its zero-current state
+op
+let vcm_transfer = v(vcm)
+echo "vcm_transfer_v = $&vcm_transfer"
+if vcm_transfer < 0.2
+  echo "noise: the bias sits in its zero-current state"
+  quit 1
+end
 noise v(vref) vprobe dec 20 1 10g 1
 
 * autozero, with az, e2, g34 and hi closed
@@ -69,6 +77,13 @@ alter vg2 dc=0
 alter vg2b dc=$&supply
 alter vhold dc=0
 alter vholdb dc=$&supply
+op
+let vcm_autozero = v(vcm)
+echo "vcm_autozero_v = $&vcm_autozero"
+if vcm_autozero < 0.2
+  echo "noise: the bias sits in its zero-current state"
+  quit 1
+end
 noise v(q) vprobe dec 20 1 10g 1
 
 * spectra split into core, hold and the rest

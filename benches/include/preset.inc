@@ -40,4 +40,4 @@ RTICKB tickb 0 1meg
 
 * bias operating point guesses, so the solution is the running one and not the
 * constant-gm loop's zero-current state
-.nodeset v(xtop.vbp)={vdd-1.1} v(xtop.xbias.na)=0.5
+.nodeset v(xtop.vbp)={vdd-1.2} v(xtop.vbpc)={vdd-1.46} v(xtop.vcm)=0.43 v(xtop.xbias.na)=0.55
