@@ -18,3 +18,7 @@ the pair 0.11 V and let X sit 9 mV from VCM.
 Fix, second step: the mirror's resistors halved to about 180 kOhm a side, for the same drop as
 before. The loop bench then read 50.7 kHz (transfer) and 275 kHz (autozero) at ss, the noise
 bench 6.29 and 577 uV at ff, and the top bench at ss an o_step_mv of -0.49 (commit 6046bbd).
+
+None of this was kept. With the low-threshold input pair that the supply-ripple work needed,
+the degenerated mirror left the pair too little room at ff, and the op-amp went back to its
+first-cut tail, Cc and mirror (see the note on the sampled-noise estimate).

@@ -71,74 +71,59 @@ run against sqrt(kT Ctot)/C34 = 164 uV for a plain switch into Ctot. The hold sw
 | total_est_uv | root-sum-square of cds_uv, array_uv and hold_uv |
 | plain_est_uv | plain sum of both runs |
 
-Run: `signoff sim signoff/meesa.toml noise --corner tt,ss,ff -j 2` (schematic), before the
-circuit changes at commit 9d7de96 (`--out build/run/noise-base`) and after them at 4d0ea99
-(`--out build/run/noise-vleg`).
+The circuit as it stands (the supply work's cascoded bias and low-threshold op-amp pair, the
+two-unit VCM leg with its 80 um capacitor), run
+`signoff sim signoff/meesa.toml noise --corner tt,ss,ff`, schematic, estimate:
 
 | corner | az_uv | transfer_uv | cds_uv | array_uv | hold_uv | total_est_uv | plain_est_uv |
 |---|---|---|---|---|---|---|---|
-| tt, before | 781 | 454 | 838 | 167 | 19.0 | 855 | 919 |
-| ss, before | 650 | 390 | 688 | 154 | 16.8 | 705 | 774 |
-| ff, before | 900 | 503 | 971 | 183 | 23.1 | 988 | 1047 |
-| tt, after | 400 | 241 | 436 | 167 | 19.4 | 467 | 497 |
-| ss, after | 347 | 217 | 371 | 153 | 17.0 | 402 | 437 |
-| ff, after | 465 | 267 | 506 | 183 | 23.5 | 539 | 567 |
+| tt | 754 | 444 | 803 | 166 | 18.7 | 820 | 891 |
+| ss | 619 | 386 | 655 | 154 | 16.9 | 673 | 746 |
+| ff | 893 | 501 | 954 | 181 | 22.4 | 971 | 1040 |
 
-## Changes
+The first circuit read 855, 705 and 988 uV in the same bench.
 
-Each change is one commit. The estimate is total_est_uv from the noise bench at tt, ss and
-ff after the commit. Currents are the top bench's idd_ua at tt, phase margins the loop bench's
-pm_az_deg (autozero is the worse loop throughout), and o_step_mv is the top bench's O at the
-hold's closing against its opening, at ss.
+## What was tried
 
-| commit | change | estimate tt / ss / ff | idd_ua tt | pm_az_deg tt / ss / ff | o_step_mv ss |
-|---|---|---|---|---|---|
-| 9d7de96 | none (bench added) | 855 / 705 / 988 | 6.15 | 69.6 / 70.3 / 70.0 | -0.33 |
-| 666fcc3 | op-amp mirror degenerated, 360 kOhm a side | 649 / 539 / 756 | not rerun | 67.2 / 68.0 / 67.1 | -0.39 |
-| af97cf6 | VCM capacitor 28 to 56 um square | 567 / 482 / 660 | not rerun | not rerun | -0.41 |
-| 6046bbd | tail and Cc doubled, pair 40 um wide, mirror resistors halved | 499 / 426 / 577 | 7.14 | 78.8 / 77.4 / 79.9 | -0.49 |
-| 4d0ea99 | VCM leg at two units into half the resistor, capacitor 80 um square | 467 / 402 / 539 | 7.40 | 78.9 / 77.4 / 80.0 | -0.51 |
+Each change below was first made on the first circuit, one at a time. The estimate is
+total_est_uv at tt, ss and ff after the change, idd_ua the top bench's current at tt, and the
+phase margins the loop bench's autozero figure.
+
+| change | estimate tt / ss / ff | idd_ua tt | pm tt / ss / ff |
+|---|---|---|---|
+| none, first circuit | 855 / 705 / 988 | 6.15 | 69.6 / 70.3 / 70.0 |
+| op-amp mirror degenerated, 360 kOhm a side | 649 / 539 / 756 | not rerun | 67.2 / 68.0 / 67.1 |
+| VCM capacitor 28 to 56 um square | 567 / 482 / 660 | not rerun | not rerun |
+| tail and Cc doubled, pair 40 um wide, mirror resistors halved | 499 / 426 / 577 | 7.14 | 78.8 / 77.4 / 79.9 |
+| VCM leg at two units into half the resistor, capacitor 80 um square | 467 / 402 / 539 | 7.40 | 78.9 / 77.4 / 80.0 |
+
+The supply-ripple work needed a low-threshold input pair, because a standard pair left the
+tail in triode at ss (see the note on the supply-ripple paths). With that pair the op-amp
+changes above no longer fit. The degenerated mirror raises the first stage's output by its
+drop, and the low-threshold pair's source sits lower at ff, so the pair ran out of room there.
+The op-amp bench read 42 dB of gain at the low end of the output range at ff with 180 kOhm a
+side, and 40 dB with the doubled tail and 90 kOhm, against 76 dB without degeneration. A
+doubled tail and Cc without degeneration read 719, 591 and 863 uV for 1 uA more at tt and 67
+dB at the low end at ff. So the op-amp keeps its first-cut tail, Cc and mirror, and only the
+VCM leg was taken: two units, each cascoded from VBPC, into half the resistor, with an 80 um
+capacitor (about 13 pF). VCM then settles 28 us after BIAS_EN at ss, inside the 35 us that
+the warm-up leaves before the first sample.
 
 The mirror was the largest term because the kit's nfet makes about four times the pfet's
 channel noise at the same current (a `.noise` run on single devices at 0.5 uA gave 3.0e-25
 A^2/Hz for the w = 8, l = 2 nfet and 0.8e-25 for the pair's pfet). Resizing it to w = 2, l =
-8 cut its gm by 40 % but its noise power by less than 20 %, so it is degenerated instead.
-The VCM capacitor is limited by start-up. VCM charges from zero through its own source, so
-its start is bound by slewing (C VCM / I). In a copy of the startup bench with a tenth of a
-millivolt as the band, VCM settled 19 us after BIAS_EN at ss with 1.6 pF, 28 us with 6 pF
-and 59 us with 13 pF on one unit, and 28 us with 13 pF on two units into half the resistor.
-
-Other costs, from the schematic: the bias start-up (`signoff sim signoff/meesa.toml startup
---corner tt,ss,ff`) reads 9.8 us at ss, against 9.5 us before. The startup bench still loads
-VBP with 20 units, and with the 24 that the op-amp's larger tail now hangs on VBP a copy of
-it reads 11.2 us. The op-amp bench (`signoff sim signoff/meesa.toml opamp --corner
-tt,ss,ff`) reads an A0 of 94 dB at tt against 83 dB before, but 77 to 80 dB at the 0.3 V and
-1.0 V ends of the output range at tt and ff, against 80 to 85 dB before (about 60 dB at ss,
-before and after). The top bench reads 13.2 clock periods of settling at ss (17.8 before), a
-ripple of 0.43 mV at ss and 0.48 mV at ff, and 9.95 uA at ff against 8.27 uA before. No row
-reads the current at ff, and the 8.27 uA comes from the final ff deck run on the first
-circuit's cells. The tc bench reads 16.9, 18.5 and 16.5 ppm/C and the line bench 0.96, 0.97
-and 1.05 mV at tt, ss and ff. The mc bench (`signoff sim signoff/meesa.toml mc --corner tt
---samples 30`) reads a sigma of 1.52 mV against 1.36 mV in the last CI run. New devices
-change every sample's draws, and the difference is within the spread of a 30-sample sigma
-(about 13 %).
+8 cut its gm by 40 % but its noise power by less than 20 %. The VCM capacitor is limited by
+start-up, because VCM charges from zero through its own source: in a copy of the startup
+bench with a tenth of a millivolt as the band, VCM settled 19 us after BIAS_EN at ss with
+1.6 pF, 28 us with 6 pF and 59 us with 13 pF on one unit, and 28 us with 13 pF on two units.
 
 ## What is left
 
-After the changes the estimate is 467 uV rms at tt and 539 uV at ff, about 1.6 and 1.8 times
-the 0.3 mV budget. In the final runs at tt the groups give, plain and referred to VREF:
-
-| group | autozero | transfer |
-|---|---|---|
-| op-amp second stage and Rz | 213 | 38 |
-| bias core through VBP, xmn1 the largest | 212 | 182 |
-| input pair | 179 | 89 |
-| VCM leg | 147 | 107 |
-| mirror and its resistors | 124 | 63 |
-| core | 119 | 118 |
-
-The second stage and Rz reach X above the autozero loop's unity gain, through az into the
-array, much as a resistor's noise into Ctot would, so more current or Cc does little for them.
-A 13 pF capacitor from VBP to VDD brings the estimate to 431 uV at tt, but VCM then takes
-56 us to settle at ss, so it was not added. Meeting 0.3 mV needs a change of architecture,
-such as an averaging hold after READY, which waits until the specification is built.
+The estimate is 820 uV rms at tt and 971 uV at ff, about 2.7 and 3.2 times the 0.3 mV
+budget. The largest groups on the first circuit's op-amp were the mirror, the second stage
+with Rz (which reach X above the autozero loop's unity gain, through az into the array), the
+bias core through VBP and the input pair. A 13 pF capacitor from VBP to VDD took the
+estimate from 467 to 431 uV at tt on the changed op-amp, but VCM then took 56 us to settle at
+ss, so it was not added. Meeting 0.3 mV needs a balanced degenerated op-amp that keeps its
+room at ff, or a change of architecture such as an averaging hold after READY, which waits
+until the specification is built.
