@@ -82,8 +82,14 @@ the open-items list (``signoff/pending``).
      - serious
      - EN low clears every sequencer flop at once; BIAS_EN and CLEAR come from the
        sequencer; EN's rise passes a two-flop synchroniser.
-     - Pending: the sequencer bench with EN pulses of 0.3, 1 and 3 periods in every
-       phase, and a top run at ss with EN low for one period at P4.
+     - ``benches/pulse.sp`` (CI, ss): EN low for one period from 7 us into each
+       phase, from the running reference, so in P4 it falls while the hold is
+       closed. Rows ``pulse_ready_fall``, ``pulse_ready_error`` and ``pulse_vref``:
+       READY falls 0.7 ns after EN in every phase and rises again 15.3 periods
+       after EN returns, with VREF within 0.16 mV of its final value
+       (``signoff sim signoff/meesa.toml pulse --corner ss --at
+       phase=1,2,3,4,5``, schematic). Pending: the sequencer bench with pulses of
+       0.3, 1 and 3 periods in every phase.
    * - R8
      - The op-amp's noise frozen on X when az opens reaches VREF times Ctot/C34,
        about 0.6 mV rms with a 1.5 pF Cc.
@@ -92,8 +98,8 @@ the open-items list (``signoff/pending``).
        5 pF and is now 2.6 pF, because 5 pF left O 3 mV short at ss when the hold
        closed (op-amp Miller capacitor note); the estimate must show whether the
        architecture's 0.3 mV rms budget still holds.
-     - Pending with the datasheet: ``.noise`` on the op-amp in autozero,
-       integrated, times Ctot/C34, plus kT/C, labelled an estimate.
+     - ``benches/noise.sp`` (``make noise``, outside the rows): the estimate
+       with each term at tt, ss and ff. See R19 for the figures.
    * - R9
      - A stopped clock at ff, 85 C leaves READY high on a drooping VREF.
      - lesser
@@ -126,3 +132,100 @@ the open-items list (``signoff/pending``).
        signoff/meesa.toml loop``, schematic).
 
 R11 came from a second reading of the plan, after the first circuit was planned.
+
+Review of the first circuit
+---------------------------
+
+The first circuit, with all three corners met, was reviewed by running and reading it.
+R12 and R13 were found in the top bench, R14 to R19 by reading the circuit and the plan
+for the next work. Figures below come from the schematic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R12
+     - ss, top bench from EN: cycle 1 samples while the bias and VCM are still
+       settling and az has been closed for only 10 us, so the first update holds
+       0.059 V. The second starts 0.54 V from O, does not settle in its window, and
+       VREF holds 0.634 V while READY is high from 135 us.
+     - serious
+     - BIAS_EN rises after the synchroniser and P1 is held for two extra periods, so
+       the first sample is taken 35 us after BIAS_EN with az closed for 30 us. READY
+       waits for the second update, the first starting from the cleared output
+       (note on READY in the first cycle).
+     - Own row ``ready_error`` (at most 6 mV, every corner, CI): the largest
+       |VREF - final| while READY is asserted, 0.32, 0.17 and 0.48 mV at tt, ss and
+       ff; the first update lands 44 mV high at ss and the second within 0.1 mV.
+       Settling 15.2 periods at ss. The ramp and pulse rows of R14 and R7.
+   * - R13
+     - tt, 20 mV peak on VDD at 10 kHz moves VREF by 2.35 mV peak to peak. The
+       constant-gm current followed VDD by 13 %/V (the pair's drain on VBP), moving
+       VCM and the source currents; at ss the op-amp's tail ran in triode with
+       55 mV across it, so its offset followed VDD.
+     - serious
+     - Low-threshold cascodes on the bias pair with a 400 kOhm level shift, the VCM
+       leg cascoded from VBPC, and a low-threshold 40/8 input pair in the op-amp
+       (note on the supply-ripple paths).
+     - ``benches/supply.sp``, own row ``supply_ripple`` (at most 2 mV at every
+       corner, 10 and 12.5 kHz, CI): 0.069/0.087, 0.133/0.181 and 0.043/0.066 mV at
+       tt, ss and ff (``signoff sim signoff/meesa.toml supply``, schematic). The
+       stretch row holds the 0.5 mV aim at tt. 1 and 50 kHz are in the sweep (R18).
+   * - R14
+     - With EN high while VDD ramps, the flops come up in any state: READY can start
+       high with VREF at 0 V and BIAS_EN high, so the bias start-up node is never
+       precharged. From forced flop states at ss, READY was high from 29 us and the
+       bias never started (VREF 0.121 V after 400 us).
+     - serious
+     - A power-on reset block (``spice/meesa_por.sp``, 10 to 32 nA) releases at 1.29
+       to 1.48 V after a delay, and its POR_N is ANDed with EN inside the sequencer,
+       so every flop is reset and BIAS_EN held low until the supply is up (notes on
+       power-up with EN high and on the power-on reset).
+     - ``benches/ramp.sp``, own rows ``ramp_ready_error`` and ``ramp_vref`` at ss
+       and ff, from zero and from forced flop states (CI): 0.26 and 0.48 mV,
+       VREF 0.5988 and 0.5987 V. ``benches/por.sp``, own rows ``por_release`` (1.2
+       to 1.55 V) and ``por_current`` (at most 50 nA) at every corner (CI). The
+       Icarus case with EN high from time 0 is pending with the sequencer bench.
+   * - R15
+     - Couplings to X act as capacitors of the ratio once the core is drawn.
+     - serious
+     - Not built yet: the drawn core.
+     - Pending with the core layout.
+   * - R16
+     - Faults stop reaching what is simulated once the core is drawn.
+     - serious
+     - Not built yet: the drawn core.
+     - Pending with the core layout.
+   * - R17
+     - A static model cannot judge READY or a clock sweep.
+     - serious
+     - The model is not built yet. READY is shown on transistors from every start
+       (R12, R14, R7), and the top bench was run at ss with 120 and 200 kHz clocks
+       to bound the model's clock sweep.
+     - The crossings note (clock runs, outside CI). The model's dynamic terms are
+       pending with the model.
+   * - R18
+     - At multiples of 16.67 kHz every update sees the same ripple phase and the
+       path cancels; 1 kHz needs more than 1 ms of simulation a corner.
+     - moderate
+     - CI runs 10 and 12.5 kHz, where the path peaks, one update for each distinct
+       ripple phase after the first. ``make ripple-sweep`` records 1 to 100 kHz at
+       tt with the synchronous points labelled, outside CI.
+     - ``supply_ripple`` row (CI); ``doc/ripple-sweep.csv`` from ``make
+       ripple-sweep`` (schematic, before the VCM leg took two units).
+   * - R19
+     - tt, sampled noise of the op-amp and VCM in autozero, frozen on X and
+       multiplied by Ctot/C34: estimated 855 uV rms at VREF on the first circuit,
+       against the plan's 0.3 mV budget.
+     - moderate
+     - VCM's leg at two cascoded units into half the resistor with an 80 um
+       capacitor. The op-amp changes that halved the estimate did not fit beside the
+       low-threshold pair of R13 (note on the sampled-noise estimate). The rest
+       needs an architecture change, which waits until the specification is built.
+     - ``benches/noise.sp`` (``make noise``, outside the rows), an estimate:
+       820, 673 and 971 uV rms at tt, ss and ff. Open, on the open-items list.

@@ -41,7 +41,7 @@ Fix: a low-threshold input pair (`pfet_01v8_lvt`), which leaves 0.47 V across th
 
 ## Sampled noise
 
-The op-amp's noise on X in autozero, `.noise` from 5 kHz up on the loop deck's autozero state, was 153.0 uV rms at tt and 124.3 uV at ss before. The new input pair raised it at ss, so VCM's capacitor grew from 28 x 28 to 44 x 44 um (about 3.9 pF). With both changes it reads 146.8 uV at tt and 120.9 uV at ss. This is a hand run, not a bench, and gives no sampled-noise estimate by itself.
+The op-amp's noise on X in autozero, `.noise` from 5 kHz up on the loop deck's autozero state, was 153.0 uV rms at tt and 124.3 uV at ss before. The new input pair raised it at ss, so VCM's capacitor grew from 28 x 28 to 44 x 44 um (about 3.9 pF). With both changes it reads 146.8 uV at tt and 120.9 uV at ss. This is a hand run, not a bench, and gives no sampled-noise estimate by itself. The design as merged takes the noise work's VCM leg instead, two units each cascoded from VBPC as here, into half the resistor, with an 80 um capacitor (note on the sampled-noise estimate). The supply bench then read 0.069 and 0.087 mV at tt, 0.133 and 0.181 mV at ss and 0.043 and 0.066 mV at ff (`signoff sim signoff/meesa.toml supply --corner tt,ss,ff`, schematic).
 
 ## What is left
 
