@@ -27,8 +27,8 @@ module meesa_seq (
 
     localparam logic [2:0] P1 = 3'd0, P2 = 3'd1, P3A = 3'd2, P3B = 3'd3, P4 = 3'd4, P5 = 3'd5;
 
-    // Extra P1 periods before the first sample: the bias, VCM and the autozero
-    // loop need about 25 us at ss, -40 C to settle from BIAS_EN.
+    // Extra P1 periods before the first sample, which then comes 35 us after
+    // BIAS_EN. VCM alone needs 28 us to settle at ss, -40 C.
     localparam logic [1:0] WARM_PERIODS = 2'd2;
 
     logic       enable;
@@ -76,7 +76,7 @@ module meesa_seq (
                 warm <= warm + 2'd1;
 
             // Saturates at two complete cycles. The first hold update starts from
-            // the cleared output, 0.6 V from O, and can end some 6 % off at ss;
+            // the cleared output, 0.6 V from O, and can end about 7 % off at ss;
             // the second starts near O and settles, so READY waits for it.
             if (run && count == P5 && !cycles[1])
                 cycles <= cycles + 2'd1;

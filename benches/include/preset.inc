@@ -38,6 +38,11 @@ RTICKB tickb 0 1meg
 * preset hold voltage
 .ic v(vref)=0.6
 
+* power-on reset released, as long after power-up
+* Without these the operating point failed at -40 C, ngspice fell back to a
+* transient one that ramps the supplies, and the reset fired and cleared the preset.
+.ic v(xtop.por_n)={vdd} v(xtop.xpor.rst)=0 v(xtop.xpor.dly)={vdd}
+
 * bias operating point guesses, so the solution is the running one and not the
 * constant-gm loop's zero-current state
 .nodeset v(xtop.vbp)={vdd-1.2} v(xtop.vbpc)={vdd-1.46} v(xtop.vcm)=0.43 v(xtop.xbias.na)=0.55
