@@ -187,8 +187,8 @@ for the next work. Figures below come from the schematic.
        so every flop is reset and BIAS_EN held low until the supply is up (notes on
        power-up with EN high and on the power-on reset).
      - ``benches/ramp.sp``, own rows ``ramp_ready_error`` and ``ramp_vref`` at ss
-       and ff, from zero and from forced flop states (CI): 0.26 and 0.48 mV,
-       VREF 0.5988 and 0.5987 V. ``benches/por.sp``, own rows ``por_release`` (1.2
+       and ff, from zero and from forced flop states (CI): at most 0.18 and
+       0.49 mV, VREF 0.5990 and 0.5975 V. ``benches/por.sp``, own rows ``por_release`` (1.2
        to 1.55 V) and ``por_current`` (at most 50 nA) at every corner (CI). The
        Icarus case with EN high from time 0 is pending with the sequencer bench.
    * - R15

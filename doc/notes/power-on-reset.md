@@ -2,7 +2,7 @@
 
 The power-on reset block (`spice/meesa_por.sp`) holds POR_N low until VDD is near its
 specified range, so that the sequencer starts from reset even when EN is already high at
-power-up. The integrator ANDs POR_N with EN in the sequencer. While POR_N is low, every
+power-up. The sequencer ANDs POR_N with EN. While POR_N is low, every
 flop is reset, BIAS_EN is low and VREF is cleared.
 
 | port | direction | function |
@@ -112,7 +112,7 @@ DLY and no capacitor on B.
 and l=20 fail the BSIM parameter check at ss ("Pclm is not positive", bin 41), and the run
 is void. The block uses l=15 units.
 
-## For the integrator
+## Use in the reference
 
 - POR_N is an ordinary CMOS output (pfet w=1 l=0.5, lvt nfet w=0.42 l=0.5) with 18 fF of
   its own on the node. It expects one hd gate input.
@@ -126,4 +126,4 @@ is void. The block uses l=15 units.
   block's area.
 - The start-up capacitor kicks the reference on every rising VDD edge. Steps between
   1.62 and 1.98 V in 1 us and in 100 ns, and 20 mV of ripple at 10 kHz, left POR_N above
-  0.997 x VDD at the five corners of the table (exploration deck `b_steps.sp`).
+  0.997 x VDD at the five corners of the table (a hand-run exploration deck, not kept).
