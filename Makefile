@@ -60,10 +60,11 @@ supply: seq
 # the same ripple phase, so they read near zero whatever the path.
 RIPPLE_HZ := 1000,2000,3000,5000,7000,8333.3333,10000,12500,15000,16666.667,20000,25000,30000,33333.333,40000,50000,60000,66666.667,75000,83333.333,90000,100000
 RIPPLE_RUNS := build/run/ripple-sweep
+JOBS ?= 2
 
 ripple-sweep: seq
-	signoff sim $(CONFIG) supply --corner tt --at ripple_hz=$(RIPPLE_HZ) -j 2 --out $(RIPPLE_RUNS)
-	python3 benches/ripple_sweep.py $(RIPPLE_RUNS) "make ripple-sweep (signoff sim $(CONFIG) supply --corner tt --at ripple_hz=$(RIPPLE_HZ) -j 2)" doc/ripple-sweep.csv
+	signoff sim $(CONFIG) supply --corner tt --at ripple_hz=$(RIPPLE_HZ) -j $(JOBS) --out $(RIPPLE_RUNS)
+	python3 benches/ripple_sweep.py $(RIPPLE_RUNS) "make ripple-sweep (signoff sim $(CONFIG) supply --corner tt --at ripple_hz=$(RIPPLE_HZ))" doc/ripple-sweep.csv
 
 # sampled-noise estimate for the datasheet
 noise:
