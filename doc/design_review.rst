@@ -217,7 +217,8 @@ for the next work. Figures below come from the schematic.
        ripple phase after the first. ``make ripple-sweep`` records 1 to 100 kHz at
        tt with the synchronous points labelled, outside CI.
      - ``supply_ripple`` row (CI); ``doc/ripple-sweep.csv`` from ``make
-       ripple-sweep`` (schematic, before the VCM leg took two units).
+       ripple-sweep`` (schematic): under 0.1 mV to 12.5 kHz, 0.38 mV at
+       most, at 90 kHz.
    * - R19
      - tt, sampled noise of the op-amp and VCM in autozero, frozen on X and
        multiplied by Ctot/C34: estimated 855 uV rms at VREF on the first circuit,
