@@ -48,14 +48,6 @@ let supply = @vdd[dc]
 * az opens at P2 fall, the hold at P5 fall
 let interval = 40e-6
 
-* gain from VCM to VREF in transfer
-ac dec 10 100 10k
-meas ac ratio_db find vdb(vref) at=1k
-let ratio = 10^(ratio_db/20)
-alter ekx gain=$&ratio
-set ratio = $&ratio
-
-* transfer, VREF at the hold's opening
 * the bias must be running, not in its zero-current state
 op
 let vcm_transfer = v(vcm)
@@ -64,6 +56,15 @@ if vcm_transfer < 0.2
   echo "noise: the bias sits in its zero-current state"
   quit 1
 end
+
+* gain from VCM to VREF in transfer
+ac dec 10 100 10k
+meas ac ratio_db find vdb(vref) at=1k
+let ratio = 10^(ratio_db/20)
+alter ekx gain=$&ratio
+set ratio = $&ratio
+
+* transfer, VREF at the hold's opening
 noise v(vref) vprobe dec 20 1 10g 1
 
 * autozero, with az, e2, g34 and hi closed
