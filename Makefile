@@ -21,9 +21,10 @@ $(SEQ): rtl/meesa_seq.sv rtl/synth.tcl rtl/json2spice.py
 	HD_LIB=$(HD_LIB) OUT_DIR=build/rtl TMPDIR=/tmp yosys -q -l build/rtl/synth.log -c rtl/synth.tcl
 	python3 rtl/json2spice.py build/rtl/meesa_seq.json $(HD_SPICE) $@
 
-# capacitor array, regenerated from its counts
+# capacitor array and source units, regenerated from the counts in spice/meesa_units.py
 caps:
 	python3 spice/meesa_caps.py > spice/meesa_caps.sp
+	python3 spice/meesa_sources.py > spice/meesa_sources.sp
 
 # whole reference from enable at one corner and temperature
 sim: seq

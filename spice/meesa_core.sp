@@ -4,26 +4,8 @@
 * reference pnp
 xq VSS VSS E sky130_fd_pr__pnp_05v5_W3p40L3p40
 
-* unit 0, always on E
-* Same unit and cascode as the bias block's mirror, 0.25 uA at tt.
-xunit0 SRC0 VBP VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=8 as=1.16 ad=1.16 ps=8.58 pd=8.58
-xcasc0 E VBPC SRC0 VDD sky130_fd_pr__pfet_01v8 w=4 l=1 as=1.16 ad=1.16 ps=8.58 pd=8.58
-
-* units 1 to 7, steered together
-xunit1 SRC1 VBP VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=8 as=1.16 ad=1.16 ps=8.58 pd=8.58
-xcasc1 STEER VBPC SRC1 VDD sky130_fd_pr__pfet_01v8 w=4 l=1 as=1.16 ad=1.16 ps=8.58 pd=8.58
-xunit2 SRC2 VBP VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=8 as=1.16 ad=1.16 ps=8.58 pd=8.58
-xcasc2 STEER VBPC SRC2 VDD sky130_fd_pr__pfet_01v8 w=4 l=1 as=1.16 ad=1.16 ps=8.58 pd=8.58
-xunit3 SRC3 VBP VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=8 as=1.16 ad=1.16 ps=8.58 pd=8.58
-xcasc3 STEER VBPC SRC3 VDD sky130_fd_pr__pfet_01v8 w=4 l=1 as=1.16 ad=1.16 ps=8.58 pd=8.58
-xunit4 SRC4 VBP VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=8 as=1.16 ad=1.16 ps=8.58 pd=8.58
-xcasc4 STEER VBPC SRC4 VDD sky130_fd_pr__pfet_01v8 w=4 l=1 as=1.16 ad=1.16 ps=8.58 pd=8.58
-xunit5 SRC5 VBP VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=8 as=1.16 ad=1.16 ps=8.58 pd=8.58
-xcasc5 STEER VBPC SRC5 VDD sky130_fd_pr__pfet_01v8 w=4 l=1 as=1.16 ad=1.16 ps=8.58 pd=8.58
-xunit6 SRC6 VBP VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=8 as=1.16 ad=1.16 ps=8.58 pd=8.58
-xcasc6 STEER VBPC SRC6 VDD sky130_fd_pr__pfet_01v8 w=4 l=1 as=1.16 ad=1.16 ps=8.58 pd=8.58
-xunit7 SRC7 VBP VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=8 as=1.16 ad=1.16 ps=8.58 pd=8.58
-xcasc7 STEER VBPC SRC7 VDD sky130_fd_pr__pfet_01v8 w=4 l=1 as=1.16 ad=1.16 ps=8.58 pd=8.58
+* source units, one fixed on E and the steered ones, typed by spice/meesa_sources.py
+xsrc VDD VBP VBPC E STEER meesa_sources
 
 * steering pair
 * Twice the bottom-plate width, because it carries 1.75 uA: under 50 kOhm, so under 90 mV.
