@@ -3,13 +3,15 @@
 CORNER ?= tt
 TEMP ?= 27
 CONFIG := signoff/meesa.toml
+CORE_CONFIG := signoff/core.toml
+LAYOUT := build/layout/meesa_core.gds
 CROSSINGS := signoff/crossings/meesa-crossings.toml
 BLOCK_BENCHES := switch opamp loop startup pnp top
 HD_SPICE := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 HD_LIB := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
 SEQ := build/rtl/meesa_seq.sp
 
-.PHONY: all seq caps sim tc line mc loop startup ramp pulse supply ripple-sweep noise opamp pnp switch crossings check test unit pending core drc lvs pex model sweep clean
+.PHONY: all seq caps core drc lvs pex layout-plot sim tc line mc loop startup ramp pulse supply ripple-sweep noise opamp pnp switch crossings check test unit pending model sweep clean
 
 all: seq
 
@@ -25,6 +27,27 @@ $(SEQ): rtl/meesa_seq.sv rtl/synth.tcl rtl/json2spice.py
 caps:
 	python3 spice/meesa_caps.py > spice/meesa_caps.sp
 	python3 spice/meesa_sources.py > spice/meesa_sources.sp
+
+# drawn core, from the script and the unit counts; redrawn every time, because a planted
+# fault's patch may touch any of its sources
+core:
+	@mkdir -p build/layout
+	$(PYTHON_EXE) layout/meesa_core.py $(LAYOUT)
+
+drc: core
+	signoff run $(CORE_CONFIG) --only drc
+
+lvs: core
+	signoff run $(CORE_CONFIG) --only lvs
+
+# whole reference on the extracted core at one corner
+pex: core seq
+	signoff extract $(CORE_CONFIG) meesa_core
+	signoff sim $(CONFIG) top --corner $(CORNER) --out build/run/pex
+
+# layout picture for the datasheet
+layout-plot: core
+	$(PYTHON_EXE) layout/plot.py $(LAYOUT) doc/core-layout.png
 
 # whole reference from enable at one corner and temperature
 sim: seq
@@ -68,8 +91,10 @@ ripple-sweep: seq
 	python3 benches/ripple_sweep.py $(RIPPLE_RUNS) "make ripple-sweep (signoff sim $(CONFIG) supply --corner tt --at ripple_hz=$(RIPPLE_HZ))" doc/ripple-sweep.csv
 
 # sampled-noise estimate for the datasheet
+# on the schematic, because its sums name the core's devices one by one
+UNIT_COUNTS = $(shell python3 -c 'import sys; sys.path.insert(0, "spice"); import meesa_units as u; print("--at c1_units=%d --at c2_units=%d --at c34_units=%d" % (u.C1, u.C2, u.C3 + u.C4))')
 noise:
-	signoff sim $(CONFIG) noise --corner tt,ss,ff
+	signoff sim $(CONFIG) noise --corner tt,ss,ff --schematic $(UNIT_COUNTS)
 
 # block benches, outside sign-off
 opamp pnp switch:
@@ -83,7 +108,7 @@ crossings: seq
 	signoff sim $(CROSSINGS) $(BLOCK_BENCHES) --corner ss_passives_low,ff_passives_high --out build/crossings/passives
 
 # every configuration in signoff/, whole
-check: seq
+check: seq core
 	@status=0; for config in $$(ls signoff/*.toml | grep -v '\.limits\.toml$$'); do \
 		signoff run $$config || status=1; \
 	done; exit $$status
@@ -96,9 +121,9 @@ pending:
 	@cat signoff/pending
 
 # CI's command: open items first, so they print even when sign-off fails
-test: seq unit pending check
+test: seq core unit pending check
 
-core drc lvs pex model sweep:
+model sweep:
 	@echo "make $@: not built yet; see signoff/pending" >&2
 	@exit 1
 

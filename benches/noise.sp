@@ -3,8 +3,6 @@ MEESA sampled-noise estimate at VREF from .noise, autozero and transfer
 * are silent in transient, so each sampling instant is a .noise run in the static
 * configuration that holds there, and the spectra are combined below.
 
-.param c1_units=204 c2_units=21 c34_units=43
-
 VDD vdd 0 {vdd}
 XBIAS vdd 0 vdd vbp vbpc vcm meesa_bias
 VPROBE inp vcm dc 0 ac 1
@@ -24,7 +22,7 @@ RDC o x 1T noisy=0
 
 * charge frozen on X when az opens, referred to VREF
 * Ctot/C34 (the gain of EKX) is read from the transfer's AC run. The unit counts
-* repeat those of spice/meesa_caps.py.
+* c1_units, c2_units and c34_units come from make noise, which reads spice/meesa_units.py.
 EKX xsense 0 x 0 1
 BQ q 0 v = v(xsense) - {c1_units/c34_units}*v(xcore.e) - {c2_units/c34_units}*v(xcore.c2l) - v(xcore.c34f)
 
@@ -95,7 +93,7 @@ noise v(q) vprobe dec 20 1 10g 1
 foreach run noise1 noise3
   setplot $run
   let core = 0*frequency
-  foreach device xunit0 xunit1 xunit2 xunit3 xunit4 xunit5 xunit6 xunit7 xcasc0 xcasc1 xcasc2 xcasc3 xcasc4 xcasc5 xcasc6 xcasc7 xkeep
+  foreach device xsrc.xunit0 xsrc.xunit1 xsrc.xunit2 xsrc.xunit3 xsrc.xunit4 xsrc.xunit5 xsrc.xunit6 xsrc.xunit7 xsrc.xcasc0 xsrc.xcasc1 xsrc.xcasc2 xsrc.xcasc3 xsrc.xcasc4 xsrc.xcasc5 xsrc.xcasc6 xsrc.xcasc7 xkeep
     let core = core + onoise.m.xcore.{$device}.msky130_fd_pr__pfet_01v8^2
   end
   foreach switch xaz xe2 xg2 xg34 xo34 xto_e xto_dump
