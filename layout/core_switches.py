@@ -1,0 +1,294 @@
+"""Switch block of the MEESA core: the seven transmission gates under the capacitor array."""
+
+import sys
+
+import klayout.db as db
+
+import prim
+
+# name, left and right terminal, nfet gate, pfet gate, nfet and pfet width (every length 0.5)
+SWITCHES = [
+    ("az", "X", "O", "AZ", "AZB", 0.6, 0.42),
+    ("o34", "O", "C34F", "O34", "O34B", 1, 1),
+    ("g34", "C34F", "VSS", "G34", "G34B", 1, 1),
+    ("g2", "VSS", "C2L", "G2", "G2B", 1, 1),
+    ("e2", "C2L", "E", "E2", "E2B", 1, 1),
+    ("to_e", "E", "STEER", "HI", "HIB", 2, 2),
+    ("to_dump", "STEER", "DUMP", "HIB", "HI", 2, 2),
+]
+LENGTH = 0.5
+
+# columns: az alone on the left, then the others at a fixed pitch
+AZ_X = 0.5
+O34_X = 4.56
+PITCH = 2.2
+# a column's pfet gate line runs down this far right of its nfet gate line
+GATE_OFFSET = 1.1
+# the az pfet gate line sits 2 um clear of the X strap
+AZB_OFFSET = 1.86
+
+# rows
+NFET_Y = 2.6
+PFET_Y = 5.7
+PTAP_Y = (1.0, 1.41)
+NTAP_Y = (8.05, 8.46)
+NWELL_Y = (5.0, 8.65)
+BRIDGE_Y = (9.15, 9.45)
+TOP = 11.6
+PIN = 0.6
+
+
+class Offset:
+    """A Draw seen through a shift, which also keeps the bounding box of what it drew."""
+
+    def __init__(self, d, dx, dy):
+        self.d, self.dx, self.dy = d, dx, dy
+        self.box = None
+
+    def rect(self, layer, x0, y0, x1, y1):
+        x0, x1 = sorted((x0, x1))
+        y0, y1 = sorted((y0, y1))
+        self.d.rect(layer, x0 + self.dx, y0 + self.dy, x1 + self.dx, y1 + self.dy)
+        box = (x0, y0, x1, y1)
+        if self.box is None:
+            self.box = box
+        else:
+            self.box = (min(self.box[0], x0), min(self.box[1], y0), max(self.box[2], x1), max(self.box[3], y1))
+
+    def cuts(self, layer, x0, y0, x1, y1, size, space):
+        box = self.d.cuts(layer, x0 + self.dx, y0 + self.dy, x1 + self.dx, y1 + self.dy, size, space)
+        return (box[0] - self.dx, box[1] - self.dy, box[2] - self.dx, box[3] - self.dy)
+
+    def label(self, layer, text, x, y):
+        self.d.label(layer, text, x + self.dx, y + self.dy)
+
+    def absolute(self, box):
+        return (round(box[0] + self.dx, 3), round(box[1] + self.dy, 3),
+                round(box[2] + self.dx, 3), round(box[3] + self.dy, 3))
+
+
+def fet_head_down(d, x, y, w, l, kind):
+    """prim.fet mirrored in y: the contacted poly head sits below the diffusion."""
+    sd = 0.29
+    gx0, gx1 = x + sd, x + sd + l
+    x1 = gx1 + sd
+    d.rect("diff", x, y, x1, y + w)
+    d.rect("nsdm" if kind == "n" else "psdm", x - 0.125, y - 0.125, x1 + 0.125, y + w + 0.125)
+    gc = (gx0 + gx1) / 2
+    head_y1 = y - 0.25
+    d.rect("poly", gx0, head_y1 - 0.17 - 0.08, gx1, y + w + 0.13)
+    d.rect("poly", gc - 0.165, head_y1 - 0.17 - 0.08, gc + 0.165, y)
+    d.rect("licon", gc - 0.085, head_y1 - 0.17, gc + 0.085, head_y1)
+    d.rect("npc", gc - 0.185, head_y1 - 0.27, gc + 0.185, head_y1 + 0.1)
+    gate = (gc - 0.165, head_y1 - 0.25, gc + 0.165, head_y1 + 0.08)
+    d.rect("li", *gate)
+    if kind == "plvt":
+        d.rect("lvtn", gx0 - 0.18, y - 0.18, gx1 + 0.18, y + w + 0.18)
+    contacts = []
+    for cx0, grow_left in ((x + 0.06, True), (gx1 + 0.055, False)):
+        cy0, cy1 = y + 0.06, y + w - 0.06
+        _, ly0, _, ly1 = d.cuts("licon", cx0, cy0, cx0 + 0.17, cy1, 0.17, 0.17)
+        box = (cx0 - 0.08 if grow_left else cx0, ly0 - 0.08, cx0 + 0.17 + (0 if grow_left else 0.08), ly1 + 0.08)
+        d.rect("li", *box)
+        contacts.append(box)
+    return contacts[0], contacts[1], gate
+
+
+def contact_column(contact, left):
+    """The licon column under a contact's li box."""
+    x0, y0, x1, y1 = contact
+    cx0 = x0 + 0.08 if left else x0
+    return cx0, y0 + 0.08, cx0 + 0.17, y1 - 0.08
+
+
+def strap(d, contacts, left, y0, y1):
+    """Vertical met1 over the licon columns of the given contacts, from y0 to y1, with mcons."""
+    cx0, _, cx1, _ = contact_column(contacts[0], left)
+    for contact in contacts:
+        _, ly0, _, ly1 = contact_column(contact, left)
+        d.cuts("mcon", cx0, ly0, cx1, ly1, 0.17, 0.19)
+    d.rect("m1", cx0 - 0.03, y0, cx1 + 0.03, y1)
+    return cx0 - 0.03, cx1 + 0.03
+
+
+def head_centre(gate):
+    """Centre of the licon in a gate head's li box."""
+    return (gate[0] + gate[2]) / 2, round((gate[1] + 0.25 - 0.085) / 0.005) * 0.005
+
+
+def gate_via(d, x, y):
+    """mcon and via on gate li at (x, y), under met1 and met2 pads."""
+    d.rect("mcon", x - 0.085, y - 0.085, x + 0.085, y + 0.085)
+    d.rect("via", x - 0.075, y - 0.075, x + 0.075, y + 0.075)
+    for layer in ("m1", "m2"):
+        d.rect(layer, x - 0.13, y - 0.18, x + 0.13, y + 0.18)
+
+
+def m1_m2(d, x, y):
+    """Via between met1 and met2 with both pads, centred on (x, y)."""
+    d.rect("via", x - 0.075, y - 0.075, x + 0.075, y + 0.075)
+    for layer in ("m1", "m2"):
+        d.rect(layer, x - 0.13, y - 0.18, x + 0.13, y + 0.18)
+
+
+def draw_switches(d, x0, y0, label=True):
+    o = Offset(d, x0, y0)
+    pins = {}
+
+    def pin(net, layer, box):
+        o.rect(layer, *box)
+        pins.setdefault(net, []).append((layer, o.absolute(box)))
+        if label:
+            o.label(layer, net, (box[0] + box[2]) / 2, (box[1] + box[3]) / 2)
+
+    def bottom_pin(net, x):
+        pin(net, "m2", (x - 0.25, 0, x + 0.25, PIN))
+
+    def top_pin(net, x, layer="m2"):
+        pin(net, layer, (x - 0.25, TOP - PIN, x + 0.25, TOP))
+
+    # devices
+    columns = []
+    for index, (_, left, right, on, onb, nw, pw) in enumerate(SWITCHES):
+        x = AZ_X if index == 0 else O34_X + (index - 1) * PITCH
+        nleft, nright, ngate = fet_head_down(o, x, NFET_Y, nw, LENGTH, "n")
+        pleft, pright, pgate = fet_head_down(o, x, PFET_Y, pw, LENGTH, "plvt")
+        columns.append(dict(left=left, right=right, on=on, onb=onb,
+                            nleft=nleft, nright=nright, ngate=ngate,
+                            pleft=pleft, pright=pright, pgate=pgate))
+
+    # wells and taps
+    o.rect("nwell", 0, NWELL_Y[0], 20.7, NWELL_Y[1])
+    ntap = prim.tap(o, 2.9, NTAP_Y[0], 20.4, NTAP_Y[1], "n")
+    ptap = prim.tap(o, 0.3, PTAP_Y[0], 19.2, PTAP_Y[1], "p")
+
+    # source and drain straps
+    straps = {}
+    for column in columns:
+        for side, net in (("left", column["left"]), ("right", column["right"])):
+            if net == "O" and column is columns[0]:
+                continue
+            is_left = side == "left"
+            nfet, pfet = column["n" + side], column["p" + side]
+            low, high = nfet[1] + 0.02, pfet[3] - 0.02
+            if net == "VSS":
+                low = ptap[1]
+            elif net == "O":
+                low = 1.12
+            elif net == "X":
+                high = 10.2
+            else:
+                high = BRIDGE_Y[1]
+            sx0, sx1 = strap(o, [nfet, pfet], is_left, low, high)
+            straps.setdefault(net, []).append((sx0, sx1))
+            if net == "VSS":
+                _, ly0, _, ly1 = ptap
+                o.cuts("mcon", sx0 + 0.03, ly0, sx1 - 0.03, ly1, 0.17, 0.19)
+
+    # az's O side over to the o34 strap in li, with met1 only where it is 2 um clear of X
+    az, o34 = columns[0], columns[1]
+    x_edge = straps["X"][0][1]
+    for row in ("n", "p"):
+        contact = az[row + "right"]
+        o.rect("li", contact[0], contact[1], o34[row + "left"][2], contact[3])
+        o.rect("m1", x_edge + 2.05, contact[1], straps["O"][0][1], contact[3])
+        o.cuts("mcon", x_edge + 2.11, contact[1] + 0.08, straps["O"][0][0] - 0.19, contact[3] - 0.08, 0.17, 0.19)
+
+    # X up to met4 at the top-left corner
+    xs0 = straps["X"][0][0] - 0.05
+    prim.via_stack(o, xs0, 9.6, xs0 + 0.6, 10.2, "m1", "m4")
+    pin("X", "m4", (xs0, 9.6, xs0 + 0.6, TOP))
+
+    # shared nets bridged above the nwell and brought up on met2
+    top_x = {}
+    for net in ("C34F", "C2L", "E", "STEER", "DUMP"):
+        spans = straps[net]
+        bx0, bx1 = min(s[0] for s in spans), max(s[1] for s in spans)
+        o.rect("m1", bx0, BRIDGE_Y[0], bx1, BRIDGE_Y[1])
+        x = round((bx0 + bx1) / 2 / 0.005) * 0.005
+        m1_m2(o, x, sum(BRIDGE_Y) / 2)
+        top_x[net] = x
+    for net in ("C34F", "E", "STEER", "DUMP"):
+        x = top_x[net]
+        o.rect("m2", x - 0.1, BRIDGE_Y[0], x + 0.1, TOP)
+        top_pin(net, x)
+
+    # C2L crosses over C34F on met3 so that the pins keep their order
+    c2l_pin = xs0 + 0.6 + 2.12 + 0.25
+    x = top_x["C2L"]
+    o.rect("m2", x - 0.1, BRIDGE_Y[0], x + 0.1, 10.4)
+    prim.via_stack(o, x - 0.25, 9.9, x + 0.25, 10.4, "m2", "m3")
+    prim.via_stack(o, c2l_pin - 0.25, 9.9, c2l_pin + 0.25, 10.4, "m2", "m3")
+    o.rect("m3", c2l_pin - 0.25, 9.975, x + 0.25, 10.325)
+    o.rect("m2", c2l_pin - 0.25, 9.9, c2l_pin + 0.25, TOP)
+    top_pin("C2L", c2l_pin)
+
+    # gate lines down to the bottom edge
+    lines = {}
+    for index, column in enumerate(columns):
+        nx, ny = head_centre(column["ngate"])
+        px, py = head_centre(column["pgate"])
+        gate_via(o, nx, ny)
+        if index == 0:
+            # AZB runs off its head in li and rises to metal only 2 um clear of X
+            down = px + AZB_OFFSET
+            gate = column["pgate"]
+            o.rect("li", gate[0], gate[1], down + 0.165, gate[3])
+            gate_via(o, down, py)
+        else:
+            down = px + GATE_OFFSET
+            gate_via(o, px, py)
+            o.rect("m2", px - 0.13, py - 0.18, down + 0.1, py + 0.18)
+        lines[column["on"]] = lines.get(column["on"], []) + [(nx, ny)]
+        lines[column["onb"]] = lines.get(column["onb"], []) + [(down, py)]
+
+    # HI and HIB each drive both steering gates: HIB joins on met2, HI on met1 under it
+    hi_e, hi_dump = lines["HI"]
+    hib_e, hib_dump = lines["HIB"]
+    hib_y = 1.7
+    o.rect("m2", hib_dump[0] - 0.1, hib_y - 0.1, hib_dump[0] + 0.1, hib_dump[1])
+    o.rect("m2", hib_e[0] - 0.1, hib_y - 0.1, hib_dump[0] + 0.1, hib_y + 0.1)
+    hi_y = 1.3
+    o.rect("m2", hi_dump[0] - 0.1, hi_y, hi_dump[0] + 0.1, hi_dump[1])
+    m1_m2(o, hi_dump[0], hi_y)
+    m1_m2(o, hi_e[0], hi_y)
+    o.rect("m1", hi_e[0] - 0.13, hi_y - 0.18, hi_dump[0] + 0.13, hi_y + 0.18)
+    for net, points in lines.items():
+        x, y = points[0]
+        o.rect("m2", x - 0.1, 0, x + 0.1, y)
+        bottom_pin(net, x)
+
+    # O down the o34 strap, then left to its own pin between AZB and O34
+    o_pin = AZ_X + 0.54 + AZB_OFFSET + 1.1
+    ox = (straps["O"][0][0] + straps["O"][0][1]) / 2
+    m1_m2(o, ox, 1.3)
+    o.rect("m2", o_pin - 0.25, 1.12, ox + 0.13, 1.48)
+    o.rect("m2", o_pin - 0.25, 0, o_pin + 0.25, 1.48)
+    bottom_pin("O", o_pin)
+
+    # supplies on met1 at the right end
+    _, ly0, _, ly1 = ptap
+    o.rect("m1", 17.95, 0, 18.95, ly1)
+    o.cuts("mcon", 17.98, ly0, 18.92, ly1, 0.17, 0.19)
+    pin("VSS", "m1", (17.95, 0, 18.95, PIN))
+    _, ly0, _, ly1 = ntap
+    o.rect("m1", 19.5, 0, 20.5, ly1)
+    o.cuts("mcon", 19.53, ly0, 20.3, ly1, 0.17, 0.19)
+    pin("VDD", "m1", (19.5, 0, 20.5, PIN))
+
+    pins["bbox"] = o.absolute(o.box)
+    return pins
+
+
+def main():
+    layout = db.Layout()
+    layout.dbu = prim.DBU
+    cell = layout.create_cell("core_switches")
+    pins = draw_switches(prim.Draw(layout, cell), 0, 0)
+    layout.write(sys.argv[1])
+    for net, boxes in pins.items():
+        print(net, boxes)
+
+
+if __name__ == "__main__":
+    main()
