@@ -1,0 +1,343 @@
+"""MEESA capacitor array: C1 to C4 as square MIM units in a common-centroid grid with a dummy ring."""
+
+import math
+import os
+import sys
+
+import klayout.db as db
+
+import prim
+
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "spice"))
+import meesa_units                      # noqa: E402
+from meesa_caps import UNIT_UM          # noqa: E402
+
+# capacitor, bottom-plate net; C3 and C4 share C34F until the second output level
+CAPS = [("C1", "E"), ("C2", "C2L"), ("C3", "C34F"), ("C4", "C34F")]
+DUMMY = "D"
+
+# unit geometry: the met3 plate has 0.14 round the capm and a 0.5 strip below it for the
+# bottom-plate via, because Magic wants via2 at least 0.1 clear of the capm
+ENCLOSE = 0.14
+STRIP = 0.5
+GAP = 1.3
+PLATE_W = UNIT_UM + 2 * ENCLOSE
+PLATE_H = UNIT_UM + ENCLOSE + STRIP
+PITCH_X = PLATE_W + GAP
+PITCH_Y = PLATE_H + GAP
+PIN_H = 1.2
+
+# bottom-plate tracks under each column, x from the plate's left edge; E sits next to VSS
+# because the vertical X straps run over the VSS track
+SLOT_PITCH = 0.6
+SLOT_FIRST = 0.35
+VSS_SLOT = 2.95
+VSS_TRACK_W = 0.6
+TRACK_W = 0.3
+PAD = 0.5
+STRAP_W = 0.4
+SPINE_W = 0.5
+BUS_W = 0.4
+BUS_PITCH = 0.7
+BUS_TOP = 2.9
+
+
+def snap(value):
+    return round(value / 0.005) * 0.005
+
+
+def bottom_nets():
+    nets = []
+    for _, net in CAPS:
+        if net not in nets:
+            nets.append(net)
+    return sorted(nets, key=lambda net: net == "E")
+
+
+def grid_size(total):
+    """Columns and rows of the inner grid: spares even, fewest spares, then closest to square."""
+    best = None
+    for cols in range(max(2, int(math.sqrt(total)) - 4), int(math.sqrt(total)) + 6):
+        rows = math.ceil(total / cols)
+        if (rows * cols - total) % 2:
+            rows += 1
+        spare = rows * cols - total
+        if spare > 2 * cols:
+            continue
+        aspect = abs(math.log((cols + 2) * PITCH_X / ((rows + 2) * PITCH_Y)))
+        key = (spare, aspect) if aspect < 0.25 else (spare + 100, aspect)
+        if best is None or key < best[0]:
+            best = (key, cols, rows)
+    return best[1], best[2]
+
+
+def arrange(counts):
+    """Map (row, col) of the inner grid to a capacitor name or DUMMY, point-symmetric about the
+    centre; each capacitor with an odd count places one unit in the centre cell or shares a
+    mirrored pair next to the centre with another odd one."""
+    total = sum(counts.values())
+    cols, rows = grid_size(total)
+    cells = rows * cols
+    mirror = lambda k: cells - 1 - k
+    place = {}
+
+    centre = (cells - 1) / 2
+    by_distance = sorted(range(cells // 2), key=lambda k: (
+        (k // cols - (rows - 1) / 2) ** 2 + (k % cols - (cols - 1) / 2) ** 2, k))
+    odd = [name for name, count in counts.items() if count % 2]
+    if cells % 2:
+        place[int(centre)] = odd.pop(0)
+    near = iter(by_distance)
+    while odd:
+        k = next(near)
+        place[k], place[mirror(k)] = odd.pop(0), odd.pop(0)
+
+    # spare cells go in mirrored pairs along the bottom and top rows, next to the ring
+    spare = cells - total
+    for index in range(spare // 2):
+        k = cols - 1 - index
+        place[k], place[mirror(k)] = DUMMY, DUMMY
+
+    # the rest in pairs, handed out in row order to whichever capacitor lags its share most
+    free = [k for k in range(cells // 2) if k not in place]
+    want = {name: count // 2 for name, count in counts.items()}
+    given = {name: 0 for name in counts}
+    pairs = sum(want.values())
+    for step, k in enumerate(free, start=1):
+        name = max(want, key=lambda n: (want[n] * step / pairs - given[n], want[n]))
+        given[name] += 1
+        place[k], place[mirror(k)] = name, name
+
+    return rows, cols, {(k // cols, k % cols): name for k, name in place.items()}
+
+
+class Spanning:
+    def __init__(self):
+        self.parent = {}
+
+    def find(self, node):
+        self.parent.setdefault(node, node)
+        while self.parent[node] != node:
+            self.parent[node] = self.parent[self.parent[node]]
+            node = self.parent[node]
+        return node
+
+    def join(self, a, b):
+        ra, rb = self.find(a), self.find(b)
+        if ra == rb:
+            return False
+        self.parent[ra] = rb
+        return True
+
+
+def x_links(grid, rows, cols):
+    """Met4 links that tie every X plate to the spine, fewest on C2 to C4 plates.
+    A vertical link lands on the upper plate's via strip, so it costs more."""
+    net = dict(CAPS)
+    edges = []
+    for (row, col), name in grid.items():
+        if name == DUMMY:
+            continue
+        cost = 0 if net[name] == "E" else 10
+        if col == 0:
+            edges.append((cost, "spine", (row, col)))
+        right, up = grid.get((row, col + 1)), grid.get((row + 1, col))
+        if right not in (None, DUMMY):
+            edges.append((cost + (0 if net[right] == "E" else 10), (row, col), (row, col + 1)))
+        if up not in (None, DUMMY):
+            edges.append((cost + (0 if net[up] == "E" else 30) + 1, (row, col), (row + 1, col)))
+    tree = Spanning()
+    links = [(a, b) for _, a, b in sorted(edges, key=lambda e: (e[0], str(e[1]), str(e[2])))
+             if tree.join(a, b)]
+    roots = {tree.find(cell) for cell, name in grid.items() if name != DUMMY}
+    if roots != {tree.find("spine")}:
+        raise ValueError("X plates left unconnected")
+    return links
+
+
+def draw_caps(d, x0, y0, label=True):
+    counts = {name: getattr(meesa_units, name) for name, _ in CAPS}
+    rows, cols, grid = arrange(counts)
+    net = dict(CAPS)
+    net[DUMMY] = "VSS"
+    nets = bottom_nets()
+    slot = {name: SLOT_FIRST + index * SLOT_PITCH for index, name in enumerate(nets)}
+    slot["VSS"] = VSS_SLOT
+
+    # the ring is row and column -1 and rows and columns past the grid
+    cell = dict(grid)
+    for row in range(-1, rows + 1):
+        for col in range(-1, cols + 1):
+            cell.setdefault((row, col), DUMMY)
+
+    def plate_x(col):
+        return snap(x0 + (col + 1) * PITCH_X)
+
+    def capm_y(row):
+        return snap(y0 + PIN_H + STRIP + (row + 1) * PITCH_Y)
+
+    def track_x(col, name):
+        return snap(plate_x(col) + slot[name])
+
+    # units
+    for (row, col), name in cell.items():
+        prim.mim(d, plate_x(col) + ENCLOSE, capm_y(row), UNIT_UM)
+        d.rect("m3", plate_x(col), capm_y(row) - STRIP, plate_x(col) + PLATE_W, capm_y(row))
+
+    # bottom-plate contacts, one via stack per unit
+    pads = []
+    for (row, col), name in sorted(cell.items()):
+        x = track_x(col, net[name])
+        box = (x - PAD / 2, capm_y(row) - STRIP, x + PAD / 2, capm_y(row))
+        prim.via_stack(d, *box, "m1", "m3")
+        pads.append((box, net[name]))
+
+    # dummies merge into one VSS plate
+    spine_gap = lambda a, b: {a[1], b[1]} == {-1, 0}
+    for (row, col), name in cell.items():
+        if name != DUMMY:
+            continue
+        if cell.get((row, col + 1)) == DUMMY:
+            y_lo, y_hi = capm_y(row) - STRIP, capm_y(row) + UNIT_UM + ENCLOSE
+            d.rect("m3", plate_x(col) + PLATE_W, y_lo, plate_x(col + 1), y_hi)
+        if cell.get((row + 1, col)) == DUMMY:
+            d.rect("m3", plate_x(col), capm_y(row) + UNIT_UM + ENCLOSE, plate_x(col) + PLATE_W,
+                   capm_y(row + 1) - STRIP)
+
+    # dummy top plates tied to the VSS plate by a via3 in a filled gap
+    for (row, col), name in cell.items():
+        if name != DUMMY:
+            continue
+        left, bottom = plate_x(col) + ENCLOSE, capm_y(row)
+        right, top = left + UNIT_UM, bottom + UNIT_UM
+        mid_x, mid_y = snap((left + right) / 2), snap((bottom + top) / 2)
+        for step in ((-1, 0), (0, -1), (0, 1), (1, 0)):
+            other = (row + step[0], col + step[1])
+            if cell.get(other) != DUMMY or spine_gap((row, col), other):
+                continue
+            if step[0]:
+                lo, hi = (capm_y(other[0]) + UNIT_UM, bottom) if step[0] < 0 else (top, capm_y(other[0]))
+                via = snap((lo + hi) / 2)
+                d.rect("via3", mid_x - 0.1, via - 0.1, mid_x + 0.1, via + 0.1)
+                d.rect("m4", mid_x - STRAP_W / 2, min(via - 0.2, top - ENCLOSE),
+                       mid_x + STRAP_W / 2, max(via + 0.2, bottom + ENCLOSE))
+            else:
+                other_left = plate_x(other[1]) + ENCLOSE
+                lo, hi = (other_left + UNIT_UM, left) if step[1] < 0 else (right, other_left)
+                via = snap((lo + hi) / 2)
+                d.rect("via3", via - 0.1, mid_y - 0.1, via + 0.1, mid_y + 0.1)
+                d.rect("m4", min(via - 0.2, right - ENCLOSE), mid_y - STRAP_W / 2,
+                       max(via + 0.2, left + ENCLOSE), mid_y + STRAP_W / 2)
+            break
+        else:
+            raise ValueError(f"dummy at {row, col} has no neighbouring dummy")
+
+    # buses under the bottom ring row, shielded by its VSS plate
+    ring_y = capm_y(-1)
+    bus_y = {name: snap(ring_y + BUS_TOP - BUS_W - index * BUS_PITCH) for index, name in enumerate(nets)}
+    bus_x0 = track_x(0, nets[0]) - PAD / 2
+    bus_x1 = track_x(cols - 1, nets[-1]) + PAD / 2
+    for name in nets:
+        d.rect("m2", bus_x0, bus_y[name], bus_x1, bus_y[name] + BUS_W)
+
+    # met1 tracks from each bus up to the highest unit of that net in the column
+    for col in range(cols):
+        for name in nets:
+            rows_here = [row for row in range(rows) if net[cell[(row, col)]] == name]
+            if not rows_here:
+                continue
+            x = track_x(col, name)
+            d.rect("m1", x - TRACK_W / 2, bus_y[name], x + TRACK_W / 2, capm_y(max(rows_here)))
+            prim.via_stack(d, x - PAD / 2, bus_y[name] - 0.05, x + PAD / 2, bus_y[name] + BUS_W + 0.05, "m1", "m2")
+
+    # VSS tracks on met2 with shields over the tracks where they cross a row gap
+    shields = db.Region()
+    for col in range(cols):
+        x = track_x(col, "VSS")
+        d.rect("m2", x - VSS_TRACK_W / 2, capm_y(-1) + UNIT_UM + ENCLOSE - 0.2,
+               x + VSS_TRACK_W / 2, capm_y(rows))
+        for row in range(-1, rows - 1):
+            shields.insert(db.Box(prim.um(plate_x(col) + 0.1), prim.um(capm_y(row) + UNIT_UM + ENCLOSE - 0.2),
+                                  prim.um(x), prim.um(capm_y(row + 1) - STRIP + 0.2)))
+    keep_out = db.Region()
+    for box, name in pads:
+        if name == "VSS":
+            continue
+        keep_out.insert(db.Box(*(prim.um(v) for v in box)))
+    shields -= keep_out.sized(prim.um(0.14))
+    d.cell.shapes(d.index["m2"]).insert(shields)
+
+    # X plates strapped on met4 to each other and to the spine in the channel left of column 0
+    spine_x = snap((plate_x(-1) + PLATE_W + plate_x(0)) / 2)
+    mid = lambda row: snap(capm_y(row) + UNIT_UM / 2)
+    spine_top = y0
+    for a, b in x_links(grid, rows, cols):
+        if a == "spine":
+            row, col = b
+            d.rect("m4", spine_x - SPINE_W / 2, mid(row) - STRAP_W / 2, plate_x(0) + 2 * ENCLOSE, mid(row) + STRAP_W / 2)
+            spine_top = max(spine_top, mid(row) + STRAP_W / 2)
+        elif a[0] == b[0]:
+            row, col = a
+            d.rect("m4", plate_x(col) + PLATE_W - 2 * ENCLOSE, mid(row) - STRAP_W / 2,
+                   plate_x(col + 1) + 2 * ENCLOSE, mid(row) + STRAP_W / 2)
+        else:
+            row, col = a
+            x = track_x(col, "VSS")
+            d.rect("m4", x - 0.15, capm_y(row) + UNIT_UM - ENCLOSE, x + 0.15, capm_y(row + 1) + ENCLOSE)
+    d.rect("m4", spine_x - SPINE_W / 2, y0, spine_x + SPINE_W / 2, spine_top)
+
+    # pins on the bottom edge: X at the spine, then each bottom-plate net, VSS at the right
+    pins = {"X": [("m4", (spine_x - SPINE_W / 2, y0, spine_x + SPINE_W / 2, y0 + PIN_H - 0.2))]}
+    for index, name in enumerate(nets):
+        x = track_x(index, name)
+        d.rect("m1", x - TRACK_W / 2, y0 + 0.1, x + TRACK_W / 2, bus_y[name] + BUS_W)
+        prim.via_stack(d, x - PAD / 2, y0 + 0.15, x + PAD / 2, y0 + 0.65, "m1", "m2")
+        box = (x - PAD / 2, y0, x + PAD / 2, y0 + PIN_H - 0.2)
+        d.rect("m2", *box)
+        pins[name] = [("m2", box)]
+    vss_x = snap(plate_x(cols) + PLATE_W / 2)
+    box = (vss_x - 0.5, y0, vss_x + 0.5, capm_y(-1) - STRIP)
+    d.rect("m3", *box)
+    pins["VSS"] = [("m3", box)]
+
+    if label:
+        for name, shapes in pins.items():
+            layer, (bx0, by0, bx1, by1) = shapes[0]
+            d.label(layer, name, snap((bx0 + bx1) / 2), snap((by0 + by1) / 2))
+
+    pins["bbox"] = (x0, y0, plate_x(cols) + PLATE_W, capm_y(rows) + UNIT_UM + ENCLOSE)
+    return pins
+
+
+def centroids(x0=0.0, y0=0.0):
+    """Each capacitor's centroid offset from the array centre in um, and the grid size."""
+    counts = {name: getattr(meesa_units, name) for name, _ in CAPS}
+    rows, cols, grid = arrange(counts)
+    offsets = {}
+    for name in counts:
+        places = [(row, col) for (row, col), n in grid.items() if n == name]
+        dx = sum(col - (cols - 1) / 2 for _, col in places) / len(places) * PITCH_X
+        dy = sum(row - (rows - 1) / 2 for row, _ in places) / len(places) * PITCH_Y
+        offsets[name] = (dx, dy)
+    return rows, cols, offsets
+
+
+def main():
+    layout = db.Layout()
+    layout.dbu = prim.DBU
+    top = layout.create_cell("meesa_caps")
+    pins = draw_caps(prim.Draw(layout, top), 0.0, 0.0)
+    layout.write(sys.argv[1] if len(sys.argv) > 1 else "meesa_caps.gds")
+
+    rows, cols, offsets = centroids()
+    bx0, by0, bx1, by1 = pins.pop("bbox")
+    print(f"grid {cols} x {rows} units inside the ring, block {bx1 - bx0:.2f} x {by1 - by0:.2f} um")
+    for name, (dx, dy) in offsets.items():
+        print(f"{name} centroid offset {dx:+.3f} {dy:+.3f} um")
+    for name, shapes in pins.items():
+        for layer, box in shapes:
+            print(f"pin {name} {layer} " + " ".join(f"{v:.3f}" for v in box))
+
+
+if __name__ == "__main__":
+    main()
