@@ -36,6 +36,7 @@ VSS_TRACK_W = 0.6
 TRACK_W = 0.3
 PAD = 0.5
 STRAP_W = 0.4
+X_STRAP_W = 0.3
 SPINE_W = 0.5
 BUS_W = 0.4
 BUS_PITCH = 0.7
@@ -205,6 +206,7 @@ def draw_caps(d, x0, y0, label=True):
                    capm_y(row + 1) - STRIP)
 
     # dummy top plates tied to the VSS plate by a via3 in a filled gap
+    tabs = db.Region()
     for (row, col), name in cell.items():
         if name != DUMMY:
             continue
@@ -219,15 +221,17 @@ def draw_caps(d, x0, y0, label=True):
                 lo, hi = (capm_y(other[0]) + UNIT_UM, bottom) if step[0] < 0 else (top, capm_y(other[0]))
                 via = snap((lo + hi) / 2)
                 d.rect("via3", mid_x - 0.1, via - 0.1, mid_x + 0.1, via + 0.1)
-                d.rect("m4", mid_x - STRAP_W / 2, min(via - 0.2, top - ENCLOSE),
+                tab = (mid_x - STRAP_W / 2, min(via - 0.2, top - ENCLOSE),
                        mid_x + STRAP_W / 2, max(via + 0.2, bottom + ENCLOSE))
             else:
                 other_left = plate_x(other[1]) + ENCLOSE
                 lo, hi = (other_left + UNIT_UM, left) if step[1] < 0 else (right, other_left)
                 via = snap((lo + hi) / 2)
                 d.rect("via3", via - 0.1, mid_y - 0.1, via + 0.1, mid_y + 0.1)
-                d.rect("m4", min(via - 0.2, right - ENCLOSE), mid_y - STRAP_W / 2,
+                tab = (min(via - 0.2, right - ENCLOSE), mid_y - STRAP_W / 2,
                        max(via + 0.2, left + ENCLOSE), mid_y + STRAP_W / 2)
+            d.rect("m4", *tab)
+            tabs.insert(db.Box(*(prim.um(v) for v in tab)))
             break
         else:
             raise ValueError(f"dummy at {row, col} has no neighbouring dummy")
@@ -270,21 +274,53 @@ def draw_caps(d, x0, y0, label=True):
     # X plates strapped on met4 to each other and to the spine in the channel left of column 0
     spine_x = snap((plate_x(-1) + PLATE_W + plate_x(0)) / 2)
     mid = lambda row: snap(capm_y(row) + UNIT_UM / 2)
+    half = X_STRAP_W / 2
+    plates = [(plate_x(col) + 2 * ENCLOSE, capm_y(row) + ENCLOSE,
+                 plate_x(col) + PLATE_W - 2 * ENCLOSE, capm_y(row) + UNIT_UM - ENCLOSE)
+              for (row, col), name in grid.items() if name != DUMMY]
+    x_shapes = []
     spine_top = y0
     for a, b in x_links(grid, rows, cols):
         if a == "spine":
             row, col = b
-            d.rect("m4", spine_x - SPINE_W / 2, mid(row) - STRAP_W / 2, plate_x(0) + 2 * ENCLOSE, mid(row) + STRAP_W / 2)
-            spine_top = max(spine_top, mid(row) + STRAP_W / 2)
+            x_shapes.append((spine_x - SPINE_W / 2, mid(row) - half, plate_x(0) + 2 * ENCLOSE, mid(row) + half))
+            spine_top = max(spine_top, mid(row) + half)
         elif a[0] == b[0]:
             row, col = a
-            d.rect("m4", plate_x(col) + PLATE_W - 2 * ENCLOSE, mid(row) - STRAP_W / 2,
-                   plate_x(col + 1) + 2 * ENCLOSE, mid(row) + STRAP_W / 2)
+            x_shapes.append((plate_x(col) + PLATE_W - 2 * ENCLOSE, mid(row) - half,
+                             plate_x(col + 1) + 2 * ENCLOSE, mid(row) + half))
         else:
             row, col = a
             x = track_x(col, "VSS")
-            d.rect("m4", x - 0.15, capm_y(row) + UNIT_UM - ENCLOSE, x + 0.15, capm_y(row + 1) + ENCLOSE)
-    d.rect("m4", spine_x - SPINE_W / 2, y0, spine_x + SPINE_W / 2, spine_top)
+            x_shapes.append((x - half, capm_y(row) + UNIT_UM - ENCLOSE, x + half, capm_y(row + 1) + ENCLOSE))
+    x_shapes.append((spine_x - SPINE_W / 2, y0, spine_x + SPINE_W / 2, spine_top))
+    for box in x_shapes:
+        d.rect("m4", *box)
+
+    # VSS met4 in every gap, 0.3 clear of X; it stops the fringe from each X plate to the
+    # neighbouring bottom plates, which Magic otherwise books as X to C2L or C34F. It also keeps
+    # 0.3 off the dummy plates and reaches them only through their tabs, because merged with a
+    # plate it would count as wide metal and need 0.4 to X.
+    mesh = db.Region()
+    bottom, top = capm_y(-1) - STRIP, capm_y(rows) + UNIT_UM + ENCLOSE
+    for col in range(-1, cols):
+        mesh.insert(db.Box(prim.um(plate_x(col) + PLATE_W - 0.3), prim.um(bottom),
+                           prim.um(plate_x(col + 1) + 0.3), prim.um(top)))
+    for row in range(-1, rows):
+        mesh.insert(db.Box(prim.um(plate_x(-1)), prim.um(capm_y(row) + UNIT_UM + ENCLOSE - 0.3),
+                           prim.um(plate_x(cols) + PLATE_W), prim.um(capm_y(row + 1) + 0.3)))
+    keep_out = db.Region()
+    for (row, col), name in cell.items():
+        keep_out.insert(db.Box(prim.um(plate_x(col) + 2 * ENCLOSE), prim.um(capm_y(row) + ENCLOSE),
+                               prim.um(plate_x(col) + PLATE_W - 2 * ENCLOSE),
+                               prim.um(capm_y(row) + UNIT_UM - ENCLOSE)))
+    for box in x_shapes:
+        keep_out.insert(db.Box(*(prim.um(v) for v in box)))
+    keep_out = keep_out.sized(prim.um(0.3)).sized(prim.um(0.15)).sized(-prim.um(0.15))
+    mesh = (mesh - keep_out).merged()
+    mesh = mesh.sized(-prim.um(0.15)).sized(prim.um(0.15)) & mesh
+    mesh = mesh.interacting(tabs)
+    d.cell.shapes(d.index["m4"]).insert(mesh)
 
     # pins on the bottom edge: X at the spine, then each bottom-plate net, VSS at the right
     pins = {"X": [("m4", (spine_x - SPINE_W / 2, y0, spine_x + SPINE_W / 2, y0 + PIN_H - 0.2))]}
