@@ -27,8 +27,7 @@ PITCH_X = PLATE_W + GAP
 PITCH_Y = PLATE_H + GAP
 PIN_H = 1.2
 
-# bottom-plate tracks under each column, x from the plate's left edge; E sits next to VSS
-# because the vertical X straps run over the VSS track
+# bottom-plate tracks under each column, x from the plate's left edge
 SLOT_PITCH = 0.6
 SLOT_FIRST = 0.35
 VSS_SLOT = 2.95
@@ -36,11 +35,19 @@ VSS_TRACK_W = 0.6
 TRACK_W = 0.3
 PAD = 0.5
 STRAP_W = 0.4
-X_STRAP_W = 0.3
-SPINE_W = 0.5
 BUS_W = 0.4
 BUS_PITCH = 0.7
 BUS_TOP = 2.9
+
+# X on met5: one via4 in the middle of every unit's top plate, a strap along every row of the
+# grid and the ring, and a bar over each ring column, so every unit sees the same met5 round it
+LAYERS = {"via4": (71, 44), "m5": (72, 20)}
+VIA4 = 0.8
+M5_W = 1.6
+X_PIN_W = 0.5
+# met4 land for the via4 that drops X to its pin, as wide as the gap between two ring top
+# plates allows
+X_LAND_W = 1.26
 
 
 def snap(value):
@@ -112,51 +119,9 @@ def arrange(counts):
     return rows, cols, {(k // cols, k % cols): name for k, name in place.items()}
 
 
-class Spanning:
-    def __init__(self):
-        self.parent = {}
-
-    def find(self, node):
-        self.parent.setdefault(node, node)
-        while self.parent[node] != node:
-            self.parent[node] = self.parent[self.parent[node]]
-            node = self.parent[node]
-        return node
-
-    def join(self, a, b):
-        ra, rb = self.find(a), self.find(b)
-        if ra == rb:
-            return False
-        self.parent[ra] = rb
-        return True
-
-
-def x_links(grid, rows, cols):
-    """Met4 links that tie every X plate to the spine, fewest on C2 to C4 plates.
-    A vertical link lands on the upper plate's via strip, so it costs more."""
-    net = dict(CAPS)
-    edges = []
-    for (row, col), name in grid.items():
-        if name == DUMMY:
-            continue
-        cost = 0 if net[name] == "E" else 10
-        if col == 0:
-            edges.append((cost, "spine", (row, col)))
-        right, up = grid.get((row, col + 1)), grid.get((row + 1, col))
-        if right not in (None, DUMMY):
-            edges.append((cost + (0 if net[right] == "E" else 10), (row, col), (row, col + 1)))
-        if up not in (None, DUMMY):
-            edges.append((cost + (0 if net[up] == "E" else 30) + 1, (row, col), (row + 1, col)))
-    tree = Spanning()
-    links = [(a, b) for _, a, b in sorted(edges, key=lambda e: (e[0], str(e[1]), str(e[2])))
-             if tree.join(a, b)]
-    roots = {tree.find(cell) for cell, name in grid.items() if name != DUMMY}
-    if roots != {tree.find("spine")}:
-        raise ValueError("X plates left unconnected")
-    return links
-
-
 def draw_caps(d, x0, y0, label=True):
+    for name, spec in LAYERS.items():
+        d.index.setdefault(name, d.layout.layer(*spec))
     counts = {name: getattr(meesa_units, name) for name, _ in CAPS}
     rows, cols, grid = arrange(counts)
     net = dict(CAPS)
@@ -252,7 +217,8 @@ def draw_caps(d, x0, y0, label=True):
                 continue
             x = track_x(col, name)
             d.rect("m1", x - TRACK_W / 2, bus_y[name], x + TRACK_W / 2, capm_y(max(rows_here)))
-            prim.via_stack(d, x - PAD / 2, bus_y[name] - 0.05, x + PAD / 2, bus_y[name] + BUS_W + 0.05, "m1", "m2")
+            prim.via_stack(d, x - PAD / 2, bus_y[name] - 0.05, x + PAD / 2, bus_y[name] + BUS_W + 0.05,
+                           "m1", "m2")
 
     # VSS tracks on met2 with shields over the tracks where they cross a row gap
     shields = db.Region()
@@ -271,34 +237,30 @@ def draw_caps(d, x0, y0, label=True):
     shields -= keep_out.sized(prim.um(0.14))
     d.cell.shapes(d.index["m2"]).insert(shields)
 
-    # X plates strapped on met4 to each other and to the spine in the channel left of column 0
-    spine_x = snap((plate_x(-1) + PLATE_W + plate_x(0)) / 2)
-    mid = lambda row: snap(capm_y(row) + UNIT_UM / 2)
-    half = X_STRAP_W / 2
-    plates = [(plate_x(col) + 2 * ENCLOSE, capm_y(row) + ENCLOSE,
-                 plate_x(col) + PLATE_W - 2 * ENCLOSE, capm_y(row) + UNIT_UM - ENCLOSE)
-              for (row, col), name in grid.items() if name != DUMMY]
-    x_shapes = []
-    spine_top = y0
-    for a, b in x_links(grid, rows, cols):
-        if a == "spine":
-            row, col = b
-            x_shapes.append((spine_x - SPINE_W / 2, mid(row) - half, plate_x(0) + 2 * ENCLOSE, mid(row) + half))
-            spine_top = max(spine_top, mid(row) + half)
-        elif a[0] == b[0]:
-            row, col = a
-            x_shapes.append((plate_x(col) + PLATE_W - 2 * ENCLOSE, mid(row) - half,
-                             plate_x(col + 1) + 2 * ENCLOSE, mid(row) + half))
-        else:
-            row, col = a
-            x = track_x(col, "VSS")
-            x_shapes.append((x - half, capm_y(row) + UNIT_UM - ENCLOSE, x + half, capm_y(row + 1) + ENCLOSE))
-    x_shapes.append((spine_x - SPINE_W / 2, y0, spine_x + SPINE_W / 2, spine_top))
-    for box in x_shapes:
+    # X straps on met5; a via4 on the bottom ring row's strap drops X to met4 in the gap left of
+    # column 0, where the core expects the pin, between two VSS dummies
+    column_x = lambda col: snap(plate_x(col) + PLATE_W / 2)
+    row_y = lambda row: snap(capm_y(row) + UNIT_UM / 2)
+    half = M5_W / 2
+    left, right = column_x(-1) - half, column_x(cols) + half
+    low, high = row_y(-1) - half, row_y(rows) + half
+    for col in (-1, cols):
+        d.rect("m5", column_x(col) - half, low, column_x(col) + half, high)
+    for row in range(-1, rows + 1):
+        d.rect("m5", left, row_y(row) - half, right, row_y(row) + half)
+    drops = [(column_x(col), row_y(row)) for (row, col), name in grid.items() if name != DUMMY]
+    pin_x = snap((plate_x(-1) + PLATE_W + plate_x(0)) / 2)
+    drops.append((pin_x, row_y(-1)))
+    for x, y in drops:
+        d.rect("via4", x - VIA4 / 2, y - VIA4 / 2, x + VIA4 / 2, y + VIA4 / 2)
+    land = X_LAND_W / 2
+    x_m4 = [(pin_x - land, row_y(-1) - land, pin_x + land, row_y(-1) + land),
+            (pin_x - X_PIN_W / 2, y0, pin_x + X_PIN_W / 2, row_y(-1))]
+    for box in x_m4:
         d.rect("m4", *box)
 
-    # VSS met4 in every gap, 0.3 clear of X; it stops the fringe from each X plate to the
-    # neighbouring bottom plates, which Magic otherwise books as X to C2L or C34F. It also keeps
+    # VSS met4 in every gap, 0.3 clear of the top plates; it stops the fringe from each X plate to
+    # the neighbouring bottom plates, which Magic otherwise books as X to C2L or C34F. It also keeps
     # 0.3 off the dummy plates and reaches them only through their tabs, because merged with a
     # plate it would count as wide metal and need 0.4 to X.
     mesh = db.Region()
@@ -314,7 +276,7 @@ def draw_caps(d, x0, y0, label=True):
         keep_out.insert(db.Box(prim.um(plate_x(col) + 2 * ENCLOSE), prim.um(capm_y(row) + ENCLOSE),
                                prim.um(plate_x(col) + PLATE_W - 2 * ENCLOSE),
                                prim.um(capm_y(row) + UNIT_UM - ENCLOSE)))
-    for box in x_shapes:
+    for box in x_m4:
         keep_out.insert(db.Box(*(prim.um(v) for v in box)))
     keep_out = keep_out.sized(prim.um(0.3)).sized(prim.um(0.15)).sized(-prim.um(0.15))
     mesh = (mesh - keep_out).merged()
@@ -322,12 +284,17 @@ def draw_caps(d, x0, y0, label=True):
     mesh = mesh.interacting(tabs)
     d.cell.shapes(d.index["m4"]).insert(mesh)
 
-    # pins on the bottom edge: X at the spine, then each bottom-plate net, VSS at the right
-    pins = {"X": [("m4", (spine_x - SPINE_W / 2, y0, spine_x + SPINE_W / 2, y0 + PIN_H - 0.2))]}
-    for index, name in enumerate(nets):
+    # pins on the bottom edge: X, then the bottom-plate nets, most units first, because the one
+    # next to X runs beside X's drop through the channel and picks up its coupling; VSS at the right
+    pins = {"X": [("m4", (pin_x - X_PIN_W / 2, y0, pin_x + X_PIN_W / 2, y0 + PIN_H - 0.2))]}
+    units = {name: sum(counts[cap] for cap, bottom in CAPS if bottom == name) for name in nets}
+    for index, name in enumerate(sorted(nets, key=lambda name: -units[name])):
         x = track_x(index, name)
         d.rect("m1", x - TRACK_W / 2, y0 + 0.1, x + TRACK_W / 2, bus_y[name] + BUS_W)
         prim.via_stack(d, x - PAD / 2, y0 + 0.15, x + PAD / 2, y0 + 0.65, "m1", "m2")
+        if all(net[cell[(row, index)]] != name for row in range(rows)):
+            prim.via_stack(d, x - PAD / 2, bus_y[name] - 0.05, x + PAD / 2, bus_y[name] + BUS_W + 0.05,
+                           "m1", "m2")
         box = (x - PAD / 2, y0, x + PAD / 2, y0 + PIN_H - 0.2)
         d.rect("m2", *box)
         pins[name] = [("m2", box)]
