@@ -43,6 +43,7 @@ lvs: core
 # whole reference on the extracted core at one corner
 pex: core seq
 	signoff extract $(CORE_CONFIG) meesa_core
+	python3 layout/couplings.py build/extracted/meesa_core.spice
 	signoff sim $(CONFIG) top --corner $(CORNER) --out build/run/pex
 
 # layout picture for the datasheet
