@@ -192,15 +192,28 @@ for the next work. Figures below come from the schematic.
        to 1.55 V) and ``por_current`` (at most 50 nA) at every corner (CI). The
        Icarus case with EN high from time 0 is pending with the sequencer bench.
    * - R15
-     - Couplings to X act as capacitors of the ratio once the core is drawn.
+     - Couplings to X act as capacitors of the ratio once the core is drawn. In the
+       first cut, met4 straps that landed mostly on C1 plates gave 12.6 fF from X to E
+       beyond the units and moved C1/C2 to 9.7323 at tt (about 0.5 mV at VREF).
      - serious
-     - Not built yet: the drawn core.
-     - Pending with the core layout.
+     - X is routed on met5 straps over every row with one via4 a unit, and a VSS met4
+       mesh fills the gaps between top plates, so every unit sees the same X wiring.
+       Beyond the units, X couples 0.08 fF to E, 0.08 fF to C2L, 0.04 fF to C34F and
+       0.08 fF to O (note on the drawn core, note on the array's X straps).
+     - ``signoff/core.toml``, own rows ``ratio_c1_c2`` and ``ratio_c2_c34`` on the
+       extracted core at every corner (CI): 9.7127 to 9.7132 and 0.48839. The model
+       row that reads the effective ratios is pending with the model.
    * - R16
      - Faults stop reaching what is simulated once the core is drawn.
      - serious
-     - Not built yet: the drawn core.
-     - Pending with the core layout.
+     - The unit counts have one source, ``spice/meesa_units.py``, which the schematic
+       generators and the layout script both read. The steered-units fault edits it
+       and its build (``make caps core``) remakes the schematic and the layout. E,
+       C2L and C34F are labelled in the top cell. The layout fault leaves one C1 unit
+       unconnected and is declared in the core's analog configuration.
+     - Faults check in CI: ``steered_units`` fails ``function_typical`` on the
+       extracted core, ``open_c1_unit`` fails ``lvs``. The C1 count slip waits for the
+       model, whose VREF it must move.
    * - R17
      - A static model cannot judge READY or a clock sweep.
      - serious
