@@ -50,34 +50,36 @@ pex: core seq
 layout-plot: core
 	$(PYTHON_EXE) layout/plot.py $(LAYOUT) doc/core-layout.png
 
+# Every bench below simulates the extracted core, so each needs the drawn core.
+
 # whole reference from enable at one corner and temperature
-sim: seq
+sim: seq core
 	signoff sim $(CONFIG) top --corner $(CORNER) --at temp=$(TEMP)
 
-tc: seq
+tc: seq core
 	signoff sim $(CONFIG) tc --corner tt,ss,ff
 
-line: seq
+line: seq core
 	signoff sim $(CONFIG) line
 
-mc: seq
+mc: seq core
 	signoff sim $(CONFIG) mc
 
-loop:
+loop: core
 	signoff sim $(CONFIG) loop --corner tt,ss,ff
 
-startup:
+startup: core
 	signoff sim $(CONFIG) startup --corner $(CORNER)
 
 # supply ramp with EN high, from zero and from forced flop states
-ramp: seq
+ramp: seq core
 	signoff sim $(CONFIG) ramp --corner ss,ff --at forced=0,1
 
 # EN low for one period in each phase
-pulse: seq
+pulse: seq core
 	signoff sim $(CONFIG) pulse --corner ss --at phase=1,2,3,4,5
 
-supply: seq
+supply: seq core
 	signoff sim $(CONFIG) supply --corner tt,ss,ff
 
 # held output against ripple frequency at tt, recorded for the datasheet
@@ -87,7 +89,7 @@ RIPPLE_HZ := 1000,2000,3000,5000,7000,8333.3333,10000,12500,15000,16666.667,2000
 RIPPLE_RUNS := build/run/ripple-sweep
 JOBS ?= 2
 
-ripple-sweep: seq
+ripple-sweep: seq core
 	signoff sim $(CONFIG) supply --corner tt --at ripple_hz=$(RIPPLE_HZ) -j $(JOBS) --out $(RIPPLE_RUNS)
 	python3 benches/ripple_sweep.py $(RIPPLE_RUNS) "make ripple-sweep (signoff sim $(CONFIG) supply --corner tt --at ripple_hz=$(RIPPLE_HZ))" doc/ripple-sweep.csv
 
@@ -98,12 +100,12 @@ noise:
 	signoff sim $(CONFIG) noise --corner tt,ss,ff --schematic $(UNIT_COUNTS)
 
 # block benches, outside sign-off
-opamp pnp switch:
+opamp pnp switch: core
 	signoff sim $(CONFIG) $@ --corner $(CORNER) --at temp=$(TEMP)
 
 # each block's bench at the crossings of the ranges, outside CI: slow and cold,
 # fast and hot at the low supply, and passives against transistors
-crossings: seq
+crossings: seq core
 	signoff sim $(CONFIG) $(BLOCK_BENCHES) --corner ss --out build/crossings/ss_cold
 	signoff sim $(CONFIG) $(BLOCK_BENCHES) --corner ff --at vdd=1.62 --out build/crossings/ff_hot_low_supply
 	signoff sim $(CROSSINGS) $(BLOCK_BENCHES) --corner ss_passives_low,ff_passives_high --out build/crossings/passives
