@@ -38,6 +38,11 @@ RTICKB tickb 0 1meg
 * preset hold voltage
 .ic v(vref)=0.6
 
+* Newton needs more than the default 100 iterations for the operating point at
+* ss, -40 C, 1.62 V with the extracted core; when it fails, ngspice falls back to a
+* transient operating point, which loses the preset, so allow 500.
+.option itl1=500
+
 * power-on reset released, as long after power-up
 * Without these the operating point failed at -40 C, ngspice fell back to a
 * transient one that ramps the supplies, and the reset fired and cleared the preset.
