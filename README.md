@@ -7,8 +7,8 @@ synthesizer bias and the receive ADC (2 pF) from a held output. A single substra
 pnp is biased in turn at 8I and I by switched, cascoded PMOS sources. Four MIM
 capacitors store VBE and the difference in VBE (54 mV at 27 C), apply a gain of
 about ten to the difference and scale the sum to 0.60 V. The current is from the CI
-run below and the difference in VBE from the pnp bench (`signoff sim
-signoff/meesa.toml pnp`), both on the schematic. The core has no resistor. An offset-cancelling op-amp moves the charge of
+run below, with the extracted core, and the difference in VBE from the pnp bench
+(`signoff sim signoff/meesa.toml pnp`, schematic). The core has no resistor. An offset-cancelling op-amp moves the charge of
 each six-period cycle to its output, which a hold capacitor samples at the end of
 the cycle. A power-on reset holds the sequencer in reset until the supply is up, so
 EN may already be high at power-up.
@@ -30,27 +30,29 @@ EN may already be high at power-up.
 
 ## Results
 
-Figures come from the CI run of 2026-12-25 (`signoff run signoff/meesa.toml`,
-whole, in `.ci/run` on a fresh clone), simulated on the transistor-level schematic
-with the synthesised sequencer. No layout is drawn yet, so no figure comes from an
-extracted layout. The worst corner is over tt (1.8 V, 27 C), ss (1.62 V, -40 C)
-and ff (1.98 V, 85 C).
+Figures come from the CI run of 2026-12-25 on commit d1f6f18 (`signoff run
+signoff/meesa.toml` and `signoff run signoff/core.toml`, whole, in `.ci/run` on a fresh
+clone). Wherever a bench holds the core, `meesa_core`, it simulates the extracted layout
+(Magic, capacitance only, drawn by `make core`); the other blocks are their
+transistor-level schematics with estimated wire loads, the sequencer synthesised to kit
+cells. The view column says which for each row. The worst corner is over tt (1.8 V,
+27 C), ss (1.62 V, -40 C) and ff (1.98 V, 85 C).
 
-| row | limit | tt | worst corner | bench |
-|---|---|---|---|---|
-| function_typical | 0.588 to 0.612 V | 0.59945 V | tt alone | top |
-| vref | 0.588 to 0.612 V | 0.59945 V | 0.59753 V (ff) | top |
-| tc | at most 60 ppm/C (30 stretch) | 19.9 ppm/C | 22.1 ppm/C (ff) | tc |
-| sigma | at most 5 mV (3 stretch) | 1.68 mV, 30 samples | tt alone | mc |
-| line | at most 3 mV | 0.36 mV | 0.44 mV (ff) | line |
-| ripple | at most 2 mV peak to peak | 0.32 mV | 0.49 mV (ff) | top |
-| settling | at most 25 periods | 15.2 periods | 15.2 periods (ss, the row's corner) | top |
-| supply_current | at most 9 uA | 6.25 uA | tt alone | top |
-| stability | at least 45 deg | 69.2 deg | 68.4 deg (ff) | loop |
-| startup | at most 20 us | 8.6 us | 10.1 us (ss) | startup |
-| model | at most 2 mV | not built | | |
-| sequencer_bench, sequencer_reset | no failure, no unknown output | not built | | |
-| setup_slack, hold_slack, routing | slack at least 0 ns, no violation | not built | | |
+| row | limit | tt | worst corner | bench | view |
+|---|---|---|---|---|---|
+| function_typical | 0.588 to 0.612 V | 0.59934 V | tt alone | top | extracted core |
+| vref | 0.588 to 0.612 V | 0.59934 V | 0.59733 V (ff) | top | extracted core |
+| tc | at most 60 ppm/C (30 stretch) | 20.3 ppm/C | 22.7 ppm/C (ff) | tc | extracted core |
+| sigma | at most 5 mV (3 stretch) | 1.55 mV, 30 samples | tt alone | mc | extracted core |
+| line | at most 3 mV | 0.33 mV | 0.40 mV (ff) | line | extracted core |
+| ripple | at most 2 mV peak to peak | 0.30 mV | 0.47 mV (ff) | top | extracted core |
+| settling | at most 25 periods | 15.2 periods | 15.2 periods (ss, the row's corner) | top | extracted core |
+| supply_current | at most 9 uA | 6.25 uA | tt alone | top | extracted core |
+| stability | at least 45 deg | 67.0 deg | 65.9 deg (ff) | loop | extracted core |
+| startup | at most 20 us | 8.6 us | 10.1 us (ss) | startup | schematic (the bench holds the bias alone) |
+| model | at most 2 mV | not built | | | |
+| sequencer_bench, sequencer_reset | no failure, no unknown output | not built | | | |
+| setup_slack, hold_slack, routing | slack at least 0 ns, no violation | not built | | | |
 
 The settling figure at tt is the top bench's printout at tt, which no row reads.
 The rows that are not built stand on the open-items list, `signoff/pending`, with
@@ -58,47 +60,62 @@ the parts of the design that are still to come.
 
 The project holds itself to a few rows of its own, in the same run:
 
-| own row | limit | figure | corners | bench |
-|---|---|---|---|---|
-| ready_error, largest VREF error while READY is asserted, from EN | at most 6 mV | 0.32 mV at tt, 0.48 mV worst (ff) | tt, ss, ff | top |
-| ramp_ready_error, the same with VDD ramping in 100 us and EN high, from zero and from forced flop states | at most 6 mV | 0.49 mV worst (ff, from zero) | ss, ff | ramp |
-| ramp_vref, VREF after that ramp | 0.588 to 0.612 V | 0.59752 to 0.59901 V | ss, ff | ramp |
-| pulse_ready_error, after EN low for one period in each phase | at most 6 mV | 0.15 mV worst | ss | pulse |
-| pulse_vref, VREF after that restart | 0.588 to 0.612 V | 0.59888 to 0.59899 V | ss | pulse |
-| pulse_ready_fall, READY's fall after EN's | at most 100 ns | 0.7 ns | ss | pulse |
-| supply_ripple, held output with 20 mV peak on VDD at 10 and 12.5 kHz | at most 2 mV (0.5 mV stretch at tt) | 0.087 mV at tt, 0.18 mV worst (ss) | tt, ss, ff | supply |
-| por_release, supply at which the power-on reset releases | 1.2 to 1.55 V | 1.40 V at tt, 1.32 to 1.48 V | tt, ss, ff | por |
-| por_current, the power-on reset's own current at 1.98 V | at most 50 nA | 17.9 nA at tt, 31.7 nA worst (ff) | tt, ss, ff | por |
+| own row | limit | figure | corners | bench | view |
+|---|---|---|---|---|---|
+| ready_error, largest VREF error while READY is asserted, from EN | at most 6 mV | 0.30 mV at tt, 0.46 mV worst (ff) | tt, ss, ff | top | extracted core |
+| ramp_ready_error, the same with VDD ramping in 100 us and EN high, from zero and from forced flop states | at most 6 mV | 0.47 mV worst (ff, from zero) | ss, ff | ramp | extracted core |
+| ramp_vref, VREF after that ramp | 0.588 to 0.612 V | 0.59731 to 0.59895 V | ss, ff | ramp | extracted core |
+| pulse_ready_error, after EN low for one period in each phase | at most 6 mV | 0.15 mV worst | ss | pulse | extracted core |
+| pulse_vref, VREF after that restart | 0.588 to 0.612 V | 0.59882 to 0.59890 V | ss | pulse | extracted core |
+| pulse_ready_fall, READY's fall after EN's | at most 100 ns | 0.7 ns | ss | pulse | extracted core |
+| supply_ripple, held output with 20 mV peak on VDD at 10 and 12.5 kHz | at most 2 mV (0.5 mV stretch at tt) | 0.11 mV at tt, 0.21 mV worst (ss) | tt, ss, ff | supply | extracted core |
+| por_release, supply at which the power-on reset releases | 1.2 to 1.55 V | 1.40 V at tt, 1.32 to 1.48 V | tt, ss, ff | por | schematic (the bench holds the power-on reset alone) |
+| por_current, the power-on reset's own current at 1.98 V | at most 50 nA | 17.9 nA at tt, 31.7 nA worst (ff) | tt, ss, ff | por | schematic (the same bench) |
 
-The top bench also prints each block's average supply current at tt: 2.92 uA in
-the op-amp, 2.06 uA in the core, 1.22 uA in the bias, 0.03 uA in the sequencer and
+The drawn core has its own configuration, `signoff/core.toml`, which passes in the same
+CI run: DRC in the kit's KLayout deck and in Magic, LVS against `spice/meesa_core.sp`,
+extraction, and two rows of its own on the extracted core
+alone, which read the capacitor ratios seen from X with the couplings to X included
+(`benches/ratios.sp`). The core is 10,734 um2.
+
+| own row of the core | limit | tt | ss | ff |
+|---|---|---|---|---|
+| ratio_c1_c2, C1/C2 (whole units 204/21 = 9.7143) | 9.705 to 9.724 | 9.7130 | 9.7132 | 9.7127 |
+| ratio_c2_c34, C2/(C3 + C4) (whole units 21/43 = 0.48837) | 0.48817 to 0.48858 | 0.48839 | 0.48839 | 0.48839 |
+
+Beyond the 1.022 fF that every unit carries alike, the extraction puts 0.08 fF from X
+to E, 0.08 fF to C2L, 0.04 fF to C34F and 0.081 fF to O, against bounds of 5, 0.5, 0.5
+and 0.5 fF, and 581 fF from X to VSS, which cancels in the ratio (note on the drawn core).
+
+The top bench of the same run also prints each block's average supply current at tt
+(extracted core): 2.92 uA in the op-amp, 2.06 uA in the core, 1.22 uA in the bias, 0.03 uA in the sequencer and
 0.02 uA in the power-on reset. From EN, the bias gets two periods to settle before the
-first sample. The first hold update starts from the cleared output and lands about
-44 mV high at ss; the second starts near O and settles, and READY waits for it (note
-on READY in the first cycle).
+first sample. The first hold update starts from the cleared output and lands high
+(44 mV at ss on the schematic, in the note on READY in the first cycle); the second
+starts near O and settles, and READY waits for it.
 
 The sampled noise of the held output is an estimate, because ngspice has no periodic
 noise analysis and its devices are silent in transient. The noise bench (`make noise`,
-schematic) puts it at 0.82 mV rms at tt, 0.67 mV at ss and 0.97 mV at ff, above the
-plan's 0.3 mV budget, and the open-items list carries it. Each block's shortest bench
+on the schematic, the core's too) puts it at 0.82 mV rms at tt, 0.67 mV at ss and
+0.97 mV at ff, above the plan's 0.3 mV budget, and the open-items list carries it. Each block's shortest bench
 was run once at the crossings of the ranges and with 120 and 200 kHz clocks, outside
 CI (`make crossings`, the crossings note): no block stopped working, and the clock
 may go to 120 kHz.
 
 | bench | what it runs | time a run, one thread |
 |---|---|---|
-| top | whole reference from EN, five cycles (335 us) | 79 to 99 s |
-| ramp | supply ramp with EN high, 400 us | 106 to 119 s |
-| pulse | EN low for one period, from the running reference, 271 us | 104 to 108 s |
-| supply | rippling supply, six cycles from the running reference | 110 to 126 s |
-| tc | two cycles from the running reference, five temperatures | 125 to 192 s |
-| line | two cycles from the running reference, two supplies | 58 to 70 s |
-| mc | two cycles from the running reference, one sample | 20 to 46 s |
-| loop, startup, por | loop gain through the real switches; bias start-up; power-on reset | 6 s or less |
+| top | whole reference from EN, five cycles (335 us) | 75 to 89 s |
+| ramp | supply ramp with EN high, 400 us | 70 to 85 s |
+| pulse | EN low for one period, from the running reference, 271 us | 59 to 76 s |
+| supply | rippling supply, six cycles from the running reference | 66 to 83 s |
+| tc | two cycles from the running reference, five temperatures | 177 to 215 s |
+| line | two cycles from the running reference, two supplies | 46 to 63 s |
+| mc | two cycles from the running reference, one sample | 24 to 44 s |
+| loop, startup, por | loop gain through the real switches; bias start-up; power-on reset | 7 s or less |
 
-Times are wall-clock times of the CI run above, with up to eight runs sharing the
-machine. The whole `make test` took 550 s. The tc, supply and pulse benches are over the one-minute
-aim for a bench that starts from the running reference, and stand on the open-items
+Times are wall-clock times of the CI run above, from each run's deck to its log, with up
+to eight runs sharing the machine. The whole `make test` took 504 s. The tc, supply and
+pulse benches are over the one-minute aim for a bench that starts from the running reference, and stand on the open-items
 list for it.
 
 ## Use
@@ -107,6 +124,14 @@ Run the whole reference from enable at one corner and temperature, and print its
 figures:
 
     make sim CORNER=tt TEMP=27
+
+Draw the core, check it and extract it:
+
+    make core        # build/layout/meesa_core.gds from layout/meesa_core.py
+    make drc         # the kit's KLayout deck and Magic
+    make lvs
+    make pex         # extraction, its couplings to X, and the top bench on it at CORNER
+    make layout-plot # doc/core-layout.png
 
 Other targets run one bench at its corners (`make tc`, `line`, `mc`, `loop`,
 `startup`, `ramp`, `pulse`, `supply`, `noise`), record the supply-ripple sweep
@@ -121,8 +146,9 @@ configuration in `signoff/`):
 `make test` needs `signoff`, the sign-off command installed on the design machines.
 Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN
 means that every failing item stands on the open-items list, `signoff/pending`,
-which `make test` prints. Other tools: ngspice 45, yosys with `read_slang`, Python 3
-and the sky130A PDK under `PDK_ROOT`.
+which `make test` prints. Other tools: ngspice 45, yosys with `read_slang`, Magic,
+Netgen, KLayout, Python 3, a Python with the `klayout` module named by `PYTHON_EXE`
+(it runs the layout script), and the sky130A PDK under `PDK_ROOT`.
 
 ## Files
 
@@ -130,7 +156,8 @@ and the sky130A PDK under `PDK_ROOT`.
 |---|---|
 | `spice/` | one hand-written subcircuit a block, and `meesa_top.sp` |
 | `rtl/` | the sequencer, its synthesis script and the netlist writer |
+| `layout/` | the core's layout script and its parts, the couplings reader and the picture script |
 | `benches/` | ngspice testbenches, one a figure group |
 | `signoff/` | the sign-off configuration, the locked limits and the open items; `crossings/` holds the corners of the crossing runs |
-| `doc/` | the design review table and the design notes |
+| `doc/` | the design review table, the design notes and the layout picture |
 | `tests/` | unit tests, their inputs and the planted faults |
