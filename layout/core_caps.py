@@ -326,10 +326,8 @@ def centroids(x0=0.0, y0=0.0):
 
 
 def main():
-    layout = db.Layout()
-    layout.dbu = prim.DBU
-    top = layout.create_cell("meesa_caps")
-    pins = draw_caps(prim.Draw(layout, top), 0.0, 0.0)
+    layout, d = prim.new_cell("meesa_caps")
+    pins = draw_caps(d, 0.0, 0.0)
     layout.write(sys.argv[1] if len(sys.argv) > 1 else "meesa_caps.gds")
 
     rows, cols, offsets = centroids()

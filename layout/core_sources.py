@@ -239,10 +239,8 @@ def draw_sources(d, x0, y0, label=True):
 
 
 def main():
-    layout = db.Layout()
-    layout.dbu = prim.DBU
-    cell = layout.create_cell("core_sources")
-    pins = draw_sources(prim.Draw(layout, cell), 0, 0)
+    layout, d = prim.new_cell("core_sources")
+    pins = draw_sources(d, 0, 0)
     layout.write(sys.argv[1] if len(sys.argv) > 1 else "core_sources.gds")
     for net, value in pins.items():
         print(net, value)

@@ -2,8 +2,6 @@
 
 import sys
 
-import klayout.db as db
-
 import prim
 
 # name, left and right terminal, nfet gate, pfet gate, nfet and pfet width (every length 0.5)
@@ -67,33 +65,6 @@ class Offset:
                 round(box[2] + self.dx, 3), round(box[3] + self.dy, 3))
 
 
-def fet_head_down(d, x, y, w, l, kind):
-    """prim.fet mirrored in y: the contacted poly head sits below the diffusion."""
-    sd = 0.29
-    gx0, gx1 = x + sd, x + sd + l
-    x1 = gx1 + sd
-    d.rect("diff", x, y, x1, y + w)
-    d.rect("nsdm" if kind == "n" else "psdm", x - 0.125, y - 0.125, x1 + 0.125, y + w + 0.125)
-    gc = (gx0 + gx1) / 2
-    head_y1 = y - 0.25
-    d.rect("poly", gx0, head_y1 - 0.17 - 0.08, gx1, y + w + 0.13)
-    d.rect("poly", gc - 0.165, head_y1 - 0.17 - 0.08, gc + 0.165, y)
-    d.rect("licon", gc - 0.085, head_y1 - 0.17, gc + 0.085, head_y1)
-    d.rect("npc", gc - 0.185, head_y1 - 0.27, gc + 0.185, head_y1 + 0.1)
-    gate = (gc - 0.165, head_y1 - 0.25, gc + 0.165, head_y1 + 0.08)
-    d.rect("li", *gate)
-    if kind == "plvt":
-        d.rect("lvtn", gx0 - 0.18, y - 0.18, gx1 + 0.18, y + w + 0.18)
-    contacts = []
-    for cx0, grow_left in ((x + 0.06, True), (gx1 + 0.055, False)):
-        cy0, cy1 = y + 0.06, y + w - 0.06
-        _, ly0, _, ly1 = d.cuts("licon", cx0, cy0, cx0 + 0.17, cy1, 0.17, 0.17)
-        box = (cx0 - 0.08 if grow_left else cx0, ly0 - 0.08, cx0 + 0.17 + (0 if grow_left else 0.08), ly1 + 0.08)
-        d.rect("li", *box)
-        contacts.append(box)
-    return contacts[0], contacts[1], gate
-
-
 def contact_column(contact, left):
     """The licon column under a contact's li box."""
     x0, y0, x1, y1 = contact
@@ -151,8 +122,8 @@ def draw_switches(d, x0, y0, label=True):
     columns = []
     for index, (_, left, right, on, onb, nw, pw) in enumerate(SWITCHES):
         x = AZ_X if index == 0 else O34_X + (index - 1) * PITCH
-        nleft, nright, ngate = fet_head_down(o, x, NFET_Y, nw, LENGTH, "n")
-        pleft, pright, pgate = fet_head_down(o, x, PFET_Y, pw, LENGTH, "plvt")
+        nleft, nright, ngate = prim.fet(o, x, NFET_Y, nw, LENGTH, "n", head="down")
+        pleft, pright, pgate = prim.fet(o, x, PFET_Y, pw, LENGTH, "plvt", head="down")
         columns.append(dict(left=left, right=right, on=on, onb=onb,
                             nleft=nleft, nright=nright, ngate=ngate,
                             pleft=pleft, pright=pright, pgate=pgate))
@@ -281,10 +252,8 @@ def draw_switches(d, x0, y0, label=True):
 
 
 def main():
-    layout = db.Layout()
-    layout.dbu = prim.DBU
-    cell = layout.create_cell("core_switches")
-    pins = draw_switches(prim.Draw(layout, cell), 0, 0)
+    layout, d = prim.new_cell("core_switches")
+    pins = draw_switches(d, 0, 0)
     layout.write(sys.argv[1])
     for net, boxes in pins.items():
         print(net, boxes)

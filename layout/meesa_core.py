@@ -4,8 +4,6 @@
 import os
 import sys
 
-import klayout.db as db
-
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import prim  # noqa: E402
 from core_caps import draw_caps  # noqa: E402
@@ -47,9 +45,7 @@ def junction(d, x, y):
     prim.via_stack(d, x - TRACK_W / 2, y - TRACK_W / 2, x + TRACK_W / 2, y + TRACK_W / 2, "m2", "m3")
 
 
-def draw_core(layout):
-    cell = layout.create_cell("meesa_core")
-    d = prim.Draw(layout, cell)
+def draw_core(d):
 
     # lower row
     switches = draw_switches(d, 0.0, 0.0, label=False)
@@ -60,9 +56,7 @@ def draw_core(layout):
     channel_top = track_y[TRACKS[-1]] + TRACK_W / 2
 
     # array, its X pin right over the switches' X pin; drawn once at the origin to find the pin
-    scratch = db.Layout()
-    scratch.dbu = prim.DBU
-    probe = draw_caps(prim.Draw(scratch, scratch.create_cell("probe")), 0.0, 0.0, label=False)
+    probe = draw_caps(prim.new_cell("probe")[1], 0.0, 0.0, label=False)
     array_x = centre_x(switches["X"][0][1]) - centre_x(probe["X"][0][1])
     array = draw_caps(d, array_x, channel_top + ARRAY_CLEARANCE, label=False)
 
@@ -120,13 +114,10 @@ def draw_core(layout):
         layer, box = pins[net]
         d.label(layer, net, centre_x(box), (box[1] + box[3]) / 2)
 
-    return cell
-
 
 def main():
-    layout = db.Layout()
-    layout.dbu = prim.DBU
-    draw_core(layout)
+    layout, d = prim.new_cell("meesa_core")
+    draw_core(d)
     layout.write(sys.argv[1])
 
 

@@ -52,6 +52,27 @@ class Draw:
         return sx, sy, sx + nx * size + (nx - 1) * space, sy + ny * size + (ny - 1) * space
 
 
+def new_cell(name):
+    """A fresh layout in the kit's database unit and a Draw into its one cell, name."""
+    layout = db.Layout()
+    layout.dbu = DBU
+    return layout, Draw(layout, layout.create_cell(name))
+
+
+class Mirrored(Draw):
+    """A Draw seen in a mirror along the line y = axis."""
+
+    def __init__(self, draw, axis):
+        self.base, self.twice_axis = draw, 2 * axis
+
+    def rect(self, layer, x0, y0, x1, y1):
+        self.base.rect(layer, x0, self.twice_axis - y1, x1, self.twice_axis - y0)
+
+    def box(self, local):
+        x0, y0, x1, y1 = local
+        return (x0, self.twice_axis - y1, x1, self.twice_axis - y0)
+
+
 def via_stack(d, x0, y0, x1, y1, low, high):
     """Plates of every conductor from low to high on one box, with cuts between them.
     The box must be at least 0.5 um a side (met3 and met4 cuts with their enclosures, min area)."""
@@ -63,11 +84,15 @@ def via_stack(d, x0, y0, x1, y1, low, high):
         d.cuts(layer, x0 + STACK_MARGIN, y0 + STACK_MARGIN, x1 - STACK_MARGIN, y1 - STACK_MARGIN, size, space)
 
 
-def fet(d, x, y, w, l, kind):
+def fet(d, x, y, w, l, kind, head="up"):
     """One-finger FET, diffusion's lower-left corner at (x, y), gate vertical (length along x).
     kind: "n" (nfet_01v8), "p" (pfet_01v8) or "plvt" (pfet_01v8_lvt); the caller draws the nwell
     and the taps. Returns the li boxes of the left (source) and right (drain) contacts and the
-    li box of the gate contact, which sits on a poly head above the diffusion."""
+    li box of the gate contact, which sits on a poly head above the diffusion, or below it
+    with head="down" (the same device mirrored about the diffusion's centre line)."""
+    if head == "down":
+        mirror = Mirrored(d, y + w / 2)
+        return tuple(mirror.box(box) for box in fet(mirror, x, y, w, l, kind))
     sd = 0.29                                   # source and drain length, as the schematic's as/ad
     gx0, gx1 = x + sd, x + sd + l
     x1 = gx1 + sd
