@@ -11,7 +11,7 @@ HD_SPICE := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.s
 HD_LIB := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
 SEQ := build/rtl/meesa_seq.sp
 
-.PHONY: all seq caps core drc lvs pex layout-plot sim tc line mc loop startup ramp pulse supply ripple-sweep noise opamp pnp switch crossings check test unit pending model sweep clean
+.PHONY: all seq caps core drc lvs pex layout-plot sim tc line mc loop startup ramp pulse supply ripple-sweep droop noise opamp pnp switch crossings check test unit pending model sweep clean
 
 all: seq
 
@@ -92,6 +92,10 @@ JOBS ?= 2
 ripple-sweep: seq core
 	signoff sim $(CONFIG) supply --corner tt --at ripple_hz=$(RIPPLE_HZ) -j $(JOBS) --out $(RIPPLE_RUNS)
 	python3 benches/ripple_sweep.py $(RIPPLE_RUNS) "make ripple-sweep (signoff sim $(CONFIG) supply --corner tt --at ripple_hz=$(RIPPLE_HZ))" doc/ripple-sweep.csv
+
+# stopped-clock droop at ff, 85 C, for the datasheet
+droop: seq core
+	signoff sim $(CONFIG) droop --corner ff
 
 # sampled-noise estimate for the datasheet
 # on the schematic, because its sums name the core's devices one by one

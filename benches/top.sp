@@ -15,6 +15,12 @@ tran 50n 335u 0 0.5u
 * P3 fall 300, P4 fall 320, P5 fall 330
 meas tran vref_v find v(vref) at=334u
 
+* held output after each earlier update, for the start-up curve
+meas tran vref_update_1 find v(vref) at=94u
+meas tran vref_update_2 find v(vref) at=154u
+meas tran vref_update_3 find v(vref) at=214u
+meas tran vref_update_4 find v(vref) at=274u
+
 * held-output ripple over cycles 4 and 5
 meas tran vref_max max v(vref) from=215u to=335u
 meas tran vref_min min v(vref) from=215u to=335u
@@ -33,6 +39,8 @@ let outside_t = vecmax(time * outside)
 let settled_t = (ready_t + outside_t + abs(ready_t - outside_t)) / 2
 let settle_periods = (settled_t - 3u) / 10u
 echo "settle_periods = $&settle_periods"
+let ready_periods = (ready_t - 3u) / 10u
+echo "ready_periods = $&ready_periods"
 
 * worst output error while READY is asserted
 let ready_error = abs(v(vref) - vref_v) * (v(ready) gt 0.9)
