@@ -11,7 +11,7 @@ HD_SPICE := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.s
 HD_LIB := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
 SEQ := build/rtl/meesa_seq.sp
 
-.PHONY: all seq caps core drc lvs pex layout-plot sim tc line mc loop startup ramp pulse supply ripple-sweep noise opamp pnp switch crossings check test unit pending model sweep clean
+.PHONY: all seq caps core drc lvs pex layout-plot sim tc line mc loop startup ramp pulse supply ripple-sweep noise opamp pnp switch flow crossings check test unit pending model sweep clean
 
 all: seq
 
@@ -102,6 +102,10 @@ noise:
 # block benches, outside sign-off
 opamp pnp switch: core
 	signoff sim $(CONFIG) $@ --corner $(CORNER) --at temp=$(TEMP)
+
+# sequencer through the stock OpenROAD flow, timed at the slow and fast corners
+flow:
+	signoff sim $(CONFIG) flow --out build/run/flow
 
 # each block's bench at the crossings of the ranges, outside CI: slow and cold,
 # fast and hot at the low supply, and passives against transistors
