@@ -52,9 +52,17 @@ cells. The view column says which for each row. The worst corner is over tt (1.8
 | startup | at most 20 us | 8.6 us | 10.1 us (ss) | startup | schematic (the bench holds the bias alone) |
 | model | at most 2 mV | not built | | | |
 | sequencer_bench, sequencer_reset | no failure, no unknown output | not built | | | |
-| setup_slack, hold_slack, routing | slack at least 0 ns, no violation | not built | | | |
+| setup_slack, hold_slack, routing | slack at least 0 ns, no violation | 49.31 ns setup, 0.146 ns hold, 0 violations | slow and fast Liberty, timed by the flow script | flow | routed layout, OpenRCX parasitics |
 
 The settling figure at tt is the top bench's printout at tt, which no row reads.
+The flow rows come from `make flow` on commit 078b9e7, not from the CI run. The
+sequencer is taken through the stock OpenROAD flow on sky130_fd_sc_hd and its routed
+layout is timed at 120 kHz with 5% derates, once with the slow Liberty
+(ss_n40C_1v60) and once with the fast one (ff_n40C_1v95), each on the flow's own
+extraction. The worst setup slack (slow) is on the 50 ns bound from EN and the
+power-on reset to the flops' clear pins, and the worst hold slack (fast) is on the
+synchroniser's second stage. The switch controls meet their 200 ns settling budget
+with 197.5 ns to spare at the slow corner.
 The rows that are not built stand on the open-items list, `signoff/pending`, with
 the parts of the design that are still to come.
 
@@ -138,6 +146,12 @@ Other targets run one bench at its corners (`make tc`, `line`, `mc`, `loop`,
 (`make ripple-sweep`, into `doc/ripple-sweep.csv`), or run every block's bench at the
 crossings of the ranges (`make crossings`).
 
+Take the sequencer through the stock OpenROAD flow to a routed, filled layout in
+`build/run/flow`, and print its worst slack at the slow and fast corners and the
+detailed router's violations (about 70 s on two cores):
+
+    make flow
+
 Run the tests (the sequencer's synthesis, the unit tests, and `signoff run` on each
 configuration in `signoff/`):
 
@@ -147,7 +161,7 @@ configuration in `signoff/`):
 Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN
 means that every failing item stands on the open-items list, `signoff/pending`,
 which `make test` prints. Other tools: ngspice 45, yosys with `read_slang`, Magic,
-Netgen, KLayout, Python 3, a Python with the `klayout` module named by `PYTHON_EXE`
+Netgen, KLayout, OpenROAD with OpenROAD-flow-scripts under `FLOW_HOME`, Python 3, a Python with the `klayout` module named by `PYTHON_EXE`
 (it runs the layout script), and the sky130A PDK under `PDK_ROOT`.
 
 ## Files
@@ -155,7 +169,7 @@ Netgen, KLayout, Python 3, a Python with the `klayout` module named by `PYTHON_E
 | path | contents |
 |---|---|
 | `spice/` | one hand-written subcircuit a block, and `meesa_top.sp` |
-| `rtl/` | the sequencer, its synthesis script and the netlist writer |
+| `rtl/` | the sequencer, its synthesis script and the netlist writer; `flow/` holds its OpenROAD flow configuration, constraints and timing script |
 | `layout/` | the core's layout script and its parts, the couplings reader and the picture script |
 | `benches/` | ngspice testbenches, one a figure group |
 | `signoff/` | the sign-off configuration, the locked limits and the open items; `crossings/` holds the corners of the crossing runs |
