@@ -91,7 +91,7 @@ JOBS ?= 2
 
 ripple-sweep: seq core
 	signoff sim $(CONFIG) supply --corner tt --at ripple_hz=$(RIPPLE_HZ) -j $(JOBS) --out $(RIPPLE_RUNS)
-	python3 benches/ripple_sweep.py $(RIPPLE_RUNS) "make ripple-sweep (signoff sim $(CONFIG) supply --corner tt --at ripple_hz=$(RIPPLE_HZ))" doc/ripple-sweep.csv
+	python3 benches/ripple_sweep.py $(RIPPLE_RUNS) "make ripple-sweep (signoff sim $(CONFIG) supply --corner tt --at ripple_hz=$(RIPPLE_HZ))" doc/ripple-sweep.csv --view "extracted core"
 
 # stopped-clock droop at ff, 85 C, for the datasheet
 droop: seq core

@@ -40,6 +40,7 @@ def main():
     parser.add_argument("runs", help="the --out folder of the signoff sim sweep")
     parser.add_argument("command", help="the command that made the runs, for the first line")
     parser.add_argument("output", help="CSV to write")
+    parser.add_argument("--view", required=True, help="what the runs simulated, for the first line")
     arguments = parser.parse_args()
 
     logs = sorted(pathlib.Path(arguments.runs).glob("spec/supply/*/run.log"))
@@ -52,7 +53,7 @@ def main():
         except ValueError as error:
             sys.exit(f"ripple_sweep: {log}: {error}")
 
-    lines = [f"# {arguments.command}; schematic, tt (1.8 V, 27 C), 20 mV peak on VDD"]
+    lines = [f"# {arguments.command}; {arguments.view}, tt (1.8 V, 27 C), 20 mV peak on VDD"]
     lines += table(runs)
     pathlib.Path(arguments.output).write_text("\n".join(lines) + "\n")
 

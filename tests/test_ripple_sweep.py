@@ -56,7 +56,8 @@ class RippleSweep(unittest.TestCase):
     def test_an_empty_folder_fails(self):
         with tempfile.TemporaryDirectory() as folder:
             result = subprocess.run([sys.executable, str(ROOT / "benches/ripple_sweep.py"), folder,
-                                     "make ripple-sweep", str(pathlib.Path(folder) / "out.csv")],
+                                     "make ripple-sweep", str(pathlib.Path(folder) / "out.csv"),
+                                     "--view", "extracted core"],
                                     capture_output=True, text=True)
             self.assertNotEqual(result.returncode, 0)
             self.assertFalse((pathlib.Path(folder) / "out.csv").exists())
@@ -70,10 +71,10 @@ class RippleSweep(unittest.TestCase):
                 (run / "run.log").write_text(text)
             output = pathlib.Path(folder) / "out.csv"
             subprocess.run([sys.executable, str(ROOT / "benches/ripple_sweep.py"), folder,
-                            "make ripple-sweep", str(output)], check=True)
+                            "make ripple-sweep", str(output), "--view", "extracted core"], check=True)
             lines = output.read_text().splitlines()
             self.assertTrue(lines[0].startswith("# make ripple-sweep"))
-            self.assertIn("schematic", lines[0])
+            self.assertIn("; extracted core, tt", lines[0])
             self.assertEqual(lines[2], "10,5,5,0.1260,0.4600,")
             self.assertEqual(lines[3], "50,1,5,0.0020,0.4100,synchronous")
 
