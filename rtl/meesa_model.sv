@@ -1,0 +1,189 @@
+// MEESA behavioural model.
+// The real sequencer runs the phases. The model samples VBE(8I) at az's opening, drives O
+// towards the charge balance of the array from the start of the transfer, and shares O's
+// charge with the hold capacitor when the hold closes. The op-amp is a slew-limited
+// integrator followed by an output lag, the bias starts with its own delay after BIAS_EN,
+// and the held output droops between updates, so a READY that rises too early or a
+// transfer that is too short shows here as it does on transistors.
+
+`timescale 1ns / 1ps
+
+module meesa_model #(parameter real TEMP_C = 27.0) (
+    input  real  vdd,
+    input  logic clk,
+    input  logic en,
+    output real  vref,
+    output logic ready
+);
+
+`include "meesa_model_params.svh"
+
+    localparam real BOLTZMANN = 1.380649e-23;
+    localparam real CHARGE = 1.602176634e-19;
+    localparam real KELVIN = 273.15;
+    localparam real STEP_NS = 20.0;
+
+    logic por_n;
+    logic az, az_b, e2, e2_b, hi, hi_b, g2, g2_b, hold, hold_b, clear, bias_en;
+
+    meesa_seq seq (
+        .clk(clk), .en(en), .por_n(por_n),
+        .az(az), .az_b(az_b), .e2(e2), .e2_b(e2_b), .hi(hi), .hi_b(hi_b),
+        .g2(g2), .g2_b(g2_b), .hold(hold), .hold_b(hold_b), .clear(clear),
+        .bias_en(bias_en), .ready(ready)
+    );
+
+    // temperature terms
+    function automatic real poly(input real c0, input real c1, input real c2);
+        real dt;
+        dt = TEMP_C - T0_C;
+        return c0 + c1 * dt + c2 * dt * dt;
+    endfunction
+
+    function automatic real thermal_voltage();
+        return BOLTZMANN * (TEMP_C + KELVIN) / CHARGE;
+    endfunction
+
+    // pnp saturation current, Is(T) = Is0 (T/T0)^XTI exp(Eg/k (1/T0 - 1/T))
+    function automatic real saturation_current();
+        real kelvin, kelvin0;
+        kelvin = TEMP_C + KELVIN;
+        kelvin0 = T0_C + KELVIN;
+        return $exp(LN_IS0 + XTI * $ln(kelvin / kelvin0)
+                    + EG_V * CHARGE / BOLTZMANN * (1.0 / kelvin0 - 1.0 / kelvin));
+    endfunction
+
+    function automatic real unit_current();
+        return 1e-6 * poly(UNIT_UA0, UNIT_UA1, UNIT_UA2);
+    endfunction
+
+    // VBE at 8I and its difference from VBE at I, with the line terms
+    function automatic real vbe_high(input real supply, input real bias_fraction);
+        real current;
+        current = 8.0 * unit_current() * bias_fraction;
+        return thermal_voltage() * $ln(current / saturation_current())
+               + LINE_VBE * (supply - VDD_FIT);
+    endfunction
+
+    function automatic real delta_vbe(input real supply);
+        return thermal_voltage() * $ln(8.0 * poly(RATIO_A0, RATIO_A1, RATIO_A2))
+               + LINE_DVBE * (supply - VDD_FIT);
+    endfunction
+
+    // O at the end of the transfer: charge balance on X from the sampling instant,
+    // az's charge on X, then the finite gain of the op-amp
+    function automatic real transfer_target(input real vbe_sample, input real vbe_low);
+        real ideal, gain, loading;
+        ideal = (C1_FF * (vbe_sample - vbe_low) + C2_FF * vbe_sample + CXO_FF * VCM_V
+                 - poly(QAZ_FC0, QAZ_FC1, QAZ_FC2))
+                / (C34_FF + CXO_FF);
+        gain = $pow(10.0, poly(A0_DB0, A0_DB1, A0_DB2) / 20.0);
+        loading = CX_FF / (C34_FF * gain);
+        return (ideal + loading * VCM_V) / (1.0 + loading);
+    endfunction
+
+    // power-on reset on the supply
+    real released_at_us;
+    logic supply_up;
+
+    // analog state: the op-amp's first stage (drive) and O, the held output
+    real now_us;
+    real bias_on_us;
+    real vbe_sample;
+    real o_target;
+    real drive, o, held;
+
+    initial begin
+        por_n = 1'b0;
+        supply_up = 1'b0;
+        released_at_us = 0.0;
+        vref = 0.0;
+        bias_on_us = -1.0;
+        vbe_sample = 0.0;
+        o_target = 0.0;
+        drive = 0.0;
+        o = 0.0;
+        held = 0.0;
+    end
+
+    function automatic real bias_fraction();
+        if (!bias_en || bias_on_us < 0.0 || now_us - bias_on_us <= BIAS_DELAY_US)
+            return 1e-6;
+        return 1.0 - (1.0 - 1e-6) * $exp(-(now_us - bias_on_us - BIAS_DELAY_US) / BIAS_TAU_US);
+    endfunction
+
+    function automatic real limit(input real value, input real bound);
+        if (value > bound)
+            return bound;
+        if (value < -bound)
+            return -bound;
+        return value;
+    endfunction
+
+    // fixed step: supply watch, op-amp, hold
+    always begin
+        real step_us, loop_tau_us, out_tau_us, fraction;
+        #(STEP_NS);
+        now_us = $realtime / 1000.0;
+        step_us = STEP_NS / 1000.0;
+
+        // A supply already up at the first step counts as released long ago, as in a
+        // transistor bench that starts from its operating point.
+        if (!supply_up && vdd >= POR_RELEASE_V) begin
+            supply_up = 1'b1;
+            released_at_us = (now_us <= STEP_NS / 1000.0) ? -POR_DELAY_US : now_us;
+        end else if (supply_up && vdd < POR_REASSERT_V) begin
+            supply_up = 1'b0;
+        end
+        por_n = supply_up && (now_us - released_at_us >= POR_DELAY_US);
+
+        // The op-amp only works once its bias has started; until then O sits at VSS.
+        fraction = bias_fraction();
+        if (fraction < 0.5) begin
+            drive = 0.0;
+            o = 0.0;
+        end else begin
+            loop_tau_us = az ? TAU_AZ_US : TAU_US;
+            out_tau_us = hold ? HOLD_OUT_TAU_US : OUT_TAU_US;
+            if (az)
+                o_target = VCM_V;
+            if (az || g2)
+                drive = drive + limit((o_target - o) / loop_tau_us, SLEW_V_PER_US) * step_us;
+            o = o + (drive - o) * (1.0 - $exp(-step_us / out_tau_us));
+        end
+
+        if (clear)
+            held = held * $exp(-step_us / CLEAR_TAU_US);
+        else if (hold)
+            held = o;
+        else
+            held = held - poly(DROOP_MV_PER_MS0, DROOP_MV_PER_MS1, DROOP_MV_PER_MS2) * 1e-6 * step_us;
+        vref = held;
+    end
+
+    always @(posedge bias_en) bias_on_us = $realtime / 1000.0;
+    always @(negedge bias_en) bias_on_us = -1.0;
+
+    // sampling instant
+    always @(negedge az) begin
+        now_us = $realtime / 1000.0;
+        vbe_sample = vbe_high(vdd, bias_fraction());
+    end
+
+    // transfer: E at VBE(I), C2's plate to VSS, C3 and C4 onto O
+    always @(posedge g2) begin
+        now_us = $realtime / 1000.0;
+        o_target = transfer_target(vbe_sample, vbe_high(vdd, bias_fraction()) - delta_vbe(vdd));
+    end
+
+    // hold closes: O shares its charge with the hold capacitor and the load
+    always @(posedge hold) begin
+        o = (CO_FF * o + CH_FF * held) / (CO_FF + CH_FF);
+        held = o;
+    end
+
+    // hold opens: the switch's charge lands on VREF
+    always @(negedge hold)
+        held = o + poly(HOLD_STEP_MV0, HOLD_STEP_MV1, HOLD_STEP_MV2) / 1000.0;
+
+endmodule
