@@ -93,6 +93,14 @@ module meesa_model #(parameter real TEMP_C = 27.0) (
     real o_target;
     real drive, o, held;
 
+    // Power-on pulse on the sequencer's reset. Its flops reset on an edge of enable, and a
+    // supply that is up from time zero gives none, so the pulse is forced onto that net.
+    initial begin
+        force seq.enable = 1'b1;
+        #0.001 force seq.enable = 1'b0;
+        #0.001 release seq.enable;
+    end
+
     initial begin
         por_n = 1'b0;
         supply_up = 1'b0;
