@@ -126,9 +126,22 @@ pending:
 # CI's command: open items first, so they print even when sign-off fails
 test: seq core unit pending check
 
-model sweep:
-	@echo "make $@: not built yet; see signoff/pending" >&2
-	@exit 1
+# model against transistors at one corner; the fit's parameters land in rtl/params
+MODEL_RUN = build/run/model_$(CORNER)
+
+model: seq core
+	MEESA_MODEL_COMMAND="make model CORNER=$(CORNER)" signoff sim $(CONFIG) model --corner $(CORNER) --out $(MODEL_RUN)
+	@mkdir -p rtl/params/$(CORNER)
+	cp $(MODEL_RUN)/spec/model/$(CORNER)/meesa_model_params.svh rtl/params/$(CORNER)/
+
+# long sweeps on the model alone, with the committed parameters of CORNER
+# CI does not plot, so the picture takes its Python from PLOT_PYTHON.
+PLOT_PYTHON ?= python3
+SWEEP_CSV := doc/model-sweep.csv
+
+sweep:
+	python3 benches/model/sweep.py rtl/params/$(CORNER) $(SWEEP_CSV) "make sweep CORNER=$(CORNER) (benches/model/sweep.py rtl/params/$(CORNER))"
+	$(PLOT_PYTHON) benches/model/plot_sweep.py $(SWEEP_CSV) doc/model-sweep.png
 
 clean:
 	rm -rf build

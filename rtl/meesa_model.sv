@@ -73,13 +73,14 @@ module meesa_model #(parameter real TEMP_C = 27.0) (
     // O at the end of the transfer: charge balance on X from the sampling instant,
     // az's charge on X, then the finite gain of the op-amp
     function automatic real transfer_target(input real vbe_sample, input real vbe_low);
-        real ideal, gain, loading;
-        ideal = (C1_FF * (vbe_sample - vbe_low) + C2_FF * vbe_sample + CXO_FF * VCM_V
+        real ideal, gain, loading, vcm;
+        vcm = poly(VCM_V0, VCM_V1, VCM_V2);
+        ideal = (C1_FF * (vbe_sample - vbe_low) + C2_FF * vbe_sample + CXO_FF * vcm
                  - poly(QAZ_FC0, QAZ_FC1, QAZ_FC2))
                 / (C34_FF + CXO_FF);
         gain = $pow(10.0, poly(A0_DB0, A0_DB1, A0_DB2) / 20.0);
         loading = CX_FF / (C34_FF * gain);
-        return (ideal + loading * VCM_V) / (1.0 + loading);
+        return (ideal + loading * vcm) / (1.0 + loading);
     endfunction
 
     // power-on reset on the supply
@@ -130,7 +131,7 @@ module meesa_model #(parameter real TEMP_C = 27.0) (
 
     // fixed step: supply watch, op-amp, hold
     always begin
-        real step_us, loop_tau_us, out_tau_us, fraction;
+        real step_us, loop_tau_us, out_tau_us, slew_in, slew_out, fraction;
         #(STEP_NS);
         now_us = $realtime / 1000.0;
         step_us = STEP_NS / 1000.0;
@@ -151,13 +152,15 @@ module meesa_model #(parameter real TEMP_C = 27.0) (
             drive = 0.0;
             o = 0.0;
         end else begin
-            loop_tau_us = az ? TAU_AZ_US : TAU_US;
+            loop_tau_us = az ? TAU_AZ_US : (hold ? HOLD_TAU_US : TAU_US);
+            slew_in = hold ? HOLD_SLEW_IN_V_PER_US : SLEW_IN_V_PER_US;
             out_tau_us = hold ? HOLD_OUT_TAU_US : OUT_TAU_US;
+            slew_out = hold ? HOLD_SLEW_OUT_V_PER_US : SLEW_OUT_V_PER_US;
             if (az)
-                o_target = VCM_V;
+                o_target = poly(VCM_V0, VCM_V1, VCM_V2);
             if (az || g2)
-                drive = drive + limit((o_target - o) / loop_tau_us, SLEW_V_PER_US) * step_us;
-            o = o + (drive - o) * (1.0 - $exp(-step_us / out_tau_us));
+                drive = drive + limit((o_target - o) / loop_tau_us, slew_in) * step_us;
+            o = o + limit((drive - o) * (1.0 - $exp(-step_us / out_tau_us)), slew_out * step_us);
         end
 
         if (clear)
@@ -178,10 +181,12 @@ module meesa_model #(parameter real TEMP_C = 27.0) (
         vbe_sample = vbe_high(vdd, bias_fraction());
     end
 
-    // transfer: E at VBE(I), C2's plate to VSS, C3 and C4 onto O
+    // transfer: E at VBE(I), C2's plate to VSS, and C3 and C4 onto O from VSS, which
+    // first pulls O down
     always @(posedge g2) begin
         now_us = $realtime / 1000.0;
         o_target = transfer_target(vbe_sample, vbe_high(vdd, bias_fraction()) - delta_vbe(vdd));
+        o = o * TRANSFER_SHARE;
     end
 
     // hold closes: O shares its charge with the hold capacitor and the load

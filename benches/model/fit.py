@@ -1,0 +1,189 @@
+"""Parsing and fits for the MEESA model bench"""
+
+import math
+import re
+
+import numpy as np
+
+BOLTZMANN = 1.380649e-23
+CHARGE = 1.602176634e-19
+KELVIN = 273.15
+T0_C = 27.0
+TEMPERATURES = (-40.0, 0.0, 27.0, 55.0, 85.0)
+
+# model step, as in rtl/meesa_model.sv
+STEP_US = 0.02
+
+FIGURE = re.compile(r"^([a-z][a-z0-9_]*) =(?: (.*))?$")
+
+
+class FitError(Exception):
+    pass
+
+
+def parse_figures(text, required=()):
+    """name = number lines of a run's output; a garbled value or a missing name fails"""
+    figures = {}
+    for line in text.splitlines():
+        match = FIGURE.match(line.strip())
+        if not match:
+            continue
+        name, value = match.groups()
+        value = (value or "").strip()
+        try:
+            number = float(value)
+        except ValueError:
+            raise FitError(f"{name}: unparsed value {value!r}") from None
+        if not math.isfinite(number):
+            raise FitError(f"{name}: value {value!r} is not finite")
+        figures[name] = number
+    missing = [name for name in required if name not in figures]
+    if missing:
+        raise FitError("missing figures: " + ", ".join(missing))
+    return figures
+
+
+def series(figures, prefix, count=5):
+    names = [f"{prefix}_{index}" for index in range(count)]
+    missing = [name for name in names if name not in figures]
+    if missing:
+        raise FitError("missing figures: " + ", ".join(missing))
+    return np.array([figures[name] for name in names])
+
+
+def thermal_voltage(temp_c):
+    return BOLTZMANN * (np.asarray(temp_c) + KELVIN) / CHARGE
+
+
+def poly2(temps_c, values):
+    """c0 + c1 dT + c2 dT^2 about 27 C, least squares"""
+    temps = np.asarray(temps_c, dtype=float) - T0_C
+    values = np.asarray(values, dtype=float)
+    if len(temps) != len(values) or len(temps) < 3:
+        raise FitError("a quadratic needs three or more points")
+    matrix = np.vstack([np.ones_like(temps), temps, temps * temps]).T
+    coefficients, *_ = np.linalg.lstsq(matrix, values, rcond=None)
+    return tuple(float(value) for value in coefficients)
+
+
+def eval_poly2(coefficients, temp_c):
+    delta = np.asarray(temp_c, dtype=float) - T0_C
+    return coefficients[0] + coefficients[1] * delta + coefficients[2] * delta * delta
+
+
+def fit_vbe_law(temps_c, vbe, current_a):
+    """ln Is0, XTI and Eg of Is(T) = Is0 (T/T0)^XTI exp(q Eg / k (1/T0 - 1/T)), VBE = Vt ln(I/Is)"""
+    temps = np.asarray(temps_c, dtype=float)
+    kelvin = temps + KELVIN
+    kelvin0 = T0_C + KELVIN
+    current = np.asarray(current_a, dtype=float)
+    if np.any(current <= 0):
+        raise FitError("pnp current must be positive")
+    left = np.log(current) - np.asarray(vbe, dtype=float) / thermal_voltage(temps)
+    matrix = np.vstack([
+        np.ones_like(kelvin),
+        np.log(kelvin / kelvin0),
+        CHARGE / BOLTZMANN * (1.0 / kelvin0 - 1.0 / kelvin),
+    ]).T
+    (ln_is0, xti, eg_v), *_ = np.linalg.lstsq(matrix, left, rcond=None)
+    return float(ln_is0), float(xti), float(eg_v)
+
+
+def vbe_law(temp_c, current_a, ln_is0, xti, eg_v):
+    kelvin = np.asarray(temp_c, dtype=float) + KELVIN
+    kelvin0 = T0_C + KELVIN
+    ln_is = ln_is0 + xti * np.log(kelvin / kelvin0) + eg_v * CHARGE / BOLTZMANN * (1.0 / kelvin0 - 1.0 / kelvin)
+    return thermal_voltage(temp_c) * (np.log(current_a) - ln_is)
+
+
+def ratio_error(temps_c, delta_vbe):
+    """a in dVBE = Vt ln(8 a)"""
+    return np.exp(np.asarray(delta_vbe, dtype=float) / thermal_voltage(temps_c)) / 8.0
+
+
+def worst_difference(first, second):
+    """largest |first - second|, and its index"""
+    first = np.asarray(first, dtype=float)
+    second = np.asarray(second, dtype=float)
+    if first.shape != second.shape or first.size == 0:
+        raise FitError("the two sets differ in length or are empty")
+    difference = np.abs(first - second)
+    index = int(np.argmax(difference))
+    return float(difference[index]), index
+
+
+def bias_tau_us(start_us):
+    """time constant whose 5% band is reached at start_us"""
+    if start_us <= 0:
+        raise FitError("bias start time must be positive")
+    return start_us / math.log(20.0)
+
+
+def loop_response(times_us, o_before, share, target, tau, slew_in, out_tau, slew_out):
+    """the model's op-amp on its own step: a slew-limited integrator (drive) and a
+    slew-limited output lag, from O's charge sharing at the first step; the four
+    parameters may be arrays of equal shape, one trace a column"""
+    tau, slew_in, out_tau, slew_out = np.broadcast_arrays(
+        *(np.atleast_1d(np.asarray(value, dtype=float)) for value in (tau, slew_in, out_tau, slew_out)))
+    drive = np.full(tau.shape, float(o_before))
+    output = drive * share
+    lag = 1.0 - np.exp(-STEP_US / out_tau)
+    trace = np.empty((len(times_us),) + tau.shape)
+    for index in range(len(times_us)):
+        drive = drive + np.clip((target - output) / tau, -slew_in, slew_in) * STEP_US
+        output = output + np.clip((drive - output) * lag, -slew_out * STEP_US, slew_out * STEP_US)
+        trace[index] = output
+    return trace
+
+
+def fit_loop(times_us, wave, o_before, share, target, taus, slews_in, out_taus, slews_out):
+    """grid search of the op-amp against a waveform on the model's step; the objective is
+    the RMS error plus the error at the window's end, which is what the hold keeps"""
+    grids = np.meshgrid(taus, slews_in, out_taus, slews_out, indexing="ij")
+    flat = [grid.ravel() for grid in grids]
+    if flat[0].size == 0:
+        raise FitError("empty search grid")
+    wave = np.asarray(wave, dtype=float)[:, None]
+
+    def score(parameters):
+        trace = loop_response(times_us, o_before, share, target, *parameters)
+        return np.sqrt(np.mean((trace - wave) ** 2, axis=0)) + np.abs(trace[-1] - wave[-1])
+
+    objective = score(flat)
+
+    # pattern search in log space from the four best grid points, every neighbour at once
+    best = None
+    for start in np.argsort(objective)[:4]:
+        point = np.array([values[start] for values in flat])
+        value = float(objective[start])
+        step = 0.5
+        while step > 0.005:
+            moves = np.vstack([np.eye(4), -np.eye(4)]) * step
+            candidates = point[None, :] * np.exp(moves)
+            scores = score(candidates.T)
+            index = int(np.argmin(scores))
+            if scores[index] < value:
+                value = float(scores[index])
+                point = candidates[index]
+            else:
+                step /= 2.0
+        if best is None or value < best[0]:
+            best = (value, point)
+    value, point = best
+    return value, tuple(float(number) for number in point)
+
+
+def read_wave(path):
+    """wrdata columns: time and value pairs; returns time and the values"""
+    try:
+        data = np.loadtxt(path)
+    except (OSError, ValueError) as error:
+        raise FitError(f"{path}: {error}") from None
+    if data.ndim != 2 or data.shape[1] % 2 or data.shape[0] < 10:
+        raise FitError(f"{path}: not a wrdata table")
+    return data[:, 0], data[:, 1::2]
+
+
+def resample(times, values, step):
+    grid = np.arange(times[0], times[-1], step)
+    return grid, np.interp(grid, times, values)

@@ -1,0 +1,324 @@
+#!/usr/bin/env python3
+"""MEESA model bench: block runs, fit, model runs and the transistors at one corner"""
+
+import math
+import os
+import re
+import subprocess
+import sys
+
+import numpy as np
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import fit  # noqa: E402
+
+ROOT = os.path.abspath(os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", ".."))
+BENCH_DIR = os.path.join(ROOT, "benches", "model")
+TEMPERATURES = fit.TEMPERATURES
+PLACEHOLDER = re.compile(r"@[A-Z]+@")
+
+
+def environment():
+    names = ["SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_CORNER", "SIGNOFF_VDD", "SIGNOFF_TEMP"]
+    missing = [name for name in names if not os.environ.get(name)]
+    if missing:
+        raise fit.FitError("not run by signoff: " + ", ".join(missing) + " unset")
+    return {name: os.environ[name] for name in names}
+
+
+def write_deck(run_dir, name, text, values):
+    for key, value in values.items():
+        text = text.replace(f"@{key}@", str(value))
+    leftover = PLACEHOLDER.search(text)
+    if leftover:
+        raise fit.FitError(f"{name}: unfilled placeholder {leftover.group(0)}")
+    path = os.path.join(run_dir, name + ".sp")
+    with open(path, "w") as deck:
+        deck.write(text)
+    return path
+
+
+def ngspice(run_dir, name, text, values, required):
+    path = write_deck(run_dir, name, text, values)
+    log_path = os.path.join(run_dir, name + ".log")
+    with open(log_path, "w") as log:
+        result = subprocess.run(["ngspice", "-b", path], cwd=run_dir, stdout=log, stderr=subprocess.STDOUT)
+    with open(log_path) as log:
+        output = log.read()
+    if result.returncode != 0:
+        raise fit.FitError(f"{name}: ngspice exited with {result.returncode} (see {log_path})")
+    for marker in ("Error:", "error:", "failed!", "Timestep too small", "singular matrix"):
+        if marker in output:
+            line = next(line for line in output.splitlines() if marker in line)
+            raise fit.FitError(f"{name}: {line.strip()} (see {log_path})")
+    return fit.parse_figures(output, required)
+
+
+def project_deck(name, header, netlist):
+    """a project bench deck, with the models and cells that signoff gives"""
+    with open(os.path.join(ROOT, "benches", name + ".sp")) as deck:
+        lines = deck.read().splitlines()
+    lines[1:1] = [f".include {header}", f".include {netlist}"]
+    return "\n".join(lines).replace("$ROOT", ROOT) + "\n"
+
+
+def model_deck(name):
+    with open(os.path.join(BENCH_DIR, name + ".sp")) as deck:
+        return deck.read()
+
+
+def corner_index(temp):
+    if temp not in TEMPERATURES:
+        raise fit.FitError(f"the corner's temperature {temp:g} C is not one of the five")
+    return TEMPERATURES.index(temp)
+
+
+def block_runs(run_dir, env):
+    """every block run of the fit, in order, with the terms each gives"""
+    temp = float(env["SIGNOFF_TEMP"])
+    base = {"HEADER": env["SIGNOFF_HEADER"], "NETLIST": env["SIGNOFF_NETLIST"], "ROOT": ROOT, "TEMP": f"{temp:g}"}
+    runs = {}
+
+    names = [f"{prefix}_{index}" for prefix in ("vbe_high", "vbe_low", "unit_ua", "vcm") for index in range(5)]
+    runs["core"] = ngspice(run_dir, "core", model_deck("core"), base, names + ["line_high", "line_low"])
+    with open(os.path.join(run_dir, "core.log")) as log:
+        runs["core_line"] = line_figures(log.read())
+
+    runs["caps"] = ngspice(run_dir, "caps", model_deck("caps"), base,
+                           ["c1_ff", "c2_ff", "c34_ff", "cxo_ff", "cx_core_ff", "camp_ff"])
+    runs["inject"] = ngspice(run_dir, "inject", model_deck("inject"), base,
+                             [f"x_step_uv_{index}" for index in range(5)])
+
+    vcm = runs["core"][f"vcm_{corner_index(temp)}"]
+    target = static_target(runs, temp)
+    values = dict(base, VCM=f"{vcm:.6f}", OTARGET=f"{target:.6f}")
+    names = [f"{prefix}_{index}" for prefix in ("gain_db", "hold_step_mv", "clear_tau_us", "leak_fa", "o_settled") for index in range(5)]
+    runs["transfer"] = ngspice(run_dir, "transfer", model_deck("transfer"), values, names + ["ch_ff"])
+    runs["transfer_wave"] = fit.read_wave(os.path.join(run_dir, "transfer_wave.txt"))
+
+    runs["startup"] = ngspice(run_dir, "startup", project_deck("startup", env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"]),
+                              {}, ["start_us"])
+    runs["por"] = ngspice(run_dir, "por", project_deck("por", env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"]),
+                          {}, ["release_v", "reassert_v", "pulse_us"])
+    return runs
+
+
+def line_figures(text):
+    """line_supply, line_high and line_low repeat once a supply, in order"""
+    rows = []
+    for line in text.splitlines():
+        match = fit.FIGURE.match(line.strip())
+        if match and match.group(1) in ("line_supply", "line_high", "line_low"):
+            rows.append((match.group(1), float(match.group(2))))
+    supplies = [value for name, value in rows if name == "line_supply"]
+    highs = [value for name, value in rows if name == "line_high"]
+    lows = [value for name, value in rows if name == "line_low"]
+    if len(supplies) != 2 or len(highs) != 2 or len(lows) != 2:
+        raise fit.FitError("core: the line run needs two supplies")
+    return supplies, highs, lows
+
+
+def static_target(runs, temp):
+    """O at the end of the transfer from the core and caps runs alone, for the loop run's gain fixture"""
+    core, caps = runs["core"], runs["caps"]
+    index = corner_index(temp)
+    high, low = core[f"vbe_high_{index}"], core[f"vbe_low_{index}"]
+    return (caps["c1_ff"] * (high - low) + caps["c2_ff"] * high) / (caps["c34_ff"] + caps["cxo_ff"])
+
+
+def fit_parameters(runs, env):
+    temps = np.array(TEMPERATURES)
+    core, caps, inject, transfer = runs["core"], runs["caps"], runs["inject"], runs["transfer"]
+    params = {"T0_C": fit.T0_C, "VDD_FIT": float(env["SIGNOFF_VDD"])}
+    source = {}
+
+    # pnp and sources
+    high = fit.series(core, "vbe_high")
+    low = fit.series(core, "vbe_low")
+    unit_ua = fit.series(core, "unit_ua")
+    params["UNIT_UA0"], params["UNIT_UA1"], params["UNIT_UA2"] = fit.poly2(temps, unit_ua)
+    current = 8e-6 * fit.eval_poly2((params["UNIT_UA0"], params["UNIT_UA1"], params["UNIT_UA2"]), temps)
+    params["LN_IS0"], params["XTI"], params["EG_V"] = fit.fit_vbe_law(temps, high, current)
+    ratio = fit.ratio_error(temps, high - low)
+    params["RATIO_A0"], params["RATIO_A1"], params["RATIO_A2"] = fit.poly2(temps, ratio)
+    supplies, highs, lows = runs["core_line"]
+    span = supplies[1] - supplies[0]
+    params["LINE_VBE"] = (highs[1] - highs[0]) / span
+    params["LINE_DVBE"] = ((highs[1] - lows[1]) - (highs[0] - lows[0])) / span
+    source["pnp, sources, line"] = "core (extracted core and bias, operating points)"
+
+    # array, couplings included
+    params["C1_FF"] = caps["c1_ff"]
+    params["C2_FF"] = caps["c2_ff"]
+    params["C34_FF"] = caps["c34_ff"]
+    params["CXO_FF"] = caps["cxo_ff"]
+    params["CX_FF"] = caps["cx_core_ff"] + caps["camp_ff"]
+    params["VCM_V0"], params["VCM_V1"], params["VCM_V2"] = fit.poly2(temps, fit.series(core, "vcm"))
+    source["capacitances"] = "caps (extracted core, AC from X)"
+
+    # az's charge on X, with X's own capacitance
+    charge_fc = fit.series(inject, "x_step_uv") * 1e-6 * params["CX_FF"]
+    params["QAZ_FC0"], params["QAZ_FC1"], params["QAZ_FC2"] = fit.poly2(temps, charge_fc)
+    source["charge injection"] = "inject (extracted core, op-amp, az from kit cells)"
+
+    # op-amp gain, the hold's own step and droop
+    params["A0_DB0"], params["A0_DB1"], params["A0_DB2"] = fit.poly2(temps, fit.series(transfer, "gain_db"))
+    params["HOLD_STEP_MV0"], params["HOLD_STEP_MV1"], params["HOLD_STEP_MV2"] = fit.poly2(
+        temps, fit.series(transfer, "hold_step_mv"))
+    params["CH_FF"] = transfer["ch_ff"]
+    params["CLEAR_TAU_US"] = transfer[f"clear_tau_us_{corner_index(float(env['SIGNOFF_TEMP']))}"]
+    droop = fit.series(transfer, "leak_fa") / transfer["ch_ff"]
+    params["DROOP_MV_PER_MS0"], params["DROOP_MV_PER_MS1"], params["DROOP_MV_PER_MS2"] = fit.poly2(temps, droop)
+    source["gain, hold step, clear, droop"] = "transfer (op-amp alone, loop cycle, hold alone)"
+
+    # dynamics at the corner's temperature
+    params.update(fit_dynamics(runs["transfer_wave"], params))
+    source["slew, settling, charge sharing"] = "transfer (loop cycle waveform at the corner's temperature)"
+
+    # bias and power-on reset
+    params["BIAS_DELAY_US"] = 0.0
+    params["BIAS_TAU_US"] = fit.bias_tau_us(runs["startup"]["start_us"])
+    params["POR_RELEASE_V"] = runs["por"]["release_v"]
+    params["POR_REASSERT_V"] = runs["por"]["reassert_v"]
+    params["POR_DELAY_US"] = runs["por"]["pulse_us"]
+    source["bias start"] = "startup (the project's bench)"
+    source["power-on reset"] = "por (the project's bench)"
+    return params, source
+
+
+def fit_dynamics(wave, params):
+    """the op-amp's slew and time constants from the loop cycle, on the model's own step"""
+    times, values = wave
+    times_us = times * 1e6
+    output = values[:, 0]
+    settled = float(np.interp(31.95, times_us, output))
+    result = {}
+
+    # transfer from 12 us, then the hold closed from the cleared output at 32 us
+    windows = (("", 11.95, 12.0, 31.95), ("HOLD_", 31.95, 32.0, 41.95))
+    for prefix, before_us, start_us, end_us in windows:
+        before = float(np.interp(before_us, times_us, output))
+        window = (times_us >= start_us) & (times_us <= end_us)
+        grid, wave_o = fit.resample(times_us[window], output[window], fit.STEP_US)
+        share = float(np.min(wave_o[grid < start_us + 0.5])) / before
+        objective, (tau, slew_in, out_tau, slew_out) = fit.fit_loop(
+            grid, wave_o, before, share, settled,
+            taus=np.geomspace(0.5, 10.0, 14), slews_in=np.geomspace(0.03, 3.0, 14),
+            out_taus=np.geomspace(0.02, 2.0, 10), slews_out=np.geomspace(0.05, 5.0, 14))
+        result[prefix + "TAU_US"] = tau
+        result[prefix + "SLEW_IN_V_PER_US"] = slew_in
+        result[prefix + "OUT_TAU_US"] = out_tau
+        result[prefix + "SLEW_OUT_V_PER_US"] = slew_out
+        result[prefix + "FIT_MV"] = objective * 1e3
+        if prefix:
+            result["CO_FF"] = params["CH_FF"] * share / (1.0 - share)
+        else:
+            result["TRANSFER_SHARE"] = share
+
+    # autozero: unity feedback in place of C3 + C4 over X's capacitance
+    result["TAU_AZ_US"] = result["TAU_US"] * params["C34_FF"] / params["CX_FF"]
+    return result
+
+
+def write_params(path, params, command):
+    order = [
+        "T0_C", "VDD_FIT", "POR_RELEASE_V", "POR_REASSERT_V", "POR_DELAY_US", "BIAS_DELAY_US", "BIAS_TAU_US",
+        "LN_IS0", "XTI", "EG_V", "UNIT_UA0", "UNIT_UA1", "UNIT_UA2", "RATIO_A0", "RATIO_A1", "RATIO_A2",
+        "LINE_VBE", "LINE_DVBE", "C1_FF", "C2_FF", "C34_FF", "CXO_FF", "CX_FF", "VCM_V0", "VCM_V1", "VCM_V2",
+        "QAZ_FC0", "QAZ_FC1", "QAZ_FC2", "A0_DB0", "A0_DB1", "A0_DB2",
+        "TAU_US", "SLEW_IN_V_PER_US", "OUT_TAU_US", "SLEW_OUT_V_PER_US", "TRANSFER_SHARE", "TAU_AZ_US",
+        "HOLD_TAU_US", "HOLD_SLEW_IN_V_PER_US", "HOLD_OUT_TAU_US", "HOLD_SLEW_OUT_V_PER_US", "CO_FF", "CH_FF",
+        "CLEAR_TAU_US", "HOLD_STEP_MV0", "HOLD_STEP_MV1", "HOLD_STEP_MV2", "DROOP_MV_PER_MS0", "DROOP_MV_PER_MS1", "DROOP_MV_PER_MS2",
+    ]
+    lines = [f"// generated by benches/model/run.py ({command}); do not edit"]
+    for name in order:
+        value = params[name]
+        if not math.isfinite(value):
+            raise fit.FitError(f"{name} is not finite")
+        lines.append(f"localparam real {name} = {value:.9g};")
+    with open(path, "w") as out:
+        out.write("\n".join(lines) + "\n")
+
+
+def model_run(run_dir, params_dir, temp_c, vdd, period_ns=10000.0, updates=4, tag="model"):
+    """the model in Icarus from EN; returns its printed figures"""
+    binary = os.path.join(run_dir, f"{tag}.vvp")
+    compile_command = [
+        "iverilog", "-g2012", "-I", params_dir, "-o", binary,
+        f"-Pmodel_tb.TEMP_C={temp_c}", f"-Pmodel_tb.VDD_V={vdd}", f"-Pmodel_tb.PERIOD_NS={period_ns}",
+        f"-Pmodel_tb.UPDATES={updates}", "-s", "model_tb",
+        os.path.join(ROOT, "rtl", "meesa_model.sv"), os.path.join(ROOT, "rtl", "meesa_seq.sv"),
+        os.path.join(BENCH_DIR, "model_tb.sv"),
+    ]
+    result = subprocess.run(compile_command, capture_output=True, text=True)
+    if result.returncode != 0:
+        raise fit.FitError("iverilog: " + (result.stderr.strip() or result.stdout.strip()))
+    result = subprocess.run(["vvp", "-n", binary], capture_output=True, text=True, cwd=run_dir)
+    if result.returncode != 0:
+        raise fit.FitError("vvp: " + result.stderr.strip())
+    figures = fit.parse_figures(result.stdout, [f"update_{index}" for index in range(1, updates + 1)])
+    if "timeout" in figures:
+        raise fit.FitError(f"model run at {temp_c} C timed out")
+    return figures
+
+
+def main():
+    env = environment()
+    run_dir = env["SIGNOFF_DIR"]
+    corner = env["SIGNOFF_CORNER"]
+    vdd = float(env["SIGNOFF_VDD"])
+    temp = float(env["SIGNOFF_TEMP"])
+    command = os.environ.get("MEESA_MODEL_COMMAND", f"signoff sim signoff/meesa.toml model --corner {corner}")
+
+    runs = block_runs(run_dir, env)
+    params, source = fit_parameters(runs, env)
+    params_path = os.path.join(run_dir, "meesa_model_params.svh")
+    write_params(params_path, params, command)
+
+    for name in ("FIT_MV", "HOLD_FIT_MV"):
+        print(f"{('transfer_' + name if name == 'FIT_MV' else name).lower()} = {params[name]:.4g}")
+    for term, run in source.items():
+        print(f"# {term}: {run}")
+
+    # model at the five temperatures, settled after four updates
+    model_vref = []
+    for temp_c in TEMPERATURES:
+        figures = model_run(run_dir, run_dir, temp_c, vdd, tag=f"model_{temp_c:g}")
+        model_vref.append(figures["update_4"])
+
+    # transistors, as the tc bench runs them
+    tc = ngspice(run_dir, "tc", project_deck("tc", env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"]), {},
+                 [f"vref_{index}" for index in range(5)])
+    transistor_vref = fit.series(tc, "vref")
+
+    error_v, worst = fit.worst_difference(model_vref, transistor_vref)
+    for index, temp_c in enumerate(TEMPERATURES):
+        print(f"temp_{index} = {temp_c:g}")
+        print(f"model_vref_{index} = {model_vref[index]:.6f}")
+        print(f"transistor_vref_{index} = {transistor_vref[index]:.6f}")
+        print(f"difference_mv_{index} = {(model_vref[index] - transistor_vref[index]) * 1e3:.4f}")
+    print(f"worst_temp = {TEMPERATURES[worst]:g}")
+    print(f"vref_27c_v = {model_vref[TEMPERATURES.index(27.0)]:.6f}")
+    print(f"error_mv = {error_v * 1e3:.4f}")
+
+    # first two updates from EN at the corner's own temperature
+    model_enable = model_run(run_dir, run_dir, temp, vdd, updates=3, tag="model_enable")
+    enable = ngspice(run_dir, "enable", model_deck("enable"), {"HEADER": env["SIGNOFF_HEADER"],
+                     "NETLIST": env["SIGNOFF_NETLIST"], "ROOT": ROOT, "SAVE": ""},
+                     ["update1_v", "update2_v", "ready_us"])
+    for update in (1, 2):
+        model_value = model_enable[f"update_{update}"]
+        transistor_value = enable[f"update{update}_v"]
+        print(f"model_update{update}_v = {model_value:.6f}")
+        print(f"transistor_update{update}_v = {transistor_value:.6f}")
+        print(f"update{update}_error_mv = {(model_value - transistor_value) * 1e3:.4f}")
+    print(f"model_ready_us = {model_enable.get('ready_us', float('nan')):.3f}")
+    print(f"transistor_ready_us = {enable['ready_us']:.3f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except fit.FitError as error:
+        print(f"model bench failed: {error}", file=sys.stderr)
+        sys.exit(1)

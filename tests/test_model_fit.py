@@ -1,0 +1,188 @@
+import math
+import pathlib
+import sys
+import tempfile
+import unittest
+
+import numpy as np
+
+ROOT = pathlib.Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "benches" / "model"))
+
+import fit  # noqa: E402
+import run  # noqa: E402
+import sweep  # noqa: E402
+
+
+class Parsing(unittest.TestCase):
+    def test_echoed_figures_are_read_and_meas_lines_skipped(self):
+        text = ("vbe_high_0 = 0.814845\nunit_ua_0 = 1.79581E-01\n"
+                "o_settled           =  5.989600e-01\nNote: Simulation executed\n")
+        figures = fit.parse_figures(text, ["vbe_high_0", "unit_ua_0"])
+        self.assertEqual(figures["vbe_high_0"], 0.814845)
+        self.assertAlmostEqual(figures["unit_ua_0"], 0.179581)
+        self.assertNotIn("o_settled", figures)
+
+    def test_empty_value_fails(self):
+        with self.assertRaises(fit.FitError):
+            fit.parse_figures("vbe_high_0 = \n")
+
+    def test_garbled_value_fails(self):
+        with self.assertRaises(fit.FitError):
+            fit.parse_figures("gain_db_2 = 81.6.3\n")
+
+    def test_nan_fails(self):
+        with self.assertRaises(fit.FitError):
+            fit.parse_figures("x_step_uv_1 = nan\n")
+
+    def test_missing_figure_fails(self):
+        with self.assertRaises(fit.FitError):
+            fit.parse_figures("vbe_high_0 = 0.8\n", ["vbe_high_0", "vbe_low_0"])
+        with self.assertRaises(fit.FitError):
+            fit.series({"vref_0": 0.6, "vref_1": 0.6}, "vref")
+
+    def test_line_run_needs_both_supplies(self):
+        good = ("line_supply = 1.62\nline_high = 0.6984\nline_low = 0.6439\n"
+                "line_supply = 1.98\nline_high = 0.6985\nline_low = 0.6440\n")
+        supplies, highs, lows = run.line_figures(good)
+        self.assertEqual(supplies, [1.62, 1.98])
+        self.assertEqual(highs, [0.6984, 0.6985])
+        with self.assertRaises(fit.FitError):
+            run.line_figures("line_supply = 1.62\nline_high = 0.6984\nline_low = 0.6439\n")
+
+    def test_wave_file_missing_or_garbled_fails(self):
+        with self.assertRaises(fit.FitError):
+            fit.read_wave("/nonexistent/transfer_wave.txt")
+        with tempfile.NamedTemporaryFile("w", suffix=".txt") as wave:
+            wave.write("0 0.1 0\n1e-8 0.2\n")
+            wave.flush()
+            with self.assertRaises(fit.FitError):
+                fit.read_wave(wave.name)
+
+    def test_unfilled_placeholder_fails(self):
+        with tempfile.TemporaryDirectory() as folder:
+            with self.assertRaises(fit.FitError):
+                run.write_deck(folder, "core", ".include @HEADER@\nlet supply = @vdd[dc]\n", {})
+            path = run.write_deck(folder, "core", ".include @HEADER@\nlet supply = @vdd[dc]\n",
+                                  {"HEADER": "header.spice"})
+            self.assertIn("@vdd[dc]", pathlib.Path(path).read_text())
+
+
+class Fits(unittest.TestCase):
+    temps = np.array(fit.TEMPERATURES)
+
+    def test_quadratic_known_answer(self):
+        delta = self.temps - fit.T0_C
+        values = 0.25 + 5e-4 * delta - 3e-7 * delta ** 2
+        c0, c1, c2 = fit.poly2(self.temps, values)
+        self.assertAlmostEqual(c0, 0.25, places=12)
+        self.assertAlmostEqual(c1, 5e-4, places=12)
+        self.assertAlmostEqual(c2, -3e-7, places=14)
+        self.assertAlmostEqual(float(fit.eval_poly2((c0, c1, c2), 85.0)), values[-1], places=12)
+
+    def test_saturation_law_known_answer(self):
+        current = 8 * 0.22e-6 * (1 + 2.5e-3 * (self.temps - 27))
+        vbe = fit.vbe_law(self.temps, current, -40.3, 4.1, 1.12)
+        ln_is0, xti, eg_v = fit.fit_vbe_law(self.temps, vbe, current)
+        self.assertAlmostEqual(ln_is0, -40.3, places=6)
+        self.assertAlmostEqual(xti, 4.1, places=5)
+        self.assertAlmostEqual(eg_v, 1.12, places=6)
+
+    def test_saturation_law_falls_with_temperature(self):
+        vbe = fit.vbe_law(self.temps, 1.76e-6, -40.3, 4.1, 1.12)
+        self.assertTrue(np.all(np.diff(vbe) < 0))
+        self.assertAlmostEqual(float((vbe[0] - vbe[-1]) / 125.0), 2.0e-3, delta=0.4e-3)
+
+    def test_negative_current_fails(self):
+        with self.assertRaises(fit.FitError):
+            fit.fit_vbe_law(self.temps, np.full(5, 0.7), np.array([1e-6, 1e-6, -1e-6, 1e-6, 1e-6]))
+
+    def test_ratio_error_known_answer(self):
+        delta_vbe = fit.thermal_voltage(self.temps) * math.log(8 * 1.02)
+        self.assertTrue(np.allclose(fit.ratio_error(self.temps, delta_vbe), 1.02, atol=1e-12))
+        self.assertAlmostEqual(float(fit.ratio_error(27.0, 0.0537)), math.exp(0.0537 / 0.025865) / 8, places=3)
+
+    def test_worst_difference_either_order(self):
+        model = [0.5990, 0.6000, 0.5980]
+        transistors = [0.5991, 0.5995, 0.5982]
+        worst, index = fit.worst_difference(model, transistors)
+        self.assertAlmostEqual(worst, 0.5e-3, places=12)
+        self.assertEqual(index, 1)
+        worst, index = fit.worst_difference(model[::-1], transistors[::-1])
+        self.assertAlmostEqual(worst, 0.5e-3, places=12)
+        self.assertEqual(index, 1)
+        worst, _ = fit.worst_difference(transistors, model)
+        self.assertAlmostEqual(worst, 0.5e-3, places=12)
+
+    def test_worst_difference_of_unequal_sets_fails(self):
+        with self.assertRaises(fit.FitError):
+            fit.worst_difference([0.6, 0.6], [0.6])
+        with self.assertRaises(fit.FitError):
+            fit.worst_difference([], [])
+
+    def test_bias_time_constant_meets_the_band(self):
+        tau = fit.bias_tau_us(10.1)
+        self.assertAlmostEqual(1.0 - math.exp(-10.1 / tau), 0.95, places=12)
+        with self.assertRaises(fit.FitError):
+            fit.bias_tau_us(-1.0)
+
+
+class Loop(unittest.TestCase):
+    grid = np.arange(0.0, 12.0, fit.STEP_US)
+
+    def test_linear_settling_known_answer(self):
+        trace = fit.loop_response(self.grid, 0.45, 1.0, 0.60, 2.0, 100.0, 1e-3, 100.0)[:, 0]
+        at_tau = trace[int(round(2.0 / fit.STEP_US))]
+        self.assertAlmostEqual((0.60 - at_tau) / 0.15, math.exp(-1.0), delta=0.01)
+        self.assertLess(trace[0], trace[-1])
+
+    def test_slew_sets_the_ramp(self):
+        trace = fit.loop_response(self.grid, 0.0, 1.0, 0.60, 0.1, 0.2, 1e-3, 100.0)[:, 0]
+        slope = (trace[int(1.0 / fit.STEP_US)] - trace[int(0.5 / fit.STEP_US)]) / 0.5
+        self.assertAlmostEqual(slope, 0.2, delta=0.01)
+
+    def test_share_drops_the_first_value(self):
+        trace = fit.loop_response(self.grid, 0.60, 0.25, 0.60, 2.0, 0.1, 0.5, 0.05)[:, 0]
+        self.assertAlmostEqual(trace[0], 0.15 + 0.05 * fit.STEP_US, delta=2e-3)
+
+    def test_fit_recovers_time_constant(self):
+        wave = fit.loop_response(self.grid, 0.45, 1.0, 0.60, 2.0, 100.0, 0.05, 100.0)[:, 0]
+        _, (tau, _, _, _) = fit.fit_loop(self.grid, wave, 0.45, 1.0, 0.60, np.geomspace(0.5, 10, 12),
+                                         [100.0], [0.05], [100.0])
+        self.assertAlmostEqual(tau, 2.0, delta=0.05)
+
+    def test_fit_reproduces_a_slewing_wave(self):
+        wave = fit.loop_response(self.grid, 0.0, 0.5, 0.60, 1.0, 0.3, 0.1, 5.0)[:, 0]
+        _, found = fit.fit_loop(self.grid, wave, 0.0, 0.5, 0.60, np.geomspace(0.5, 10, 8),
+                                np.geomspace(0.03, 3, 8), np.geomspace(0.02, 2, 6), np.geomspace(0.05, 5, 8))
+        trace = fit.loop_response(self.grid, 0.0, 0.5, 0.60, *found)[:, 0]
+        self.assertLess(float(np.sqrt(np.mean((trace - wave) ** 2))), 3e-3)
+        self.assertLess(abs(trace[-1] - wave[-1]), 0.5e-3)
+        slower = fit.loop_response(self.grid, 0.0, 0.5, 0.60, 2.0, 0.15, 0.1, 5.0)[:, 0]
+        self.assertGreater(float(np.sqrt(np.mean((trace - slower) ** 2))), 10e-3)
+
+
+class Sweep(unittest.TestCase):
+    def test_clock_above_the_held_range_is_labelled(self):
+        self.assertEqual(sweep.clock_label(100.0), "")
+        self.assertEqual(sweep.clock_label(120.0), "")
+        self.assertNotEqual(sweep.clock_label(200.0), "")
+
+    def test_settling_takes_the_later_of_ready_and_the_output(self):
+        figures = {"ready_us": 155.0}
+        for update, (value, time) in enumerate(((0.64, 94.0), (0.60, 154.0), (0.60, 214.0),
+                                                (0.60, 274.0), (0.60, 334.0)), start=1):
+            figures[f"update_{update}"] = value
+            figures[f"update_{update}_us"] = time
+        self.assertAlmostEqual(sweep.settle_periods(figures, 100.0, 0.60), 15.2)
+        figures["update_2"] = 0.62
+        self.assertAlmostEqual(sweep.settle_periods(figures, 100.0, 0.60), 15.2)
+        figures["update_3"] = 0.62
+        self.assertAlmostEqual(sweep.settle_periods(figures, 100.0, 0.60), 21.1)
+        del figures["ready_us"]
+        with self.assertRaises(fit.FitError):
+            sweep.settle_periods(figures, 100.0, 0.60)
+
+
+if __name__ == "__main__":
+    unittest.main()
