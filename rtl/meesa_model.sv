@@ -1,10 +1,11 @@
 // MEESA behavioural model.
-// The real sequencer runs the phases. The model samples VBE(8I) at az's opening, drives O
-// towards the charge balance of the array from the start of the transfer, and shares O's
-// charge with the hold capacitor when the hold closes. The op-amp is a slew-limited
-// integrator followed by an output lag, the bias starts with its own delay after BIAS_EN,
-// and the held output droops between updates, so a READY that rises too early or a
-// transfer that is too short shows here as it does on transistors.
+// The real sequencer runs the phases, and the model samples VBE(8I) when az opens and
+// drives O towards the array's charge balance from the start of the transfer. The op-amp
+// is a slew-limited integrator with a slew-limited output lag, and O shares its charge
+// with the far plates of C3 and C4, and with the hold capacitor, as each switches onto it.
+// The bias starts with its own delay after BIAS_EN and the held output droops between
+// updates, so a READY that rises too early or a transfer that is too short shows here as
+// it does on transistors.
 
 `timescale 1ns / 1ps
 
@@ -71,12 +72,12 @@ module meesa_model #(parameter real TEMP_C = 27.0) (
     endfunction
 
     // O at the end of the transfer: charge balance on X from the sampling instant,
-    // az's charge on X, then the finite gain of the op-amp
-    function automatic real transfer_target(input real vbe_sample, input real vbe_low);
+    // az's charge on X, which grows with its gate swing, then the finite gain of the op-amp
+    function automatic real transfer_target(input real supply, input real vbe_sample, input real vbe_low);
         real ideal, gain, loading, vcm;
         vcm = poly(VCM_V0, VCM_V1, VCM_V2);
         ideal = (C1_FF * (vbe_sample - vbe_low) + C2_FF * vbe_sample + CXO_FF * vcm
-                 - poly(QAZ_FC0, QAZ_FC1, QAZ_FC2))
+                 - poly(QAZ_FC0, QAZ_FC1, QAZ_FC2) - QAZ_LINE_FC_PER_V * (supply - VDD_FIT))
                 / (C34_FF + CXO_FF);
         gain = $pow(10.0, poly(A0_DB0, A0_DB1, A0_DB2) / 20.0);
         loading = CX_FF / (C34_FF * gain);
@@ -185,7 +186,7 @@ module meesa_model #(parameter real TEMP_C = 27.0) (
     // first pulls O down
     always @(posedge g2) begin
         now_us = $realtime / 1000.0;
-        o_target = transfer_target(vbe_sample, vbe_high(vdd, bias_fraction()) - delta_vbe(vdd));
+        o_target = transfer_target(vdd, vbe_sample, vbe_high(vdd, bias_fraction()) - delta_vbe(vdd));
         o = o * TRANSFER_SHARE;
     end
 
@@ -197,6 +198,7 @@ module meesa_model #(parameter real TEMP_C = 27.0) (
 
     // hold opens: the switch's charge lands on VREF
     always @(negedge hold)
-        held = o + poly(HOLD_STEP_MV0, HOLD_STEP_MV1, HOLD_STEP_MV2) / 1000.0;
+        held = o + (poly(HOLD_STEP_MV0, HOLD_STEP_MV1, HOLD_STEP_MV2)
+                    + HOLD_STEP_LINE_MV_PER_V * (vdd - VDD_FIT)) / 1000.0;
 
 endmodule

@@ -50,6 +50,24 @@ class Parsing(unittest.TestCase):
         with self.assertRaises(fit.FitError):
             run.line_figures("line_supply = 1.62\nline_high = 0.6984\nline_low = 0.6439\n")
 
+    def test_supply_pairs_in_either_order(self):
+        text = ("line_supply = 1.98\nline_x_step_uv = -174.05\n"
+                "line_supply = 1.62\nline_x_step_uv = -115.886\n")
+        self.assertEqual(run.supply_pairs(text, "line_x_step_uv"), [(1.62, -115.886), (1.98, -174.05)])
+        swapped = ("line_supply = 1.62\nline_x_step_uv = -115.886\n"
+                   "line_supply = 1.98\nline_x_step_uv = -174.05\n")
+        self.assertEqual(run.supply_pairs(swapped, "line_x_step_uv"), [(1.62, -115.886), (1.98, -174.05)])
+
+    def test_supply_pairs_missing_or_garbled_fails(self):
+        with self.assertRaises(fit.FitError):
+            run.supply_pairs("line_supply = 1.62\nline_x_step_uv = -115.886\n", "line_x_step_uv")
+        with self.assertRaises(fit.FitError):
+            run.supply_pairs("line_supply = 1.62\nline_x_step_uv = \nline_supply = 1.98\n"
+                             "line_x_step_uv = -174.05\n", "line_x_step_uv")
+        with self.assertRaises(fit.FitError):
+            run.supply_pairs("line_x_step_uv = -115.886\nline_supply = 1.98\n"
+                             "line_x_step_uv = -174.05\n", "line_x_step_uv")
+
     def test_wave_file_missing_or_garbled_fails(self):
         with self.assertRaises(fit.FitError):
             fit.read_wave("/nonexistent/transfer_wave.txt")

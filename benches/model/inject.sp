@@ -39,5 +39,20 @@ while index < 5
   echo "x_step_uv_$&index = $&step_uv"
   let index = index + 1
 end
+
+* at both ends of the supply, at the corner's temperature, because az's gate swings
+* from VSS to VDD
+option temp=@TEMP@
+foreach supply_now 1.62 1.98
+  alterparam vdd=$supply_now
+  reset
+  tran 2n 3u 0 10n
+  let x_less_vcm = v(x) - v(vcm)
+  meas tran x_before find x_less_vcm at=1.95u
+  meas tran x_after find x_less_vcm at=3u
+  let step_uv = (x_after - x_before) * 1e6
+  echo "line_supply = $supply_now"
+  echo "line_x_step_uv = $&step_uv"
+end
 .endc
 .end

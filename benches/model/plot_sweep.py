@@ -15,13 +15,13 @@ def read_rows(path):
         first = source.readline()
         if not first.startswith("#"):
             raise SystemExit(f"{path}: no generator line")
-        return list(csv.DictReader(source))
+        return first.lstrip("# ").strip(), list(csv.DictReader(source))
 
 
 def main():
     if len(sys.argv) != 3:
         raise SystemExit(__doc__)
-    rows = read_rows(sys.argv[1])
+    generator, rows = read_rows(sys.argv[1])
     figure, axes = plt.subplots(1, 3, figsize=(13, 3.8))
     panels = (("temperature", "temp_c", "temperature (C)"), ("supply", "vdd_v", "supply (V)"),
               ("clock", "clock_khz", "clock (kHz)"))
@@ -31,9 +31,11 @@ def main():
         y = [float(row["vref_v"]) * 1e3 for row in good]
         axis.plot(x, y, marker="." if kind == "clock" else None)
         if kind == "clock":
+            inside = [float(row[column]) for row in good if not row["label"]]
             outside = [float(row[column]) for row in good if row["label"]]
             if outside:
-                axis.axvspan(min(outside), max(outside), color="0.85", label="outside the transistors' range")
+                start = max(inside) if inside else min(outside)
+                axis.axvspan(start, max(outside), color="0.85", label="outside the transistors' range")
                 axis.legend(loc="best", fontsize=8)
         failed = [row for row in rows if row["sweep"] == kind and row["status"] != "ok"]
         if failed:
@@ -41,6 +43,7 @@ def main():
         axis.set_xlabel(label)
         axis.set_ylabel("VREF, model (mV)")
         axis.grid(True, alpha=0.3)
+    figure.suptitle(generator, fontsize=9)
     figure.tight_layout()
     figure.savefig(sys.argv[2], dpi=110)
 

@@ -76,7 +76,8 @@ def corner_index(temp):
 def block_runs(run_dir, env):
     """every block run of the fit, in order, with the terms each gives"""
     temp = float(env["SIGNOFF_TEMP"])
-    base = {"HEADER": env["SIGNOFF_HEADER"], "NETLIST": env["SIGNOFF_NETLIST"], "ROOT": ROOT, "TEMP": f"{temp:g}"}
+    base = {"HEADER": env["SIGNOFF_HEADER"], "NETLIST": env["SIGNOFF_NETLIST"], "ROOT": ROOT, "TEMP": f"{temp:g}",
+            "VDD": env["SIGNOFF_VDD"]}
     runs = {}
 
     names = [f"{prefix}_{index}" for prefix in ("vbe_high", "vbe_low", "unit_ua", "vcm") for index in range(5)]
@@ -88,12 +89,17 @@ def block_runs(run_dir, env):
                            ["c1_ff", "c2_ff", "c34_ff", "cxo_ff", "cx_core_ff", "camp_ff"])
     runs["inject"] = ngspice(run_dir, "inject", model_deck("inject"), base,
                              [f"x_step_uv_{index}" for index in range(5)])
+    with open(os.path.join(run_dir, "inject.log")) as log:
+        runs["inject_line"] = supply_pairs(log.read(), "line_x_step_uv")
 
     vcm = runs["core"][f"vcm_{corner_index(temp)}"]
     target = static_target(runs, temp)
     values = dict(base, VCM=f"{vcm:.6f}", OTARGET=f"{target:.6f}")
     names = [f"{prefix}_{index}" for prefix in ("gain_db", "hold_step_mv", "clear_tau_us", "leak_fa", "o_settled") for index in range(5)]
-    runs["transfer"] = ngspice(run_dir, "transfer", model_deck("transfer"), values, names + ["ch_ff"])
+    runs["transfer"] = ngspice(run_dir, "transfer", model_deck("transfer"), values,
+                               names + ["ch_ff"])
+    with open(os.path.join(run_dir, "transfer.log")) as log:
+        runs["transfer_line"] = supply_pairs(log.read(), "line_hold_step_mv")
     runs["transfer_wave"] = fit.read_wave(os.path.join(run_dir, "transfer_wave.txt"))
 
     runs["startup"] = ngspice(run_dir, "startup", project_deck("startup", env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"]),
@@ -101,6 +107,31 @@ def block_runs(run_dir, env):
     runs["por"] = ngspice(run_dir, "por", project_deck("por", env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"]),
                           {}, ["release_v", "reassert_v", "pulse_us"])
     return runs
+
+
+def supply_pairs(text, name):
+    """a figure printed once a supply after line_supply, as (supply, value) pairs"""
+    pairs = []
+    supply = None
+    for line in text.splitlines():
+        match = fit.FIGURE.match(line.strip())
+        if not match:
+            continue
+        key, value = match.group(1), (match.group(2) or "").strip()
+        try:
+            number = float(value)
+        except ValueError:
+            raise fit.FitError(f"{key}: unparsed value {value!r}") from None
+        if key == "line_supply":
+            supply = number
+        elif key == name:
+            if supply is None:
+                raise fit.FitError(f"{name} printed before its supply")
+            pairs.append((supply, number))
+            supply = None
+    if len(pairs) != 2 or pairs[0][0] == pairs[1][0]:
+        raise fit.FitError(f"{name}: the line run needs two supplies")
+    return sorted(pairs)
 
 
 def line_figures(text):
@@ -159,12 +190,16 @@ def fit_parameters(runs, env):
     # az's charge on X, with X's own capacitance
     charge_fc = fit.series(inject, "x_step_uv") * 1e-6 * params["CX_FF"]
     params["QAZ_FC0"], params["QAZ_FC1"], params["QAZ_FC2"] = fit.poly2(temps, charge_fc)
+    (low_supply, low_step), (high_supply, high_step) = runs["inject_line"]
+    params["QAZ_LINE_FC_PER_V"] = (high_step - low_step) * 1e-6 * params["CX_FF"] / (high_supply - low_supply)
     source["charge injection"] = "inject (extracted core, op-amp, az from kit cells)"
 
     # op-amp gain, the hold's own step and droop
     params["A0_DB0"], params["A0_DB1"], params["A0_DB2"] = fit.poly2(temps, fit.series(transfer, "gain_db"))
     params["HOLD_STEP_MV0"], params["HOLD_STEP_MV1"], params["HOLD_STEP_MV2"] = fit.poly2(
         temps, fit.series(transfer, "hold_step_mv"))
+    (low_supply, low_step), (high_supply, high_step) = runs["transfer_line"]
+    params["HOLD_STEP_LINE_MV_PER_V"] = (high_step - low_step) / (high_supply - low_supply)
     params["CH_FF"] = transfer["ch_ff"]
     params["CLEAR_TAU_US"] = transfer[f"clear_tau_us_{corner_index(float(env['SIGNOFF_TEMP']))}"]
     droop = fit.series(transfer, "leak_fa") / transfer["ch_ff"]
@@ -225,10 +260,10 @@ def write_params(path, params, command):
         "T0_C", "VDD_FIT", "POR_RELEASE_V", "POR_REASSERT_V", "POR_DELAY_US", "BIAS_DELAY_US", "BIAS_TAU_US",
         "LN_IS0", "XTI", "EG_V", "UNIT_UA0", "UNIT_UA1", "UNIT_UA2", "RATIO_A0", "RATIO_A1", "RATIO_A2",
         "LINE_VBE", "LINE_DVBE", "C1_FF", "C2_FF", "C34_FF", "CXO_FF", "CX_FF", "VCM_V0", "VCM_V1", "VCM_V2",
-        "QAZ_FC0", "QAZ_FC1", "QAZ_FC2", "A0_DB0", "A0_DB1", "A0_DB2",
+        "QAZ_FC0", "QAZ_FC1", "QAZ_FC2", "QAZ_LINE_FC_PER_V", "A0_DB0", "A0_DB1", "A0_DB2",
         "TAU_US", "SLEW_IN_V_PER_US", "OUT_TAU_US", "SLEW_OUT_V_PER_US", "TRANSFER_SHARE", "TAU_AZ_US",
         "HOLD_TAU_US", "HOLD_SLEW_IN_V_PER_US", "HOLD_OUT_TAU_US", "HOLD_SLEW_OUT_V_PER_US", "CO_FF", "CH_FF",
-        "CLEAR_TAU_US", "HOLD_STEP_MV0", "HOLD_STEP_MV1", "HOLD_STEP_MV2", "DROOP_MV_PER_MS0", "DROOP_MV_PER_MS1", "DROOP_MV_PER_MS2",
+        "CLEAR_TAU_US", "HOLD_STEP_MV0", "HOLD_STEP_MV1", "HOLD_STEP_MV2", "HOLD_STEP_LINE_MV_PER_V", "DROOP_MV_PER_MS0", "DROOP_MV_PER_MS1", "DROOP_MV_PER_MS2",
     ]
     lines = [f"// generated by benches/model/run.py ({command}); do not edit"]
     for name in order:
@@ -300,6 +335,17 @@ def main():
     print(f"worst_temp = {TEMPERATURES[worst]:g}")
     print(f"vref_27c_v = {model_vref[TEMPERATURES.index(27.0)]:.6f}")
     print(f"error_mv = {error_v * 1e3:.4f}")
+
+    # line at the corner's temperature, model and the line bench's deck
+    model_ends = [model_run(run_dir, run_dir, temp, supply, tag=f"model_line_{supply:g}")["update_4"]
+                  for supply in (1.62, 1.98)]
+    line = ngspice(run_dir, "line", project_deck("line", env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"]), {},
+                   ["line_mv", "vref_0", "vref_1"])
+    model_line_mv = (model_ends[1] - model_ends[0]) * 1e3
+    transistor_line_mv = (line["vref_1"] - line["vref_0"]) * 1e3
+    print(f"model_line_mv = {model_line_mv:.4f}")
+    print(f"transistor_line_mv = {transistor_line_mv:.4f}")
+    print(f"line_error_mv = {model_line_mv - transistor_line_mv:.4f}")
 
     # first two updates from EN at the corner's own temperature
     model_enable = model_run(run_dir, run_dir, temp, vdd, updates=3, tag="model_enable")

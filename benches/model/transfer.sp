@@ -90,7 +90,21 @@ while index < 5
   let index = index + 1
 end
 
+* the hold's step at both ends of the supply, at the corner's temperature
 option temp=@TEMP@
+foreach supply_now 1.62 1.98
+  alterparam vdd=$supply_now
+  reset
+  tran 10n 67u 0 50n
+  meas tran vref_open find v(vref) at=61.95u
+  meas tran vref_after find v(vref) at=66u
+  let hold_step_mv = (vref_after - vref_open) * 1e3
+  echo "line_supply = $supply_now"
+  echo "line_hold_step_mv = $&hold_step_mv"
+end
+alterparam vdd=@VDD@
+reset
+
 ac lin 1 1e5 1e5
 let ch_ff = real(-imag(i(vcap_vref)) / omega * 1e15)
 echo "ch_ff = $&ch_ff"

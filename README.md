@@ -50,11 +50,13 @@ cells. The view column says which for each row. The worst corner is over tt (1.8
 | supply_current | at most 9 uA | 6.25 uA | tt alone | top | extracted core |
 | stability | at least 45 deg | 67.0 deg | 65.9 deg (ff) | loop | extracted core |
 | startup | at most 20 us | 8.6 us | 10.1 us (ss) | startup | schematic (the bench holds the bias alone) |
-| model | at most 2 mV | not built | | | |
+| model | at most 2 mV | 0.021 mV | 0.203 mV (ff) | model | model against transistors, extracted core |
 | sequencer_bench, sequencer_reset | no failure, no unknown output | not built | | | |
 | setup_slack, hold_slack, routing | slack at least 0 ns, no violation | not built | | | |
 
-The settling figure at tt is the top bench's printout at tt, which no row reads.
+The settling figure at tt is the top bench's printout at tt, which no row reads. The
+model row's figures are from `make model CORNER=tt`, `ss` and `ff` on this branch, not
+from the CI run above (the behavioural model note).
 The rows that are not built stand on the open-items list, `signoff/pending`, with
 the parts of the design that are still to come.
 
@@ -138,6 +140,18 @@ Other targets run one bench at its corners (`make tc`, `line`, `mc`, `loop`,
 (`make ripple-sweep`, into `doc/ripple-sweep.csv`), or run every block's bench at the
 crossings of the ranges (`make crossings`).
 
+Compare the behavioural model (`rtl/meesa_model.sv`) with the transistors at one
+corner, and record its long sweeps at tt's parameters:
+
+    make model CORNER=ss   # block runs, fit, rtl/params/ss/meesa_model_params.svh, figures
+    make sweep PLOT_PYTHON=/path/to/python-with-matplotlib
+
+`make model` takes about four minutes of one thread. `make sweep` writes
+`doc/model-sweep.csv` and `doc/model-sweep.png` from the model alone. A testbench that
+instantiates `meesa_model` compiles it with the sequencer and the parameters of its
+corner, for example `iverilog -g2012 -I rtl/params/tt rtl/meesa_model.sv
+rtl/meesa_seq.sv tb.sv`.
+
 Run the tests (the sequencer's synthesis, the unit tests, and `signoff run` on each
 configuration in `signoff/`):
 
@@ -155,9 +169,9 @@ Netgen, KLayout, Python 3, a Python with the `klayout` module named by `PYTHON_E
 | path | contents |
 |---|---|
 | `spice/` | one hand-written subcircuit a block, and `meesa_top.sp` |
-| `rtl/` | the sequencer, its synthesis script and the netlist writer |
+| `rtl/` | the sequencer, its synthesis script and the netlist writer, the behavioural model and its fitted parameters a corner (`params/`) |
 | `layout/` | the core's layout script and its parts, the couplings reader and the picture script |
-| `benches/` | ngspice testbenches, one a figure group |
+| `benches/` | ngspice testbenches, one a figure group; `model/` holds the model bench, its block decks, fit and sweep |
 | `signoff/` | the sign-off configuration, the locked limits and the open items; `crossings/` holds the corners of the crossing runs |
-| `doc/` | the design review table, the design notes and the layout picture |
+| `doc/` | the design review table, the design notes, the layout picture and the recorded sweeps |
 | `tests/` | unit tests, their inputs and the planted faults |
