@@ -202,7 +202,9 @@ for the next work. Figures below come from the schematic.
        0.08 fF to O (note on the drawn core, note on the array's X straps).
      - ``signoff/core.toml``, own rows ``ratio_c1_c2`` and ``ratio_c2_c34`` on the
        extracted core at every corner (CI): 9.7127 to 9.7132 and 0.48839. The model
-       row that reads the effective ratios is pending with the model.
+       reads C1, C2, C3 + C4 and O's coupling from the extracted core by AC from X,
+       and its row agrees with the transistors within 0.21 mV at every corner
+       (``make model``, behavioural model note).
    * - R16
      - Faults stop reaching what is simulated once the core is drawn.
      - serious
@@ -212,16 +214,21 @@ for the next work. Figures below come from the schematic.
        C2L and C34F are labelled in the top cell. The layout fault leaves one C1 unit
        unconnected and is declared in the core's analog configuration.
      - Faults check in CI: ``steered_units`` fails ``function_typical`` on the
-       extracted core, ``open_c1_unit`` fails ``lvs``. The C1 count slip waits for the
-       model, whose VREF it must move.
+       extracted core, ``open_c1_unit`` fails ``lvs``. ``c1_count_slip`` types C1 as
+       240, fails ``function_typical`` (0.64484 V) and moves the model's VREF at 27 C
+       by 45.5 mV (note on the C1 count slip).
    * - R17
      - A static model cannot judge READY or a clock sweep.
      - serious
-     - The model is not built yet. READY is shown on transistors from every start
-       (R12, R14, R7), and the top bench was run at ss with 120 and 200 kHz clocks
-       to bound the model's clock sweep.
-     - The crossings note (clock runs, outside CI). The model's dynamic terms are
-       pending with the model.
+     - The model carries the bias start, O's slew and time constants into the transfer
+       and into the hold, the charge sharing when C3 + C4 and the hold switch onto O,
+       and the hold's droop, fitted per corner from block runs. READY is shown on
+       transistors from every start (R12, R14, R7), and the top bench was run at ss
+       with 120 and 200 kHz clocks to bound the model's clock sweep.
+     - The model row's dynamic check (``make model``): the first update from EN at ss
+       holds 0.62571 V on the model and 0.62766 V on transistors, the second agrees
+       within 0.02 mV. The model's clock sweep labels every point above 120 kHz as
+       outside the transistors' range (behavioural model note, crossings note).
    * - R18
      - At multiples of 16.67 kHz every update sees the same ripple phase and the
        path cancels; 1 kHz needs more than 1 ms of simulation a corner.

@@ -365,6 +365,6 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except fit.FitError as error:
+    except (fit.FitError, OSError) as error:
         print(f"model bench failed: {error}", file=sys.stderr)
         sys.exit(1)

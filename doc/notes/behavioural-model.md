@@ -35,7 +35,9 @@ plates of C3 and C4 on O at the end, O settles at
 where C1, C2 and C34 are the capacitances seen from X in the extracted core (whole units
 and their couplings to X together), Cxo is O's own coupling to X and q_az is the charge
 that az leaves on X when it opens. The op-amp's finite gain A moves X by (O - VCM)/A,
-which takes CX (O - VCM)/A from the charge, CX being every capacitance on X. The held
+which takes CX (O - VCM)/A from the charge, CX being every capacitance on X. The op-amp's
+offset cancels, because X sits at VCM plus the offset at both instants, and what is left
+of it is its change with O's level, which is this finite-gain term. The held
 output is O when the hold opens plus the hold switch's own step, and it droops by the
 hold's leakage over its capacitance until the next update. The supply enters through
 VBE and dVBE, and through az's charge and the hold's step, which both grow with the gate
