@@ -170,6 +170,8 @@ module meesa_model #(parameter real TEMP_C = 27.0) (
             held = o;
         else
             held = held - poly(DROOP_MV_PER_MS0, DROOP_MV_PER_MS1, DROOP_MV_PER_MS2) * 1e-6 * step_us;
+        if (held < 0.0)
+            held = 0.0;
         vref = held;
     end
 
