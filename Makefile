@@ -11,7 +11,7 @@ HD_SPICE := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.s
 HD_LIB := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
 SEQ := build/rtl/meesa_seq.sp
 
-.PHONY: all seq caps core drc lvs pex layout-plot sim tc line mc loop startup ramp pulse supply ripple-sweep noise opamp pnp switch crossings check test unit pending model sweep clean
+.PHONY: all seq caps core drc lvs pex layout-plot sim tc line mc loop startup ramp pulse supply ripple-sweep noise opamp pnp switch crossings check test unit pending model sweep sequencer clean
 
 all: seq
 
@@ -22,6 +22,10 @@ $(SEQ): rtl/meesa_seq.sv rtl/synth.tcl rtl/json2spice.py
 	@mkdir -p build/rtl
 	HD_LIB=$(HD_LIB) OUT_DIR=build/rtl TMPDIR=/tmp yosys -q -l build/rtl/synth.log -c rtl/synth.tcl
 	python3 rtl/json2spice.py build/rtl/meesa_seq.json $(HD_SPICE) $@
+
+# sequencer's testbench around the model and its reset test, in Icarus
+sequencer: seq
+	signoff sim $(CONFIG) sequencer --out build/run/sequencer
 
 # capacitor array and source units, regenerated from the counts in spice/meesa_units.py
 caps:

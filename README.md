@@ -134,7 +134,8 @@ Draw the core, check it and extract it:
     make layout-plot # doc/core-layout.png
 
 Other targets run one bench at its corners (`make tc`, `line`, `mc`, `loop`,
-`startup`, `ramp`, `pulse`, `supply`, `noise`), record the supply-ripple sweep
+`startup`, `ramp`, `pulse`, `supply`, `noise`), run the sequencer's testbench and
+reset test in Icarus (`make sequencer`), record the supply-ripple sweep
 (`make ripple-sweep`, into `doc/ripple-sweep.csv`), or run every block's bench at the
 crossings of the ranges (`make crossings`).
 
@@ -146,7 +147,7 @@ configuration in `signoff/`):
 `make test` needs `signoff`, the sign-off command installed on the design machines.
 Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN
 means that every failing item stands on the open-items list, `signoff/pending`,
-which `make test` prints. Other tools: ngspice 45, yosys with `read_slang`, Magic,
+which `make test` prints. Other tools: ngspice 45, yosys with `read_slang`, Icarus 13, Magic,
 Netgen, KLayout, Python 3, a Python with the `klayout` module named by `PYTHON_EXE`
 (it runs the layout script), and the sky130A PDK under `PDK_ROOT`.
 
@@ -155,9 +156,9 @@ Netgen, KLayout, Python 3, a Python with the `klayout` module named by `PYTHON_E
 | path | contents |
 |---|---|
 | `spice/` | one hand-written subcircuit a block, and `meesa_top.sp` |
-| `rtl/` | the sequencer, its synthesis script and the netlist writer |
+| `rtl/` | the sequencer, its synthesis script, the netlist writer, the sequencer's testbench and its reset test |
 | `layout/` | the core's layout script and its parts, the couplings reader and the picture script |
-| `benches/` | ngspice testbenches, one a figure group |
+| `benches/` | ngspice testbenches, one a figure group, and the scripts of the command benches |
 | `signoff/` | the sign-off configuration, the locked limits and the open items; `crossings/` holds the corners of the crossing runs |
 | `doc/` | the design review table, the design notes and the layout picture |
 | `tests/` | unit tests, their inputs and the planted faults |
