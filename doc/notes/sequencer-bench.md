@@ -15,13 +15,26 @@ case, the check and the time.
 
 | check | rule |
 |---|---|
-| waveform | every output and its complement, sampled midway between clock edges, against the phase table of the plan (switches open at a rising edge and close at a falling edge, with az, hi and the hold as listed there), BIAS_EN two rising edges after enable, two warm-up periods of P1 in the first cycle, READY from the P1 that follows the second hold update |
+| waveform | every output and its complement, sampled midway between clock edges, against the edges in the table below |
 | change between edges | an output moves only at a clock edge, or at once when EN or the power-on reset falls |
 | e2 with g2 | never both closed, and each closes at least half a period after the other opened (g34 and o34 are the same nets) |
 | az first off X | az opens at a falling edge with e2 and hi closed and g2 open, and none of them moves within half a period of it |
 | hold window | the hold closes only at P4 fall and opens only at P5 fall |
 | reset | 1 ns after EN falls and 1 ns before it rises, every flop is zero, every output is at its reset value and READY is low |
 | READY honest | while READY is asserted, VREF is within 1% of the value at which it settles for that clock |
+
+The expected waveform starts at the second rising edge with EN and POR_N both high, where
+BIAS_EN rises and CLEAR falls. The first cycle holds P1 for three periods, and az, e2, g34
+and hi close at the first falling edge of it. READY rises at the P1 rise that follows the
+second hold update, 14 periods after BIAS_EN. In every later cycle:
+
+| switch | closes | opens |
+|---|---|---|
+| az | P1 rise | P2 fall |
+| e2, g34 | P1 fall | P3 rise |
+| hi | P1 fall | P3 fall, first period |
+| g2, o34 | P3 fall, first period | P1 rise |
+| hold | P4 fall | P5 fall |
 
 The settled value is VREF in P1 of the ninth cycle after the first start at each clock.
 Every restart opens a segment whose VREF extremes while READY is asserted are judged
@@ -37,8 +50,9 @@ The cases run one after another in a single simulation, at 100, 80 and 120 kHz:
 | EN low in the second warm-up period (1 period), in P2 of the first cycle (0.3 periods) and during the second hold update (3 periods) | yes | yes |
 
 That makes 84 cases a corner. The outputs are not judged while VDD is below 1 V, because
-no logic on the chip reads levels there (the note on power-up with EN already high). The clock starts 10 ns after time zero so that
-no clock edge meets one of the model's 20 ns steps, where the power-on reset releases.
+no logic on the chip reads levels there (the note on power-up with EN already high). The
+clock starts 10 ns after time zero so that no clock edge meets one of the model's 20 ns
+steps, where the power-on reset releases.
 
 ## Reset test
 
@@ -61,10 +75,10 @@ of 1 ns.
 
 ## Results
 
-`signoff sim signoff/meesa.toml sequencer --out build/run/seq_first` with the first cut of
-the model and the parameter sets of its fits at tt, ss and ff (view: RTL sequencer in the
-model) took 34 s and gave `failures = 0` and `unknown_outputs = 0`, on the RTL and on the
-netlist.
+`signoff sim signoff/meesa.toml sequencer --out build/run/seq_third` with the first cut of
+the model and its parameter sets at tt, ss and ff (`make model`) took 38 s on one thread and
+gave `failures = 0` (view: RTL sequencer in the model) and `unknown_outputs = 0` (views:
+RTL and synthesised netlist).
 
 | parameters | VREF settled, 100 / 80 / 120 kHz | largest error while READY is asserted |
 |---|---|---|
@@ -77,7 +91,9 @@ netlist.
 The planted fault (`tests/faults/phase_overlap.patch`) lets g2 and o34 close at P3 rise, as
 e2 and g34 open. On a copy with the patch and `make seq`, `python3 benches/sequencer.py`
 printed 234 failures at each parameter set: the e2 to g2 gap (0 us) and the g2
-waveforms, in every case but the six that end before the first transfer.
+waveforms, in every case but the six that end before the first transfer. The faults check
+(`signoff run signoff/meesa.toml --only faults`) found it caught by the row
+sequencer_bench, 702 failures at tt.
 
 Three other slips were compiled into the testbench in place of the RTL and run at the ss
 parameters.
