@@ -6,6 +6,15 @@ MEESA EN low for one clock period in a given phase
 .include $ROOT/benches/include/reference.inc
 .include $ROOT/benches/include/preset.inc
 
+* KLU in place of the default sparse solver gives the same timesteps and figures
+* in about three quarters of the time a step (design note on short-bench run time)
+.option klu
+
+* X floats in the operating point, since the az switch is open. At ss, -40 C
+* Newton then reaches it only after about 2500 iterations of gmin stepping, and
+* with this guess it converges directly (design note on short-bench run time).
+.nodeset v(xtop.x)=0.9 v(xtop.o)=0
+
 * P1 starts at 1 us, P2 at 11, P3 at 21 (two periods), P4 at 41, P5 at 51
 .param en_fall={phase < 4 ? 8u + 10u * (phase - 1) : 18u + 10u * (phase - 1)}
 .param en_rise={en_fall + 10u}

@@ -2,6 +2,16 @@ MEESA held output on a rippling supply
 .include $ROOT/spice/meesa_top.sp
 .include $ROOT/benches/include/reference.inc
 .include $ROOT/benches/include/preset.inc
+
+* KLU in place of the default sparse solver gives the same timesteps and figures
+* in about three quarters of the time a step (design note on short-bench run time)
+.option klu
+
+* X floats in the operating point, since the az switch is open. At ss, -40 C
+* Newton then reaches it only after about 2500 iterations of gmin stepping, and
+* with this guess it converges directly (design note on short-bench run time).
+.nodeset v(xtop.x)=0.9 v(xtop.o)=0
+
 VENS ens 0 {vdd}
 
 * ripple frequency, read back in the control block

@@ -2,6 +2,11 @@ MEESA held output over temperature, box method
 .include $ROOT/spice/meesa_top.sp
 .include $ROOT/benches/include/reference.inc
 .include $ROOT/benches/include/preset.inc
+
+* KLU in place of the default sparse solver gives the same timesteps and figures
+* in about three quarters of the time a step (design note on short-bench run time)
+.option klu
+
 VENS ens 0 {vdd}
 
 .control
