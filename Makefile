@@ -11,7 +11,7 @@ HD_SPICE := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.s
 HD_LIB := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
 SEQ := build/rtl/meesa_seq.sp
 
-.PHONY: all seq caps core drc lvs pex layout-plot sim tc line mc loop startup ramp pulse supply ripple-sweep droop noise opamp pnp switch flow sequencer crossings check test unit pending model sweep clean
+.PHONY: all seq caps core drc lvs pex layout-plot sim tc line mc loop startup ramp pulse supply ripple-sweep droop noise opamp pnp switch flow sequencer crossings check test unit pending model sweep budget plots clean
 
 all: seq
 
@@ -146,9 +146,18 @@ model: seq core
 	@mkdir -p rtl/params/$(CORNER)
 	cp $(MODEL_RUN)/spec/model/$(CORNER)/meesa_model_params.svh rtl/params/$(CORNER)/
 
-# long sweeps on the model alone, with the committed parameters of CORNER
-# CI does not plot, so the picture takes its Python from PLOT_PYTHON.
+# CI does not plot, so the pictures take their Python from PLOT_PYTHON.
 PLOT_PYTHON ?= python3
+
+# error budget at 27 C from the committed parameters of CORNER
+budget:
+	python3 benches/model/budget.py rtl/params/$(CORNER)/meesa_model_params.svh
+
+# datasheet plots from the folders of the last whole sign-off run (make test)
+plots:
+	$(PLOT_PYTHON) doc/plots/plots.py build/signoff/meesa/spec doc/ripple-sweep.csv doc/plots
+
+# long sweeps on the model alone, with the committed parameters of CORNER
 SWEEP_CSV := doc/model-sweep.csv
 
 sweep:
