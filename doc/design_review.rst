@@ -32,8 +32,10 @@ the open-items list (``signoff/pending``).
      - Each such control is the AND of a rising-edge flop and a falling-edge flop
        whose inputs never change on the same edge. The synthesised netlist drives
        the switches in every whole-circuit bench.
-     - Whole-circuit benches (CI). The sequencer's self-checking bench and the
-       overlapping-phases fault are pending. The review asked for g34 and az never
+     - Whole-circuit benches (CI). The sequencer's testbench (``sequencer_bench``,
+       CI) checks that e2 and g2 are never closed together and each closes at least
+       half a period after the other opened, and the ``phase_overlap`` fault (g2 and
+       o34 closing at P3 rise) fails it. The review asked for g34 and az never
        to be on together, but both are closed during sampling by design; the pairs
        that must never overlap are e2 with g2 and g34 with o34.
    * - R3
@@ -88,8 +90,11 @@ the open-items list (``signoff/pending``).
        READY falls 0.7 ns after EN in every phase and rises again 15.3 periods
        after EN returns, with VREF within 0.16 mV of its final value
        (``signoff sim signoff/meesa.toml pulse --corner ss --at
-       phase=1,2,3,4,5``, schematic). Pending: the sequencer bench with pulses of
-       0.3, 1 and 3 periods in every phase.
+       phase=1,2,3,4,5``, schematic). The sequencer's testbench (CI) runs EN low
+       for 0.3, 1 and 3 periods in each of the six periods of a cycle at 80, 100 and
+       120 kHz, around the model at the three corners' parameters, and checks every
+       flop reset, READY low and a clean restart: no failure (note on the sequencer
+       testbench).
    * - R8
      - The op-amp's noise frozen on X when az opens reaches VREF times Ctot/C34,
        about 0.6 mV rms with a 1.5 pF Cc.
@@ -99,14 +104,17 @@ the open-items list (``signoff/pending``).
        closed (op-amp Miller capacitor note); the estimate must show whether the
        architecture's 0.3 mV rms budget still holds.
      - ``benches/noise.sp`` (``make noise``, outside the rows): the estimate
-       with each term at tt, ss and ff. See R19 for the figures.
+       with each term at tt, ss and ff, in the datasheet's section on sampled noise.
+       See R19 for the figures.
    * - R9
      - A stopped clock at ff, 85 C leaves READY high on a drooping VREF.
      - lesser
      - None. The specification defines operation on a running clock, and R5
        bounds the droop.
-     - Pending with the datasheet: droop rate from a top run at ff with CLK
-       stopped, outside CI.
+     - ``benches/droop.sp`` (``make droop``, outside CI, extracted core): with the
+       clock stopped after an update at ff, 85 C, VREF droops 0.28 mV/ms and READY
+       stays asserted. The datasheet gives the rate and says that the clock must run
+       while READY is used.
    * - R10
      - About 87 whole-circuit runs would take 35 to 80 minutes of CI.
      - moderate
@@ -190,7 +198,10 @@ for the next work. Figures below come from the schematic.
        and ff, from zero and from forced flop states (CI): at most 0.18 and
        0.49 mV, VREF 0.5990 and 0.5975 V. ``benches/por.sp``, own rows ``por_release`` (1.2
        to 1.55 V) and ``por_current`` (at most 50 nA) at every corner (CI). The
-       Icarus case with EN high from time 0 is pending with the sequencer bench.
+       reset test (``sequencer_reset``, CI) runs the RTL and the synthesised netlist
+       in Icarus with EN high from time 0 and the power-on reset releasing later: no
+       unknown output. The sequencer's testbench ramps VDD with EN high around the
+       model (no failure).
    * - R15
      - Couplings to X act as capacitors of the ratio once the core is drawn. In the
        first cut, met4 straps that landed mostly on C1 plates gave 12.6 fF from X to E
@@ -237,7 +248,7 @@ for the next work. Figures below come from the schematic.
        ripple phase after the first. ``make ripple-sweep`` records 1 to 100 kHz at
        tt with the synchronous points labelled, outside CI.
      - ``supply_ripple`` row (CI); ``doc/ripple-sweep.csv`` from ``make
-       ripple-sweep`` (schematic): under 0.1 mV to 12.5 kHz, 0.38 mV at
+       ripple-sweep`` (extracted core): 0.11 mV or less to 12.5 kHz, 0.44 mV at
        most, at 90 kHz.
    * - R19
      - tt, sampled noise of the op-amp and VCM in autozero, frozen on X and
@@ -250,3 +261,30 @@ for the next work. Figures below come from the schematic.
        needs an architecture change, which waits until the specification is built.
      - ``benches/noise.sp`` (``make noise``, outside the rows), an estimate:
        820, 673 and 971 uV rms at tt, ss and ff. Open, on the open-items list.
+
+Planted faults
+--------------
+
+Each fault is a patch under ``tests/faults/`` that ``signoff run`` applies to a copy of
+the project, with a build that remakes what it touches. The faults check in CI must find
+each one caught by the item named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 45 35
+
+   * - Fault
+     - Slip
+     - Caught by
+   * - ``steered_units``
+     - one steered source unit left out of the count (R16)
+     - ``function_typical``, extracted core
+   * - ``c1_count_slip``
+     - C1's count typed as 240 instead of 204 (R16)
+     - ``function_typical``, extracted core; the model's VREF at 27 C moves with it
+   * - ``open_c1_unit``
+     - one C1 unit left unconnected in the drawn core (R16)
+     - ``lvs`` in the core's configuration
+   * - ``phase_overlap``
+     - g2 and o34 closing at P3 rise, as e2 and g34 open (R2)
+     - ``sequencer_bench``

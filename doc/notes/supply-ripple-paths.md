@@ -55,6 +55,6 @@ The op-amp's noise on X in autozero, `.noise` from 5 kHz up on the loop deck's a
 
 The terms partly cancel, so the held output moves less than the VCM term alone. The sequencer's supply (switch drive levels, so az's channel charge at the sampling instant) gives 0.06 mV of the rest at tt, and the hold's supply nothing. Rippling VDRV as well changes the tt figure by 1 uV. These are hand-run copies of the supply deck, 20 mV peak at 10 kHz, schematic.
 
-`make ripple-sweep` records the held output from 1 to 100 kHz at tt (`doc/ripple-sweep.csv`, made again on the merged circuit). It stays under 0.1 mV up to 12.5 kHz and grows with frequency to 0.14 mV at 15 kHz, 0.29 mV at 40 kHz and 0.38 mV at 90 kHz, where VBP's capacitance to ground takes over from the bias current's own supply gain. At 40 kHz, before the merge and outside CI, ss read 0.47 mV and ff 0.22 mV (`signoff sim signoff/meesa.toml supply --corner ss,ff --at ripple_hz=40e3`). At the multiples of 16.67 kHz every update sees the same ripple phase and the held output does not move, so those points are labelled synchronous. At 8.33, 25 and 75 kHz the updates alternate between two phases, and the figure depends on where they fall.
+`make ripple-sweep` records the held output from 1 to 100 kHz at tt (`doc/ripple-sweep.csv`, made again on the extracted core once the core was drawn). It stays at 0.11 mV or less up to 12.5 kHz and grows with frequency to 0.18 mV at 15 kHz, 0.35 mV at 40 kHz and 0.44 mV at 90 kHz (on the schematic before the core was drawn: under 0.1, 0.14, 0.29 and 0.38 mV), where VBP's capacitance to ground takes over from the bias current's own supply gain. At 40 kHz, before the merge and outside CI, ss read 0.47 mV and ff 0.22 mV (`signoff sim signoff/meesa.toml supply --corner ss,ff --at ripple_hz=40e3`). At the multiples of 16.67 kHz every update sees the same ripple phase and the held output does not move, so those points are labelled synchronous. At 8.33, 25 and 75 kHz the updates alternate between two phases, and the figure depends on where they fall.
 
 The loop bench solves a fresh operating point for each AC analysis. With the new input pair, its transfer case at ss landed in the bias's state with almost no current (VBP at 0.98 V) and printed 64 deg from a crossing at 1.6 Hz. It now has the same operating-point guesses on VBP and NA as the preset fixture.
