@@ -95,10 +95,16 @@ module meesa_model #(parameter real TEMP_C = 27.0) (
     real o_target;
     real drive, o, held;
 
-    // Power-on pulse at time zero. The RTL's flops reset on an edge of enable, and a supply
-    // that is up from time zero gives none, so POR_N starts high and falls 1 ps later.
+    // Power-on pulse on the sequencer's reset. Its flops reset on an edge of enable, and a
+    // supply that is up from time zero gives none, so the pulse is forced onto that net.
     initial begin
-        por_n = 1'b1;
+        force seq.enable = 1'b1;
+        #0.001 force seq.enable = 1'b0;
+        #0.001 release seq.enable;
+    end
+
+    initial begin
+        por_n = 1'b0;
         supply_up = 1'b0;
         released_at_us = 0.0;
         vref = 0.0;
@@ -108,7 +114,6 @@ module meesa_model #(parameter real TEMP_C = 27.0) (
         drive = 0.0;
         o = 0.0;
         held = 0.0;
-        #0.001 por_n = 1'b0;
     end
 
     function automatic real bias_fraction();

@@ -56,8 +56,8 @@ time constant whose 5% band is the startup bench's figure, and the op-amp does n
 until it is half up. The power-on reset releases at the por bench's release level and
 delay, and reasserts at its reassert level. A supply that is already up at time zero
 counts as released, as in a transistor bench that starts from its operating point, and
-POR_N then gives one 1 ps pulse at time zero, because the RTL's flops reset only on an
-edge of enable or at a clock edge while it is low.
+a pulse is forced onto the sequencer's reset net then, because its flops reset only on
+an edge of enable.
 
 ## Parameters and their block runs
 
@@ -136,8 +136,6 @@ plain output lag fitted the transfer to 20 mV rms but left the first update 4.8 
 ss, since it cannot wind up while O slews into the hold. The output lag now has its own
 slew limit and each window its own fit, and the first update is within 2 mV at ss.
 
-**Sequencer flops unknown in Icarus.** With the supply up from time zero, the flops saw no
-edge of their asynchronous reset, and those that no clock edge reached while EN was low
-stayed unknown after EN rose. POR_N now starts high and falls 1 ps after time zero, so
-the sequencer sees one reset edge on its own input (at first the pulse was forced onto
-the sequencer's inner enable net, which reached past its port).
+**Sequencer flops unknown in Icarus.** With the supply up from time zero and EN low, the
+flops never saw an edge of their asynchronous reset, so every output stayed unknown after
+EN rose. The model forces one pulse onto the sequencer's reset net at time zero.
