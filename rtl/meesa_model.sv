@@ -3,9 +3,10 @@
 // drives O towards the array's charge balance from the start of the transfer. The op-amp
 // is a slew-limited integrator with a slew-limited output lag, and O shares its charge
 // with the far plates of C3 and C4, and with the hold capacitor, as each switches onto it.
-// The bias starts with its own delay after BIAS_EN and the held output droops between
-// updates, so a READY that rises too early or a transfer that is too short shows here as
-// it does on transistors.
+// The bias and VCM rise after BIAS_EN as the startup bench shows, the charge balance on X
+// takes VCM as it is when az opens and through the transfer, and the held output droops
+// between updates, so a READY that rises too early or a transfer that is too short shows
+// here as it does on transistors.
 
 `timescale 1ns / 1ps
 
@@ -71,26 +72,29 @@ module meesa_model #(parameter real TEMP_C = 27.0) (
                + LINE_DVBE * (supply - VDD_FIT);
     endfunction
 
-    // O at the end of the transfer: charge balance on X from the sampling instant,
-    // az's charge on X, which grows with its gate swing, then the finite gain of the op-amp
-    function automatic real transfer_target(input real supply, input real vbe_sample, input real vbe_low);
-        real ideal, gain, loading, vcm;
-        vcm = poly(VCM_V0, VCM_V1, VCM_V2);
-        ideal = (C1_FF * (vbe_sample - vbe_low) + C2_FF * vbe_sample + CXO_FF * vcm
+    // O at the end of the transfer: charge balance on X from the sampling instant, where
+    // X's reference moves with VCM from its sampled value, az's charge on X, which grows
+    // with its gate swing, then the finite gain of the op-amp
+    function automatic real transfer_target(input real supply, input real vbe_sample, input real vbe_low,
+                                            input real vcm_then, input real vcm_now);
+        real ideal, gain, loading;
+        ideal = (C1_FF * (vbe_sample - vbe_low) + C2_FF * vbe_sample + CXO_FF * vcm_then
+                 + CX_FF * (vcm_now - vcm_then)
                  - poly(QAZ_FC0, QAZ_FC1, QAZ_FC2) - QAZ_LINE_FC_PER_V * (supply - VDD_FIT))
                 / (C34_FF + CXO_FF);
         gain = $pow(10.0, poly(A0_DB0, A0_DB1, A0_DB2) / 20.0);
         loading = CX_FF / (C34_FF * gain);
-        return (ideal + loading * vcm) / (1.0 + loading);
+        return (ideal + loading * vcm_then) / (1.0 + loading);
     endfunction
 
     // power-on reset on the supply
     real released_at_us;
     logic supply_up;
 
-    // analog state: the op-amp's first stage (drive) and O, the held output
+    // analog state: VCM, the op-amp's first stage (drive) and O, the held output
     real now_us;
     real bias_on_us;
+    real vcm, vcm_sample;
     real vbe_sample;
     real o_target;
     real drive, o, held;
@@ -103,6 +107,8 @@ module meesa_model #(parameter real TEMP_C = 27.0) (
         released_at_us = 0.0;
         vref = 0.0;
         bias_on_us = -1.0;
+        vcm = 0.0;
+        vcm_sample = 0.0;
         vbe_sample = 0.0;
         o_target = 0.0;
         drive = 0.0;
@@ -125,9 +131,13 @@ module meesa_model #(parameter real TEMP_C = 27.0) (
         return value;
     endfunction
 
-    // fixed step: supply watch, op-amp, hold
+    function automatic real ceiling(input real value, input real supply);
+        return value > supply ? supply : value;
+    endfunction
+
+    // fixed step: supply watch, VCM, op-amp, hold
     always begin
-        real step_us, loop_tau_us, out_tau_us, slew_in, slew_out, fraction;
+        real step_us, loop_tau_us, out_tau_us, slew_in, slew_out, fraction, vcm_rate;
         #(STEP_NS);
         now_us = $realtime / 1000.0;
         step_us = STEP_NS / 1000.0;
@@ -142,8 +152,19 @@ module meesa_model #(parameter real TEMP_C = 27.0) (
         end
         por_n = supply_up && (now_us - released_at_us >= POR_DELAY_US);
 
-        // The op-amp only works once its bias has started; until then O sits at VSS.
+        // VCM's two units charge its capacitor at a rate that follows the bias current,
+        // until the leg's own settling takes over. BIAS_EN low pulls VCM to VSS.
         fraction = bias_fraction();
+        if (bias_en) begin
+            vcm_rate = (poly(VCM_V0, VCM_V1, VCM_V2) - vcm) / VCM_TAU_US;
+            if (vcm_rate > VCM_SLEW_V_PER_US * fraction)
+                vcm_rate = VCM_SLEW_V_PER_US * fraction;
+            vcm = vcm + vcm_rate * step_us;
+        end else begin
+            vcm = 0.0;
+        end
+
+        // The op-amp only works once its bias has started; until then O sits at VSS.
         if (fraction < 0.5) begin
             drive = 0.0;
             o = 0.0;
@@ -153,10 +174,17 @@ module meesa_model #(parameter real TEMP_C = 27.0) (
             out_tau_us = hold ? HOLD_OUT_TAU_US : OUT_TAU_US;
             slew_out = hold ? HOLD_SLEW_OUT_V_PER_US : SLEW_OUT_V_PER_US;
             if (az)
-                o_target = poly(VCM_V0, VCM_V1, VCM_V2);
+                o_target = vcm;
+            else if (g2)
+                o_target = transfer_target(vdd, vbe_sample, vbe_high(vdd, fraction) - delta_vbe(vdd),
+                                           vcm_sample, vcm);
+
+            // Neither stage rises above VDD, which an update taken on an unsettled VCM asks
+            // for at ss. The dip below VSS when C3 and C4 switch onto O is kept, because the
+            // transistors show it.
             if (az || g2)
-                drive = drive + limit((o_target - o) / loop_tau_us, slew_in) * step_us;
-            o = o + limit((drive - o) * (1.0 - $exp(-step_us / out_tau_us)), slew_out * step_us);
+                drive = ceiling(drive + limit((o_target - o) / loop_tau_us, slew_in) * step_us, vdd);
+            o = ceiling(o + limit((drive - o) * (1.0 - $exp(-step_us / out_tau_us)), slew_out * step_us), vdd);
         end
 
         if (clear)
@@ -177,13 +205,15 @@ module meesa_model #(parameter real TEMP_C = 27.0) (
     always @(negedge az) begin
         now_us = $realtime / 1000.0;
         vbe_sample = vbe_high(vdd, bias_fraction());
+        vcm_sample = vcm;
     end
 
     // transfer: E at VBE(I), C2's plate to VSS, and C3 and C4 onto O from VSS, which
     // first pulls O down
     always @(posedge g2) begin
         now_us = $realtime / 1000.0;
-        o_target = transfer_target(vdd, vbe_sample, vbe_high(vdd, bias_fraction()) - delta_vbe(vdd));
+        o_target = transfer_target(vdd, vbe_sample, vbe_high(vdd, bias_fraction()) - delta_vbe(vdd),
+                                   vcm_sample, vcm);
         o = o * TRANSFER_SHARE;
     end
 

@@ -180,6 +180,81 @@ class Loop(unittest.TestCase):
         self.assertGreater(float(np.sqrt(np.mean((trace - slower) ** 2))), 10e-3)
 
 
+class Vcm(unittest.TestCase):
+    grid = np.arange(fit.STEP_US, 60.0, fit.STEP_US)
+
+    def startup_wave(self, edge_s=10e-6, final=0.45, end_s=100e-6):
+        times = np.arange(0.0, end_s, 10e-9)
+        after_us = np.maximum(times - edge_s, 0.0) * 1e6
+        vcm = final * (1.0 - np.exp(-after_us / 3.0))
+        bias_en = np.where(times > edge_s + 5e-9, 1.8, 0.0)
+        return times, bias_en, vcm
+
+    def test_ramp_then_settling_known_answer(self):
+        # bias at once: a ramp at the slew to final - slew tau, at 13 us, then tau
+        trace = fit.vcm_response(self.grid, 0.45, 0.03, 2.0, 1e-3)[:, 0]
+        ramp = float(np.interp(10.0, self.grid, trace))
+        tail = float(np.interp(17.0, self.grid, trace))
+        self.assertAlmostEqual(ramp, 0.30, delta=2e-3)
+        self.assertAlmostEqual(0.45 - tail, 0.06 * math.exp(-2.0), delta=0.5e-3)
+        self.assertTrue(np.all(np.diff(trace) >= 0.0))
+
+    def test_slow_bias_delays_the_ramp(self):
+        prompt = fit.vcm_response(self.grid, 0.45, 0.03, 2.0, 1e-3)[:, 0]
+        slow = fit.vcm_response(self.grid, 0.45, 0.03, 2.0, 3.4)[:, 0]
+        # on the ramp, the charge lost is the bias's tau times its missing fraction
+        late = float(np.interp(0.2, slow, self.grid))
+        lag = late - float(np.interp(0.2, prompt, self.grid))
+        self.assertAlmostEqual(lag, 3.4 * (1.0 - math.exp(-late / 3.4)), delta=0.05)
+        self.assertGreater(lag, 3.0)
+
+    def test_fit_recovers_slew_and_time_constant(self):
+        wave = fit.vcm_response(self.grid, 0.467, 0.0314, 2.09, 3.39)[:, 0]
+        objective, slew, tau = fit.fit_vcm(self.grid, wave, 0.467, 3.39)
+        self.assertLess(objective, 0.01)
+        self.assertAlmostEqual(slew, 0.0314, delta=0.0005)
+        self.assertAlmostEqual(tau, 2.09, delta=0.03)
+
+    def test_start_is_read_from_the_bias_edge(self):
+        times, bias_en, vcm = self.startup_wave()
+        after_us, wave, final = fit.vcm_start(times, bias_en, vcm, 1.8)
+        self.assertAlmostEqual(final, 0.45, places=6)
+        self.assertAlmostEqual(float(np.interp(3.0, after_us, wave)), 0.45 * (1.0 - math.exp(-1.0)), delta=1e-3)
+        self.assertAlmostEqual(after_us[1] - after_us[0], fit.STEP_US, places=9)
+
+    def test_start_without_a_bias_edge_fails(self):
+        times, bias_en, vcm = self.startup_wave()
+        with self.assertRaises(fit.FitError):
+            fit.vcm_start(times, np.zeros_like(bias_en), vcm, 1.8)
+        with self.assertRaises(fit.FitError):
+            fit.vcm_start(times, np.full_like(bias_en, 1.8), vcm, 1.8)
+
+    def test_start_with_a_garbled_wave_fails(self):
+        times, bias_en, vcm = self.startup_wave()
+        with self.assertRaises(fit.FitError):
+            fit.vcm_start(times[::-1], bias_en, vcm, 1.8)
+        with self.assertRaises(fit.FitError):
+            fit.vcm_start(times, bias_en, vcm + 1e-3 * np.sin(times * 1e6), 1.8)
+        with self.assertRaises(fit.FitError):
+            fit.vcm_start(times, bias_en, np.zeros_like(vcm), 1.8)
+        short = times < 40e-6
+        with self.assertRaises(fit.FitError):
+            fit.vcm_start(times[short], bias_en[short], vcm[short], 1.8)
+
+    def test_settle_time_known_answer(self):
+        times = np.arange(0.0, 50.0, 0.5)
+        wave = 0.45 - 0.1 * np.exp(-times / 2.0)
+        self.assertAlmostEqual(fit.settle_time(times, wave, 0.45, 1e-4), 14.0)
+        with self.assertRaises(fit.FitError):
+            fit.settle_time(times, wave, 0.46, 1e-4)
+
+    def test_startup_deck_writes_the_wave(self):
+        env = {"SIGNOFF_HEADER": "header.spice", "SIGNOFF_NETLIST": "netlist.spice"}
+        deck = run.startup_deck(env)
+        self.assertIn("wrdata startup_wave.txt v(bias_en) v(vcm)\n.endc", deck)
+        self.assertIn(".include header.spice", deck)
+
+
 class Sweep(unittest.TestCase):
     def test_clock_above_the_held_range_is_labelled(self):
         self.assertEqual(sweep.clock_label(100.0), "")

@@ -187,3 +187,98 @@ def read_wave(path):
 def resample(times, values, step):
     grid = np.arange(times[0], times[-1], step)
     return grid, np.interp(grid, times, values)
+
+
+# VCM closer to its final value than this moves VREF by under 0.1 mV
+VCM_FLOOR_V = 1e-5
+
+
+def bias_fraction(times_us, bias_tau, bias_delay=0.0):
+    """the model's bias current after BIAS_EN, as a fraction of its final value"""
+    times = np.asarray(times_us, dtype=float)
+    rising = 1.0 - (1.0 - 1e-6) * np.exp(-np.maximum(times - bias_delay, 0.0) / bias_tau)
+    return np.where(times <= bias_delay, 1e-6, rising)
+
+
+def vcm_response(times_us, final, slew, tau, bias_tau, bias_delay=0.0):
+    """the model's VCM from BIAS_EN on its own step: charged at slew times the bias
+    fraction until the leg settles with tau; slew and tau may be arrays of equal shape,
+    one trace a column"""
+    slew, tau = np.broadcast_arrays(*(np.atleast_1d(np.asarray(value, dtype=float)) for value in (slew, tau)))
+    fraction = bias_fraction(times_us, bias_tau, bias_delay)
+    vcm = np.zeros(slew.shape)
+    trace = np.empty((len(times_us),) + slew.shape)
+    for index in range(len(times_us)):
+        vcm = vcm + np.minimum((final - vcm) / tau, slew * fraction[index]) * STEP_US
+        trace[index] = vcm
+    return trace
+
+
+def vcm_start(times, bias_en, vcm, vdd):
+    """VCM from the rise of BIAS_EN on the model's step, and its final value, from a
+    startup run's waveform"""
+    times = np.asarray(times, dtype=float)
+    bias_en = np.asarray(bias_en, dtype=float)
+    vcm = np.asarray(vcm, dtype=float)
+    if not np.all(np.diff(times) > 0):
+        raise FitError("startup wave: time does not rise")
+    above = np.nonzero(bias_en > vdd / 2.0)[0]
+    if above.size == 0 or above[0] == 0:
+        raise FitError("startup wave: BIAS_EN does not rise during the run")
+    index = above[0]
+    edge = times[index - 1] + (vdd / 2.0 - bias_en[index - 1]) * (times[index] - times[index - 1]) / (
+        bias_en[index] - bias_en[index - 1])
+    after_us = (times - edge) * 1e6
+    end_us = after_us[-1]
+    if end_us < 40.0:
+        raise FitError(f"startup wave: only {end_us:.1f} us after BIAS_EN")
+    final = float(np.mean(vcm[after_us >= end_us - 5.0]))
+    if final <= 0.1 or np.ptp(vcm[after_us >= end_us - 10.0]) > 1e-4:
+        raise FitError(f"startup wave: VCM does not settle (ends at {final:.4f} V)")
+    grid, wave = resample(after_us[after_us >= 0.0], vcm[after_us >= 0.0], STEP_US)
+    return grid[1:], wave[1:], final
+
+
+def fit_vcm(times_us, wave, final, bias_tau, bias_delay=0.0, slews=None, taus=None):
+    """VCM's slew and time constant against its startup waveform, on the model's step. The
+    objective is the RMS of the log distance from the final value, so the ramp and the
+    tail, where a sample sees microvolts, count alike."""
+    slews = np.geomspace(0.005, 0.5, 24) if slews is None else np.asarray(slews, dtype=float)
+    taus = np.geomspace(0.2, 20.0, 24) if taus is None else np.asarray(taus, dtype=float)
+    grids = np.meshgrid(slews, taus, indexing="ij")
+    flat = [grid.ravel() for grid in grids]
+    if flat[0].size == 0:
+        raise FitError("empty search grid")
+    wave = np.asarray(wave, dtype=float)
+    target = np.log(np.abs(final - wave) + VCM_FLOOR_V)[:, None]
+
+    def score(parameters):
+        trace = vcm_response(times_us, final, parameters[0], parameters[1], bias_tau, bias_delay)
+        return np.sqrt(np.mean((np.log(np.abs(final - trace) + VCM_FLOOR_V) - target) ** 2, axis=0))
+
+    objective = score(flat)
+    start = int(np.argmin(objective))
+    point = np.array([flat[0][start], flat[1][start]])
+    value = float(objective[start])
+    step = 0.5
+    while step > 0.002:
+        moves = np.vstack([np.eye(2), -np.eye(2)]) * step
+        candidates = point[None, :] * np.exp(moves)
+        scores = score(candidates.T)
+        index = int(np.argmin(scores))
+        if scores[index] < value:
+            value = float(scores[index])
+            point = candidates[index]
+        else:
+            step /= 2.0
+    return value, float(point[0]), float(point[1])
+
+
+def settle_time(times_us, wave, final, band):
+    """the last time the wave is outside final +- band"""
+    outside = np.nonzero(np.abs(np.asarray(wave, dtype=float) - final) > band)[0]
+    if outside.size == 0:
+        return float(times_us[0])
+    if outside[-1] == len(wave) - 1:
+        raise FitError("the wave ends outside its band")
+    return float(times_us[outside[-1] + 1])

@@ -17,6 +17,9 @@ BENCH_DIR = os.path.join(ROOT, "benches", "model")
 TEMPERATURES = fit.TEMPERATURES
 PLACEHOLDER = re.compile(r"@[A-Z]+@")
 
+# band of the VCM settling time
+VCM_BAND_V = 1e-4
+
 
 def environment():
     names = ["SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_CORNER", "SIGNOFF_VDD", "SIGNOFF_TEMP"]
@@ -62,6 +65,14 @@ def project_deck(name, header, netlist):
     return "\n".join(lines).replace("$ROOT", ROOT) + "\n"
 
 
+def startup_deck(env):
+    """the project's startup bench, which also writes BIAS_EN and VCM against time"""
+    text = project_deck("startup", env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"])
+    if text.count("\n.endc") != 1:
+        raise fit.FitError("startup: the deck needs exactly one .endc")
+    return text.replace("\n.endc", "\nwrdata startup_wave.txt v(bias_en) v(vcm)\n.endc")
+
+
 def model_deck(name):
     with open(os.path.join(BENCH_DIR, name + ".sp")) as deck:
         return deck.read()
@@ -102,8 +113,8 @@ def block_runs(run_dir, env):
         runs["transfer_line"] = supply_pairs(log.read(), "line_hold_step_mv")
     runs["transfer_wave"] = fit.read_wave(os.path.join(run_dir, "transfer_wave.txt"))
 
-    runs["startup"] = ngspice(run_dir, "startup", project_deck("startup", env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"]),
-                              {}, ["start_us"])
+    runs["startup"] = ngspice(run_dir, "startup", startup_deck(env), {}, ["start_us"])
+    runs["startup_wave"] = fit.read_wave(os.path.join(run_dir, "startup_wave.txt"))
     runs["por"] = ngspice(run_dir, "por", project_deck("por", env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"]),
                           {}, ["release_v", "reassert_v", "pulse_us"])
     return runs
@@ -213,10 +224,22 @@ def fit_parameters(runs, env):
     # bias and power-on reset
     params["BIAS_DELAY_US"] = 0.0
     params["BIAS_TAU_US"] = fit.bias_tau_us(runs["startup"]["start_us"])
+    times, values = runs["startup_wave"]
+    if values.shape[1] != 2:
+        raise fit.FitError("startup wave: needs BIAS_EN and VCM")
+    after_us, vcm, final = fit.vcm_start(times, values[:, 0], values[:, 1], float(env["SIGNOFF_VDD"]))
+    objective, params["VCM_SLEW_V_PER_US"], params["VCM_TAU_US"] = fit.fit_vcm(
+        after_us, vcm, final, params["BIAS_TAU_US"], params["BIAS_DELAY_US"])
+    model_vcm = fit.vcm_response(after_us, final, params["VCM_SLEW_V_PER_US"], params["VCM_TAU_US"],
+                                 params["BIAS_TAU_US"], params["BIAS_DELAY_US"])[:, 0]
+    params["VCM_FIT"] = objective
+    params["VCM_SETTLE_US"] = fit.settle_time(after_us, vcm, final, VCM_BAND_V)
+    params["MODEL_VCM_SETTLE_US"] = fit.settle_time(after_us, model_vcm, final, VCM_BAND_V)
     params["POR_RELEASE_V"] = runs["por"]["release_v"]
     params["POR_REASSERT_V"] = runs["por"]["reassert_v"]
     params["POR_DELAY_US"] = runs["por"]["pulse_us"]
     source["bias start"] = "startup (the project's bench)"
+    source["VCM start"] = "startup (the project's bench, VCM against time from BIAS_EN)"
     source["power-on reset"] = "por (the project's bench)"
     return params, source
 
@@ -258,6 +281,7 @@ def fit_dynamics(wave, params):
 def write_params(path, params, command):
     order = [
         "T0_C", "VDD_FIT", "POR_RELEASE_V", "POR_REASSERT_V", "POR_DELAY_US", "BIAS_DELAY_US", "BIAS_TAU_US",
+        "VCM_SLEW_V_PER_US", "VCM_TAU_US",
         "LN_IS0", "XTI", "EG_V", "UNIT_UA0", "UNIT_UA1", "UNIT_UA2", "RATIO_A0", "RATIO_A1", "RATIO_A2",
         "LINE_VBE", "LINE_DVBE", "C1_FF", "C2_FF", "C34_FF", "CXO_FF", "CX_FF", "VCM_V0", "VCM_V1", "VCM_V2",
         "QAZ_FC0", "QAZ_FC1", "QAZ_FC2", "QAZ_LINE_FC_PER_V", "A0_DB0", "A0_DB1", "A0_DB2",
@@ -312,6 +336,9 @@ def main():
 
     for name in ("FIT_MV", "HOLD_FIT_MV"):
         print(f"{('transfer_' + name if name == 'FIT_MV' else name).lower()} = {params[name]:.4g}")
+    print(f"vcm_fit_log_rms = {params['VCM_FIT']:.4g}")
+    print(f"transistor_vcm_settle_us = {params['VCM_SETTLE_US']:.3f}")
+    print(f"model_vcm_settle_us = {params['MODEL_VCM_SETTLE_US']:.3f}")
     for term, run in source.items():
         print(f"# {term}: {run}")
 
