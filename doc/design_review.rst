@@ -170,6 +170,9 @@ for the next work. Figures below come from the schematic.
      - Own row ``ready_error`` (at most 6 mV, every corner, CI): the largest
        |VREF - final| while READY is asserted, 0.32, 0.17 and 0.48 mV at tt, ss and
        ff; the first update lands 44 mV high at ss and the second within 0.1 mV.
+       On the present circuit with the warm-up taken out (a copy, top bench at ss),
+       the second update settles within 1.25 mV, and the warm-up keeps the first
+       update at 0.628 V instead of 1.40 V.
        Settling 15.2 periods at ss. The ramp and pulse rows of R14 and R7.
    * - R13
      - tt, 20 mV peak on VDD at 10 kHz moves VREF by 2.35 mV peak to peak. The
@@ -231,14 +234,18 @@ for the next work. Figures below come from the schematic.
    * - R17
      - A static model cannot judge READY or a clock sweep.
      - serious
-     - The model carries the bias start, O's slew and time constants into the transfer
-       and into the hold, the charge sharing when C3 + C4 and the hold switch onto O,
+     - The model carries the bias start and VCM's start after BIAS_EN, which enters
+       the charge balance at the sampling instant and through the transfer, O's slew
+       and time constants into the transfer and into the hold, the charge sharing when C3 + C4 and the hold switch onto O,
        and the hold's droop, fitted per corner from block runs. READY is shown on
        transistors from every start (R12, R14, R7), and the top bench was run at ss
        with 120 and 200 kHz clocks to bound the model's clock sweep.
      - The model row's dynamic check (``make model``): the first update from EN at ss
-       holds 0.62571 V on the model and 0.62766 V on transistors, the second agrees
-       within 0.02 mV. The model's clock sweep labels every point above 120 kHz as
+       holds 0.62577 V on the model and 0.62766 V on transistors, the second agrees
+       within 0.02 mV. With the warm-up taken out on a copy, the model fails the
+       sequencer testbench's READY check by up to 77.9 mV at 100 kHz, where the top
+       bench on transistors reads a READY error of 1.25 mV, so after an unsettled
+       first sample the model is pessimistic (behavioural model note, open items). The model's clock sweep labels every point above 120 kHz as
        outside the transistors' range (behavioural model note, crossings note).
    * - R18
      - At multiples of 16.67 kHz every update sees the same ripple phase and the
