@@ -51,24 +51,19 @@ cells. The view column says which for each row. The worst corner is over tt (1.8
 | stability | at least 45 deg | 67.0 deg | 65.9 deg (ff) | loop | extracted core |
 | startup | at most 20 us | 8.6 us | 10.1 us (ss) | startup | schematic (the bench holds the bias alone) |
 | model | at most 2 mV | 0.021 mV | 0.203 mV (ff) | model | model against transistors, extracted core |
-| sequencer_bench, sequencer_reset | no failure, no unknown output | not built | | | |
-| setup_slack, hold_slack, routing | slack at least 0 ns, no violation | 49.31 ns setup, 0.146 ns hold, 0 violations | slow and fast Liberty, timed by the flow script | flow | routed layout, OpenRCX parasitics |
+| sequencer_bench, sequencer_reset | no failure, no unknown output | 0 failures, 0 unknown outputs | one run, around the model at the three corners' parameters | sequencer | RTL in the model; RTL and synthesised netlist in Icarus |
+| setup_slack, hold_slack, routing | slack at least 0 ns, no violation | 49.31 ns setup, 0.146 ns hold, 0 violations | slow and fast Liberty, timed by the flow script | flow | routed layout, the flow's own parasitics |
 
 The settling figure at tt is the top bench's printout at tt, which no row reads.
-The flow rows come from `make flow` on commit 078b9e7, not from the CI run. The
-sequencer is taken through the stock OpenROAD flow on sky130_fd_sc_hd and its routed
-layout is timed at 120 kHz with 5% derates, once with the slow Liberty
-(ss_n40C_1v60) and once with the fast one (ff_n40C_1v95), each on the flow's own
-extraction. The worst setup slack (slow) is on the 50 ns bound from EN and the
-power-on reset to the flops' clear pins, and the worst hold slack (fast) is on the
-synchroniser's second stage. The switch controls meet their 200 ns settling budget
-with 197.5 ns to spare at the slow corner.
-
-The settling figure at tt is the top bench's printout at tt, which no row reads. The
-model row's figures are from `make model CORNER=tt`, `ss` and `ff` on this branch, not
-from the CI run above (the behavioural model note).
-The rows that are not built stand on the open-items list, `signoff/pending`, with
-the parts of the design that are still to come.
+The model row compares the behavioural model with the transistors at the five
+temperatures of the tc bench, with parameters fitted from block runs that the bench
+makes at the same corner (the behavioural model note). The sequencer is taken through
+the stock OpenROAD flow on sky130_fd_sc_hd, and its routed layout is timed at 120 kHz
+with 5% derates, once with the slow Liberty (ss_n40C_1v60) and once with the fast one
+(ff_n40C_1v95), each on the flow's own extraction. The worst setup slack (slow) is on the
+50 ns bound from EN and the power-on reset to the flops' clear pins, and the worst hold
+slack (fast) is on the synchroniser's second stage. The datasheet (`doc/datasheet.md`)
+opens with the error budget and gives the characteristics over the corners.
 
 The project holds itself to a few rows of its own, in the same run:
 
@@ -146,9 +141,9 @@ Draw the core, check it and extract it:
     make layout-plot # doc/core-layout.png
 
 Other targets run one bench at its corners (`make tc`, `line`, `mc`, `loop`,
-`startup`, `ramp`, `pulse`, `supply`, `noise`), run the sequencer's testbench and
-reset test in Icarus (`make sequencer`), record the supply-ripple sweep
-(`make ripple-sweep`, into `doc/ripple-sweep.csv`), or run every block's bench at the
+`startup`, `ramp`, `pulse`, `supply`, `noise`, `droop`), run the sequencer's testbench
+and reset test in Icarus (`make sequencer`), record the supply-ripple sweep (`make
+ripple-sweep`, into `doc/ripple-sweep.csv`), or run every block's bench at the
 crossings of the ranges (`make crossings`).
 
 Take the sequencer through the stock OpenROAD flow to a routed, filled layout in
@@ -158,16 +153,19 @@ detailed router's violations (about 70 s on two cores):
     make flow
 
 Compare the behavioural model (`rtl/meesa_model.sv`) with the transistors at one
-corner, and record its long sweeps at tt's parameters:
+corner, print the error budget from a corner's parameters, and record the model's long
+sweeps at tt's parameters:
 
     make model CORNER=ss   # block runs, fit, rtl/params/ss/meesa_model_params.svh, figures
+    make budget CORNER=ss
     make sweep PLOT_PYTHON=/path/to/python-with-matplotlib
 
 `make model` takes about four minutes of one thread. `make sweep` writes
 `doc/model-sweep.csv` and `doc/model-sweep.png` from the model alone. A testbench that
 instantiates `meesa_model` compiles it with the sequencer and the parameters of its
 corner, for example `iverilog -g2012 -I rtl/params/tt rtl/meesa_model.sv
-rtl/meesa_seq.sv tb.sv`.
+rtl/meesa_seq.sv tb.sv`. After `make test`, `make plots PLOT_PYTHON=...` draws the
+datasheet's plots under `doc/plots/` from that run's folders.
 
 Run the tests (the sequencer's synthesis, the unit tests, and `signoff run` on each
 configuration in `signoff/`):
@@ -177,27 +175,21 @@ configuration in `signoff/`):
 `make test` needs `signoff`, the sign-off command installed on the design machines.
 Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN
 means that every failing item stands on the open-items list, `signoff/pending`,
-which `make test` prints. Other tools: ngspice 45, yosys with `read_slang`, Magic,
-Netgen, KLayout, OpenROAD with OpenROAD-flow-scripts under `FLOW_HOME`, Python 3, a Python with the `klayout` module named by `PYTHON_EXE`
-
-which `make test` prints. Other tools: ngspice 45, yosys with `read_slang`, Icarus 13, Magic,
-Netgen, KLayout, Python 3, a Python with the `klayout` module named by `PYTHON_EXE`
-(it runs the layout script), and the sky130A PDK under `PDK_ROOT`.
+which `make test` prints. Other tools: ngspice 45, yosys with `read_slang`, Icarus 13,
+Magic, Netgen, KLayout, OpenROAD with OpenROAD-flow-scripts under `FLOW_HOME`, GNU
+time (the flow calls it), Python 3 with NumPy, a Python with the `klayout` module named
+by `PYTHON_EXE` (it runs the layout script), and the sky130A PDK under `PDK_ROOT`. The
+plots need matplotlib, which `make test` does not use; we take it from PyPI into a
+virtual environment of its own and name its Python in `PLOT_PYTHON`.
 
 ## Files
 
 | path | contents |
 |---|---|
 | `spice/` | one hand-written subcircuit a block, and `meesa_top.sp` |
-| `rtl/` | the sequencer, its synthesis script and the netlist writer; `flow/` holds its OpenROAD flow configuration, constraints and timing script |
-
-| `rtl/` | the sequencer, its synthesis script and the netlist writer, the behavioural model and its fitted parameters a corner (`params/`) |
+| `rtl/` | the sequencer, its synthesis script, the netlist writer, the behavioural model and its fitted parameters a corner (`params/`), the sequencer's testbench and reset test; `flow/` holds the OpenROAD flow configuration, constraints and timing script |
 | `layout/` | the core's layout script and its parts, the couplings reader and the picture script |
-| `benches/` | ngspice testbenches, one a figure group; `model/` holds the model bench, its block decks, fit and sweep |
-
-| `rtl/` | the sequencer, its synthesis script, the netlist writer, the sequencer's testbench and its reset test |
-| `layout/` | the core's layout script and its parts, the couplings reader and the picture script |
-| `benches/` | ngspice testbenches, one a figure group, and the scripts of the command benches |
+| `benches/` | ngspice testbenches, one a figure group, and the scripts of the command benches; `model/` holds the model bench, its block decks, fit, budget and sweep |
 | `signoff/` | the sign-off configuration, the locked limits and the open items; `crossings/` holds the corners of the crossing runs |
-| `doc/` | the design review table, the design notes, the layout picture and the recorded sweeps |
+| `doc/` | the datasheet and its plots, the design review table, the design notes, the layout picture and the recorded sweeps |
 | `tests/` | unit tests, their inputs and the planted faults |
