@@ -122,8 +122,10 @@ the open-items list (``signoff/pending``).
        reference (the sequencer's flops, the bias and VREF preset) and run two
        cycles of 121 us, 19 to 26 s a run on one thread; the fault reruns
        ``function_typical`` at tt alone. tc runs its five temperatures in one
-       deck and takes two to three minutes, past the one-minute aim (preset fixture
-       note).
+       deck and takes 109 to 124 s in CI with KLU, past the one-minute aim (notes
+       on the preset fixture and on the short-bench run time). The model bench runs
+       the tc deck inside, and the faults check reruns only the rows that the faults
+       aim at (``make test`` 551 s in all).
      - The CI log's time for ``make test``; bench times in the README.
    * - R11
      - The autozero margin was defined with 6 pF directly on O. In the circuit that

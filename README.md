@@ -30,7 +30,7 @@ EN may already be high at power-up.
 
 ## Results
 
-Figures come from the CI run of 2026-12-25 on commit d1f6f18 (`signoff run
+Figures come from the CI run of 2026-12-25 on commit 8e7b997 (`signoff run
 signoff/meesa.toml` and `signoff run signoff/core.toml`, whole, in `.ci/run` on a fresh
 clone). Wherever a bench holds the core, `meesa_core`, it simulates the extracted layout
 (Magic, capacitance only, drawn by `make core`); the other blocks are their
@@ -111,19 +111,23 @@ may go to 120 kHz.
 
 | bench | what it runs | time a run, one thread |
 |---|---|---|
-| top | whole reference from EN, five cycles (335 us) | 75 to 89 s |
-| ramp | supply ramp with EN high, 400 us | 70 to 85 s |
-| pulse | EN low for one period, from the running reference, 271 us | 59 to 76 s |
-| supply | rippling supply, six cycles from the running reference | 66 to 83 s |
-| tc | two cycles from the running reference, five temperatures | 177 to 215 s |
-| line | two cycles from the running reference, two supplies | 46 to 63 s |
-| mc | two cycles from the running reference, one sample | 24 to 44 s |
-| loop, startup, por | loop gain through the real switches; bias start-up; power-on reset | 7 s or less |
+| top | whole reference from EN, five cycles (335 us) | 71 to 72 s |
+| ramp | supply ramp with EN high, 400 us | 69 to 79 s |
+| pulse | EN low for one period, from the running reference, 271 us | 35 to 44 s |
+| supply | rippling supply, six cycles from the running reference | 55 to 67 s |
+| tc | two cycles from the running reference, five temperatures | 109 to 124 s |
+| line | two cycles from the running reference, two supplies | 42 to 66 s |
+| mc | two cycles from the running reference, one sample | 24 to 38 s |
+| model | block runs, fit, the model in Icarus, the tc deck and a run from EN | 203 to 243 s |
+| sequencer | the sequencer's testbench at three parameter sets and its reset test, Icarus | 53 s |
+| flow | the stock OpenROAD flow and the timing of both corners, two cores | 63 s |
+| loop, startup, por | loop gain through the real switches; bias start-up; power-on reset | 6 s or less |
 
-Times are wall-clock times of the CI run above, from each run's deck to its log, with up
-to eight runs sharing the machine. The whole `make test` took 504 s. The tc, supply and
-pulse benches are over the one-minute aim for a bench that starts from the running reference, and stand on the open-items
-list for it.
+Times are wall-clock times of the CI run above, from each run's start to its log, with up
+to eight runs sharing the machine. The whole `make test` took 551 s. The tc, supply and
+pulse benches solve with KLU (note on the short-bench run time). The tc and model
+benches, and the supply bench at two of its six runs, are over the one-minute aim for a
+bench that starts from the running reference, and stand on the open-items list for it.
 
 ## Use
 

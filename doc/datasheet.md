@@ -167,7 +167,7 @@ updates.
 | corner | largest difference over five temperatures | model at 27 C | first update from EN, model / transistors | second update, difference |
 |---|---|---|---|---|
 | tt | 0.02 mV | 599.32 mV | 609.43 / 609.34 mV | -0.03 mV |
-| ss | 0.06 mV | 599.87 mV | 625.71 / 627.66 mV | +0.02 mV |
+| ss | 0.06 mV | 599.87 mV | 625.77 / 627.66 mV | +0.02 mV |
 | ff | 0.20 mV | 598.96 mV | 600.53 / 600.14 mV | +0.20 mV |
 
 The specification's bound is 2 mV at every sampled temperature and corner. Long sweeps
@@ -211,10 +211,10 @@ with a 120 kHz clock and 5 % derates (`make flow`).
 
 | figures | run | view |
 |---|---|---|
-| electrical characteristics, temperature plot, mismatch histogram, start-up plot | `.ci/run` of 2026-12-25 on commit 490f6d0 (`signoff run signoff/meesa.toml`, whole), the start-up values from `signoff sim signoff/meesa.toml top --corner ss` on the same circuit | extracted core, startup and por schematic |
-| error budget | the model bench's parameters at each corner (`make model CORNER=tt`, `ss`, `ff`) through `make budget`, and the tc, line and mc benches of the CI run | as in its table |
-| model | `make model CORNER=tt`, `ss` and `ff`, and `make sweep` | model against transistors, extracted core |
-| sequencer | `make sequencer` and `make flow` | RTL in the model, synthesised netlist, routed layout |
+| electrical characteristics and the plots of temperature, mismatch and start-up | `.ci/run` of 2026-12-25 on commit 8e7b997 (`signoff run signoff/meesa.toml`, whole, on a fresh clone) | extracted core, startup and por schematic |
+| error budget | the model bench's parameters at each corner in the same run (equal to those committed under `rtl/params/`) through `make budget`, and its tc, line and mc benches | as in its table |
+| model | the model bench of the same run, and `make sweep` | model against transistors, extracted core |
+| sequencer | the sequencer and flow benches of the same run | RTL in the model, synthesised netlist, routed layout |
 | sampled noise | `make noise` | schematic, estimate |
 | stopped clock | `make droop` | extracted core |
 | supply ripple | `make ripple-sweep` | extracted core |
