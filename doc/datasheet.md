@@ -120,7 +120,7 @@ noise analysis and its devices are silent in transient. The noise bench (`make n
 schematic) runs `.noise` in the autozero and in the transfer configuration through the
 real bias, switches, capacitor array and hold, and refers both to VREF. The op-amp's and
 the bias block's noise is frozen twice in each cycle, 40 us apart, so its two spectra are
-combined with that correlation; the core's and the hold's devices add plainly. The note on
+combined with that correlation. The core's and the hold's devices add plainly. The note on
 the sampled-noise estimate gives the method.
 
 | term, uV rms at VREF (estimate) | tt | ss | ff |
@@ -149,8 +149,8 @@ ripple-sweep`, `doc/ripple-sweep.csv`, extracted core). It stays at 0.11 mV or l
 12.5 kHz and rises to 0.35 mV at 40 kHz and 0.44 mV at 90 kHz, where VBP's capacitance to
 ground takes over from the bias current's own supply gain. At multiples of 16.7 kHz every
 update sees the same ripple phase and the held output does not move, so those points are
-drawn apart. Sign-off holds
-the held output at 10 and 12.5 kHz at every corner (0.21 mV worst, at ss).
+drawn apart. Sign-off holds the held output at 10 and 12.5 kHz at every corner (0.21 mV
+worst, at ss).
 
 ![Held output against ripple frequency at tt](plots/supply-ripple.png)
 
