@@ -98,8 +98,8 @@ The top bench of the same run also prints each block's average supply current at
 (extracted core): 2.92 uA in the op-amp, 2.06 uA in the core, 1.22 uA in the bias, 0.03 uA in the sequencer and
 0.02 uA in the power-on reset. From EN, the bias gets two periods to settle before the
 first sample. The first hold update starts from the cleared output and lands high
-(44 mV at ss on the schematic, in the note on READY in the first cycle); the second
-starts near O and settles, and READY waits for it.
+(28.8 mV at ss in this run, the top bench's `vref_update_1`). The second starts near O
+and settles, and READY waits for it.
 
 The sampled noise of the held output is an estimate, because ngspice has no periodic
 noise analysis and its devices are silent in transient. The noise bench (`make noise`,
