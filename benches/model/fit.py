@@ -151,26 +151,32 @@ def fit_loop(times_us, wave, o_before, share, target, taus, slews_in, out_taus, 
 
     objective = score(flat)
 
-    # pattern search in log space from the four best grid points, every neighbour at once
+    # from the four best grid points
     best = None
     for start in np.argsort(objective)[:4]:
-        point = np.array([values[start] for values in flat])
-        value = float(objective[start])
-        step = 0.5
-        while step > 0.005:
-            moves = np.vstack([np.eye(4), -np.eye(4)]) * step
-            candidates = point[None, :] * np.exp(moves)
-            scores = score(candidates.T)
-            index = int(np.argmin(scores))
-            if scores[index] < value:
-                value = float(scores[index])
-                point = candidates[index]
-            else:
-                step /= 2.0
+        value, point = pattern_search(score, np.array([values[start] for values in flat]),
+                                      float(objective[start]), 0.005)
         if best is None or value < best[0]:
             best = (value, point)
     value, point = best
     return value, tuple(float(number) for number in point)
+
+
+def pattern_search(score, point, value, smallest_step):
+    """pattern search in log space, every neighbour at once, halving the step until it is
+    no larger than smallest_step; score takes one candidate a column"""
+    step = 0.5
+    while step > smallest_step:
+        moves = np.vstack([np.eye(point.size), -np.eye(point.size)]) * step
+        candidates = point[None, :] * np.exp(moves)
+        scores = score(candidates.T)
+        index = int(np.argmin(scores))
+        if scores[index] < value:
+            value = float(scores[index])
+            point = candidates[index]
+        else:
+            step /= 2.0
+    return value, point
 
 
 def read_wave(path):
@@ -258,19 +264,8 @@ def fit_vcm(times_us, wave, final, bias_tau, bias_delay=0.0, slews=None, taus=No
 
     objective = score(flat)
     start = int(np.argmin(objective))
-    point = np.array([flat[0][start], flat[1][start]])
-    value = float(objective[start])
-    step = 0.5
-    while step > 0.002:
-        moves = np.vstack([np.eye(2), -np.eye(2)]) * step
-        candidates = point[None, :] * np.exp(moves)
-        scores = score(candidates.T)
-        index = int(np.argmin(scores))
-        if scores[index] < value:
-            value = float(scores[index])
-            point = candidates[index]
-        else:
-            step /= 2.0
+    value, point = pattern_search(score, np.array([flat[0][start], flat[1][start]]),
+                                  float(objective[start]), 0.002)
     return value, float(point[0]), float(point[1])
 
 

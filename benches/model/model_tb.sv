@@ -10,7 +10,7 @@ module model_tb;
 
     real vdd = VDD_V;
     logic clk = 1'b0;
-    logic en;
+    logic en = 1'b0;
     real vref;
     logic ready;
     integer update = 0;
@@ -20,12 +20,7 @@ module model_tb;
     // clock from its first rising edge at half a period, as in the whole-circuit fixture
     always #(PERIOD_NS / 2.0) clk = ~clk;
 
-    // EN settles low 1 ps after time zero, so the sequencer's flops see one edge of their
-    // reset. Low from time zero, with no clock edge before EN rises, they stayed unknown.
-    initial begin
-        #0.001 en = 1'b0;
-        #(EN_NS - 0.001) en = 1'b1;
-    end
+    initial #(EN_NS) en = 1'b1;
 
     // VREF read 4 us after the hold opens, as the transistor benches read it
     // The hold control starts unknown, so its edge at time zero is skipped.

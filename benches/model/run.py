@@ -41,7 +41,8 @@ def write_deck(run_dir, name, text, values):
     return path
 
 
-def ngspice(run_dir, name, text, values, required):
+def simulate(run_dir, name, text, values):
+    """one ngspice run; returns its output, and fails on an error in it"""
     path = write_deck(run_dir, name, text, values)
     log_path = os.path.join(run_dir, name + ".log")
     with open(log_path, "w") as log:
@@ -54,7 +55,11 @@ def ngspice(run_dir, name, text, values, required):
         if marker in output:
             line = next(line for line in output.splitlines() if marker in line)
             raise fit.FitError(f"{name}: {line.strip()} (see {log_path})")
-    return fit.parse_figures(output, required)
+    return output
+
+
+def ngspice(run_dir, name, text, values, required):
+    return fit.parse_figures(simulate(run_dir, name, text, values), required)
 
 
 def project_deck(name, header, netlist):
@@ -92,25 +97,23 @@ def block_runs(run_dir, env):
     runs = {}
 
     names = [f"{prefix}_{index}" for prefix in ("vbe_high", "vbe_low", "unit_ua", "vcm") for index in range(5)]
-    runs["core"] = ngspice(run_dir, "core", model_deck("core"), base, names + ["line_high", "line_low"])
-    with open(os.path.join(run_dir, "core.log")) as log:
-        runs["core_line"] = line_figures(log.read())
+    output = simulate(run_dir, "core", model_deck("core"), base)
+    runs["core"] = fit.parse_figures(output, names + ["line_high", "line_low"])
+    runs["core_line"] = line_figures(output)
 
     runs["caps"] = ngspice(run_dir, "caps", model_deck("caps"), base,
                            ["c1_ff", "c2_ff", "c34_ff", "cxo_ff", "cx_core_ff", "camp_ff"])
-    runs["inject"] = ngspice(run_dir, "inject", model_deck("inject"), base,
-                             [f"x_step_uv_{index}" for index in range(5)])
-    with open(os.path.join(run_dir, "inject.log")) as log:
-        runs["inject_line"] = supply_pairs(log.read(), "line_x_step_uv")
+    output = simulate(run_dir, "inject", model_deck("inject"), base)
+    runs["inject"] = fit.parse_figures(output, [f"x_step_uv_{index}" for index in range(5)])
+    runs["inject_line"] = supply_pairs(output, "line_x_step_uv")
 
     vcm = runs["core"][f"vcm_{corner_index(temp)}"]
     target = static_target(runs, temp)
     values = dict(base, VCM=f"{vcm:.6f}", OTARGET=f"{target:.6f}")
     names = [f"{prefix}_{index}" for prefix in ("gain_db", "hold_step_mv", "clear_tau_us", "leak_fa", "o_settled") for index in range(5)]
-    runs["transfer"] = ngspice(run_dir, "transfer", model_deck("transfer"), values,
-                               names + ["ch_ff"])
-    with open(os.path.join(run_dir, "transfer.log")) as log:
-        runs["transfer_line"] = supply_pairs(log.read(), "line_hold_step_mv")
+    output = simulate(run_dir, "transfer", model_deck("transfer"), values)
+    runs["transfer"] = fit.parse_figures(output, names + ["ch_ff"])
+    runs["transfer_line"] = supply_pairs(output, "line_hold_step_mv")
     runs["transfer_wave"] = fit.read_wave(os.path.join(run_dir, "transfer_wave.txt"))
 
     runs["startup"] = ngspice(run_dir, "startup", startup_deck(env), {}, ["start_us"])
@@ -385,7 +388,9 @@ def main():
         print(f"model_update{update}_v = {model_value:.6f}")
         print(f"transistor_update{update}_v = {transistor_value:.6f}")
         print(f"update{update}_error_mv = {(model_value - transistor_value) * 1e3:.4f}")
-    print(f"model_ready_us = {model_enable.get('ready_us', float('nan')):.3f}")
+    if "ready_us" not in model_enable:
+        raise fit.FitError("model run from EN: READY never rose")
+    print(f"model_ready_us = {model_enable['ready_us']:.3f}")
     print(f"transistor_ready_us = {enable['ready_us']:.3f}")
 
 

@@ -179,9 +179,8 @@ EN rose. The model forces one pulse onto the sequencer's reset net at time zero.
 of the force. That gives enable no edge while EN is low, and the model bench's own
 testbench (`benches/model/model_tb.sv`) holds EN low from time zero and raises it at 3 us,
 before the first clock edge, so its flops stayed unknown and every model run timed out
-(`make model CORNER=tt`: no updates). The force is back, and EN in that testbench now also
-starts unknown and settles low 1 ps after time zero, which gives the sequencer an edge of
-its own input.
+(`make model CORNER=tt`: no updates). The force is back, and that testbench holds EN low
+from time zero again.
 
 **VCM at its final value from BIAS_EN.** The model used to hold VCM at its final value as
 soon as the bias had started. With the warm-up taken out of the sequencer, the sequencer's
