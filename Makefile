@@ -103,7 +103,7 @@ droop: seq core
 
 # sampled-noise estimate for the datasheet
 # on the schematic, because its sums name the core's devices one by one
-UNIT_COUNTS = $(shell python3 -c 'import sys; sys.path.insert(0, "spice"); import meesa_units as u; print("--at c1_units=%d --at c2_units=%d --at c34_units=%d" % (u.C1, u.C2, u.C3 + u.C4))')
+UNIT_COUNTS = $(shell python3 -c 'import sys; sys.path.insert(0, "spice"); import meesa_units as u; print("--at c1_units=%d --at c2_units=%d --at c3_units=%d --at c4_units=%d --at c34_units=%d" % (u.C1 + u.TRIM_CODE_UNTRIMMED, u.C2, u.C3, u.C4, u.C3 + u.C4))')
 noise:
 	signoff sim $(CONFIG) noise --corner tt,ss,ff --schematic $(UNIT_COUNTS)
 

@@ -10,6 +10,10 @@ save vref ready
 
 compose supplies values 1.62 1.98
 let vref_at = vector(2)
+* the second update ends 5 us before the second cycle does
+let cycle = @vcycle[dc]
+let read_at = 2 * cycle
+let stop = read_at + 1u
 let index = 0
 
 while index < 2
@@ -18,8 +22,8 @@ while index < 2
   reset
   * two cycles from the running state; VREF read 4 us after the second update,
   * once the hold switch's charge has landed, as in the top bench
-  tran 50n 121u 0 0.5u
-  meas tran vref_s find v(vref) at=120u
+  tran 50n $&stop 0 0.5u
+  meas tran vref_s find v(vref) at=$&read_at
   let vref_at[index] = vref_s
   echo "vref_$&index = $&vref_s"
   let index = index + 1

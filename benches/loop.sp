@@ -6,7 +6,9 @@ VDD vdd 0 {vdd}
 XBIAS vdd 0 vdd vbp vbpc vcm meesa_bias
 XAMP vcm xin o vdd 0 vbp meesa_opamp
 VINJ xin x dc 0 ac 1
-XCORE vdd 0 x o vbp vbpc az azb e2 e2b e2 e2b hi hib g2 g2b g2 g2b meesa_core
+* trim at code 16: group 4 on E, the others on VSS
+XCORE vdd 0 x o vbp vbpc az azb e2 e2b e2 e2b g4 g4b hi hib g2 g2b g2 g2b o4 o4b
++ 0 vdd 0 vdd 0 vdd 0 vdd vdd 0 meesa_core
 XHOLD o vref vdd 0 hold holdb clear meesa_hold
 CLOAD vref 0 2p
 
@@ -23,6 +25,15 @@ VHI hi 0 {vdd}
 VHIB hib 0 0
 VG2 g2 0 0
 VG2B g2b 0 {vdd}
+
+* C4's far plate switches with C3's at level 0 and stays on VSS at level 1
+.param level=0
+VG4 g4 0 {vdd}
+VG4B g4b 0 0
+VO4 o4 0 0
+VO4B o4b 0 {vdd}
+VLEVEL lev 0 {level}
+RLEVEL lev 0 1meg
 VHOLD hold 0 0
 VHOLDB holdb 0 {vdd}
 VCLEAR clear 0 0
@@ -38,7 +49,7 @@ let supply = @vdd[dc]
 let pm_at = vector(2)
 let index = 0
 
-* autozero: AZ, E2, G34 and HI closed; transfer: G2, O34 and the hold closed
+* autozero: AZ, E2, G3, G4 and HI closed; transfer: G2, O3, O4 at level 0 and the hold closed
 while index < 2
   if index = 1
     alter vaz dc=0
@@ -51,6 +62,12 @@ while index < 2
     alter vg2b dc=0
     alter vhold dc=$&supply
     alter vholdb dc=0
+    if @vlevel[dc] < 0.5
+      alter vg4 dc=0
+      alter vg4b dc=$&supply
+      alter vo4 dc=$&supply
+      alter vo4b dc=0
+    end
   end
   ac dec 40 1 100meg
   let loop_gain = -v(x) / v(xin)

@@ -7,7 +7,9 @@ VDD vdd 0 {vdd}
 XBIAS vdd 0 vdd vbp vbpc vcm meesa_bias
 VPROBE inp vcm dc 0 ac 1
 XAMP inp x o vdd 0 vbp meesa_opamp
-XCORE vdd 0 x o vbp vbpc az azb e2 e2b e2 e2b hi hib g2 g2b g2 g2b meesa_core
+* level 0, trim at code 16: group 4 on E, the others on VSS
+XCORE vdd 0 x o vbp vbpc az azb e2 e2b e2 e2b e2 e2b hi hib g2 g2b g2 g2b g2 g2b
++ 0 vdd 0 vdd 0 vdd 0 vdd vdd 0 meesa_core
 XHOLD o vref vdd 0 hold holdb clear meesa_hold
 CLOAD vref 0 2p
 
@@ -22,11 +24,11 @@ RDC o x 1T noisy=0
 
 * charge frozen on X when az opens, referred to VREF
 * Ctot/C34 (the gain of EKX) is read from the transfer's AC run. The unit counts
-* c1_units, c2_units and c34_units come from make noise, which reads spice/meesa_units.py.
+* c1_units (C1 at code 16), c2_units, c3_units, c4_units and c34_units come from make noise, which reads spice/meesa_units.py.
 EKX xsense 0 x 0 1
-BQ q 0 v = v(xsense) - {c1_units/c34_units}*v(xcore.e) - {c2_units/c34_units}*v(xcore.c2l) - v(xcore.c34f)
+BQ q 0 v = v(xsense) - {c1_units/c34_units}*v(xcore.e) - {c2_units/c34_units}*v(xcore.c2l) - {c3_units/c34_units}*v(xcore.c3f) - {c4_units/c34_units}*v(xcore.c4f)
 
-* transfer, with g2, o34 and the hold closed
+* transfer, with g2, o3, o4 and the hold closed
 VAZ az 0 0
 VAZB azb 0 {vdd}
 VE2 e2 0 0
@@ -65,7 +67,7 @@ set ratio = $&ratio
 * transfer, VREF at the hold's opening
 noise v(vref) vprobe dec 20 1 10g 1
 
-* autozero, with az, e2, g34 and hi closed
+* autozero, with az, e2, g3, g4 and hi closed
 alter vaz dc=$&supply
 alter vazb dc=0
 alter ve2 dc=$&supply
@@ -96,7 +98,7 @@ foreach run noise1 noise3
   foreach device xsrc.xunit0 xsrc.xunit1 xsrc.xunit2 xsrc.xunit3 xsrc.xunit4 xsrc.xunit5 xsrc.xunit6 xsrc.xunit7 xsrc.xcasc0 xsrc.xcasc1 xsrc.xcasc2 xsrc.xcasc3 xsrc.xcasc4 xsrc.xcasc5 xsrc.xcasc6 xsrc.xcasc7 xkeep
     let core = core + onoise.m.xcore.{$device}.msky130_fd_pr__pfet_01v8^2
   end
-  foreach switch xaz xe2 xg2 xg34 xo34 xto_e xto_dump
+  foreach switch xaz xe2 xg2 xg3 xg4 xo3 xo4 xt0e xt0g xt1e xt1g xt2e xt2g xt3e xt3g xt4e xt4g xto_e xto_dump
     let core = core + onoise.m.xcore.{$switch}.xn.msky130_fd_pr__nfet_01v8^2
     let core = core + onoise.m.xcore.{$switch}.xp.msky130_fd_pr__pfet_01v8_lvt^2
   end
@@ -105,7 +107,7 @@ foreach run noise1 noise3
   end
   let core = core + onoise_q.xcore.xq.qsky130_fd_pr__pnp_05v5_w3p40l3p40^2
   let hold = onoise.m.xhold.xhn.msky130_fd_pr__nfet_01v8^2 + onoise.m.xhold.xcl.msky130_fd_pr__nfet_01v8^2
-  let hold = hold + onoise.m.xhold.xhp.msky130_fd_pr__pfet_01v8^2
+  let hold = hold + onoise.m.xhold.xhp.msky130_fd_pr__pfet_01v8_lvt^2
   let amp = onoise_spectrum^2 - core - hold
 end
 

@@ -15,6 +15,10 @@ save vref ready v(xtop.xcore.e)
 
 compose temps values -40 0 27 55 85
 let vref_at = vector(5)
+* the second update ends 5 us before the second cycle does
+let cycle = @vcycle[dc]
+let read_at = 2 * cycle
+let stop = read_at + 1u
 let index = 0
 
 while index < 5
@@ -22,9 +26,9 @@ while index < 5
   option temp=$&temp_now
   * two cycles from the running state; VREF read 4 us after the second update,
   * once the hold switch's charge has landed, as in the top bench
-  tran 50n 121u 0 0.5u
-  meas tran vref_t find v(vref) at=120u
-  meas tran vbe_t find v(xtop.xcore.e) at=120u
+  tran 50n $&stop 0 0.5u
+  meas tran vref_t find v(vref) at=$&read_at
+  meas tran vbe_t find v(xtop.xcore.e) at=$&read_at
   let vref_at[index] = vref_t
   echo "vref_$&index = $&vref_t"
   echo "vbe_$&index = $&vbe_t"

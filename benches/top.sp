@@ -6,28 +6,41 @@ MEESA whole reference from enable
 * EN at 3 us, so P1 of cycle 1 starts at 15 us and lasts three periods
 VENS ens 0 PULSE(0 {vdd} 3u 2n 2n 1 2)
 
+* five cycles: the first is 20 us longer, for the warm-up in P1
+.param tstop={35u + 5*cycle}
+.tran 50n {tstop} 0 0.5u
+
 .control
 set num_threads=1
-save vref ready xtop.hold xtop.por_n v(xtop.o) v(xtop.x) v(xtop.xcore.e) v(xtop.xcore.c2l) i(vdd) i(v.xtop.vmseq) i(v.xtop.vmbias) i(v.xtop.vmamp) i(v.xtop.vmcore) i(v.xtop.vmhold) i(v.xtop.vmpor)
-tran 50n 335u 0 0.5u
+save vref ready xtop.hold xtop.por_n v(xtop.o) v(xtop.x) v(xtop.xcore.e) v(xtop.xcore.c2l) i(vdd) i(v.xtop.vmseq) i(v.xtop.vmbias) i(v.xtop.vmamp) i(v.xtop.vmcore) i(v.xtop.vmhold) i(v.xtop.vmpor) v(cycle)
+run
 
-* cycle 1 holds P1 for two extra periods; cycle 5 runs from 275 us: P2 fall 290,
-* P3 fall 300, P4 fall 320, P5 fall 330
-meas tran vref_v find v(vref) at=334u
+* Cycle n starts at 35 us + (n - 1) x cycle. In a cycle, az opens 15 us in (P2 fall),
+* the transfer starts 25 us in, the hold closes 15 us before the end (P4 fall) and
+* opens 5 us before it (P5 fall).
+let cycle = v(cycle)[0]
+let start4 = 35u + 3 * cycle
+let start5 = 35u + 4 * cycle
+let stop = start5 + cycle
+let vref_at = stop - 1u
+meas tran vref_v find v(vref) at=$&vref_at
 
 * held output after each earlier update, for the start-up curve
-meas tran vref_update_1 find v(vref) at=94u
-meas tran vref_update_2 find v(vref) at=154u
-meas tran vref_update_3 find v(vref) at=214u
-meas tran vref_update_4 find v(vref) at=274u
+let index = 1
+while index < 5
+  let update_at = 35u + index * cycle - 1u
+  meas tran vref_update find v(vref) at=$&update_at
+  echo "vref_update_$&index = $&vref_update"
+  let index = index + 1
+end
 
 * held-output ripple over cycles 4 and 5
-meas tran vref_max max v(vref) from=215u to=335u
-meas tran vref_min min v(vref) from=215u to=335u
+meas tran vref_max max v(vref) from=$&start4 to=$&stop
+meas tran vref_min min v(vref) from=$&start4 to=$&stop
 let ripple_mv = (vref_max - vref_min) * 1e3
 echo "ripple_mv = $&ripple_mv"
 
-* sequence check: the fifth hold update closes at 320 us
+* sequence check: the fifth hold update closes 15 us before cycle 5 ends
 meas tran hold_close_t when v(xtop.hold)=0.9 rise=5
 let hold_close_us = hold_close_t * 1e6
 echo "hold_close_us = $&hold_close_us"
@@ -48,15 +61,15 @@ let ready_error_mv = vecmax(ready_error) * 1e3
 echo "ready_error_mv = $&ready_error_mv"
 
 * average supply current over cycles 4 and 5
-meas tran idd avg i(vdd) from=215u to=335u
+meas tran idd avg i(vdd) from=$&start4 to=$&stop
 let idd_ua = -idd * 1e6
 echo "idd_ua = $&idd_ua"
-meas tran seq_avg avg i(v.xtop.vmseq) from=215u to=335u
-meas tran bias_avg avg i(v.xtop.vmbias) from=215u to=335u
-meas tran amp_avg avg i(v.xtop.vmamp) from=215u to=335u
-meas tran core_avg avg i(v.xtop.vmcore) from=215u to=335u
-meas tran hold_avg avg i(v.xtop.vmhold) from=215u to=335u
-meas tran por_avg avg i(v.xtop.vmpor) from=215u to=335u
+meas tran seq_avg avg i(v.xtop.vmseq) from=$&start4 to=$&stop
+meas tran bias_avg avg i(v.xtop.vmbias) from=$&start4 to=$&stop
+meas tran amp_avg avg i(v.xtop.vmamp) from=$&start4 to=$&stop
+meas tran core_avg avg i(v.xtop.vmcore) from=$&start4 to=$&stop
+meas tran hold_avg avg i(v.xtop.vmhold) from=$&start4 to=$&stop
+meas tran por_avg avg i(v.xtop.vmpor) from=$&start4 to=$&stop
 let seq_ua = seq_avg * 1e6
 let bias_ua = bias_avg * 1e6
 let amp_ua = amp_avg * 1e6
@@ -71,8 +84,10 @@ echo "hold_ua = $&hold_ua"
 echo "por_ua = $&por_ua"
 
 * O at hold close minus O at hold open
-meas tran o_close find v(xtop.o) at=319.95u
-meas tran o_open find v(xtop.o) at=329.95u
+let close_at = stop - 15.05u
+let open_at = stop - 5.05u
+meas tran o_close find v(xtop.o) at=$&close_at
+meas tran o_open find v(xtop.o) at=$&open_at
 let o_step_mv = (o_close - o_open) * 1e3
 echo "o_step_mv = $&o_step_mv"
 
@@ -80,16 +95,19 @@ echo "o_step_mv = $&o_step_mv"
 * Taken as one difference vector, because meas keeps seven digits and the two
 * node voltages agree to more than that.
 let c2l_less_e = v(xtop.xcore.c2l) - v(xtop.xcore.e)
-meas tran c2l_error find c2l_less_e at=289.95u
+let sample_at = start5 + 14.95u
+meas tran c2l_error find c2l_less_e at=$&sample_at
 let c2l_error_uv = c2l_error * 1e6
 echo "c2l_error_uv = $&c2l_error_uv"
 
 * X drift while it holds its sample
 * Read from 1 us after the sampling instant, once az's channel charge has shared
-* out, up to P3 rise, where e2 and g34 open and move X through the floating
+* out, up to P3 rise, where e2 and g3 open and move X through the floating
 * plates without changing the charge on X.
-meas tran x_sample find v(xtop.x) at=291u
-meas tran x_transfer find v(xtop.x) at=294.95u
+let drift_from = start5 + 16u
+let drift_to = start5 + 19.95u
+meas tran x_sample find v(xtop.x) at=$&drift_from
+meas tran x_transfer find v(xtop.x) at=$&drift_to
 let x_drift_uv = (x_transfer - x_sample) * 1e6
 echo "x_drift_uv = $&x_drift_uv"
 .endc

@@ -4,8 +4,10 @@
 
 * hold switch, long channel against leakage at ff 85 C
 * about 15 kOhm at tt, so VREF settles in well under the 10 us window
+* The pmos is low threshold because at level 1 it alone passes 1.2 V at ss, -40 C,
+* 1.62 V, where a standard one conducts some 20 nA.
 XHN O HOLD VREF VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 as=0.122 ad=0.122 ps=1.42 pd=1.42
-XHP O HOLDB VREF VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 as=0.122 ad=0.122 ps=1.42 pd=1.42
+XHP O HOLDB VREF VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 as=0.122 ad=0.122 ps=1.42 pd=1.42
 
 * hold capacitor, 38 x 38 um, about 2.9 pF
 XCH VREF VSS sky130_fd_pr__cap_mim_m3_1 w=38 l=38
