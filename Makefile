@@ -2,6 +2,9 @@
 
 CORNER ?= tt
 TEMP ?= 27
+LEVEL ?= 0
+TRIM ?= 16
+SETTINGS = --at level=$(LEVEL) --at trim=$(TRIM)
 CONFIG := signoff/meesa.toml
 CORE_CONFIG := signoff/core.toml
 LAYOUT := build/layout/meesa_core.gds
@@ -11,7 +14,7 @@ HD_SPICE := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.s
 HD_LIB := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
 SEQ := build/rtl/meesa_seq.sp
 
-.PHONY: all seq caps core drc lvs pex layout-plot sim tc line mc loop startup ramp pulse supply ripple-sweep droop noise opamp pnp switch flow sequencer crossings check test unit pending model sweep budget plots clean
+.PHONY: all seq caps core drc lvs pex layout-plot sim tc line mc trim level loop startup ramp pulse supply ripple-sweep droop noise opamp pnp switch flow sequencer crossings check test unit pending model sweep budget plots clean
 
 all: seq
 
@@ -56,18 +59,27 @@ layout-plot: core
 
 # Every bench below simulates the extracted core, so each needs the drawn core.
 
-# whole reference from enable at one corner and temperature
+# whole reference from enable at one corner, temperature, level and trim code
 sim: seq core
-	signoff sim $(CONFIG) top --corner $(CORNER) --at temp=$(TEMP)
+	signoff sim $(CONFIG) top --corner $(CORNER) --at temp=$(TEMP) $(SETTINGS)
 
 tc: seq core
-	signoff sim $(CONFIG) tc --corner tt,ss,ff
+	signoff sim $(CONFIG) tc --corner tt,ss,ff $(SETTINGS)
 
 line: seq core
-	signoff sim $(CONFIG) line
+	signoff sim $(CONFIG) line $(SETTINGS)
 
+# mismatch samples at code 16, each then trimmed at 27 C and run at -40 and 85 C
 mc: seq core
 	signoff sim $(CONFIG) mc
+
+# trim codes 0, 15, 16, 17 and 31 at 27 C
+trim: seq core
+	signoff sim $(CONFIG) trim --corner tt,ss,ff --at temp=27
+
+# LEVEL changed with EN high, from level 0 and from level 1
+level: seq core
+	signoff sim $(CONFIG) level --corner ss,ff --at level=0,1
 
 loop: core
 	signoff sim $(CONFIG) loop --corner tt,ss,ff
@@ -122,11 +134,13 @@ crossings: seq core
 	signoff sim $(CONFIG) $(BLOCK_BENCHES) --corner ff --at vdd=1.62 --out build/crossings/ff_hot_low_supply
 	signoff sim $(CROSSINGS) $(BLOCK_BENCHES) --corner ss_passives_low,ff_passives_high --out build/crossings/passives
 
-# every configuration in signoff/, whole
+# every configuration in signoff/, whole, then each bench's run times
 check: seq core
 	@status=0; for config in $$(ls signoff/*.toml | grep -v '\.limits\.toml$$'); do \
 		signoff run $$config || status=1; \
-	done; exit $$status
+	done; \
+	python3 benches/run_times.py build/signoff/meesa build/signoff/core || status=1; \
+	exit $$status
 
 unit:
 	python3 -m unittest discover -s tests -p 'test_*.py' -v
