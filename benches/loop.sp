@@ -38,10 +38,12 @@ VHOLD hold 0 0
 VHOLDB holdb 0 {vdd}
 VCLEAR clear 0 0
 
-* bias operating point guesses
+* operating point guesses
 * The constant-gm loop also has a state with almost no current, and each AC analysis
 * solves its own operating point; without these the transfer case at ss landed there.
-.nodeset v(vbp)={vdd-1.2} v(vbpc)={vdd-1.46} v(vcm)=0.43 v(xbias.na)=0.55
+* X and O sit at VCM in both cases. Without their guesses the autozero case at ss fell
+* back to a transient operating point and crossed unity at 1.6 Hz.
+.nodeset v(x)=0.43 v(o)=0.43 v(vbp)={vdd-1.2} v(vbpc)={vdd-1.46} v(vcm)=0.43 v(xbias.na)=0.55
 
 .control
 set num_threads=1
