@@ -16,7 +16,7 @@ VTICKL tickl 0 PWL(0 0 5.003u 0 5.007u 1 5.016u 0)
 RTICKL tickl 0 1meg
 
 * three cycles at the new level after the one in which it is registered
-.param new_cycle={level_to > 0.5 ? 70u : 60u}
+.param new_cycle={level_to > 0.5 ? 80u : 60u}
 .param tstop={1u + cycle + 3*new_cycle}
 .tran 50n {tstop} 0 0.5u
 
@@ -25,8 +25,6 @@ set num_threads=1
 save vref ready v(xtop.o) xtop.hold v(cycle)
 run
 
-let cycle = v(cycle)[0]
-let registered_t = 1u + cycle
 let stop = time[length(time) - 1]
 
 * final value: the third update at the new level
@@ -34,19 +32,26 @@ let final_at = stop - 1u
 meas tran vref_final find v(vref) at=$&final_at
 echo "vref_v = $&vref_final"
 
-* READY's fall at the registering edge, and its return
-meas tran ready_fall_t when v(ready)=0.9 fall=1
-let ready_fall_us = ready_fall_t * 1e6
+* READY's first fall after LEVEL changes, and its return
+* Taken from the vectors, so that a READY that never falls gives the run's end.
+let level_at = 5u
+let ready_low = (v(ready) lt 0.9) * (time gt level_at)
+let fall_t = vecmin(time + (1 - ready_low))
+let ready_fall_us = fall_t * 1e6
 echo "ready_fall_us = $&ready_fall_us"
-meas tran ready_t when v(ready)=0.9 rise=1
+meas tran vref_old find v(vref) at=$&level_at
+let ready_back = (v(ready) gt 0.9) * (time gt fall_t)
+let ready_t = vecmin(time + (1 - ready_back))
 let ready_us = ready_t * 1e6
 echo "ready_us = $&ready_us"
 
-* largest error while READY is asserted, as a share of the new level, from the
-* registering edge on; before it READY stands on the old level, as it should
-let asserted = (v(ready) gt 0.9) * (time ge registered_t)
-let ready_error = abs(v(vref) - vref_final) * asserted
-let ready_error_pct = vecmax(ready_error) / vref_final * 100
+* largest error while READY is asserted, as a share of the level it stands for: the old
+* one until READY falls, the new one after
+let asserted = (v(ready) gt 0.9) * (time gt level_at)
+let before = time lt fall_t
+let old_error = abs(v(vref) - vref_old) / vref_old * before
+let new_error = abs(v(vref) - vref_final) / vref_final * (1 - before)
+let ready_error_pct = vecmax((old_error + new_error) * asserted) * 100
 echo "ready_error_pct = $&ready_error_pct"
 .endc
 .end

@@ -15,7 +15,7 @@ XTRIM3D trim3s 0 0 vdrv vdrv trim3 sky130_fd_sc_hd__buf_2
 VTRIM4S trim4s 0 {vdd*(floor(trim/16) - 2*floor(trim/32))}
 XTRIM4D trim4s 0 0 vdrv vdrv trim4 sky130_fd_sc_hd__buf_2
 
-* cycle length: P3 lasts three periods at level 1, so the cycle is seven periods
-.param cycle={level > 0.5 ? 70u : 60u}
+* cycle length: P3 lasts four periods at level 1, so the cycle is eight periods
+.param cycle={level > 0.5 ? 80u : 60u}
 VCYCLE cycle 0 {cycle}
 RCYCLE cycle 0 1meg
