@@ -1,4 +1,5 @@
-"""MEESA capacitor array: C1 to C4 as square MIM units in a common-centroid grid with a dummy ring."""
+"""MEESA capacitor array: C1's fixed part and C2 to C4 as square MIM units in a common-centroid grid,
+C1's trim groups in two rows above it, and a dummy ring round both."""
 
 import math
 import os
@@ -12,9 +13,13 @@ sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."
 import meesa_units                      # noqa: E402
 from meesa_caps import UNIT_UM          # noqa: E402
 
-# capacitor, bottom-plate net; C3 and C4 share C34F until the second output level
-CAPS = [("C1", "E"), ("C2", "C2L"), ("C3", "C34F"), ("C4", "C34F")]
+# capacitor, bottom-plate net
+CAPS = [("C1", "E"), ("C2", "C2L"), ("C3", "C3F"), ("C4", "C4F")]
 DUMMY = "D"
+
+# trim groups, bit 0 first: name, bottom-plate net, units
+TRIMS = [(f"T{bit}", f"C1T{bit}", size) for bit, size in enumerate(meesa_units.TRIM_GROUPS)]
+TRIM_ROWS = 2
 
 # unit geometry: the met3 plate has 0.14 round the capm and a 0.5 strip below it for the
 # bottom-plate via, because Magic wants via2 at least 0.1 clear of the capm
@@ -38,6 +43,15 @@ STRAP_W = 0.4
 BUS_W = 0.4
 BUS_PITCH = 0.7
 BUS_TOP = 2.9
+
+# trim groups: pad slot in each of their two rows, buses under the top ring row, and the
+# tracks down the right ring column to their pins
+TRIM_SLOTS = (0.35, 0.95)
+TRIM_BUS_W = 0.3
+TRIM_BUS_PITCH = 0.6
+TRIM_BUS_FIRST = 0.3
+TRIM_COLUMN_SLOTS = (0.3, 0.95, 1.6, 2.25, 2.9)
+VSS_PIN_W = 1.0
 
 # X on met5: one via4 in the middle of every unit's top plate, a strap along every row of the
 # grid and the ring, and a bar over each ring column, so every unit sees the same met5 round it
@@ -72,7 +86,7 @@ def grid_size(total):
         spare = rows * cols - total
         if spare > 2 * cols:
             continue
-        aspect = abs(math.log((cols + 2) * PITCH_X / ((rows + 2) * PITCH_Y)))
+        aspect = abs(math.log((cols + 2) * PITCH_X / ((rows + 2 + TRIM_ROWS) * PITCH_Y)))
         key = (spare, aspect) if aspect < 0.25 else (spare + 100, aspect)
         if best is None or key < best[0]:
             best = (key, cols, rows)
@@ -95,6 +109,8 @@ def arrange(counts):
     odd = [name for name, count in counts.items() if count % 2]
     if cells % 2:
         place[int(centre)] = odd.pop(0)
+    if len(odd) % 2:
+        raise ValueError("odd counts cannot be paired about the centre")
     near = iter(by_distance)
     while odd:
         k = next(near)
@@ -119,13 +135,38 @@ def arrange(counts):
     return rows, cols, {(k // cols, k % cols): name for k, name in place.items()}
 
 
+def trim_rows(cols, first_row):
+    """The trim groups in two rows from first_row up: the largest group centred in the first,
+    the others in the second, each split in halves on either side of the odd one."""
+    *rest, largest = TRIMS
+    first = [largest[0]] * largest[2]
+    odd = [name for name, _, size in rest if size % 2]
+    if len(odd) > 1:
+        raise ValueError("more than one odd trim group")
+    half = [name for name, _, size in reversed(rest) for _ in range(size // 2)]
+    second = half + odd + half[::-1]
+    place = {}
+    for offset, names in enumerate((first, second)):
+        if len(names) > cols:
+            raise ValueError("trim row wider than the grid")
+        start = (cols - len(names)) // 2
+        for col in range(cols):
+            inside = start <= col < start + len(names)
+            place[(first_row + offset, col)] = names[col - start] if inside else DUMMY
+    return place
+
+
 def draw_caps(d, x0, y0, label=True):
     for name, spec in LAYERS.items():
         d.index.setdefault(name, d.layout.layer(*spec))
     counts = {name: getattr(meesa_units, name) for name, _ in CAPS}
-    rows, cols, grid = arrange(counts)
+    main_rows, cols, grid = arrange(counts)
+    grid.update(trim_rows(cols, main_rows))
+    rows = main_rows + TRIM_ROWS
     net = dict(CAPS)
+    net.update((name, bottom) for name, bottom, _ in TRIMS)
     net[DUMMY] = "VSS"
+    trim_nets = [bottom for _, bottom, _ in TRIMS]
     nets = bottom_nets()
     slot = {name: SLOT_FIRST + index * SLOT_PITCH for index, name in enumerate(nets)}
     slot["VSS"] = VSS_SLOT
@@ -150,10 +191,18 @@ def draw_caps(d, x0, y0, label=True):
         prim.mim(d, plate_x(col) + ENCLOSE, capm_y(row), UNIT_UM)
         d.rect("m3", plate_x(col), capm_y(row) - STRIP, plate_x(col) + PLATE_W, capm_y(row))
 
-    # bottom-plate contacts, one via stack per unit
+    # bottom-plate contacts, one via stack per unit; none on the right ring column, whose
+    # plates are VSS anyway, so that the trim tracks can run down under it
+    def pad_x(row, col, name):
+        if net[name] in trim_nets:
+            return snap(plate_x(col) + TRIM_SLOTS[row - main_rows])
+        return track_x(col, net[name])
+
     pads = []
     for (row, col), name in sorted(cell.items()):
-        x = track_x(col, net[name])
+        if col == cols:
+            continue
+        x = pad_x(row, col, name)
         box = (x - PAD / 2, capm_y(row) - STRIP, x + PAD / 2, capm_y(row))
         prim.via_stack(d, *box, "m1", "m3")
         pads.append((box, net[name]))
@@ -212,13 +261,36 @@ def draw_caps(d, x0, y0, label=True):
     # met1 tracks from each bus up to the highest unit of that net in the column
     for col in range(cols):
         for name in nets:
-            rows_here = [row for row in range(rows) if net[cell[(row, col)]] == name]
+            rows_here = [row for row in range(main_rows) if net[cell[(row, col)]] == name]
             if not rows_here:
                 continue
             x = track_x(col, name)
             d.rect("m1", x - TRACK_W / 2, bus_y[name], x + TRACK_W / 2, capm_y(max(rows_here)))
             prim.via_stack(d, x - PAD / 2, bus_y[name] - 0.05, x + PAD / 2, bus_y[name] + BUS_W + 0.05,
                            "m1", "m2")
+
+    # trim groups: met1 tracks up to their own buses under the top ring row, then down the
+    # right ring column to pins on the bottom edge, under VSS plates all the way
+    top_ring = capm_y(rows)
+    trim_pins = {}
+    for index, name in enumerate(trim_nets):
+        bus_lo = snap(top_ring + TRIM_BUS_FIRST + index * TRIM_BUS_PITCH)
+        bus_hi = bus_lo + TRIM_BUS_W
+        xs = [pad_x(row, col, unit) for (row, col), unit in cell.items() if net[unit] == name]
+        for (row, col), unit in cell.items():
+            if net[unit] != name:
+                continue
+            x = pad_x(row, col, unit)
+            d.rect("m1", x - TRACK_W / 2, capm_y(row) - STRIP, x + TRACK_W / 2, bus_hi + 0.1)
+        down = snap(plate_x(cols) + TRIM_COLUMN_SLOTS[index])
+        d.rect("m2", min(xs) - PAD / 2, bus_lo, down + PAD / 2, bus_hi)
+        d.rect("m1", down - TRACK_W / 2, y0 + 0.1, down + TRACK_W / 2, bus_hi + 0.1)
+        for x in xs + [down]:
+            d.rect("via", x - 0.075, bus_lo + 0.075, x + 0.075, bus_hi - 0.075)
+        prim.via_stack(d, down - PAD / 2, y0 + 0.15, down + PAD / 2, y0 + 0.65, "m1", "m2")
+        box = (down - PAD / 2, y0, down + PAD / 2, y0 + PIN_H - 0.2)
+        d.rect("m2", *box)
+        trim_pins[name] = [("m2", box)]
 
     # VSS tracks on met2 with shields over the tracks where they cross a row gap
     shields = db.Region()
@@ -292,14 +364,18 @@ def draw_caps(d, x0, y0, label=True):
         x = track_x(index, name)
         d.rect("m1", x - TRACK_W / 2, y0 + 0.1, x + TRACK_W / 2, bus_y[name] + BUS_W)
         prim.via_stack(d, x - PAD / 2, y0 + 0.15, x + PAD / 2, y0 + 0.65, "m1", "m2")
-        if all(net[cell[(row, index)]] != name for row in range(rows)):
+        if all(net[cell[(row, index)]] != name for row in range(main_rows)):
             prim.via_stack(d, x - PAD / 2, bus_y[name] - 0.05, x + PAD / 2, bus_y[name] + BUS_W + 0.05,
                            "m1", "m2")
         box = (x - PAD / 2, y0, x + PAD / 2, y0 + PIN_H - 0.2)
         d.rect("m2", *box)
         pins[name] = [("m2", box)]
-    vss_x = snap(plate_x(cols) + PLATE_W / 2)
-    box = (vss_x - 0.5, y0, vss_x + 0.5, capm_y(-1) - STRIP)
+    pins.update(trim_pins)
+
+    # VSS outside the right ring column, since the trim pins sit under it
+    vss_x = snap(plate_x(cols) + PLATE_W + 0.6)
+    d.rect("m3", plate_x(cols) + PLATE_W - 0.1, capm_y(-1) - STRIP, vss_x + 0.1, capm_y(-1) + UNIT_UM)
+    box = (vss_x, y0, vss_x + VSS_PIN_W, capm_y(-1) + UNIT_UM)
     d.rect("m3", *box)
     pins["VSS"] = [("m3", box)]
 
@@ -308,7 +384,7 @@ def draw_caps(d, x0, y0, label=True):
             layer, (bx0, by0, bx1, by1) = shapes[0]
             d.label(layer, name, snap((bx0 + bx1) / 2), snap((by0 + by1) / 2))
 
-    pins["bbox"] = (x0, y0, plate_x(cols) + PLATE_W, capm_y(rows) + UNIT_UM + ENCLOSE)
+    pins["bbox"] = (x0, y0, vss_x + VSS_PIN_W, capm_y(rows) + UNIT_UM + ENCLOSE)
     return pins
 
 

@@ -83,10 +83,21 @@ def place_pnp(d, kind, x, y):
     return x + size / 2, y + size / 2
 
 
+def row_roles():
+    """Role of each column: "D" dummy, "I" the fixed unit, "S" a steered one. The fixed unit
+    sits in the middle with the steered units on both sides, and an odd count gets a dummy
+    right of the fixed unit, which leaves their centroid a pitch off it instead of the half
+    row of a plain row."""
+    half = (STEERED + 1) // 2
+    odd = STEERED % 2
+    return ["D"] + ["S"] * half + ["I"] + ["D"] * odd + ["S"] * (half - odd) + ["D"]
+
+
 def draw_sources(d, x0, y0, label=True):
-    columns = STEERED + 3                   # dummy, real units, dummy
-    centre = 1 + STEERED // 2               # column of unit 0
-    real = range(1, columns - 1)
+    roles = row_roles()
+    columns = len(roles)
+    centre = roles.index("I")
+    real = [index for index, role in enumerate(roles) if role != "D"]
     pins = {}
 
     # rows
@@ -127,7 +138,7 @@ def draw_sources(d, x0, y0, label=True):
         d.rect("li", unit_drain[0], unit_drain[1], unit_drain[2], cascode_source[3])
         d.rect("psdm", x - 0.125, unit_y + UNIT_L, x + UNIT_W + 0.125, cascode_y)
 
-        if index in real:
+        if roles[index] != "D":
             continue
 
         # Dummies are tied off on VDD by an li spine through their gate heads that joins

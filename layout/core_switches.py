@@ -1,24 +1,37 @@
-"""Switch block of the MEESA core: the seven transmission gates under the capacitor array."""
+"""Switch block of the MEESA core: the transmission gates under the capacitor array."""
 
+import os
 import sys
 
 import prim
 
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "spice"))
+from meesa_units import TRIM_GROUPS  # noqa: E402
+
 # name, left and right terminal, nfet gate, pfet gate, nfet and pfet width (every length 0.5)
+# o3 and o4 pass O up to 1.25 V at level 1 on their pmos alone, hence its double width.
 SWITCHES = [
     ("az", "X", "O", "AZ", "AZB", 0.6, 0.42),
-    ("o34", "O", "C34F", "O34", "O34B", 1, 1),
-    ("g34", "C34F", "VSS", "G34", "G34B", 1, 1),
+    ("o3", "O", "C3F", "O3", "O3B", 1, 2),
+    ("g3", "C3F", "VSS", "G3", "G3B", 1, 1),
+    ("g4", "VSS", "C4F", "G4", "G4B", 1, 1),
+    ("o4", "C4F", "O", "O4", "O4B", 1, 2),
     ("g2", "VSS", "C2L", "G2", "G2B", 1, 1),
     ("e2", "C2L", "E", "E2", "E2B", 1, 1),
     ("to_e", "E", "STEER", "HI", "HIB", 2, 2),
     ("to_dump", "STEER", "DUMP", "HIB", "HI", 2, 2),
 ]
+# trim pairs: the group's plate to VSS when its bit is clear, to E when it is set
+for bit in range(len(TRIM_GROUPS)):
+    SWITCHES += [
+        (f"t{bit}g", "VSS", f"C1T{bit}", f"T{bit}B", f"T{bit}", 1, 1),
+        (f"t{bit}e", f"C1T{bit}", "E", f"T{bit}", f"T{bit}B", 1, 1),
+    ]
 LENGTH = 0.5
 
 # columns: az alone on the left, then the others at a fixed pitch
 AZ_X = 0.5
-O34_X = 4.56
+FIRST_X = 4.56
 PITCH = 2.2
 # a column's pfet gate line runs down this far right of its nfet gate line
 GATE_OFFSET = 1.1
@@ -32,8 +45,21 @@ PTAP_Y = (1.0, 1.41)
 NTAP_Y = (8.05, 8.46)
 NWELL_Y = (5.0, 8.65)
 BRIDGE_Y = (9.15, 9.45)
+TRACK_Y = (10.35, 10.85)
 TOP = 11.6
 PIN = 0.6
+
+# gate lines that serve two gates are joined below the devices: the inner pair on met2,
+# the outer pair on met1 under the inner lines, below the substrate tap
+INNER_JOIN_Y = 1.7
+OUTER_JOIN_Y = 0.7
+
+# supplies, right of the last diffusion
+VSS_PIN_X = 1.31
+PTAP_END = 2.56
+VDD_PIN_X = 2.86
+NTAP_END = 3.76
+NWELL_END = 4.06
 
 
 class Offset:
@@ -121,17 +147,18 @@ def draw_switches(d, x0, y0, label=True):
     # devices
     columns = []
     for index, (_, left, right, on, onb, nw, pw) in enumerate(SWITCHES):
-        x = AZ_X if index == 0 else O34_X + (index - 1) * PITCH
+        x = AZ_X if index == 0 else FIRST_X + (index - 1) * PITCH
         nleft, nright, ngate = prim.fet(o, x, NFET_Y, nw, LENGTH, "n", head="down")
         pleft, pright, pgate = prim.fet(o, x, PFET_Y, pw, LENGTH, "plvt", head="down")
         columns.append(dict(left=left, right=right, on=on, onb=onb,
                             nleft=nleft, nright=nright, ngate=ngate,
                             pleft=pleft, pright=pright, pgate=pgate))
+    right_edge = FIRST_X + (len(SWITCHES) - 2) * PITCH + 2 * 0.29 + LENGTH
 
     # wells and taps
-    o.rect("nwell", 0, NWELL_Y[0], 20.7, NWELL_Y[1])
-    ntap = prim.tap(o, 2.9, NTAP_Y[0], 20.4, NTAP_Y[1], "n")
-    ptap = prim.tap(o, 0.3, PTAP_Y[0], 19.2, PTAP_Y[1], "p")
+    o.rect("nwell", 0, NWELL_Y[0], right_edge + NWELL_END, NWELL_Y[1])
+    ntap = prim.tap(o, 2.9, NTAP_Y[0], right_edge + NTAP_END, NTAP_Y[1], "n")
+    ptap = prim.tap(o, 0.3, PTAP_Y[0], right_edge + PTAP_END, PTAP_Y[1], "p")
 
     # source and drain straps
     straps = {}
@@ -144,8 +171,6 @@ def draw_switches(d, x0, y0, label=True):
             low, high = nfet[1] + 0.02, pfet[3] - 0.02
             if net == "VSS":
                 low = ptap[1]
-            elif net == "O":
-                low = 1.12
             elif net == "X":
                 high = 10.2
             else:
@@ -156,43 +181,60 @@ def draw_switches(d, x0, y0, label=True):
                 _, ly0, _, ly1 = ptap
                 o.cuts("mcon", sx0 + 0.03, ly0, sx1 - 0.03, ly1, 0.17, 0.19)
 
-    # az's O side over to the o34 strap in li, with met1 only where it is 2 um clear of X
-    az, o34 = columns[0], columns[1]
+    # az's O side over to the o3 strap in li, with met1 only where it is 2 um clear of X
+    az, o3 = columns[0], columns[1]
     x_edge = straps["X"][0][1]
+    o_strap = straps["O"][0]
     for row in ("n", "p"):
         contact = az[row + "right"]
-        o.rect("li", contact[0], contact[1], o34[row + "left"][2], contact[3])
-        o.rect("m1", x_edge + 2.05, contact[1], straps["O"][0][1], contact[3])
-        o.cuts("mcon", x_edge + 2.11, contact[1] + 0.08, straps["O"][0][0] - 0.19, contact[3] - 0.08, 0.17, 0.19)
+        o.rect("li", contact[0], contact[1], o3[row + "left"][2], contact[3])
+        o.rect("m1", x_edge + 2.05, contact[1], o_strap[1], contact[3])
+        o.cuts("mcon", x_edge + 2.11, contact[1] + 0.08, o_strap[0] - 0.19, contact[3] - 0.08, 0.17, 0.19)
 
     # X up to met4 at the top-left corner
     xs0 = straps["X"][0][0] - 0.05
     prim.via_stack(o, xs0, 9.6, xs0 + 0.6, 10.2, "m1", "m4")
     pin("X", "m4", (xs0, 9.6, xs0 + 0.6, TOP))
 
-    # shared nets bridged above the nwell and brought up on met2
-    top_x = {}
-    for net in ("C34F", "C2L", "E", "STEER", "DUMP"):
-        spans = straps[net]
-        bx0, bx1 = min(s[0] for s in spans), max(s[1] for s in spans)
-        o.rect("m1", bx0, BRIDGE_Y[0], bx1, BRIDGE_Y[1])
-        x = round((bx0 + bx1) / 2 / 0.005) * 0.005
-        m1_m2(o, x, sum(BRIDGE_Y) / 2)
-        top_x[net] = x
-    for net in ("C34F", "E", "STEER", "DUMP"):
-        x = top_x[net]
-        o.rect("m2", x - 0.1, BRIDGE_Y[0], x + 0.1, TOP)
-        top_pin(net, x)
+    def snap(value):
+        return round(value / 0.005) * 0.005
 
-    # C2L crosses over C34F on met3 so that the pins keep their order
-    c2l_pin = xs0 + 0.6 + 2.12 + 0.25
-    x = top_x["C2L"]
-    o.rect("m2", x - 0.1, BRIDGE_Y[0], x + 0.1, 10.4)
-    prim.via_stack(o, x - 0.25, 9.9, x + 0.25, 10.4, "m2", "m3")
-    prim.via_stack(o, c2l_pin - 0.25, 9.9, c2l_pin + 0.25, 10.4, "m2", "m3")
-    o.rect("m3", c2l_pin - 0.25, 9.975, x + 0.25, 10.325)
-    o.rect("m2", c2l_pin - 0.25, 9.9, c2l_pin + 0.25, TOP)
-    top_pin("C2L", c2l_pin)
+    def riser(x, y1):
+        m1_m2(o, x, sum(BRIDGE_Y) / 2)
+        o.rect("m2", x - 0.1, BRIDGE_Y[0], x + 0.1, y1)
+
+    def track_junction(x):
+        prim.via_stack(o, x - 0.25, TRACK_Y[0], x + 0.25, TRACK_Y[1], "m2", "m3")
+
+    # nets on two neighbouring straps: a met1 bridge above the nwell and a met2 pin
+    # straight up; O and E, whose straps are apart, also join on a met3 track
+    bridged = {}
+    for net, spans in straps.items():
+        if net in ("VSS", "X"):
+            continue
+        groups = [[spans[0]]]
+        for span in spans[1:]:
+            if span[0] - groups[-1][-1][1] < PITCH:
+                groups[-1].append(span)
+            else:
+                groups.append([span])
+        bridged[net] = []
+        for group in groups:
+            bx0, bx1 = group[0][0], group[-1][1]
+            if len(group) > 1:
+                o.rect("m1", bx0, BRIDGE_Y[0], bx1, BRIDGE_Y[1])
+            bridged[net].append(snap((bx0 + bx1) / 2))
+    for net, xs in bridged.items():
+        if len(xs) > 1:
+            for x in xs:
+                riser(x, TRACK_Y[1])
+                track_junction(x)
+            o.rect("m3", min(xs) - 0.25, TRACK_Y[0], max(xs) + 0.25, TRACK_Y[1])
+        if net == "O":
+            pin("O", "m3", (min(xs) - 0.25, TRACK_Y[0], max(xs) + 0.25, TRACK_Y[1]))
+            continue
+        riser(xs[0], TOP)
+        top_pin(net, xs[0])
 
     # gate lines down to the bottom edge
     lines = {}
@@ -213,39 +255,33 @@ def draw_switches(d, x0, y0, label=True):
         lines[column["on"]] = lines.get(column["on"], []) + [(nx, ny)]
         lines[column["onb"]] = lines.get(column["onb"], []) + [(down, py)]
 
-    # HI and HIB each drive both steering gates: HIB joins on met2, HI on met1 under it
-    hi_e, hi_dump = lines["HI"]
-    hib_e, hib_dump = lines["HIB"]
-    hib_y = 1.7
-    o.rect("m2", hib_dump[0] - 0.1, hib_y - 0.1, hib_dump[0] + 0.1, hib_dump[1])
-    o.rect("m2", hib_e[0] - 0.1, hib_y - 0.1, hib_dump[0] + 0.1, hib_y + 0.1)
-    hi_y = 1.3
-    o.rect("m2", hi_dump[0] - 0.1, hi_y, hi_dump[0] + 0.1, hi_dump[1])
-    m1_m2(o, hi_dump[0], hi_y)
-    m1_m2(o, hi_e[0], hi_y)
-    o.rect("m1", hi_e[0] - 0.13, hi_y - 0.18, hi_dump[0] + 0.13, hi_y + 0.18)
+    # a signal with two gate lines (the steering pair, each trim pair) has its pin on the left one
     for net, points in lines.items():
+        points.sort()
         x, y = points[0]
         o.rect("m2", x - 0.1, 0, x + 0.1, y)
         bottom_pin(net, x)
-
-    # O down the o34 strap, then left to its own pin between AZB and O34
-    o_pin = AZ_X + 0.54 + AZB_OFFSET + 1.1
-    ox = (straps["O"][0][0] + straps["O"][0][1]) / 2
-    m1_m2(o, ox, 1.3)
-    o.rect("m2", o_pin - 0.25, 1.12, ox + 0.13, 1.48)
-    o.rect("m2", o_pin - 0.25, 0, o_pin + 0.25, 1.48)
-    bottom_pin("O", o_pin)
+        for other_x, other_y in points[1:]:
+            if other_x - x < PITCH:
+                o.rect("m2", other_x - 0.1, INNER_JOIN_Y - 0.1, other_x + 0.1, other_y)
+                o.rect("m2", x - 0.1, INNER_JOIN_Y - 0.1, other_x + 0.1, INNER_JOIN_Y + 0.1)
+            else:
+                o.rect("m2", other_x - 0.1, OUTER_JOIN_Y, other_x + 0.1, other_y)
+                m1_m2(o, x, OUTER_JOIN_Y)
+                m1_m2(o, other_x, OUTER_JOIN_Y)
+                o.rect("m1", x - 0.13, OUTER_JOIN_Y - 0.18, other_x + 0.13, OUTER_JOIN_Y + 0.18)
 
     # supplies on met1 at the right end
     _, ly0, _, ly1 = ptap
-    o.rect("m1", 17.95, 0, 18.95, ly1)
-    o.cuts("mcon", 17.98, ly0, 18.92, ly1, 0.17, 0.19)
-    pin("VSS", "m1", (17.95, 0, 18.95, PIN))
+    vss_x = right_edge + VSS_PIN_X
+    o.rect("m1", vss_x, 0, vss_x + 1.0, ly1)
+    o.cuts("mcon", vss_x + 0.03, ly0, vss_x + 0.97, ly1, 0.17, 0.19)
+    pin("VSS", "m1", (vss_x, 0, vss_x + 1.0, PIN))
     _, ly0, _, ly1 = ntap
-    o.rect("m1", 19.5, 0, 20.5, ly1)
-    o.cuts("mcon", 19.53, ly0, 20.3, ly1, 0.17, 0.19)
-    pin("VDD", "m1", (19.5, 0, 20.5, PIN))
+    vdd_x = right_edge + VDD_PIN_X
+    o.rect("m1", vdd_x, 0, vdd_x + 1.0, ly1)
+    o.cuts("mcon", vdd_x + 0.03, ly0, min(vdd_x + 0.97, ntap[2] - 0.04), ly1, 0.17, 0.19)
+    pin("VDD", "m1", (vdd_x, 0, vdd_x + 1.0, PIN))
 
     pins["bbox"] = o.absolute(o.box)
     return pins

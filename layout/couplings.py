@@ -9,7 +9,8 @@ sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."
 import meesa_units  # noqa: E402
 
 # bottom-plate net and its units; each unit's own fringe from X is booked as wiring
-UNITS = {"e": meesa_units.C1, "c2l": meesa_units.C2, "c34f": meesa_units.C3 + meesa_units.C4}
+UNITS = {"e": meesa_units.C1, "c2l": meesa_units.C2, "c3f": meesa_units.C3, "c4f": meesa_units.C4}
+UNITS.update((f"c1t{bit}", size) for bit, size in enumerate(meesa_units.TRIM_GROUPS))
 SCALE = {"f": 1e-15, "a": 1e-18, "p": 1e-12}
 
 

@@ -11,24 +11,25 @@ from core_sources import draw_sources  # noqa: E402
 from core_switches import draw_switches  # noqa: E402
 
 # placement of the lower row; the array is placed over it so that X drops straight down
-SOURCES_X = 24.0
+SOURCES_GAP = 3.3
 CHANNEL_Y0 = 18.0
 TRACK_PITCH = 1.2
 TRACK_W = 0.5
 # met3 tracks stay this far below the array's lowest plates (capm.2b)
 ARRAY_CLEARANCE = 1.5
 
-# channel tracks, bottom up: C2L and C34F lowest, so their stubs from the switches stay short
-# beside X's drop
-TRACKS = ["C2L", "C34F", "E", "STEER", "DUMP"]
+# channel tracks, bottom up: C2L, C3F and C4F lowest, so their stubs from the switches stay
+# short beside X's drop; the trim groups' tracks run on top, from the array's right edge
+TRACKS = ["C2L", "C3F", "C4F", "E", "STEER", "DUMP", "C1T0", "C1T1", "C1T2", "C1T3", "C1T4"]
 
 # VSS rail under the lower row
 RAIL_Y = -1.0
 RAIL_W = 1.0
 
 # core ports, labelled on their pins
-PORTS = ["VDD", "VSS", "X", "O", "VBP", "VBPC", "AZ", "AZB", "E2", "E2B", "G34", "G34B",
-         "HI", "HIB", "G2", "G2B", "O34", "O34B"]
+PORTS = ["VDD", "VSS", "X", "O", "VBP", "VBPC", "AZ", "AZB", "E2", "E2B", "G3", "G3B", "G4", "G4B",
+         "HI", "HIB", "G2", "G2B", "O3", "O3B", "O4", "O4B",
+         "T0", "T0B", "T1", "T1B", "T2", "T2B", "T3", "T3B", "T4", "T4B"]
 
 
 def centre_x(box):
@@ -49,7 +50,7 @@ def draw_core(d):
 
     # lower row
     switches = draw_switches(d, 0.0, 0.0, label=False)
-    sources = draw_sources(d, SOURCES_X, 0.0, label=False)
+    sources = draw_sources(d, switches["bbox"][2] + SOURCES_GAP, 0.0, label=False)
 
     # channel
     track_y = {net: CHANNEL_Y0 + index * TRACK_PITCH for index, net in enumerate(TRACKS)}
@@ -66,6 +67,7 @@ def draw_core(d):
     d.rect("m4", max(low[0], high[0]), low[3] - 0.1, min(low[2], high[2]), high[1] + 0.1)
 
     # channel nets: a stub from every pin to its track, and the track across them
+    stubs = []
     for net in TRACKS:
         pins = []
         for block in (switches, sources, array):
@@ -75,9 +77,11 @@ def draw_core(d):
         for box in pins:
             x = centre_x(box)
             if box[3] <= y:
-                stub(d, x, box[3] - 0.1, y + TRACK_W / 2)
+                span = (box[3] - 0.1, y + TRACK_W / 2)
             else:
-                stub(d, x, y - TRACK_W / 2, box[1] + 0.1)
+                span = (y - TRACK_W / 2, box[1] + 0.1)
+            stub(d, x, *span)
+            stubs.append((net, x, span))
             # pins less than a junction apart share one, bridged on m2
             near = [other for other in xs if abs(x - other) < 1.0]
             if near:
@@ -88,6 +92,13 @@ def draw_core(d):
         d.rect("m3", min(xs) - TRACK_W / 2, y - TRACK_W / 2, max(xs) + TRACK_W / 2, y + TRACK_W / 2)
         # labelled, E, C2L and C34F above all, so the benches' probes resolve on the extraction
         d.label("m3", net, min(xs), y)
+
+    # stubs of two nets must keep met2 spacing where they pass each other
+    for index, (net, x, span) in enumerate(stubs):
+        for other, other_x, other_span in stubs[index + 1:]:
+            apart = abs(x - other_x) - TRACK_W - 0.14
+            if net != other and apart < 0 and span[0] < other_span[1] + 0.14 and other_span[0] < span[1] + 0.14:
+                raise ValueError(f"channel stubs of {net} and {other} collide at x = {x:.2f}")
 
     # supplies: VDD joins the two blocks' pins, VSS runs under the row and up to the array's ring
     vdd_switches = switches["VDD"][0][1]
