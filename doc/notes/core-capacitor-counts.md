@@ -23,16 +23,23 @@ The bench searches the gain G that gives the least box spread of VBE(8I) + G dVB
 five temperatures: G = 9.722, sum 1.227 V at 27 C, spread 2.5 mV (16 ppm/C before any
 switching error). The scale is k = 0.600 / 1.227 = 0.489.
 
-With the 3.2 um MIM unit (about 22.4 fF):
+The first array had C1 = 204, C2 = 21 and C3 + C4 = 43 units. The second output level
+needs C3 = C4, and the trim needs a C1 unit small enough to be one code, so every count
+doubled. With the 3.2 um MIM unit (about 22.4 fF):
 
-- C2 = 21 units, a ratio step of 1/21 in G is about 0.46, or 25 mV in the sum at 27 C, so
-  C2 can't be smaller if G is to land within one C1 unit of the zero-TC value.
-- C1 = G x C2 = 9.722 x 21 = 204.2, so 204 units (G = 9.714, 0.008 below the best, which
-  moves the slope by 0.4 uV/C).
-- C3 + C4 = C2 / k = 21 / 0.489 = 42.9, so 43 units (k = 0.4884, VREF = 0.4884 x 1.227 V =
-  0.5993 V, 0.7 mV under 0.600 V before switching errors).
+- C2 = 42 units.
+- C1 at code 16 = G x C2 = 9.722 x 42 = 408.3, so 408 units (G = 408/42 = 9.714, the same
+  ratio as 204/21). C1 is a fixed part of 392 units and five trim groups of 1, 2, 4, 8 and
+  16 units, each switched to E when its bit is set and to VSS when it is clear. Code 16
+  puts the 16-unit group on E, so C1 = 392 + 16 = 408.
+- C3 + C4 = C2 / k = 42 / 0.489 = 85.9, so 86 units and C3 = C4 = 43 (k = 42/86 = 0.4884,
+  VREF = 0.4884 x 1.227 V = 0.5993 V at code 16, as before).
+- One code adds or removes one unit of C1, which moves VREF by dVBE / (C3 + C4) in units,
+  54.45 mV / 86 = 0.633 mV at 27 C. Codes 0 and 31 sit 16 units below and 15 above code 16,
+  about -10.1 and +9.5 mV.
+- At level 1 only C3 takes the charge, so VREF doubles (1.199 V) when C4 equals C3.
 
-268 units, about 6.0 pF. The counts live in `spice/meesa_caps.py` (make caps writes
-`spice/meesa_caps.sp`). Bottom-plate loads (1.1 fF a unit) and wire estimates on E, C2's
-left plate, C3 and C4's far plates and X are in the generated netlist; the charge on X is
-the same at sampling and at the end of transfer, so the load on X drops out to first order.
+551 units in all (392 + 31 + 42 + 86), about 12.3 pF. The counts live in
+`spice/meesa_units.py`, from which `spice/meesa_caps.py` writes `spice/meesa_caps.sp`
+(`make caps`) and the layout script draws the array. The schematic carries no wire or
+bottom-plate estimates; the benches simulate the extracted core, which has them.
