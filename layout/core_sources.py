@@ -85,9 +85,8 @@ def place_pnp(d, kind, x, y):
 
 def row_roles():
     """Role of each column: "D" dummy, "I" the fixed unit, "S" a steered one. The fixed unit
-    sits in the middle with the steered units on both sides, and an odd count gets a dummy
-    right of the fixed unit, which leaves their centroid a pitch off it instead of the half
-    row of a plain row."""
+    sits in the middle. Seven steered units get a dummy beside it, which puts their centroid
+    1/7 of a pitch off the fixed unit, against 4/7 in a plain row of eight."""
     half = (STEERED + 1) // 2
     odd = STEERED % 2
     return ["D"] + ["S"] * half + ["I"] + ["D"] * odd + ["S"] * (half - odd) + ["D"]

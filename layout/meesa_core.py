@@ -90,7 +90,8 @@ def draw_core(d):
                 junction(d, x, y)
             xs.append(x)
         d.rect("m3", min(xs) - TRACK_W / 2, y - TRACK_W / 2, max(xs) + TRACK_W / 2, y + TRACK_W / 2)
-        # labelled, E, C2L and C34F above all, so the benches' probes resolve on the extraction
+        # labelled, so the benches' probes of E, C2L, C3F, C4F and the trim nets resolve on
+        # the extraction
         d.label("m3", net, min(xs), y)
 
     # stubs of two nets must keep met2 spacing where they pass each other
