@@ -83,10 +83,20 @@ def place_pnp(d, kind, x, y):
     return x + size / 2, y + size / 2
 
 
+def row_roles():
+    """Role of each column: "D" dummy, "I" the fixed unit, "S" a steered one. The fixed unit
+    sits in the middle. Seven steered units get a dummy beside it, which puts their centroid
+    1/7 of a pitch off the fixed unit, against 4/7 in a plain row of eight."""
+    half = (STEERED + 1) // 2
+    odd = STEERED % 2
+    return ["D"] + ["S"] * half + ["I"] + ["D"] * odd + ["S"] * (half - odd) + ["D"]
+
+
 def draw_sources(d, x0, y0, label=True):
-    columns = STEERED + 3                   # dummy, real units, dummy
-    centre = 1 + STEERED // 2               # column of unit 0
-    real = range(1, columns - 1)
+    roles = row_roles()
+    columns = len(roles)
+    centre = roles.index("I")
+    real = [index for index, role in enumerate(roles) if role != "D"]
     pins = {}
 
     # rows
@@ -127,7 +137,7 @@ def draw_sources(d, x0, y0, label=True):
         d.rect("li", unit_drain[0], unit_drain[1], unit_drain[2], cascode_source[3])
         d.rect("psdm", x - 0.125, unit_y + UNIT_L, x + UNIT_W + 0.125, cascode_y)
 
-        if index in real:
+        if roles[index] != "D":
             continue
 
         # Dummies are tied off on VDD by an li spine through their gate heads that joins
