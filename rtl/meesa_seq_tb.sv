@@ -6,8 +6,8 @@ module meesa_seq_tb;
     parameter real VDD = 1.8;
     parameter real TEMP_C = 27.0;
 
-    localparam int OUTPUTS = 13;
-    localparam int SEGMENTS = 128;
+    localparam int OUTPUTS = 27;
+    localparam int SEGMENTS = 256;
     localparam real READY_TOLERANCE = 0.01;
 
     real vdd = 0.0;
@@ -18,24 +18,32 @@ module meesa_seq_tb;
 
     meesa_model #(.TEMP_C(TEMP_C)) dut (.vdd(vdd), .clk(clk), .en(en), .vref(vref), .ready(ready));
 
-    // g34 switches with e2 and o34 with g2, so their checks are those of e2 and g2.
+    // g3 switches with e2 and o3 with g2, so their checks are those of e2 and g2.
     wire az = dut.seq.az;
     wire e2 = dut.seq.e2;
     wire hi = dut.seq.hi;
     wire g2 = dut.seq.g2;
+    wire g4 = dut.seq.g4;
+    wire o4 = dut.seq.o4;
     wire hold = dut.seq.hold;
+    wire clear = dut.seq.clear;
+    wire bor = dut.seq.bor_n;
     wire enable = dut.seq.en & dut.seq.por_n;
 
     wire [OUTPUTS-1:0] outputs = {
         dut.seq.az, dut.seq.az_b, dut.seq.e2, dut.seq.e2_b, dut.seq.hi, dut.seq.hi_b,
-        dut.seq.g2, dut.seq.g2_b, dut.seq.hold, dut.seq.hold_b,
-        dut.seq.clear, dut.seq.bias_en, dut.seq.ready
+        dut.seq.g2, dut.seq.g2_b, dut.seq.g4, dut.seq.g4_b, dut.seq.o4, dut.seq.o4_b,
+        dut.seq.t4, dut.seq.t4_b, dut.seq.t3, dut.seq.t3_b, dut.seq.t2, dut.seq.t2_b,
+        dut.seq.t1, dut.seq.t1_b, dut.seq.t0, dut.seq.t0_b,
+        dut.seq.hold, dut.seq.hold_b, dut.seq.clear, dut.seq.bias_en, dut.seq.ready
     };
 
     string names [OUTPUTS] = '{"az", "az_b", "e2", "e2_b", "hi", "hi_b", "g2", "g2_b",
+                               "g4", "g4_b", "o4", "o4_b", "t4", "t4_b", "t3", "t3_b",
+                               "t2", "t2_b", "t1", "t1_b", "t0", "t0_b",
                                "hold", "hold_b", "clear", "bias_en", "ready"};
 
-    localparam logic [OUTPUTS-1:0] RESET_OUTPUTS = 13'b0101010101100;
+    localparam logic [OUTPUTS-1:0] RESET_OUTPUTS = 27'b010101010101_0101010101_01100;
 
     // failures, one a check and case
     int failures = 0;
@@ -53,13 +61,112 @@ module meesa_seq_tb;
         $display("FAIL %s: %s: %s at %0.3f us", case_name, check, text, $realtime / 1000.0);
     endfunction
 
-    // clock and position
-    // h counts half-periods from the first rising edge with the sequencer enabled. The
-    // clock process moves it before each edge, so every check sees the new value.
-    real period = 10000.0;
+    // expected position and settings
+    // h counts half-periods from the first rising edge with the sequencer enabled. At
+    // h = 2 BIAS_EN rises and cycle k = 0 starts at half-period c = -4, with two warm-up
+    // periods of P1 before its own P1 at c = 0. A cycle is 12 half-periods at level 0 and
+    // 14 at level 1, whose third P3 period is c = 8 and 9.
     int h = -1;
+    int k = 0;
+    int c = 0;
+
+    // LEVEL and TRIM as the two synchroniser stages and the cycle's register hold them.
+    // The register takes the second stage at every rising edge that starts a P1 period,
+    // the warm-up's included.
+    logic [5:0] setting_first = '0;
+    logic [5:0] setting_second = '0;
+    logic [5:0] setting = '0;
+    logic previous_level = 1'b0;
+
+    // complete updates since the last reset, brown-out or change of setting
+    int updates = 0;
+    bit whole_cycle = 1'b0;
+    int ready_cycles = 0;
+
+    function automatic logic cycle_level;
+        return setting[5];
+    endfunction
+
+    function automatic int cycle_halves;
+        return cycle_level() ? 14 : 12;
+    endfunction
+
+    // half-period c with the level-1 third P3 period folded onto the second
+    function automatic int folded(input int half);
+        if (!cycle_level() || half < 8)
+            return half;
+        return half >= 10 ? half - 2 : 7;
+    endfunction
+
+    task automatic forget_position;
+        h = -1;
+        k = 0;
+        c = 0;
+        setting_first = '0;
+        setting_second = '0;
+        setting = '0;
+        previous_level = 1'b0;
+        updates = 0;
+        whole_cycle = 1'b0;
+        ready_cycles = 0;
+    endtask
+
+    task automatic lose_updates;
+        updates = 0;
+        whole_cycle = 1'b0;
+        ready_cycles = 0;
+    endtask
+
+    task automatic rising_edge;
+        logic [5:0] taken;
+        bit cycle_start, cycle_end;
+        h = h < 0 ? 0 : h + 1;
+        taken = setting_second;
+        setting_second = setting_first;
+        setting_first = {dut.level, dut.trim};
+        if (h < 2)
+            return;
+
+        if (h == 2) begin
+            k = 0;
+            c = -4;
+        end else begin
+            c++;
+            if (c == cycle_halves()) begin
+                k++;
+                c = 0;
+            end
+        end
+
+        cycle_start = (k == 0 && (c == -4 || c == -2)) || c == 0;
+        cycle_end = k > 0 && c == 0;
+        if (!cycle_start)
+            return;
+        previous_level = cycle_level();
+        if (taken != setting) begin
+            setting = taken;
+            updates = 0;
+            ready_cycles = 0;
+        end else if (cycle_end && whole_cycle && bor === 1'b1 && updates < 2) begin
+            updates++;
+        end
+        if (bor === 1'b1)
+            whole_cycle = 1'b1;
+        if (cycle_end)
+            ready_cycles = updates == 2 ? ready_cycles + 1 : 0;
+    endtask
+
+    task automatic falling_edge;
+        h++;
+        if (h >= 2)
+            c++;
+    endtask
+
+    // clock
+    real period = 10000.0;
     real edge_time = 0.0;
     real en_fall_time = -1.0;
+    real bor_fall_time = -1.0;
 
     // The model steps every 20 ns. The clock starts 10 ns late so that no edge meets a
     // step, where the power-on reset releases, and the order of the two would decide the
@@ -72,78 +179,88 @@ module meesa_seq_tb;
             edge_time = $realtime;
             if (!clk) begin
                 if (enable === 1'b1)
-                    h = h < 0 ? 0 : h + 1;
+                    rising_edge();
             end else if (enable === 1'b1 && h >= 0) begin
-                h = h + 1;
+                falling_edge();
             end
             clk = ~clk;
         end
     end
 
-    always @(negedge enable) h = -1;
+    always @(negedge enable) forget_position();
 
-    // A cycle is six periods from P1 rise (c = 0 to 11 in half-periods). The first one,
-    // k = 0, starts with the bias two periods after enable and has two extra P1 periods
-    // of warm-up, c = -4 to -1.
-    function automatic int cycle_of(input int half);
-        return half < 6 ? 0 : (half - 6) / 12;
-    endfunction
+    always @(negedge bor) begin
+        bor_fall_time = $realtime;
+        lose_updates();
+    end
 
-    function automatic int slot_of(input int half);
-        return half < 6 ? half - 6 : (half - 6) % 12;
-    endfunction
-
-    function automatic string phase_name(input int c);
+    function automatic string phase_name(input int half);
         string halves [2] = '{"first half", "second half"};
-        string phases [6] = '{"P1", "P2", "P3 first period", "P3 second period", "P4", "P5"};
-        if (c < 0)
-            return $sformatf("warm-up P1, %s", halves[(c + 4) % 2]);
-        return $sformatf("%s, %s", phases[c / 2], halves[c % 2]);
+        string phases [7] = '{"P1", "P2", "P3 first period", "P3 second period", "P4", "P5", ""};
+        if (half < 0)
+            return $sformatf("warm-up P1, %s", halves[(half + 4) % 2]);
+        if (cycle_level() && half >= 8)
+            return half < 10 ? $sformatf("P3 third period, %s", halves[half % 2])
+                             : $sformatf("%s, %s", phases[(half - 2) / 2], halves[half % 2]);
+        return $sformatf("%s, %s", phases[half / 2], halves[half % 2]);
     endfunction
 
-    function automatic logic [OUTPUTS-1:0] expected(input int half);
-        int k, c;
-        logic s_az, s_e2, s_hi, s_g2, s_hold, s_run, s_ready;
-        if (half < 2)
+    function automatic logic [OUTPUTS-1:0] expected;
+        int f;
+        bit first;
+        logic s_az, s_e2, s_hi, s_g2, s_g4, s_o4, s_hold, s_ready;
+        logic [4:0] s_trim;
+        if (h < 2)
             return RESET_OUTPUTS;
-        k = cycle_of(half);
-        c = slot_of(half);
-        s_run = 1'b1;
-        s_az = k == 0 ? (c >= -3 && c <= 2) : (c >= 0 && c <= 2);
-        s_e2 = k == 0 ? (c >= -3 && c <= 3) : (c >= 1 && c <= 3);
-        s_hi = k == 0 ? (c >= -3 && c <= 4) : (c >= 1 && c <= 4);
-        s_g2 = c >= 5;
-        s_hold = c == 9 || c == 10;
-        s_ready = k >= 2;
-        return {s_az, ~s_az, s_e2, ~s_e2, s_hi, ~s_hi, s_g2, ~s_g2, s_hold, ~s_hold,
-                ~s_run, s_run, s_ready};
+        f = folded(c);
+        first = k == 0;
+        s_az = first ? (c >= -3 && c <= 2) : (c >= 0 && c <= 2);
+        s_e2 = first ? (c >= -3 && c <= 3) : (c >= 1 && c <= 3);
+        s_hi = first ? (c >= -3 && c <= 4) : (c >= 1 && c <= 4);
+        s_g2 = f >= 5;
+        s_hold = f == 9 || f == 10;
+
+        // g4 keeps the last cycle's level through the first half of P1
+        if (first && c < 4)
+            s_g4 = c >= -3;
+        else if (c == 0)
+            s_g4 = previous_level;
+        else
+            s_g4 = (c >= 1 && c <= 3) || cycle_level();
+        s_o4 = s_g2 && !cycle_level();
+
+        s_trim = setting[4:0];
+        s_ready = updates == 2 && bor === 1'b1;
+        return {s_az, ~s_az, s_e2, ~s_e2, s_hi, ~s_hi, s_g2, ~s_g2, s_g4, ~s_g4, s_o4, ~s_o4,
+                s_trim[4], ~s_trim[4], s_trim[3], ~s_trim[3], s_trim[2], ~s_trim[2],
+                s_trim[1], ~s_trim[1], s_trim[0], ~s_trim[0],
+                s_hold, ~s_hold, 1'b0, 1'b1, s_ready};
+    endfunction
+
+    function automatic string where_now;
+        if (h < 2)
+            return "before the bias";
+        return $sformatf("%s of cycle %0d, level %0d, code %0d", phase_name(c), k + 1,
+                         cycle_level(), setting[4:0]);
     endfunction
 
     // every output against its expected value, mid-way between clock edges
     // Below 1 V of supply no logic on the chip reads these levels, so they are not judged.
     task automatic compare;
         logic [OUTPUTS-1:0] want;
-        int k, c;
-        string where;
         if (vdd < 1.0)
             return;
-        want = enable === 1'b1 ? expected(h) : RESET_OUTPUTS;
-        if (h < 2) begin
-            where = "before the bias";
-        end else begin
-            k = cycle_of(h);
-            c = slot_of(h);
-            where = $sformatf("%s of cycle %0d", phase_name(c), k + 1);
-        end
+        want = enable === 1'b1 ? expected() : RESET_OUTPUTS;
         for (int i = 0; i < OUTPUTS; i++)
             if (outputs[OUTPUTS-1-i] !== want[OUTPUTS-1-i])
                 fail({names[i], " waveform"}, $sformatf("%s is %b, expected %b, %s", names[i],
-                     outputs[OUTPUTS-1-i], want[OUTPUTS-1-i], where));
+                     outputs[OUTPUTS-1-i], want[OUTPUTS-1-i], where_now()));
     endtask
 
-    // A change caused by EN or the power-on reset is exempt from the edge checks.
+    // A change caused by EN, the power-on reset or the brown-out is exempt from the edge
+    // checks.
     function automatic bit by_reset;
-        return enable !== 1'b1 || $realtime == en_fall_time;
+        return enable !== 1'b1 || $realtime == en_fall_time || $realtime == bor_fall_time;
     endfunction
 
     // outputs move only at clock edges, or with the reset
@@ -151,12 +268,27 @@ module meesa_seq_tb;
         if (!by_reset() && $realtime != edge_time)
             fail("change between edges", $sformatf("outputs moved to %b between clock edges", outputs));
 
-    // e2 and g2 never together, at least half a period apart
+    // The two controls of a switch are never both high or both low once the inverters
+    // have settled, 1 ps after any change.
+    always @(outputs) begin
+        #0.001;
+        if (vdd >= 1.0)
+            for (int i = 0; i < OUTPUTS - 3; i += 2)
+                if (outputs[OUTPUTS-1-i] === outputs[OUTPUTS-2-i])
+                    fail({names[i], " complement"}, $sformatf("%s and %s both %b", names[i],
+                         names[i+1], outputs[OUTPUTS-1-i]));
+    end
+
+    // break before make: e2 and g2, g4 and o4, never together, at least half a period apart
     real e2_open = -1.0e12;
     real g2_open = -1.0e12;
+    real g4_open = -1.0e12;
+    real o4_open = -1.0e12;
 
     always @(negedge e2) e2_open = $realtime;
     always @(negedge g2) g2_open = $realtime;
+    always @(negedge g4) g4_open = $realtime;
+    always @(negedge o4) o4_open = $realtime;
 
     always @(e2 or g2)
         if (e2 === 1'b1 && g2 === 1'b1)
@@ -169,6 +301,18 @@ module meesa_seq_tb;
     always @(posedge e2)
         if ($realtime - g2_open < period / 2 - 1.0)
             fail("g2 to e2 gap", $sformatf("e2 closed %0.3f us after g2 opened", ($realtime - g2_open) / 1000.0));
+
+    always @(g4 or o4)
+        if (g4 === 1'b1 && o4 === 1'b1)
+            fail("g4 with o4", "g4 and o4 closed together");
+
+    always @(posedge o4)
+        if ($realtime - g4_open < period / 2 - 1.0)
+            fail("g4 to o4 gap", $sformatf("o4 closed %0.3f us after g4 opened", ($realtime - g4_open) / 1000.0));
+
+    always @(posedge g4)
+        if ($realtime - o4_open < period / 2 - 1.0)
+            fail("o4 to g4 gap", $sformatf("g4 closed %0.3f us after o4 opened", ($realtime - o4_open) / 1000.0));
 
     // az opens first off X, at a falling edge, while E is driven through e2 and hi
     real az_open = -1.0e12;
@@ -193,21 +337,44 @@ module meesa_seq_tb;
                 fail("az first off X", $sformatf("az opened with e2 %b, hi %b, g2 %b", e2, hi, g2));
         end
 
+    // six periods from P1 rise to P1 rise at level 0, seven at level 1
+    real az_close = -1.0;
+
+    always @(negedge enable) az_close = -1.0;
+
+    always @(posedge az)
+        if (!by_reset()) begin
+            if (az_close >= 0.0 && k >= 2 && $rtoi(($realtime - az_close) / period + 0.5) != 6 + previous_level)
+                fail("cycle length", $sformatf("cycle of %0.2f periods at level %0d",
+                     ($realtime - az_close) / period, previous_level));
+            az_close = k >= 1 ? $realtime : -1.0;
+        end
+
     // hold closed from P4 fall to P5 fall only
     always @(posedge hold)
-        if ($realtime != edge_time || clk !== 1'b0 || h < 2 || slot_of(h) != 9)
+        if ($realtime != edge_time || clk !== 1'b0 || h < 2 || folded(c) != 9)
             fail("hold window", "hold closed other than at P4 fall");
 
     always @(negedge hold)
-        if (!by_reset() && ($realtime != edge_time || clk !== 1'b0 || h < 2 || slot_of(h) != 11))
+        if (!by_reset() && ($realtime != edge_time || clk !== 1'b0 || h < 2 || folded(c) != 11))
             fail("hold window", "hold opened other than at P5 fall");
+
+    // READY falls no later than CLEAR rises
+    always @(posedge clear) begin
+        #0.001;
+        if (ready !== 1'b0)
+            fail("READY before CLEAR", "CLEAR rose with READY still high");
+    end
 
     // every flop and output reset while EN is low
     task automatic check_reset(input string when);
-        logic [15:0] flops;
+        logic [43:0] flops;
         flops = {dut.seq.sync1, dut.seq.run, dut.seq.warm, dut.seq.count, dut.seq.cycles,
-                 dut.seq.rise_sample, dut.seq.rise_transfer, dut.seq.fall_az, dut.seq.fall_e2,
-                 dut.seq.fall_g2, dut.seq.fall_hi, dut.seq.fall_hold};
+                 dut.seq.whole_cycle, dut.seq.level_sync1, dut.seq.level_sync2, dut.seq.cycle_level,
+                 dut.seq.trim_sync1, dut.seq.trim_sync2, dut.seq.cycle_trim,
+                 dut.seq.rise_sample, dut.seq.rise_transfer, dut.seq.rise_g4, dut.seq.rise_o4,
+                 dut.seq.fall_az, dut.seq.fall_e2, dut.seq.fall_g2, dut.seq.fall_g4, dut.seq.fall_o4,
+                 dut.seq.fall_hi, dut.seq.fall_hold};
         if (flops !== '0)
             fail("flops reset", $sformatf("flops %b %s", flops, when));
         if (outputs !== RESET_OUTPUTS)
@@ -228,6 +395,8 @@ module meesa_seq_tb;
 
     task automatic start_segment(input string name);
         segment++;
+        if (segment >= SEGMENTS)
+            $fatal(1, "more than %0d cases", SEGMENTS);
         segment_name[segment] = name;
         segment_samples[segment] = 0;
         segment_low[segment] = 1.0e9;
@@ -282,26 +451,41 @@ module meesa_seq_tb;
     endtask
 
     // stimulus
-    // k_low and k_high bound the cycle since the restart, c is the half-period in it.
+    // k_low and k_high bound the cycle since the restart, c_target is the half-period in it.
     task automatic wait_position(input int k_low, input int k_high, input int c_target);
         bit found = 1'b0;
         while (!found) begin
             @(clk);
-            found = h >= 2 && cycle_of(h) >= k_low && cycle_of(h) <= k_high && slot_of(h) == c_target;
+            found = h >= 2 && k >= k_low && k <= k_high && c == c_target;
         end
     endtask
 
-    task automatic restart(input string name);
+    // READY asserted through a whole cycle, then the half-period c_target
+    task automatic wait_ready(input int c_target);
+        bit found = 1'b0;
+        while (!found) begin
+            @(clk);
+            found = h >= 2 && ready_cycles >= 2 && c == c_target;
+        end
+    endtask
+
+    task automatic open_case(input string name);
         case_name = name;
         cases++;
         start_segment(name);
+    endtask
+
+    task automatic restart(input string name);
+        open_case(name);
         en = 1'b1;
     endtask
 
     // EN low for a number of periods, from an offset into a position of a cycle
     task automatic pulse(input string clock, input string where, input int k_low, input int k_high,
                          input int c_target, input real offset, input real periods);
-        string name = $sformatf("%s, EN low %0.1f periods from %0.2f into %s", clock, periods, offset, where);
+        string length = periods < 0.01 ? $sformatf("%0.0f ns", periods * period)
+                                       : $sformatf("%0.1f periods", periods);
+        string name = $sformatf("%s, EN low %s from %0.2f into %s", clock, length, offset, where);
         wait_position(k_low, k_high, c_target);
         #(offset * period);
         case_name = name;
@@ -312,16 +496,63 @@ module meesa_seq_tb;
         #1 restart(name);
     endtask
 
-    // each phase's first rising edge, c
+    // new LEVEL and code, from an offset into a half-period of a cycle with READY up
+    task automatic set_inputs(input string where, input int c_target, input real offset,
+                              input logic new_level, input logic [4:0] new_trim);
+        string name = $sformatf("level %0d, code %0d to level %0d, code %0d, %0.2f into %s",
+                                dut.level, dut.trim, new_level, new_trim, offset, where);
+        wait_ready(c_target);
+        #(offset * period);
+        open_case(name);
+        dut.level = new_level;
+        dut.trim = new_trim;
+
+        // The next case waits for this setting to be registered, or it could be undone
+        // in the synchroniser and never be seen.
+        while (setting !== {new_level, new_trim})
+            @(clk);
+    endtask
+
+    // LEVEL high or low for a while, then back
+    task automatic level_pulse(input string where, input int c_target, input real offset,
+                               input real periods);
+        string name = $sformatf("LEVEL at %0d for %0.1f periods from %0.2f into %s",
+                                !dut.level, periods, offset, where);
+        wait_ready(c_target);
+        #(offset * period);
+        open_case(name);
+        dut.level = !dut.level;
+        #(periods * period) dut.level = !dut.level;
+    endtask
+
+    // BOR_N low for a length, from an offset into a half-period of a cycle with READY up
+    task automatic brown_out(input string where, input int c_target, input real offset,
+                             input real length_ns);
+        string name = $sformatf("level %0d, BOR_N low %0.1f ns from %0.2f into %s", dut.level,
+                                length_ns, offset, where);
+        wait_ready(c_target);
+        #(offset * period);
+        open_case(name);
+        dut.bor_n = 1'b0;
+        #0.001;
+        if (ready !== 1'b0)
+            fail("READY with BOR_N", "READY still high 1 ps after BOR_N fell");
+        #(length_ns - 0.001) dut.bor_n = 1'b1;
+    endtask
+
+    // each phase's first rising edge, c, at level 0 and at level 1
     int starts [6] = '{0, 2, 4, 6, 8, 10};
     string phases [6] = '{"P1", "P2", "P3 first period", "P3 second period", "P4", "P5"};
+    int starts_level1 [7] = '{0, 2, 4, 6, 8, 10, 12};
+    string phases_level1 [7] = '{"P1", "P2", "P3 first period", "P3 second period", "P3 third period",
+                                 "P4", "P5"};
     real lengths [3] = '{0.3, 1.0, 3.0};
+    real runts [2] = '{2.0, 20.0};
     real periods_ns [2] = '{12500.0, 8333.333};
     string clock_names [2] = '{"80 kHz", "120 kHz"};
 
-    task automatic clock_block(input string clock, input int offsets);
+    task automatic clock_block(input string clock, input int offsets, output real final_vref);
         int first = segment;
-        real final_vref;
         real offset;
 
         // final value, long after the restart
@@ -336,6 +567,11 @@ module meesa_seq_tb;
                     pulse(clock, phases[p], 3, 1000, starts[p], offset, lengths[l]);
                 end
 
+        // runts on EN, too short for most of a clock phase
+        foreach (runts[r])
+            for (int p = 0; p < 6; p++)
+                pulse(clock, phases[p], 3, 1000, starts[p], 0.65, runts[r] / period);
+
         // and before READY, in the warm-up, the first sample and the second update
         pulse(clock, "the warm-up", 0, 0, -2, 0.65, 1.0);
         pulse(clock, "P2 of the first cycle", 0, 0, 2, 0.65, 0.3);
@@ -345,13 +581,79 @@ module meesa_seq_tb;
         #(0.3 * period) judge(first, final_vref, clock);
     endtask
 
-    // The whole run is about 22 ms of simulated time, so 100 ms means a hung wait.
+    // level, trim and brown-out at 100 kHz, judged against the settled VREF there, which
+    // the model does not yet move with either setting
+    real brown_outs [5] = '{2.0, 20.0, 3000.0, 10000.0, 30000.0};
+
+    task automatic settings_block(input real final_vref);
+        int first = segment + 1;
+
+        // level changes both ways, from several phases
+        set_inputs("P3 second period", 7, 0.65, 1'b1, 5'd16);
+        set_inputs("P5 of a level-1 cycle", 12, 0.65, 1'b0, 5'd16);
+        set_inputs("P4", 9, 0.15, 1'b1, 5'd16);
+        set_inputs("P1 of a level-1 cycle", 0, 0.15, 1'b0, 5'd16);
+        set_inputs("P5", 11, 0.65, 1'b1, 5'd16);
+
+        // at level 1: EN low in every phase, the third P3 period among them
+        foreach (starts_level1[p])
+            pulse("100 kHz, level 1", phases_level1[p], 3, 1000, starts_level1[p], 0.65, 1.0);
+        pulse("100 kHz, level 1", "the warm-up", 0, 0, -2, 0.65, 1.0);
+        foreach (runts[r])
+            pulse("100 kHz, level 1", phases_level1[4], 3, 1000, starts_level1[4], 0.65,
+                  runts[r] / period);
+        set_inputs("P3 third period", 9, 0.65, 1'b0, 5'd16);
+
+        // trim changes, one bit and many, and with the level
+        set_inputs("P2", 3, 0.15, 1'b0, 5'd17);
+        set_inputs("P4", 8, 0.65, 1'b0, 5'd0);
+        set_inputs("P1", 1, 0.65, 1'b0, 5'd31);
+        set_inputs("P5", 10, 0.15, 1'b1, 5'd15);
+        set_inputs("P3 third period", 8, 0.15, 1'b0, 5'd16);
+
+        // LEVEL pulses, some too short for the synchroniser or missed by the register
+        level_pulse("P3 first period", 4, 0.65, 0.3);
+        level_pulse("P4", 9, 0.65, 1.0);
+        level_pulse("P5", 10, 0.65, 1.0);
+        level_pulse("P5", 11, 0.65, 1.0);
+        level_pulse("P5", 10, 0.15, 3.0);
+        level_pulse("P3 second period", 6, 0.65, 3.0);
+
+        // brown-outs of several lengths in every phase, at both levels
+        foreach (brown_outs[b])
+            foreach (starts[p])
+                brown_out(phases[p], starts[p] + 1, 0.65, brown_outs[b]);
+        set_inputs("P1", 0, 0.65, 1'b1, 5'd16);
+        foreach (brown_outs[b])
+            brown_out(phases_level1[4], 9, 0.65, brown_outs[b]);
+        brown_out("P5 of a level-1 cycle", 12, 0.15, 3000.0);
+
+        // a brown-out over a level change, and a restart at the other level
+        set_inputs("P2", 2, 0.65, 1'b0, 5'd16);
+        #(2.0 * period) dut.bor_n = 1'b0;
+        #(5.0 * period) dut.bor_n = 1'b1;
+        wait_ready(5);
+        #(0.65 * period);
+        case_name = "EN low with LEVEL moving to 1";
+        en_fall_time = $realtime;
+        en = 1'b0;
+        #(0.5 * period) dut.level = 1'b1;
+        #(0.5 * period) restart(case_name);
+        set_inputs("P3 first period", 5, 0.65, 1'b0, 5'd16);
+
+        wait_ready(11);
+        #(0.3 * period) judge(first, final_vref, "100 kHz, level and trim");
+    endtask
+
+    // The whole run is about 45 ms of simulated time, so 100 ms means a hung wait.
     initial begin
         #100.0e6;
         $fatal(1, "simulation ran past 100 ms in case %s", case_name);
     end
 
     initial begin
+        real final_vref;
+
         // power-up with EN high, the clock running
         en_fall_time = -1.0;
         restart("100 kHz, power-up with EN high");
@@ -359,7 +661,8 @@ module meesa_seq_tb;
             for (int i = 1; i <= 1000; i++)
                 #100 vdd = VDD * i / 1000.0;
         join_none
-        clock_block("100 kHz", 2);
+        clock_block("100 kHz", 2, final_vref);
+        settings_block(final_vref);
 
         // other clocks, each changed while EN is low
         foreach (periods_ns[i]) begin
@@ -370,7 +673,7 @@ module meesa_seq_tb;
             #(1.5 * period) check_reset("before the restart");
             @(posedge clk) #(0.3 * period);
             restart({clock_names[i], ", restart"});
-            clock_block(clock_names[i], 1);
+            clock_block(clock_names[i], 1, final_vref);
         end
 
         $display("cases = %0d", cases);
