@@ -34,17 +34,28 @@ let final_at = stop - 1u
 meas tran vref_final find v(vref) at=$&final_at
 echo "vref_v = $&vref_final"
 
-* READY's fall at the registering edge, and its return
-meas tran ready_fall_t when v(ready)=0.9 fall=1
-let ready_fall_us = ready_fall_t * 1e6
-echo "ready_fall_us = $&ready_fall_us"
-meas tran ready_t when v(ready)=0.9 rise=1
-let ready_us = ready_t * 1e6
-echo "ready_us = $&ready_us"
+* READY's fall after the registering edge, and its return
+* Printed only when they happen, so a READY that never falls still gives the error below.
+let fell = vecmax((v(ready) lt 0.9) * (time ge registered_t))
+if fell > 0.5
+  meas tran ready_fall_t when v(ready)=0.9 fall=1 from=$&registered_t
+  let ready_fall_ns = (ready_fall_t - registered_t) * 1e9
+  echo "ready_fall_ns = $&ready_fall_ns"
+  let rose = vecmax((v(ready) gt 0.9) * (time gt ready_fall_t))
+  if rose > 0.5
+    meas tran ready_t when v(ready)=0.9 rise=1 from=$&ready_fall_t
+    let ready_us = ready_t * 1e6
+    echo "ready_us = $&ready_us"
+  end
+end
 
-* largest error while READY is asserted, as a share of the new level, from the
-* registering edge on; before it READY stands on the old level, as it should
-let asserted = (v(ready) gt 0.9) * (time ge registered_t)
+* largest error while READY is asserted, as a share of the new level
+* Before the registering edge READY stands on the old level, as it should. After it,
+* READY is given the 100 ns to fall that the pulse_ready_fall row gives it after EN,
+* because a flop and a gate lie between the clock edge and the pin; VREF cannot move
+* before the hold closes at P4 fall, 45 us later at the earliest.
+let window_t = registered_t + 100n
+let asserted = (v(ready) gt 0.9) * (time ge window_t)
 let ready_error = abs(v(vref) - vref_final) * asserted
 let ready_error_pct = vecmax(ready_error) / vref_final * 100
 echo "ready_error_pct = $&ready_error_pct"
