@@ -18,7 +18,7 @@ CLOAD vref 0 2p
 
 * worst flop states, or zero
 * The clock starts low, so a falling-edge flop has its master latch set as well.
-.ic v(xtop.xseq.xff_ready.a_1108_47#)={vstart}
+.ic v(xtop.xseq.xff_cycles_1.a_1108_47#)={vstart} v(xtop.xseq.xff_whole_cycle.a_1108_47#)={vstart}
 .ic v(xtop.xseq.xff_cycles_0.a_1108_47#)=0
 .ic v(xtop.xseq.xff_sync1.a_1108_47#)={vstart}
 .ic v(xtop.xseq.xff_bias_en.a_1108_47#)={vstart}

@@ -15,8 +15,9 @@ VTICKB tickb 0 PULSE(0 1 1.007u 3n 3n 3n 5u)
 RTICKB tickb 0 1meg
 
 * sequencer state in the second half of P5: run, warm-up over, count = 5,
-* transfer half set, falling-edge az and g2 halves set, READY set (two cycles
-* counted).
+* transfer half set, falling-edge az and g2 halves set, READY set (two whole cycles
+* counted), and the deck's level and trim code already through the synchronisers and
+* registered, so the first P1 rise sees no change of setting.
 * Q of a kit flop is its slave node a_1108_47#; a falling-edge flop's slave is
 * transparent while the clock is low, so its master node a_761_289# is set too.
 .ic v(xtop.xseq.xff_sync1.a_1108_47#)={vdd}
@@ -33,10 +34,34 @@ RTICKB tickb 0 1meg
 .ic v(xtop.xseq.xff_fall_g2.a_1108_47#)={vdd} v(xtop.xseq.xff_fall_g2.a_761_289#)={vdd}
 .ic v(xtop.xseq.xff_hold.a_1108_47#)=0 v(xtop.xseq.xff_hold.a_761_289#)=0
 .ic v(xtop.xseq.xff_cycles_0.a_1108_47#)=0
-.ic v(xtop.xseq.xff_ready.a_1108_47#)={vdd}
+.ic v(xtop.xseq.xff_cycles_1.a_1108_47#)={vdd}
+.ic v(xtop.xseq.xff_whole_cycle.a_1108_47#)={vdd}
 
-* preset hold voltage
-.ic v(vref)=0.6
+* C4's switches as P5 leaves them: at level 0 g4 open and o4 closed, at level 1 the reverse
+.ic v(xtop.xseq.xff_rise_g4.a_1108_47#)={vdd*level}
+.ic v(xtop.xseq.xff_fall_g4.a_1108_47#)={vdd*level} v(xtop.xseq.xff_fall_g4.a_761_289#)={vdd*level}
+.ic v(xtop.xseq.xff_rise_o4.a_1108_47#)={vdd*(1 - level)}
+.ic v(xtop.xseq.xff_fall_o4.a_1108_47#)={vdd*(1 - level)} v(xtop.xseq.xff_fall_o4.a_761_289#)={vdd*(1 - level)}
+
+* level: both synchroniser stages and the register
+.ic v(xtop.xseq.xff_level_sync1.a_1108_47#)={vdd*level}
+.ic v(xtop.xseq.xff_level_sync2.a_1108_47#)={vdd*level}
+.ic v(xtop.xseq.xff_cycle_level.a_1108_47#)={vdd*level}
+
+* trim code, bit by bit: both synchroniser stages and the register (t0 to t4)
+.param trim_bit0={floor(trim) - 2*floor(trim/2)}
+.param trim_bit1={floor(trim/2) - 2*floor(trim/4)}
+.param trim_bit2={floor(trim/4) - 2*floor(trim/8)}
+.param trim_bit3={floor(trim/8) - 2*floor(trim/16)}
+.param trim_bit4={floor(trim/16) - 2*floor(trim/32)}
+.ic v(xtop.xseq.xff_trim_sync1_0.a_1108_47#)={vdd*trim_bit0} v(xtop.xseq.xff_trim_sync2_0.a_1108_47#)={vdd*trim_bit0} v(xtop.xseq.xff_t0.a_1108_47#)={vdd*trim_bit0}
+.ic v(xtop.xseq.xff_trim_sync1_1.a_1108_47#)={vdd*trim_bit1} v(xtop.xseq.xff_trim_sync2_1.a_1108_47#)={vdd*trim_bit1} v(xtop.xseq.xff_t1.a_1108_47#)={vdd*trim_bit1}
+.ic v(xtop.xseq.xff_trim_sync1_2.a_1108_47#)={vdd*trim_bit2} v(xtop.xseq.xff_trim_sync2_2.a_1108_47#)={vdd*trim_bit2} v(xtop.xseq.xff_t2.a_1108_47#)={vdd*trim_bit2}
+.ic v(xtop.xseq.xff_trim_sync1_3.a_1108_47#)={vdd*trim_bit3} v(xtop.xseq.xff_trim_sync2_3.a_1108_47#)={vdd*trim_bit3} v(xtop.xseq.xff_t3.a_1108_47#)={vdd*trim_bit3}
+.ic v(xtop.xseq.xff_trim_sync1_4.a_1108_47#)={vdd*trim_bit4} v(xtop.xseq.xff_trim_sync2_4.a_1108_47#)={vdd*trim_bit4} v(xtop.xseq.xff_t4.a_1108_47#)={vdd*trim_bit4}
+
+* preset hold voltage, at the deck's level
+.ic v(vref)={0.6*(1 + level)}
 
 * Newton needs more than the default 100 iterations for the operating point at
 * ss, -40 C, 1.62 V with the extracted core; when it fails, ngspice falls back to a

@@ -4,7 +4,8 @@ MEESA core for the model: capacitances seen from X, couplings included
 
 VDD vdd 0 {vdd}
 XBIAS vdd 0 vdd vbp vbpc vcm meesa_bias
-XCORE vdd 0 x o vbp vbpc az azb e2 e2b g34 g34b hi hib g2 g2b o34 o34b meesa_core
+XCORE vdd 0 x o vbp vbpc az azb e2 e2b g34 g34b g34 g34b hi hib g2 g2b o34 o34b o34 o34b
++ 0 vdd 0 vdd 0 vdd 0 vdd vdd 0 meesa_core
 
 * The op-amp's input gate is part of X's own capacitance. It is read on a copy of the
 * op-amp apart from the core, because with the op-amp on X, a driven O reaches X through
@@ -13,7 +14,7 @@ XAMP_ALONE vcm amp_in amp_out vdd 0 vbp meesa_opamp
 VAMP_IN amp_in 0 0.467 ac 0
 VAMP_OUT amp_out 0 0.6
 
-* every switch open
+* every switch open, the trim at code 16 (group 16 on E, the rest on VSS)
 VAZ az 0 0
 VAZB azb 0 {vdd}
 VE2 e2 0 0
@@ -31,7 +32,9 @@ VHIB hib 0 {vdd}
 VX x 0 0.467
 VPLATE_E xcore.e 0 0.6 ac 0
 VPLATE_C2L xcore.c2l 0 0.3 ac 0
-VPLATE_C34F xcore.c34f 0 0.3 ac 0
+VPLATE_C34F c34f 0 0.3 ac 0
+VPLATE_C3F xcore.c3f c34f 0
+VPLATE_C4F xcore.c4f c34f 0
 VPLATE_O o 0 0.6 ac 0
 
 .nodeset v(vbp)={vdd-1.2} v(vbpc)={vdd-1.46} v(vcm)=0.43 v(xbias.na)=0.55

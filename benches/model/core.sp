@@ -5,8 +5,10 @@ MEESA core for the model: VBE at 8I and at I, unit current and line
 VDD vdd 0 {vdd}
 XBIAS vdd 0 vdd vbp vbpc vcm meesa_bias
 
-* every switch open, HI steering the seven units
-XCORE vdd 0 x o vbp vbpc az azb e2 e2b g34 g34b hi hib g2 g2b o34 o34b meesa_core
+* every switch open, HI steering the seven units, the trim at code 16
+XCORE vdd 0 x o vbp vbpc az azb e2 e2b g34 g34b g34 g34b hi hib g2 g2b o34 o34b o34 o34b
++ 0 ton 0 ton 0 ton 0 ton ton 0 meesa_core
+VTON ton 0 {vdd}
 VAZ az 0 0
 VAZB azb 0 {vdd}
 VE2 e2 0 0
@@ -66,6 +68,7 @@ foreach supply_now 1.62 1.98
   alter vg2b dc=$supply_now
   alter vg34b dc=$supply_now
   alter vo34b dc=$supply_now
+  alter vton dc=$supply_now
   alter vhi dc=$supply_now
   alter vhib dc=0
   op

@@ -6,9 +6,10 @@ VDD vdd 0 {vdd}
 VLOGIC vdd_logic 0 {vdd}
 XBIAS vdd 0 vdd vbp vbpc vcm meesa_bias
 XAMP vcm x o vdd 0 vbp meesa_opamp
-XCORE vdd 0 x o vbp vbpc az azb e2 e2b e2 e2b hi hib g2 g2b g2 g2b meesa_core
+XCORE vdd 0 x o vbp vbpc az azb e2 e2b e2 e2b e2 e2b hi hib g2 g2b g2 g2b g2 g2b
++ 0 vdd 0 vdd 0 vdd 0 vdd vdd 0 meesa_core
 
-* sampling phase: e2, g34 and HI closed, az driven as the sequencer drives it
+* sampling phase: e2, g3, g4 and HI closed, the trim at code 16, az driven as the sequencer drives it
 VE2 e2 0 {vdd}
 VE2B e2b 0 0
 VHI hi 0 {vdd}

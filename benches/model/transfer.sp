@@ -6,11 +6,12 @@ VDD vdd 0 {vdd}
 VLOGIC vdd_logic 0 {vdd}
 XBIAS vdd 0 vdd vbp vbpc vcm meesa_bias
 XAMP vcm x o vdd 0 vbp meesa_opamp
-XCORE vdd 0 x o vbp vbpc az azb e2 e2b e2 e2b hi hib g2 g2b g2 g2b meesa_core
+XCORE vdd 0 x o vbp vbpc az azb e2 e2b e2 e2b e2 e2b hi hib g2 g2b g2 g2b g2 g2b
++ 0 vdd 0 vdd 0 vdd 0 vdd vdd 0 meesa_core
 XHOLD o vref vdd 0 hold holdb clear meesa_hold
 CLOAD vref 0 2p
 
-* one cycle with the sequencer's intervals: az opens at 2 us, e2 and g34 at 7 us, the
+* one cycle with the sequencer's intervals: az opens at 2 us, e2, g3 and g4 at 7 us, the
 * transfer starts at 12 us, the hold closes from the cleared output at 32 us and opens
 * at 42 us. It closes again from 52 to 62 us with VREF already near O, as in every
 * later update, which gives the hold's own step, and CLEAR pulls VREF down from 67 us.

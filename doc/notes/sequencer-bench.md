@@ -15,26 +15,42 @@ case, the check and the time.
 
 | check | rule |
 |---|---|
-| waveform | every output and its complement, sampled midway between clock edges, against the edges in the table below |
-| change between edges | an output moves only at a clock edge, or at once when EN or the power-on reset falls |
-| e2 with g2 | never both closed, and each closes at least half a period after the other opened (g34 and o34 are the same nets) |
+| waveform | every output and its complement, sampled midway between clock edges, against the edges in the tables below, with the level and trim code that the testbench expects to be registered |
+| complement | each control and its complement differ 1 ps after any change, once VDD is above 1 V |
+| change between edges | an output moves only at a clock edge, or at once when EN, the power-on reset or BOR_N falls |
+| e2 with g2, g4 with o4 | never both closed, and each closes at least half a period after the other opened (g3 and o3 are the nets of e2 and g2) |
 | az first off X | az opens at a falling edge with e2 and hi closed and g2 open, and none of them moves within half a period of it |
+| cycle length | from the third cycle on, six periods from one az close to the next at level 0 and seven at level 1 |
 | hold window | the hold closes only at P4 fall and opens only at P5 fall |
+| READY before CLEAR | READY is low 1 ps after CLEAR rises |
+| READY with BOR_N | READY is low 1 ps after BOR_N falls |
 | reset | 1 ns after EN falls and 1 ns before it rises, every flop is zero, every output is at its reset value and READY is low |
 | READY honest | while READY is asserted, VREF is within 1% of the value at which it settles for that clock |
 
 The expected waveform starts at the second rising edge with EN and POR_N both high, where
-BIAS_EN rises and CLEAR falls. The first cycle holds P1 for three periods, and az, e2, g34
+BIAS_EN rises and CLEAR falls. The first cycle holds P1 for three periods, and az, e2, g3, g4
 and hi close at the first falling edge of it. READY rises at the P1 rise that follows the
-second hold update, 14 periods after BIAS_EN. In every later cycle:
+second hold update, 14 periods after BIAS_EN at level 0. In every later cycle:
 
 | switch | closes | opens |
 |---|---|---|
 | az | P1 rise | P2 fall |
-| e2, g34 | P1 fall | P3 rise |
+| e2, g3 | P1 fall | P3 rise |
+| g4 | P1 fall at level 0, and stays closed at level 1 | P3 rise at level 0 |
 | hi | P1 fall | P3 fall, first period |
-| g2, o34 | P3 fall, first period | P1 rise |
+| g2, o3 | P3 fall, first period | P1 rise |
+| o4 | P3 fall, first period, at level 0 only | P1 rise |
 | hold | P4 fall | P5 fall |
+
+At level 1, P3 lasts three periods and the cycle seven. The testbench keeps its own copy of
+the two synchroniser stages and of the register, which takes the second stage at every rising
+edge that starts a P1 period, the warm-up's included, and expects T4 to T0 to follow the
+register. A new registered setting clears its count of complete updates at that edge, so
+READY is expected low from that P1 rise until the P1 rise after the second complete update at
+the new setting. A level change keeps the previous cycle's g4 through the first half of the
+registering P1, so o4 opens at the P1 rise and g4 closes at the P1 fall, as in any level-0
+cycle. BOR_N low clears the count at once, and a cycle counts only if it started with BOR_N
+high.
 
 The settled value is VREF in P1 of the ninth cycle after the first start at each clock.
 Every restart opens a segment whose VREF extremes while READY is asserted are judged
@@ -47,12 +63,28 @@ The cases run one after another in a single simulation, at 100, 80 and 120 kHz:
 | power-up, VDD from 0 V to the corner's supply in 100 us with EN high and the clock running | yes | |
 | restart after the clock change, with EN low | | yes |
 | EN low for 0.3, 1 and 3 periods, in each of the six periods of a cycle, once READY has held for a cycle | from 0.65 and 0.15 periods into the period | from 0.65 periods |
+| EN low for 2 ns and for 20 ns in each period of a cycle | yes | yes |
 | EN low in the second warm-up period (1 period), in P2 of the first cycle (0.3 periods) and during the second hold update (3 periods) | yes | yes |
+| level and trim changes (below) | yes | |
 
-That makes 84 cases a corner. The outputs are not judged while VDD is below 1 V, because
-no logic on the chip reads levels there (the note on power-up with EN already high). The
-clock starts 10 ns after time zero so that no clock edge meets one of the model's 20 ns
-steps, where the power-on reset releases.
+The level and trim cases start once READY has held for a cycle, and each waits until its new
+setting has been registered before the next starts:
+
+| cases | what changes |
+|---|---|
+| 5 | LEVEL 0 to 1 and back, from P3, P4, P5 and P1 |
+| 7 | EN low for one period in each period of a level-1 cycle, the third P3 period among them, and in the warm-up |
+| 2 | EN low for 2 ns and 20 ns in the third P3 period at level 1 |
+| 6 | LEVEL 1 to 0 from the third P3 period; codes 16 to 17, 0, 31, then level 1 with code 15 and back to level 0 with code 16 |
+| 6 | LEVEL pulses of 0.3, 1 and 3 periods, all but one too short to be registered and one that holds through one registering edge |
+| 36 | BOR_N low for 2 ns, 20 ns, 0.3, 1 and 3 periods at level 0, from each period of a cycle; the same five lengths in the third P3 period at level 1, and 0.3 periods in P5 at level 1 |
+| 3 | BOR_N low over a level change, EN low while LEVEL moves, and a restart at level 1 |
+
+That makes 187 cases a corner. The model does not yet move VREF with the level or the code,
+so the level and trim cases are judged against the settled VREF at 100 kHz. The outputs are
+not judged while VDD is below 1 V, because no logic on the chip reads levels there (the note
+on power-up with EN already high). The clock starts 10 ns after time zero so that no clock
+edge meets one of the model's 20 ns steps, where the power-on reset releases.
 
 ## Reset test
 
@@ -61,12 +93,12 @@ output is looked at on every change and every 100 ns, from 10 ns on, so that the
 delays of the gate-level cells have passed. `unknown_outputs` counts the outputs seen at x
 or z in each case, summed over the cases.
 
-| case | EN | power-on reset | clock |
-|---|---|---|---|
-| EN low at start | rises at 23.3 us | released from time zero | from time zero |
-| EN high, power-on reset | high from time zero | releases at 47.1 us | from time zero |
-| EN high, no clock in reset | high from time zero | releases at 41.7 us | from 52.2 us |
-| EN and reset pulses | rises at 23.3 us, low for 0.3 periods at 213.7 us | low for one period at 407.1 us | from time zero |
+| case | EN | power-on reset and BOR_N | clock | setting |
+|---|---|---|---|---|
+| EN low at start | rises at 23.3 us | released from time zero | from time zero | level 0, code 16 |
+| EN high, power-on reset | high from time zero | both release at 47.1 us | from time zero | level 1, code 21 |
+| EN high, no clock in reset | high from time zero | both release at 41.7 us | from 52.2 us | level 0, code 16 |
+| EN and reset pulses | rises at 23.3 us, low for 0.3 periods at 213.7 us | reset low for one period at 407.1 us, BOR_N low for 2 ns at 607.1 us | from time zero | level 0, code 10 |
 
 A case in which READY never rises after its last release stops the run with an error, so a
 netlist whose outputs are stuck at a known level cannot pass. The netlist runs on the kit's
@@ -75,36 +107,30 @@ of 1 ns.
 
 ## Results
 
-`signoff sim signoff/meesa.toml sequencer --out build/run/seq_third` with the first cut of
-the model and its parameter sets at tt, ss and ff (`make model`) took 38 s on one thread and
-gave `failures = 0` (view: RTL sequencer in the model) and `unknown_outputs = 0` (views:
-RTL and synthesised netlist).
+`make sequencer` (`signoff sim signoff/meesa.toml sequencer --out build/run/sequencer`) took
+about 3.5 minutes on one thread and gave `failures = 0` at each parameter set (view: RTL
+sequencer in the model) and `unknown_outputs = 0` (views: RTL and synthesised netlist).
 
 | parameters | VREF settled, 100 / 80 / 120 kHz | largest error while READY is asserted |
 |---|---|---|
-| ss | 0.59882 / 0.59883 / 0.59879 V | 0.134 mV |
-| tt | 0.59753 / 0.59753 / 0.59752 V | 0.329 mV |
-| ff | 0.59932 / 0.59933 / 0.59929 V | 0.224 mV |
+| ss | 0.59882 / 0.59883 / 0.59879 V | 0.141 mV |
+| tt | 0.59932 / 0.59933 / 0.59929 V | 0.237 mV |
+| ff | 0.59753 / 0.59753 / 0.59752 V | 0.335 mV |
 
 ## What the bench catches
 
-The planted fault (`tests/faults/phase_overlap.patch`) lets g2 and o34 close at P3 rise, as
-e2 and g34 open. On a copy with the patch and `make seq`, `python3 benches/sequencer.py`
-printed 234 failures at each parameter set: the e2 to g2 gap (0 us) and the g2
-waveforms, in every case but the six that end before the first transfer. The faults check
-(`signoff run signoff/meesa.toml --only faults`) found it caught by the row
-sequencer_bench, 702 failures at tt.
+The planted fault (`tests/faults/phase_overlap.patch`) lets g2 and o3 close at P3 rise, as
+e2 and g3 open. @PHASE_OVERLAP@
 
-Three other slips were compiled into the testbench in place of the RTL and run at the ss
-parameters.
+Five slips were compiled into the testbench in place of the RTL and run at the tt parameters.
 
-| slip | failures | cases failing | checks that failed |
-|---|---|---|---|
-| READY after the first hold update | 156 | 78 of 84 | READY waveform; READY honest, with VREF up to 26.9 mV from its settled value at 100 kHz, 14.2 mV at 80 kHz and 41.2 mV at 120 kHz |
-| hold closed through P5 as well | 309 | 78 of 84 | hold window and hold waveforms; READY honest, because VREF then holds O's autozero level (0.467 V) |
-| no warm-up periods | 960 | 81 of 84 | every switch waveform; READY stays honest (0.135 mV) |
+| slip | failures | checks that failed |
+|---|---|---|
+| a change of level does not clear the ready count | 14 | READY waveform, in every case that changes the level or the code (the slip keeps the comparison for neither) |
+| P3 two periods long at level 1 | 935 | every switch waveform at level 1, cycle length |
+| trim outputs straight from the synchroniser, not the register | 126 | T4 to T0 waveforms |
+| g4 following e2 at level 1 | 52 | g4 waveforms |
+| BOR_N left out of the count's clear | 73 | READY waveform, change between edges |
 
-Without the warm-up READY stays honest in the model, because its VCM does not settle and
-its bias has started by the first sample. The transistors were not settled then (the note
-on READY on a wrong output at the slow corner), so only the waveform check holds the
-warm-up.
+The earlier READY slips (READY after the first hold update, the hold closed through P5, no
+warm-up periods) were not rerun.
