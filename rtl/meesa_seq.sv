@@ -1,7 +1,7 @@
 // MEESA sequencer.
 // Once EN has passed a two-flop synchroniser the bias is enabled and, after a warm-up held
 // in P1, the reference runs cycles of five phases, with P3 two periods long at level 0 and
-// three at level 1. LEVEL and the trim code are synchronised and taken at each P1 rise,
+// four at level 1. LEVEL and the trim code are synchronised and taken at each P1 rise,
 // and a new setting or a brown-out restarts the count of complete updates behind READY.
 // A switch whose close and open edges differ is the AND of a rising-edge and a
 // falling-edge flop, so no control can glitch.
@@ -46,7 +46,7 @@ module meesa_seq (
     output logic ready
 );
 
-    localparam logic [2:0] P1 = 3'd0, P2 = 3'd1, P3A = 3'd2, P3B = 3'd3, P4 = 3'd4, P5 = 3'd5, P3C = 3'd6;
+    localparam logic [2:0] P1 = 3'd0, P2 = 3'd1, P3A = 3'd2, P3B = 3'd3, P4 = 3'd4, P5 = 3'd5, P3C = 3'd6, P3D = 3'd7;
 
     // Extra P1 periods before the first sample, which then comes 35 us after
     // BIAS_EN. VCM alone needs 28 us to settle at ss, -40 C.
@@ -74,7 +74,7 @@ module meesa_seq (
     assign count_enable = enable & bor_n;
 
     function automatic logic in_transfer(input logic [2:0] phase);
-        return phase == P3A || phase == P3B || phase == P3C || phase == P4 || phase == P5;
+        return phase == P3A || phase == P3B || phase == P3C || phase == P3D || phase == P4 || phase == P5;
     endfunction
 
     // Phase of the period that the next rising edge starts. The first period
@@ -89,6 +89,8 @@ module meesa_seq (
         else if (count == P3B)
             count_next = cycle_level ? P3C : P4;
         else if (count == P3C)
+            count_next = P3D;
+        else if (count == P3D)
             count_next = P4;
         else
             count_next = count + 3'd1;

@@ -65,7 +65,7 @@ module meesa_seq_tb;
     // h counts half-periods from the first rising edge with the sequencer enabled. At
     // h = 2 BIAS_EN rises and cycle k = 0 starts at half-period c = -4, with two warm-up
     // periods of P1 before its own P1 at c = 0. A cycle is 12 half-periods at level 0 and
-    // 14 at level 1, whose third P3 period is c = 8 and 9.
+    // 16 at level 1, whose third and fourth P3 periods are c = 8 to 11.
     int h = -1;
     int k = 0;
     int c = 0;
@@ -88,14 +88,14 @@ module meesa_seq_tb;
     endfunction
 
     function automatic int cycle_halves;
-        return cycle_level() ? 14 : 12;
+        return cycle_level() ? 16 : 12;
     endfunction
 
-    // half-period c with the level-1 third P3 period folded onto the second
+    // half-period c with the level-1 third and fourth P3 periods folded onto the second
     function automatic int folded(input int half);
         if (!cycle_level() || half < 8)
             return half;
-        return half >= 10 ? half - 2 : 7;
+        return half >= 12 ? half - 4 : 7;
     endfunction
 
     task automatic forget_position;
@@ -201,7 +201,8 @@ module meesa_seq_tb;
             return $sformatf("warm-up P1, %s", halves[(half + 4) % 2]);
         if (cycle_level() && half >= 8)
             return half < 10 ? $sformatf("P3 third period, %s", halves[half % 2])
-                             : $sformatf("%s, %s", phases[(half - 2) / 2], halves[half % 2]);
+                 : half < 12 ? $sformatf("P3 fourth period, %s", halves[half % 2])
+                             : $sformatf("%s, %s", phases[(half - 4) / 2], halves[half % 2]);
         return $sformatf("%s, %s", phases[half / 2], halves[half % 2]);
     endfunction
 
@@ -337,14 +338,14 @@ module meesa_seq_tb;
                 fail("az first off X", $sformatf("az opened with e2 %b, hi %b, g2 %b", e2, hi, g2));
         end
 
-    // six periods from P1 rise to P1 rise at level 0, seven at level 1
+    // six periods from P1 rise to P1 rise at level 0, eight at level 1
     real az_close = -1.0;
 
     always @(negedge enable) az_close = -1.0;
 
     always @(posedge az)
         if (!by_reset()) begin
-            if (az_close >= 0.0 && k >= 2 && $rtoi(($realtime - az_close) / period + 0.5) != 6 + previous_level)
+            if (az_close >= 0.0 && k >= 2 && $rtoi(($realtime - az_close) / period + 0.5) != 6 + 2 * previous_level)
                 fail("cycle length", $sformatf("cycle of %0.2f periods at level %0d",
                      ($realtime - az_close) / period, previous_level));
             az_close = k >= 1 ? $realtime : -1.0;
@@ -543,9 +544,9 @@ module meesa_seq_tb;
     // each phase's first rising edge, c, at level 0 and at level 1
     int starts [6] = '{0, 2, 4, 6, 8, 10};
     string phases [6] = '{"P1", "P2", "P3 first period", "P3 second period", "P4", "P5"};
-    int starts_level1 [7] = '{0, 2, 4, 6, 8, 10, 12};
-    string phases_level1 [7] = '{"P1", "P2", "P3 first period", "P3 second period", "P3 third period",
-                                 "P4", "P5"};
+    int starts_level1 [8] = '{0, 2, 4, 6, 8, 10, 12, 14};
+    string phases_level1 [8] = '{"P1", "P2", "P3 first period", "P3 second period", "P3 third period",
+                                 "P3 fourth period", "P4", "P5"};
     real lengths [3] = '{0.3, 1.0, 3.0};
     real runts [2] = '{2.0, 20.0};
     real periods_ns [2] = '{12500.0, 8333.333};
@@ -590,7 +591,7 @@ module meesa_seq_tb;
 
         // level changes both ways, from several phases
         set_inputs("P3 second period", 7, 0.65, 1'b1, 5'd16);
-        set_inputs("P5 of a level-1 cycle", 12, 0.65, 1'b0, 5'd16);
+        set_inputs("P5 of a level-1 cycle", 14, 0.65, 1'b0, 5'd16);
         set_inputs("P4", 9, 0.15, 1'b1, 5'd16);
         set_inputs("P1 of a level-1 cycle", 0, 0.15, 1'b0, 5'd16);
         set_inputs("P5", 11, 0.65, 1'b1, 5'd16);
@@ -626,7 +627,7 @@ module meesa_seq_tb;
         set_inputs("P1", 0, 0.65, 1'b1, 5'd16);
         foreach (brown_outs[b])
             brown_out(phases_level1[4], 9, 0.65, brown_outs[b]);
-        brown_out("P5 of a level-1 cycle", 12, 0.15, 3000.0);
+        brown_out("P5 of a level-1 cycle", 14, 0.15, 3000.0);
 
         // a brown-out over a level change, and a restart at the other level
         set_inputs("P2", 2, 0.65, 1'b0, 5'd16);

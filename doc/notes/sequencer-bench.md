@@ -20,7 +20,7 @@ case, the check and the time.
 | change between edges | an output moves only at a clock edge, or at once when EN, the power-on reset or BOR_N falls |
 | e2 with g2, g4 with o4 | never both closed, and each closes at least half a period after the other opened (g3 and o3 are the nets of e2 and g2) |
 | az first off X | az opens at a falling edge with e2 and hi closed and g2 open, and none of them moves within half a period of it |
-| cycle length | from the third cycle on, six periods from one az close to the next at level 0 and seven at level 1 |
+| cycle length | from the third cycle on, six periods from one az close to the next at level 0 and eight at level 1 |
 | hold window | the hold closes only at P4 fall and opens only at P5 fall |
 | READY before CLEAR | READY is low 1 ps after CLEAR rises |
 | READY with BOR_N | READY is low 1 ps after BOR_N falls |
@@ -42,7 +42,7 @@ second hold update, 14 periods after BIAS_EN at level 0. In every later cycle:
 | o4 | P3 fall, first period, at level 0 only | P1 rise |
 | hold | P4 fall | P5 fall |
 
-At level 1, P3 lasts three periods and the cycle seven. The testbench keeps its own copy of
+At level 1, P3 lasts four periods and the cycle eight. The testbench keeps its own copy of
 the two synchroniser stages and of the register, which takes the second stage at every rising
 edge that starts a P1 period, the warm-up's included, and expects T4 to T0 to follow the
 register. A new registered setting clears its count of complete updates at that edge, so
@@ -73,14 +73,14 @@ setting has been registered before the next starts:
 | cases | what changes |
 |---|---|
 | 5 | LEVEL 0 to 1 and back, from P3, P4, P5 and P1 |
-| 7 | EN low for one period in each period of a level-1 cycle, the third P3 period among them, and in the warm-up |
+| 9 | EN low for one period in each period of a level-1 cycle, the third and fourth P3 periods among them, and in the warm-up |
 | 2 | EN low for 2 ns and 20 ns in the third P3 period at level 1 |
 | 6 | LEVEL 1 to 0 from the third P3 period; codes 16 to 17, 0, 31, then level 1 with code 15 and back to level 0 with code 16 |
 | 6 | LEVEL pulses of 0.3, 1 and 3 periods, all but one too short to be registered and one that holds through one registering edge |
 | 36 | BOR_N low for 2 ns, 20 ns, 0.3, 1 and 3 periods at level 0, from each period of a cycle; the same five lengths in the third P3 period at level 1, and 0.3 periods in P5 at level 1 |
 | 3 | BOR_N low over a level change, EN low while LEVEL moves, and a restart at level 1 |
 
-That makes 187 cases a corner. The model does not yet move VREF with the level or the code,
+That makes 189 cases a corner. The model does not yet move VREF with the level or the code,
 so the level and trim cases are judged against the settled VREF at 100 kHz. The outputs are
 not judged while VDD is below 1 V, because no logic on the chip reads levels there (the note
 on power-up with EN already high). The clock starts 10 ns after time zero so that no clock
