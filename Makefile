@@ -14,7 +14,7 @@ HD_SPICE := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.s
 HD_LIB := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
 SEQ := build/rtl/meesa_seq.sp
 
-.PHONY: all seq caps core drc lvs pex layout-plot sim tc line mc trim level loop startup ramp pulse supply ripple-sweep droop noise opamp pnp switch flow sequencer crossings check test unit pending model sweep budget plots clean
+.PHONY: all seq caps core drc lvs pex layout-plot sim tc line mc trim level loop startup ramp pulse supply ripple-sweep trim-sweep droop noise opamp pnp switch flow sequencer crossings check test unit pending model sweep budget plots clean
 
 all: seq
 
@@ -76,6 +76,13 @@ mc: seq core
 # trim codes 0, 15, 16, 17 and 31 at 27 C
 trim: seq core
 	signoff sim $(CONFIG) trim --corner tt,ss,ff --at temp=27
+
+# every trim code at tt, 27 C, for the datasheet's curve
+TRIM_RUNS := build/run/trim-sweep
+
+trim-sweep: seq core
+	signoff sim $(CONFIG) trim --corner tt --at temp=27 --at all_codes=1 --out $(TRIM_RUNS)
+	python3 benches/trim_sweep.py $(TRIM_RUNS) "make trim-sweep (signoff sim $(CONFIG) trim --corner tt --at temp=27 --at all_codes=1)" doc/trim-sweep.csv --view "extracted core"
 
 # LEVEL changed with EN high, from level 0 and from level 1
 level: seq core
