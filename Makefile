@@ -91,9 +91,9 @@ startup: core
 ramp: seq core
 	signoff sim $(CONFIG) ramp --corner ss,ff --at forced=0,1
 
-# EN low for one period in each phase
+# EN low for 2 ns, 20 ns and one period in each phase
 pulse: seq core
-	signoff sim $(CONFIG) pulse --corner ss --at phase=1,2,3,4,5
+	signoff sim $(CONFIG) pulse --corner ss --at phase=1,2,3,4,5 --at en_low=2n,20n,10u
 
 supply: seq core
 	signoff sim $(CONFIG) supply --corner tt,ss,ff
