@@ -14,7 +14,7 @@ HD_SPICE := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.s
 HD_LIB := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
 SEQ := build/rtl/meesa_seq.sp
 
-.PHONY: all seq caps core drc lvs pex layout-plot sim tc line mc trim level loop startup ramp pulse supply ripple-sweep droop noise opamp pnp switch flow sequencer crossings check test unit pending model sweep budget plots clean
+.PHONY: all seq caps core drc lvs pex layout-plot sim tc line mc trim level loop startup ramp pulse supply ripple-sweep ripple-phases droop noise opamp pnp switch flow sequencer crossings check test unit pending model sweep budget plots clean
 
 all: seq
 
@@ -105,9 +105,21 @@ RIPPLE_HZ := 1000,2000,3000,5000,7000,8333.3333,10000,12500,15000,16666.667,2000
 RIPPLE_RUNS := build/run/ripple-sweep
 JOBS ?= 2
 
-ripple-sweep: seq core
+# There the held output shifts with the ripple's phase, so the synchronous points are
+# also run at four phases and compared with a clean supply (ripple_hz=0).
+RIPPLE_SYNC_HZ := 16666.667,33333.333,50000,66666.667,83333.333,100000
+RIPPLE_DEG := 0,90,180,270
+RIPPLE_CLEAN_RUNS := build/run/ripple-clean
+RIPPLE_PHASE_RUNS := build/run/ripple-phases
+
+ripple-sweep: seq core ripple-phases
 	signoff sim $(CONFIG) supply --corner tt --at ripple_hz=$(RIPPLE_HZ) -j $(JOBS) --out $(RIPPLE_RUNS)
 	python3 benches/ripple_sweep.py $(RIPPLE_RUNS) "make ripple-sweep (signoff sim $(CONFIG) supply --corner tt --at ripple_hz=$(RIPPLE_HZ))" doc/ripple-sweep.csv --view "extracted core"
+
+ripple-phases: seq core
+	signoff sim $(CONFIG) supply --corner tt --at ripple_hz=0 --out $(RIPPLE_CLEAN_RUNS)
+	signoff sim $(CONFIG) supply --corner tt --at ripple_hz=$(RIPPLE_SYNC_HZ) --at ripple_deg=$(RIPPLE_DEG) -j $(JOBS) --out $(RIPPLE_PHASE_RUNS)
+	python3 benches/ripple_sweep.py $(RIPPLE_PHASE_RUNS) "make ripple-phases (signoff sim $(CONFIG) supply --corner tt --at ripple_hz=0, then --at ripple_hz=$(RIPPLE_SYNC_HZ) --at ripple_deg=$(RIPPLE_DEG))" doc/ripple-phases.csv --view "extracted core" --clean $(RIPPLE_CLEAN_RUNS)
 
 # stopped-clock droop at ff, 85 C, for the datasheet
 droop: seq core

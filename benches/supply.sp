@@ -14,9 +14,15 @@ MEESA held output on a rippling supply
 
 VENS ens 0 {vdd}
 
-* ripple frequency, read back in the control block
+* ripple frequency and phase, read back in the control block
+* ripple_deg is the ripple's phase at the clock edges that open P1 (1 us, 61 us and
+* so on). Its default starts the ripple at zero phase at time zero, as the supply
+* rows run it.
+.param ripple_deg={360 * ripple_hz * 1u}
 VFREQ freq 0 {ripple_hz}
 RFREQ freq 0 1meg
+VDEG deg 0 {ripple_deg}
+RDEG deg 0 1meg
 
 .control
 set num_threads=1
@@ -24,12 +30,18 @@ save vref
 
 * 20 mV peak on the reference's own supply
 * VDRV stays clean: the clock and enable come from the chip's logic, and their
-* buffers stand in for it.
+* buffers stand in for it. A frequency of zero leaves VDD clean, for the held
+* value that the synchronous points are compared with.
 let supply = @vdd[dc]
 let ripple_hz = @vfreq[dc]
-alter @vdd[sin] = [ $&supply 0.02 $&ripple_hz ]
+let ripple_deg = @vdeg[dc]
+let start_deg = ripple_deg - 360 * ripple_hz * 1u
+if ripple_hz > 0
+  alter @vdd[sin] = [ $&supply 0.02 $&ripple_hz 0 0 $&start_deg ]
+end
 let ripple_khz = ripple_hz / 1e3
 echo "ripple_khz = $&ripple_khz"
+echo "ripple_deg = $&ripple_deg"
 
 * ripple phases that the updates see
 * An update every 60 us sees the ripple advance by frac(f x 60 us) of a period, so the
@@ -69,6 +81,10 @@ while index < updates
 end
 let held_ptp_mv = (vecmax(held) - vecmin(held)) * 1e3
 echo "held_ptp_mv = $&held_ptp_mv"
+
+* mean held value, to seven digits for the shift against the clean supply
+let held_v = mean(held)
+print held_v
 
 * whole output over the same updates, hold transients included
 meas tran vref_max max v(vref) from=60u to=$&stop
