@@ -147,8 +147,9 @@ Draw the core, check it and extract it:
 Other targets run one bench at its corners (`make tc`, `line`, `mc`, `loop`,
 `startup`, `ramp`, `pulse`, `supply`, `noise`, `droop`), run the sequencer's testbench
 and reset test in Icarus (`make sequencer`), record the supply-ripple sweep (`make
-ripple-sweep`, into `doc/ripple-sweep.csv`), or run every block's bench at the
-crossings of the ranges (`make crossings`).
+ripple-sweep`, into `doc/ripple-sweep.csv`, after the held shift at the synchronous
+frequencies of `make ripple-phases` in `doc/ripple-phases.csv`), or run every block's
+bench at the crossings of the ranges (`make crossings`).
 
 Take the sequencer through the stock OpenROAD flow to a routed, filled layout in
 `build/run/flow`, and print its worst slack at the slow and fast corners and the

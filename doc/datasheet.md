@@ -60,10 +60,15 @@ against 0.60 V. The held output at tt is 599.34 mV, 0.66 mV under 0.60 V, and 59
 
 EN may be high while VDD ramps. A power-on reset holds the sequencer in reset until VDD
 has passed 1.32 to 1.48 V (the `por_release` row at ff and ss) and then lets it start as
-from a rising EN. EN may go low at any time and for any length. READY then falls within
+from a rising EN. EN may go low at any time, for 2 ns or longer. READY then falls within
 1 ns, and the reference restarts from the beginning when EN returns. The clock must run
 while READY is used, because a stopped clock leaves READY asserted on a drooping output
 (below).
+
+The pulse bench holds EN low for 2 ns, 20 ns and one period in each of the five phases at
+ss (`make pulse`, extracted core). In all 15 runs READY fell 0.89 ns after EN's edge at its
+driver, was asserted again 15.3 periods after EN returned, and VREF was then within
+0.20 mV of its final value.
 
 The clock was run at 120 and 200 kHz in the whole circuit at ss outside sign-off (note on
 the crossings of the ranges). At 120 kHz every figure holds. At 200 kHz the transfer is
@@ -148,9 +153,12 @@ The held output was recorded against the frequency of 20 mV peak on VDD at tt (`
 ripple-sweep`, `doc/ripple-sweep.csv`, extracted core). It stays at 0.11 mV or less up to
 12.5 kHz and rises to 0.35 mV at 40 kHz and 0.44 mV at 90 kHz, where VBP's capacitance to
 ground takes over from the bias current's own supply gain. At multiples of 16.7 kHz every
-update sees the same ripple phase and the held output does not move, so those points are
-drawn apart. Sign-off holds the held output at 10 and 12.5 kHz at every corner (0.21 mV
-worst, at ss).
+update sees the same ripple phase, so the held output does not move from one update to
+the next, and those points are drawn apart. The held value is shifted instead, by an amount
+that follows the ripple's phase at the cycle. `make ripple-phases` records that shift
+against a clean supply at four phases (`doc/ripple-phases.csv`, tt, extracted core). It is
+-0.13 to +0.13 mV at 100 kHz and largest at 66.7 kHz, 0.24 mV either way. Sign-off holds
+the held output at 10 and 12.5 kHz at every corner (0.21 mV worst, at ss).
 
 ![Held output against ripple frequency at tt](plots/supply-ripple.png)
 
@@ -217,7 +225,9 @@ with a 120 kHz clock and 5 % derates (`make flow`).
 | sequencer | the sequencer and flow benches of the same run | RTL in the model, synthesised netlist, routed layout |
 | sampled noise | `make noise` | schematic, estimate |
 | stopped clock | `make droop` | extracted core |
+| EN low for 2 ns, 20 ns and one period | `make pulse` | extracted core |
 | supply ripple | `make ripple-sweep` | extracted core |
+| shift at the synchronous ripple frequencies | `make ripple-phases` | extracted core |
 
 The plots are drawn by `make plots` (`doc/plots/plots.py`) from the folders of a whole
 sign-off run and from `doc/ripple-sweep.csv`, and the layout picture by `make
