@@ -188,7 +188,7 @@ budget:
 
 # datasheet plots from the folders of the last whole sign-off run (make test)
 plots:
-	$(PLOT_PYTHON) doc/plots/plots.py build/signoff/meesa/spec doc/ripple-sweep.csv doc/plots
+	$(PLOT_PYTHON) doc/plots/plots.py build/signoff/meesa/spec doc/ripple-sweep.csv doc/trim-sweep.csv doc/plots
 
 # long sweeps on the model alone, with the committed parameters of CORNER
 SWEEP_CSV := doc/model-sweep.csv

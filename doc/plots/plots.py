@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Datasheet plots from a sign-off run's folders: plots.py SPEC_DIR RIPPLE_CSV OUT_DIR."""
+"""Datasheet plots from a sign-off run's folders: plots.py SPEC_DIR RIPPLE_CSV TRIM_CSV OUT_DIR."""
 
 import pathlib
 import re
@@ -82,13 +82,40 @@ def mismatch(spec, out):
     logs = sorted((spec / "mc").glob("tt_sample_*/run.log"))
     if not logs:
         raise SystemExit(f"plots: no mismatch samples under {spec / 'mc'}")
-    vref = [need(figures(log), "vref_v", log) * 1e3 for log in logs]
+    untrimmed = [need(figures(log), "vref_v", log) * 1e3 for log in logs]
+    trimmed = [need(figures(log), "trimmed_vref_v", log) * 1e3 for log in logs]
+    low = min(untrimmed + trimmed)
+    high = max(untrimmed + trimmed)
+    bins = [low + (high - low) * index / 16 for index in range(17)]
     figure, axes = small_figure()
-    axes.hist(vref, bins=10, color="#5577aa")
+    axes.hist(untrimmed, bins=bins, color="#5577aa", alpha=0.7,
+              label=f"untrimmed, sigma {statistics.stdev(untrimmed):.2f} mV")
+    axes.hist(trimmed, bins=bins, color="#cc7744", alpha=0.7,
+              label=f"trimmed at 27 C, sigma {statistics.stdev(trimmed):.2f} mV")
     axes.set_xlabel("VREF (mV)")
     axes.set_ylabel("samples")
-    axes.set_title(f"{len(vref)} samples, sigma {statistics.stdev(vref):.2f} mV", fontsize=9)
+    axes.set_title(f"{len(logs)} samples at tt", fontsize=9)
+    axes.legend(fontsize=8)
     save(figure, out / "mismatch.png")
+
+
+def trim(csv, out):
+    rows = [line.split(",") for line in pathlib.Path(csv).read_text().splitlines()
+            if line and not line.startswith("#")]
+    header, rows = rows[0], rows[1:]
+    column = {name: index for index, name in enumerate(header)}
+    codes = [int(row[column["code"]]) for row in rows]
+    if codes != list(range(32)):
+        raise SystemExit(f"plots: {csv} does not hold codes 0 to 31 in order")
+    vref = [float(row[column["vref_v"]]) * 1e3 for row in rows]
+    figure, axes = small_figure()
+    axes.plot(codes, vref, marker="o", markersize=3)
+    axes.axhline(600, color="#888888", linestyle="--", linewidth=1)
+    axes.axvline(16, color="#cc4444", linestyle=":", linewidth=1, label="code 16, untrimmed design")
+    axes.set_xlabel("trim code")
+    axes.set_ylabel("VREF (mV)")
+    axes.legend(fontsize=8)
+    save(figure, out / "trim.png")
 
 
 def ripple(csv, out):
@@ -111,14 +138,15 @@ def ripple(csv, out):
 
 
 def main():
-    if len(sys.argv) != 4:
+    if len(sys.argv) != 5:
         raise SystemExit(__doc__)
-    spec, csv, out = (pathlib.Path(argument) for argument in sys.argv[1:])
+    spec, ripple_csv, trim_csv, out = (pathlib.Path(argument) for argument in sys.argv[1:])
     out.mkdir(parents=True, exist_ok=True)
     temperature(spec, out)
     startup(spec, out)
     mismatch(spec, out)
-    ripple(csv, out)
+    ripple(ripple_csv, out)
+    trim(trim_csv, out)
 
 
 if __name__ == "__main__":
