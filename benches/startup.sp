@@ -21,6 +21,20 @@ vrep rep_sense 0 0.6
 xload_vbp vdd_load vbp vdd_load vdd_load sky130_fd_pr__pfet_01v8 w=4 l=8 as=1.16 ad=1.16 ps=8.58 pd=8.58 m=20
 xload_vbpc vdd_load vbpc vdd_load vdd_load sky130_fd_pr__pfet_01v8 w=4 l=1 as=1.16 ad=1.16 ps=8.58 pd=8.58 m=8
 
+* second copy, stopped with BIAS_EN high
+* A pfet pulls VBP to VDD from 50 to 52 us, which stops the constant-gm loop as a deep
+* supply dip would. The loop must start again on its own.
+vbias2 vdd_bias2 0 {vdd}
+vkill kill_gate 0 pwl(0 {vdd} 50u {vdd} 50.01u 0 52u 0 52.01u {vdd})
+xkill vbp2 kill_gate vdd_bias2 vdd_bias2 sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xdut2 vdd_bias2 0 bias_en vbp2 vbpc2 vcm2 meesa_bias
+xrep2_unit rep2_mid vbp2 vdd_load vdd_load sky130_fd_pr__pfet_01v8 w=4 l=8 as=1.16 ad=1.16 ps=8.58 pd=8.58
+xrep2_casc rep2_out vbpc2 rep2_mid vdd_load sky130_fd_pr__pfet_01v8 w=4 l=1 as=1.16 ad=1.16 ps=8.58 pd=8.58
+rrep2 rep2_out rep2_sense 1k
+vrep2 rep2_sense 0 0.6
+xload2_vbp vdd_load vbp2 vdd_load vdd_load sky130_fd_pr__pfet_01v8 w=4 l=8 as=1.16 ad=1.16 ps=8.58 pd=8.58 m=20
+xload2_vbpc vdd_load vbpc2 vdd_load vdd_load sky130_fd_pr__pfet_01v8 w=4 l=1 as=1.16 ad=1.16 ps=8.58 pd=8.58 m=8
+
 .control
 set num_threads=1
 option method=gear
@@ -34,6 +48,9 @@ meas tran vbp_final avg v(vbp) from=95u to=100u
 meas tran vbpc_final avg v(vbpc) from=95u to=100u
 meas tran idd_on avg i(vbias) from=90u to=100u
 meas tran idd_off avg i(vbias) from=5u to=9.9u
+meas tran i_before_stop avg i(vrep2) from=45u to=50u
+meas tran i_after_stop avg i(vrep2) from=95u to=100u
+meas tran i_stopped min i(vrep2) from=50u to=53u
 
 * settling band
 * The upper-level trace is forced above the band before the edge, so its last crossing
@@ -63,6 +80,12 @@ echo "vbp_v = $&vbp_v"
 echo "vbpc_v = $&vbpc_v"
 echo "idd_ua = $&idd_ua"
 echo "off_na = $&off_na"
+
+* the stopped copy: its current at the end against before the stop
+let restart_ratio = i_after_stop / i_before_stop
+let stopped_ratio = i_stopped / i_before_stop
+echo "restart_ratio = $&restart_ratio"
+echo "stopped_ratio = $&stopped_ratio"
 .endc
 
 .end

@@ -34,9 +34,29 @@ xr3 R2 R3 VSS sky130_fd_pr__res_high_po w=0.35 l=46
 xr4 R3 VSS VSS sky130_fd_pr__res_high_po w=0.35 l=46
 
 * start-up
-* S is precharged while BIAS_EN is low and only discharged by the running loop, so the
+* S is precharged while BIAS_EN is low and discharged by the running loop, so the
 * start-up leg carries no current once the core is up.
 xsp S BIAS_EN VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+
+* start-up re-arm, 16 long pfets in series, about 45 nA at tt
+* A supply dip can stop the loop while BIAS_EN stays high. This weak pull-up then lifts
+* S and the start-up leg kicks VBP again; while the loop runs, xsd holds S low against it.
+xsu1 SU1 VSS VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+xsu2 SU2 VSS SU1 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+xsu3 SU3 VSS SU2 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+xsu4 SU4 VSS SU3 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+xsu5 SU5 VSS SU4 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+xsu6 SU6 VSS SU5 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+xsu7 SU7 VSS SU6 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+xsu8 SU8 VSS SU7 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+xsu9 SU9 VSS SU8 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+xsu10 SU10 VSS SU9 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+xsu11 SU11 VSS SU10 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+xsu12 SU12 VSS SU11 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+xsu13 SU13 VSS SU12 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+xsu14 SU14 VSS SU13 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+xsu15 SU15 VSS SU14 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+xsu16 S VSS SU15 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 xsk VBP S NS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 xse NS BIAS_EN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 xsd S NA VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 as=0.58 ad=0.58 ps=4.58 pd=4.58
