@@ -14,7 +14,7 @@ HD_SPICE := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.s
 HD_LIB := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
 SEQ := build/rtl/meesa_seq.sp
 
-.PHONY: all seq caps core drc lvs pex layout-plot sim tc line mc trim level loop startup ramp pulse supply ripple-sweep droop noise opamp pnp switch flow sequencer crossings check test unit pending model sweep budget plots clean
+.PHONY: all seq caps core drc lvs pex layout-plot sim tc line mc trim level loop startup ramp dip bor pulse supply ripple-sweep droop noise opamp pnp switch flow sequencer crossings check test unit pending model sweep budget plots clean
 
 all: seq
 
@@ -87,9 +87,20 @@ loop: core
 startup: core
 	signoff sim $(CONFIG) startup --corner $(CORNER)
 
-# supply ramp with EN high, from zero and from forced flop states
+# supply ramp with EN high: 100 us from zero and from forced flop states, 1 ms, and a
+# 600 us stall just above the power-on reset's release
 ramp: seq core
-	signoff sim $(CONFIG) ramp --corner ss,ff --at forced=0,1
+	signoff sim $(CONFIG) ramp --corner ss,ff --at forced=0,1 --out build/run/ramp
+	signoff sim $(CONFIG) ramp --corner ss,ff --at ramp=1m --out build/run/ramp-1ms
+	signoff sim $(CONFIG) ramp --corner ss,ff --at stall=1 --out build/run/ramp-stall
+
+# 20 us supply dips with EN high
+dip: seq core
+	signoff sim $(CONFIG) dip --corner ss,ff --at depth=1.35,1.0
+
+# brown-out levels on a slow supply ramp, bias block alone
+bor:
+	signoff sim $(CONFIG) bor --corner tt,ss,ff
 
 # EN low for one period in each phase
 pulse: seq core

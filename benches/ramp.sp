@@ -2,18 +2,29 @@ MEESA supply ramp with EN already high
 * forced = 0: VDD rises from 0 V with every node at zero.
 * forced = 1: VDD starts at 0.6 V, where the hd latches already hold a state, with
 * READY, BIAS_EN, the hold and the transfer halves set and the count in P3A.
+* ramp sets the rise time (100 us or 1 ms). With stall = 1, VDD stops for 600 us just
+* above the power-on reset's release at the corner (1.48 V at ss, 1.32 V at ff in the
+* por bench), then rises to its corner value in 20 us.
 .include $ROOT/spice/meesa_top.sp
 .include $ROOT/benches/include/drive.inc
 
+.param forced=0 ramp=100u stall=0
+.param rise_time={ramp} stalled={stall}
 .param vstart={0.6*forced}
+.param vstall={vdd < 1.8 ? 1.50 : 1.35}
+.param tstall={stalled > 0.5 ? rise_time * (vstall - vstart) / (vdd - vstart) : rise_time}
+.param tresume={stalled > 0.5 ? tstall + 600u : rise_time + 10u}
+.param tup={tresume + 20u}
+.param tstop={stalled > 0.5 ? tup + 300u : rise_time + 300u}
 
-* supplies ramp together in 100 us; EN follows its driver's supply
-VDD vdd 0 PWL(0 {vstart} 100u {vdd})
-VDRV vdrv 0 PWL(0 {vstart} 100u {vdd})
+* supplies ramp together; EN and the settings follow their driver's supply
+VDD vdd 0 PWL(0 {vstart} {tstall} {stalled > 0.5 ? vstall : vdd} {tresume} {stalled > 0.5 ? vstall : vdd} {tup} {vdd})
+VDRV vdrv 0 PWL(0 {vstart} {tstall} {stalled > 0.5 ? vstall : vdd} {tresume} {stalled > 0.5 ? vstall : vdd} {tup} {vdd})
 VENS ens 0 {vdd}
 XCLKD clks 0 0 vdrv vdrv clk sky130_fd_sc_hd__buf_2
 XEND ens 0 0 vdrv vdrv en sky130_fd_sc_hd__buf_2
-XTOP vdd 0 clk en vref ready meesa_top
+.include $ROOT/benches/include/settings.inc
+XTOP vdd 0 clk en level trim4 trim3 trim2 trim1 trim0 vref ready meesa_top
 CLOAD vref 0 2p
 
 * worst flop states, or zero
@@ -34,13 +45,16 @@ CLOAD vref 0 2p
 .ic v(xtop.xseq.xff_fall_g2.a_1108_47#)={vstart} v(xtop.xseq.xff_fall_g2.a_761_289#)={vstart}
 .ic v(xtop.xseq.xff_hold.a_1108_47#)={vstart} v(xtop.xseq.xff_hold.a_761_289#)={vstart}
 
+.tran 50n {tstop} 0 0.5u
+
 .control
 set num_threads=1
-save vdd vref ready xtop.por_n xtop.bias_en v(xtop.o)
-tran 50n 400u 0 0.5u
+save vdd vref ready xtop.por_n xtop.bor_n xtop.bias_en v(xtop.o)
+run
 
-* final value: the last hold update, which ends at the run's end
-meas tran vref_final find v(vref) at=399u
+* final value, 1 us before the end
+let tend = time[length(time) - 1] - 1u
+meas tran vref_final find v(vref) at=$&tend
 echo "vref_v = $&vref_final"
 
 meas tran release_t when v(xtop.por_n)=0.9 rise=1

@@ -12,7 +12,7 @@ VENS ens 0 PULSE(0 {vdd} 3u 2n 2n 1 2)
 
 .control
 set num_threads=1
-save vref ready xtop.hold xtop.por_n v(xtop.o) v(xtop.x) v(xtop.xcore.e) v(xtop.xcore.c2l) i(vdd) i(v.xtop.vmseq) i(v.xtop.vmbias) i(v.xtop.vmamp) i(v.xtop.vmcore) i(v.xtop.vmhold) i(v.xtop.vmpor) v(cycle)
+save vref ready xtop.hold xtop.por_n v(xtop.o) v(xtop.x) v(xtop.xcore.e) v(xtop.xcore.c2l) i(vdd) i(v.xtop.vmseq) i(v.xtop.vmbias) i(v.xtop.vmamp) i(v.xtop.vmcore) i(v.xtop.vmhold) i(v.xtop.vmpor) i(v.xtop.vmbor) v(cycle)
 run
 
 * Cycle n starts at 35 us + (n - 1) x cycle. In a cycle, az opens 15 us in (P2 fall),
@@ -70,18 +70,21 @@ meas tran amp_avg avg i(v.xtop.vmamp) from=$&start4 to=$&stop
 meas tran core_avg avg i(v.xtop.vmcore) from=$&start4 to=$&stop
 meas tran hold_avg avg i(v.xtop.vmhold) from=$&start4 to=$&stop
 meas tran por_avg avg i(v.xtop.vmpor) from=$&start4 to=$&stop
+meas tran bor_avg avg i(v.xtop.vmbor) from=$&start4 to=$&stop
 let seq_ua = seq_avg * 1e6
 let bias_ua = bias_avg * 1e6
 let amp_ua = amp_avg * 1e6
 let core_ua = core_avg * 1e6
 let hold_ua = hold_avg * 1e6
 let por_ua = por_avg * 1e6
+let bor_ua = bor_avg * 1e6
 echo "seq_ua = $&seq_ua"
 echo "bias_ua = $&bias_ua"
 echo "amp_ua = $&amp_ua"
 echo "core_ua = $&core_ua"
 echo "hold_ua = $&hold_ua"
 echo "por_ua = $&por_ua"
+echo "bor_ua = $&bor_ua"
 
 * O at hold close minus O at hold open
 let close_at = stop - 15.05u

@@ -9,8 +9,10 @@ VMAMP VDD VDD_AMP 0
 VMCORE VDD VDD_CORE 0
 VMHOLD VDD VDD_HOLD 0
 VMPOR VDD VDD_POR 0
+VMBOR VDD VDD_BOR 0
 
-XPOR VDD_POR VSS POR_N BOR_N meesa_por
+XPOR VDD_POR VSS POR_N meesa_por
+XBOR VDD_BOR VSS VBP VBPC BOR_N meesa_bor
 
 * sequencer, synthesised to hd cells
 XSEQ CLK EN POR_N BOR_N LEVEL TRIM4 TRIM3 TRIM2 TRIM1 TRIM0
