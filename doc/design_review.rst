@@ -33,11 +33,12 @@ the open-items list (``signoff/pending``).
        whose inputs never change on the same edge. The synthesised netlist drives
        the switches in every whole-circuit bench.
      - Whole-circuit benches (CI). The sequencer's testbench (``sequencer_bench``,
-       CI) checks that e2 and g2 are never closed together and each closes at least
-       half a period after the other opened, and the ``phase_overlap`` fault (g2 and
-       o34 closing at P3 rise) fails it. The review asked for g34 and az never
-       to be on together, but both are closed during sampling by design; the pairs
-       that must never overlap are e2 with g2 and g34 with o34.
+       CI) checks that e2 and g2, and g4 and o4, are never closed together and that
+       each closes at least half a period after the other opened. The
+       ``phase_overlap`` fault (g2, and o3 with it, closing at P3 rise) fails it.
+       The review asked for g34 and az never to be on together, but both are closed
+       during sampling by design. The pairs that must never overlap are e2 with g2
+       (g3 and o3 follow them) and g4 with o4.
    * - R3
      - With about 160 units, G and k cannot both land, and the best set leaves
        VREF 8.6 mV low at tt.
@@ -170,7 +171,7 @@ for the next work. Figures below come from the schematic.
        waits for the second update, the first starting from the cleared output
        (note on READY in the first cycle).
      - Own row ``ready_error`` (at most 6 mV, every corner, CI): the largest
-       |VREF - final| while READY is asserted, 0.32, 0.17 and 0.48 mV at tt, ss and
+       ``|VREF - final|`` while READY is asserted, 0.32, 0.17 and 0.48 mV at tt, ss and
        ff; the first update lands 44 mV high at ss and the second within 0.1 mV.
        On the present circuit with the warm-up taken out (a copy, top bench at ss),
        the second update settles within 1.25 mV, and the warm-up keeps the first
@@ -230,8 +231,9 @@ for the next work. Figures below come from the schematic.
        C2L and C34F are labelled in the top cell. The layout fault leaves one C1 unit
        unconnected and is declared in the core's analog configuration.
      - Faults check in CI: ``steered_units`` fails ``function_typical`` on the
-       extracted core, ``open_c1_unit`` fails ``lvs``. ``c1_count_slip`` types C1 as
-       240, fails ``function_typical`` (0.64484 V) and moves the model's VREF at 27 C
+       extracted core, ``open_c1_unit`` fails ``lvs``. ``c1_count_slip`` types C1's
+       fixed part as 329 instead of 392 and fails ``function_typical``. On the earlier
+       array it typed 240 for 204, read 0.64484 V and moved the model's VREF at 27 C
        by 45.5 mV (note on the C1 count slip).
    * - R17
      - A static model cannot judge READY or a clock sweep.
@@ -271,12 +273,155 @@ for the next work. Figures below come from the schematic.
      - ``benches/noise.sp`` (``make noise``, outside the rows), an estimate:
        820, 673 and 971 uV rms at tt, ss and ff. Open, on the open-items list.
 
+Review of the signed-off circuit
+--------------------------------
+
+The signed-off circuit was reviewed next. R20 to R24 were found in runs on the extracted
+core outside the project's benches, or by one reader of the netlists, and each was checked
+against the waveforms. R25 to R29 came from one reader who had the specification and the
+plan's later steps (trim, second level, quiet output, drawn blocks). Nothing was simulated
+in that reading, and the failing cases of R25 to R29 are hand estimates.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R20
+     - The power-on reset releases at 1.32 to 1.48 V, so on a ramp of milliseconds
+       READY rises before VDD reaches 1.62 V, where no row looked. With VDD stalled
+       at 1.36 V at ff and 1.52 V at ss and EN high, READY rose there with VREF 0.73
+       and 0.08 mV from its final value. It held, but nothing kept it so.
+     - moderate
+     - No circuit change for this case. The ramp bench gains a 1 ms ramp and a supply
+       that stalls for 600 us just above the reset's release (1.50 V at ss, 1.35 V at
+       ff). The brown-out detector of R21 also holds READY low while the supply is
+       below about 1.46 V.
+     - ``benches/ramp.sp``, own rows ``ramp_ready_error_1ms``, ``ramp_vref_1ms``,
+       ``ramp_ready_error_stall`` and ``ramp_vref_stall`` at ss and ff (CI).
+   * - R21
+     - VDD dips from its corner value to 1.35 V for 20 us with EN high. At ss the
+       reset does not fire, READY stays high and VREF moves 6.4 mV. At ff the reset
+       fires on the supply's return and pulls VREF down while READY is still high,
+       77.7 mV off for under a microsecond. The bias start-up was one-shot, so a dip
+       that stopped the constant-gm loop would leave it dead with READY high until EN
+       toggled.
+     - serious
+     - A brown-out detector (``spice/meesa_bor.sp``) copies the current of the bias
+       block's cascode gate leg, the leg that needs the most supply (about 1.45 V),
+       and compares it with one source unit. On a slow ramp BOR_N falls at about
+       1.41 V and rises at about 1.46 V (bor bench, schematic, tt, ss and ff). The
+       sequencer clears the count of complete updates while BOR_N is low, and READY
+       is the AND of cycles[1], run, EN, POR_N and BOR_N, so it falls with any reset
+       no later than CLEAR. A weak always-on pull-up on S (16 long pfets in series)
+       re-arms the bias start-up, and the running loop overpowers it (note on supply
+       dips above the reset level).
+     - ``benches/dip.sp``, 20 us at 1.35 V and at 1.0 V, own rows
+       ``dip_ready_error`` (at most 6 mV), ``dip_vref`` and ``dip_bias`` at ss and
+       ff (CI). ``brown_out_release``, at most 1.6 V on the bor bench's slow ramp
+       (CI). ``bias_restart`` (CI), in which the startup bench stops a second bias
+       copy for 2 us with BIAS_EN high and reads its current after the restart.
+   * - R22
+     - The flops' clear was EN AND POR_N, with no minimum pulse width, and READY was
+       cycles[1] alone. A runt of a nanosecond on EN could clear run but not the
+       ready count, and CLEAR then pulled VREF to 0 V with READY high. The datasheet
+       allowed EN low for any length, shown only down to 0.3 period.
+     - moderate
+     - READY is cycles[1] & run, ANDed with the enables (``rtl/meesa_seq.sv``). The
+       datasheet gives 2 ns as the shortest EN-low time, the shortest that was run.
+     - ``benches/pulse.sp`` at ss, EN low for 2 ns, 20 ns and one period in each of
+       the five phases, rows ``pulse_ready_error``, ``pulse_vref`` and
+       ``pulse_ready_fall`` (CI). In all 15 runs READY fell 0.89 ns after EN's edge
+       at its driver's input, the largest READY error was 0.196 mV and VREF came back
+       to 0.59830 to 0.59842 V (``make pulse``, extracted core).
+   * - R23
+     - At multiples of 16.67 kHz, 100 kHz included, every update sees the same ripple
+       phase. The peak-to-peak figure is then near zero while the held value shifts
+       with the phase, by -0.12 to +0.12 mV at 100 kHz (tt, 20 mV peak, four phases).
+     - lesser
+     - ``make ripple-phases``, which ``make ripple-sweep`` runs first, records the
+       held shift against a clean supply at 16.7, 33.3, 50, 66.7, 83.3 and 100 kHz,
+       each at four phases. The datasheet's section on supply ripple gives it.
+     - ``doc/ripple-phases.csv`` (no row), tt, extracted core: -0.24 to +0.24 mV at
+       66.7 kHz, the worst, and -0.134 to +0.134 mV at 100 kHz.
+   * - R24
+     - Eight units in a row put the fixed unit beside the centre, so a linear
+       gradient across the row enters the 1:7 ratio that sets dVBE. 1 % of that ratio
+       moves VREF by 1.3 mV.
+     - moderate
+     - The source row has the fixed unit in the middle with a dummy beside it and a
+       dummy at each end. The seven steered units then have their centroid 1/7 of a
+       pitch from the fixed unit, against 4/7 in a plain row of eight
+       (``layout/core_sources.py``).
+     - LVS in the core's configuration, and the current ratio that the model bench
+       fits from ``benches/model/core.sp`` on the extracted core (CI).
+   * - R25
+     - The preset fixture starts with READY high. With an averaging hold every
+       update of a two-cycle bench would then average. From a preset 0.600 V, two updates
+       at a = 1/8 move VREF only 23 % of the way, and tc, mc and the trim search
+       would read about a quarter of the true box, sigma and step.
+     - serious
+     - In the plan, averaging is a mode (QUIET, low by default) and every locked row
+       is taken in the direct mode. Quiet-mode benches read the averaging's fixed
+       point (Cs's sample at the end of P4), and one long run a corner shows VREF
+       reaching it.
+     - Pending. The quiet-output work is not built yet, and the item is on the
+       open-items list.
+   * - R26
+     - ss, 1.62 V, -40 C, level 1. The hold was a transmission gate (w = 0.42, l = 1)
+       with a standard-threshold pfet. Above about 0.85 V its nfet is off and the
+       pfet passes some 20 nA into 4.9 pF, about 40 mV a window. READY then rises
+       with VREF near 0.93 V. o3 and o4 pass the same range.
+     - serious
+     - o3 and o4 have twice the pmos width (``spice/meesa_core.sp``), and the hold
+       switch's pmos is a low-threshold pfet (``spice/meesa_hold.sp``).
+     - ``benches/switch.sp`` (``make switch``, run by hand, no row) prints the worst
+       on-resistance of o3 and the hold from 0 to 1.25 V. ``level1_settling`` at ss
+       and ``level_change_ready_error`` at ss and ff (CI).
+   * - R27
+     - Cs = (Ch + CL)/7, about 0.7 pF. A charge Q taken each update leaves Q/Cs on
+       VREF with READY high, seven times the direct mode's droop. 4.2 fC an update is
+       1 %, and a switch like the present hold switch (-1.1 fC) would put -1.5 to
+       -2.2 mV on the fixed point.
+     - serious
+     - In the plan, the datasheet states the largest charge an update as an
+       operating condition, and Cs's switches are sized for low charge.
+     - Pending. The quiet-output work is not built yet, and the item is on the
+       open-items list.
+   * - R28
+     - At level 1 the feedback factor is about 43/551 = 0.078, so the transfer's time
+       constant and its swing both double. O at P4 fall, 20 us after the transfer
+       starts, would be about 4.4 mV short at ss, which also misses the 2 mV ripple
+       row.
+     - serious
+     - P3 lasts four periods at level 1, an eight-period cycle. Three periods left O
+       2.04 mV short at P4 fall in the top bench at tt (schematic) and 4.9 mV short
+       at ss (note on the level-1 transfer).
+     - ``level1_ripple`` and the top bench's other level-1 rows (``level1_vref``,
+       ``level1_settling``, ``level1_ready_error``) (CI).
+   * - R29
+     - An rms within 10 % needs about 50 independent updates. Under averaging each
+       update counts as a/(2 - a) = 1/15 of one, and a noise transient would need
+       some 750 updates (45 ms), about three hours at the top bench's speed. The trim
+       search alone (30 samples, 4 runs each, about 35 s a run) would take some 70
+       core-minutes, as much as the whole CI of the time.
+     - serious
+     - The mc deck is the trim search, so the 30 samples run once for every mismatch
+       row (``benches/mc.sp``). ``make test`` prints each bench's run times
+       (``benches/run_times.py``). The quiet-mode noise, the noise bench's estimate
+       times sqrt(a/(2 - a)), comes with the quiet-output work.
+     - The CI log's bench times and the total of ``make test``.
+
 Planted faults
 --------------
 
 Each fault is a patch under ``tests/faults/`` that ``signoff run`` applies to a copy of
-the project, with a build that remakes what it touches. The faults check in CI must find
-each one caught by the item named.
+the project, with a build that remakes any generated file it touches. The faults check in
+CI must find each one caught by the item named.
 
 .. list-table::
    :header-rows: 1
@@ -289,11 +434,18 @@ each one caught by the item named.
      - one steered source unit left out of the count (R16)
      - ``function_typical``, extracted core
    * - ``c1_count_slip``
-     - C1's count typed as 240 instead of 204 (R16)
+     - C1's fixed count typed as 329 instead of 392 (R16)
      - ``function_typical``, extracted core; the model's VREF at 27 C moves with it
    * - ``open_c1_unit``
      - one C1 unit left unconnected in the drawn core (R16)
      - ``lvs`` in the core's configuration
    * - ``phase_overlap``
-     - g2 and o34 closing at P3 rise, as e2 and g34 open (R2)
+     - g2, and o3 with it, closing at P3 rise, as e2 and g3 open (R2)
      - ``sequencer_bench``
+   * - ``no_level_ready_clear``
+     - LEVEL left out of the sequencer's check for a new setting, so a change of level
+       does not clear the ready count
+     - ``level_change_ready_error``
+   * - ``trim_bits_reversed``
+     - the trim bits wired to the core in reverse order, TRIM4 on the one-unit group
+     - ``trim_step``
