@@ -36,6 +36,17 @@ C2 (42), C3 and C4 (43 each) and the steered source units (7). `spice/meesa_caps
 reads the same file, so a slip in a count reaches both. The arithmetic of the counts is in
 the note on the core capacitor counts.
 
+## Source row
+
+The source row has ten columns: a dummy at each end, the fixed unit (I) in the middle with
+a dummy beside it, and the seven steered units four to one side and three to the other
+(`row_roles` in `layout/core_sources.py`). A plain row of eight put the fixed unit half a
+pitch off the row's centre, and the steered units' centroid 4/7 of a pitch from it, so a
+linear gradient along the row entered the 1:7 ratio that sets the difference in VBE. With
+the dummy beside the fixed unit the two centroids are 1/7 of a pitch apart. LVS of the
+core checks the row's connections against `spice/meesa_sources.sp`. No simulation here
+models a gradient, so the placement itself is argued above and not measured.
+
 ## Capacitor array
 
 Each unit is a 3.2 um square of capm on its own met3 bottom plate. The plates are 1.3 um
