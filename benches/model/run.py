@@ -45,8 +45,10 @@ def simulate(run_dir, name, text, values):
     """one ngspice run; returns its output, and fails on an error in it"""
     path = write_deck(run_dir, name, text, values)
     log_path = os.path.join(run_dir, name + ".log")
+    # The decks include others through $ROOT, which ngspice reads from the environment.
     with open(log_path, "w") as log:
-        result = subprocess.run(["ngspice", "-b", path], cwd=run_dir, stdout=log, stderr=subprocess.STDOUT)
+        result = subprocess.run(["ngspice", "-b", path], cwd=run_dir, stdout=log, stderr=subprocess.STDOUT,
+                                env={**os.environ, "ROOT": ROOT})
     with open(log_path) as log:
         output = log.read()
     if result.returncode != 0:
