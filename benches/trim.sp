@@ -7,10 +7,11 @@ MEESA held output against the trim code at 27 C
 
 VENS ens 0 {vdd}
 
-* every code when all_codes is 1, for the datasheet's curve (make trim-sweep)
-.param all_codes=0
-VALL all 0 {all_codes}
-RALL all 0 1meg
+* a group of four codes for the datasheet's curve (make trim-sweep runs groups 1 to 8)
+* Group g holds codes 4(g - 1) to 4g - 1. Group 0 is the five codes that the rows read.
+.param group=0
+VGROUP group 0 {group}
+RGROUP group 0 1meg
 
 .control
 set num_threads=1
@@ -20,8 +21,11 @@ save vref
 let cycle = @vcycle[dc]
 let read_at = 2 * cycle
 let stop = read_at + 1u
-if @vall[dc] > 0.5
-  compose codes start=0 stop=31 step=1
+let group = @vgroup[dc]
+if group > 0.5
+  let first = 4 * (group - 1)
+  let last = first + 3
+  compose codes start=$&first stop=$&last step=1
 else
   compose codes values 0 15 16 17 31
 end
@@ -40,9 +44,11 @@ while index < count
   let index = index + 1
 end
 
-let trim_step_mv = (vref_at[17] - vref_at[15]) / 2 * 1e3
-echo "trim_step_mv = $&trim_step_mv"
-let trim_range_mv = (vref_at[31] - vref_at[0]) * 1e3
-echo "trim_range_mv = $&trim_range_mv"
+if group < 0.5
+  let trim_step_mv = (vref_at[17] - vref_at[15]) / 2 * 1e3
+  echo "trim_step_mv = $&trim_step_mv"
+  let trim_range_mv = (vref_at[31] - vref_at[0]) * 1e3
+  echo "trim_range_mv = $&trim_range_mv"
+end
 .endc
 .end

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Collect the trim bench's run over every code into one CSV for the datasheet."""
+"""Collect the trim bench's runs over every code into one CSV for the datasheet."""
 import argparse
 import pathlib
 import re
@@ -18,16 +18,20 @@ def main():
     arguments = parser.parse_args()
 
     logs = sorted(pathlib.Path(arguments.runs).glob("spec/trim/*/run.log"))
-    if len(logs) != 1:
-        sys.exit(f"trim_sweep: expected one trim run under {arguments.runs}, found {len(logs)}")
+    if not logs:
+        sys.exit(f"trim_sweep: no trim runs under {arguments.runs}")
     vref = {}
-    for line in logs[0].read_text().splitlines():
-        match = CODE.match(line.strip())
-        if match:
-            vref[int(match.group(1))] = float(match.group(2))
+    for log in logs:
+        for line in log.read_text().splitlines():
+            match = CODE.match(line.strip())
+            if match:
+                code = int(match.group(1))
+                if code in vref:
+                    sys.exit(f"trim_sweep: code {code} appears in more than one run under {arguments.runs}")
+                vref[code] = float(match.group(2))
     missing = [str(code) for code in CODES if code not in vref]
     if missing:
-        sys.exit(f"trim_sweep: {logs[0]} lacks codes " + ", ".join(missing))
+        sys.exit(f"trim_sweep: the runs under {arguments.runs} lack codes " + ", ".join(missing))
 
     lines = [f"# {arguments.command}; {arguments.view}, tt (1.8 V, 27 C)", "code,vref_v,step_mv"]
     for code in CODES:
