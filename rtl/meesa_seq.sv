@@ -146,9 +146,14 @@ module meesa_seq (
 
     // count of complete updates
     // Only a cycle that began with BOR_N high counts, so a brown-out that ends inside a
-    // cycle costs that cycle as well as the next two.
+    // cycle costs that cycle as well as the next two. The count is also cleared at any edge
+    // with run low: a runt on EN can clear run through its own gate yet miss these flops,
+    // and run only returns two edges later.
     always_ff @(posedge clk or negedge count_enable) begin
         if (!count_enable) begin
+            cycles      <= 2'd0;
+            whole_cycle <= 1'b0;
+        end else if (!run) begin
             cycles      <= 2'd0;
             whole_cycle <= 1'b0;
         end else if (cycle_start) begin
