@@ -80,8 +80,10 @@ trim: seq core
 # every trim code at tt, 27 C, for the datasheet's curve
 TRIM_RUNS := build/run/trim-sweep
 
+# A group run prints no trim_step or range, which its rows read, so signoff sim exits
+# non-zero; the collector then fails on any code that a run did not print.
 trim-sweep: seq core
-	signoff sim $(CONFIG) trim --corner tt --at temp=27 --at group=1,2,3,4,5,6,7,8 -j $(JOBS) --out $(TRIM_RUNS)
+	-signoff sim $(CONFIG) trim --corner tt --at temp=27 --at group=1,2,3,4,5,6,7,8 -j $(JOBS) --out $(TRIM_RUNS)
 	python3 benches/trim_sweep.py $(TRIM_RUNS) "make trim-sweep (signoff sim $(CONFIG) trim --corner tt --at temp=27 --at group=1,2,3,4,5,6,7,8)" doc/trim-sweep.csv --view "extracted core"
 
 # LEVEL changed with EN high, from level 0 and from level 1
