@@ -332,12 +332,15 @@ in that reading, and the failing cases of R25 to R29 are hand estimates.
        allowed EN low for any length, shown only down to 0.3 period.
      - moderate
      - READY is cycles[1] & run, ANDed with the enables (``rtl/meesa_seq.sv``). The
-       datasheet gives 2 ns as the shortest EN-low time, the shortest that was run.
+       count is also cleared at any clock edge with run low, because in one CI run a
+       2 ns runt in P4 cleared run through its gate but not the count through its own,
+       and READY rose again on a cleared VREF (note on a 2 ns EN runt). The datasheet
+       gives 2 ns as the shortest EN-low time, the shortest that was run.
      - ``benches/pulse.sp`` at ss, EN low for 2 ns, 20 ns and one period in each of
        the five phases, rows ``pulse_ready_error``, ``pulse_vref`` and
-       ``pulse_ready_fall`` (CI). In all 15 runs READY fell 0.89 ns after EN's edge
-       at its driver's input, the largest READY error was 0.196 mV and VREF came back
-       to 0.59830 to 0.59842 V (``make pulse``, extracted core).
+       ``pulse_ready_fall`` (CI). In the CI run of commit 849676f, all 15 runs: READY
+       fell 0.89 ns after EN's edge at its driver's input, the largest READY error was
+       0.19 mV and VREF came back to 0.59829 to 0.59842 V (extracted core).
    * - R23
      - At multiples of 16.67 kHz, 100 kHz included, every update sees the same ripple
        phase. The peak-to-peak figure is then near zero while the held value shifts

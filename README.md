@@ -1,7 +1,9 @@
 # MEESA
 
 MEESA is a 0.60 V switched-capacitor bandgap reference for the transceiver of a
-low-power radio chip on SKY130. It runs from a 1.62 to 1.98 V rail on the chip's
+low-power radio chip on SKY130, with a second output level of 1.20 V on one pin (LEVEL)
+and a five-bit ratio trim (TRIM4..TRIM0, code 16 untrimmed) for setting each die to
+0.600 V at 27 C. It runs from a 1.62 to 1.98 V rail on the chip's
 100 kHz clock, draws 6.25 uA at tt against a 9 uA limit, and drives the
 synthesizer bias and the receive ADC (2 pF) from a held output. A single substrate
 pnp is biased in turn at 8I and I by switched, cascoded PMOS sources. Four MIM
@@ -9,50 +11,54 @@ capacitors store VBE and the difference in VBE (54 mV at 27 C), apply a gain of
 about ten to the difference and scale the sum to 0.60 V. The current is from the CI
 run below, with the extracted core, and the difference in VBE from the pnp bench
 (`signoff sim signoff/meesa.toml pnp`, schematic). The core has no resistor. An offset-cancelling op-amp moves the charge of
-each six-period cycle to its output, which a hold capacitor samples at the end of
-the cycle. A power-on reset holds the sequencer in reset until the supply is up, so
-EN may already be high at power-up.
+each six-period cycle (eight at level 1) to its output, which a hold capacitor samples
+at the end of the cycle. A power-on reset holds the sequencer in reset until the supply
+is up, so EN may already be high at power-up, and a brown-out detector holds READY low
+while the supply is too low for the reference to hold 1 %.
 
 ```
-            VBP, VBPC           VCM
-  bias  ----------+-----------+----------------+
-                  |           |                |
-                  v           v                |
-  EN --> sequencer --> core: pnp, 8 sources,   |
-  CLK    ^  |          C1..C4, switches        |
-  POR ---+  |            X |  ^ O              |
-            |              v  |                |
-            |          op-amp (+ at VCM) ------+
-            |                 | O
-            +---- HOLD -----> hold --> VREF (2 pF)
-            +---- READY
+             VBP, VBPC                       VCM
+  bias ---+--------------+------------------------+
+          |              |                        |
+          v              v                        v
+         BOR        core: pnp, 8 sources,    op-amp (+ at VCM)
+          |         C1..C4, trim, switches <--- X, O --->
+          v              ^                        | O
+  sequencer -- switches -+                        v
+    ^   |  +------------ HOLD ----------------> hold --> VREF (2 pF)
+    |   +------------- READY
+  EN, CLK, LEVEL, TRIM, POR
 ```
 
 ## Results
 
-Figures come from the CI run of 2026-12-25 on commit 8e7b997 (`signoff run
+Figures come from the CI run of 2026-12-25 on commit 849676f (`signoff run
 signoff/meesa.toml` and `signoff run signoff/core.toml`, whole, in `.ci/run` on a fresh
-clone). Wherever a bench holds the core, `meesa_core`, it simulates the extracted layout
-(Magic, capacitance only, drawn by `make core`); the other blocks are their
-transistor-level schematics with estimated wire loads, the sequencer synthesised to kit
-cells. The view column says which for each row. The worst corner is over tt (1.8 V,
-27 C), ss (1.62 V, -40 C) and ff (1.98 V, 85 C).
+clone), at level 0 and code 16 unless a row says otherwise. That run failed the model row
+alone, because the model bench did not yet list the brown-out detector among its cells.
+Commit 5356a52 adds it, and the model figures below come from the model bench run alone on
+that commit (`signoff sim signoff/meesa.toml model --corner tt,ss,ff`). Wherever a bench
+holds the core, `meesa_core`, it simulates the extracted layout (Magic, capacitance only,
+drawn by `make core`); the other blocks are their transistor-level schematics with
+estimated wire loads, the sequencer synthesised to kit cells. The view column says which
+for each row. The worst corner is over tt (1.8 V, 27 C), ss (1.62 V, -40 C) and ff
+(1.98 V, 85 C).
 
 | row | limit | tt | worst corner | bench | view |
 |---|---|---|---|---|---|
-| function_typical | 0.588 to 0.612 V | 0.59934 V | tt alone | top | extracted core |
-| vref | 0.588 to 0.612 V | 0.59934 V | 0.59733 V (ff) | top | extracted core |
-| tc | at most 60 ppm/C (30 stretch) | 20.3 ppm/C | 22.7 ppm/C (ff) | tc | extracted core |
-| sigma | at most 5 mV (3 stretch) | 1.55 mV, 30 samples | tt alone | mc | extracted core |
-| line | at most 3 mV | 0.33 mV | 0.40 mV (ff) | line | extracted core |
-| ripple | at most 2 mV peak to peak | 0.30 mV | 0.47 mV (ff) | top | extracted core |
+| function_typical | 0.588 to 0.612 V | 0.59880 V | tt alone | top | extracted core |
+| vref | 0.588 to 0.612 V | 0.59880 V | 0.59651 V (ff) | top | extracted core |
+| tc | at most 60 ppm/C (30 stretch) | 20.8 ppm/C | 23.3 ppm/C (ff) | tc | extracted core |
+| sigma | at most 5 mV (3 stretch) | 1.67 mV, 30 samples | tt alone | mc | extracted core |
+| line | at most 3 mV | 0.10 mV | 0.18 mV (ss) | line | extracted core |
+| ripple | at most 2 mV peak to peak | 0.30 mV | 0.91 mV (ff) | top | extracted core |
 | settling | at most 25 periods | 15.2 periods | 15.2 periods (ss, the row's corner) | top | extracted core |
-| supply_current | at most 9 uA | 6.25 uA | tt alone | top | extracted core |
-| stability | at least 45 deg | 67.0 deg | 65.9 deg (ff) | loop | extracted core |
-| startup | at most 20 us | 8.6 us | 10.1 us (ss) | startup | schematic (the bench holds the bias alone) |
-| model | at most 2 mV | 0.021 mV | 0.203 mV (ff) | model | model against transistors, extracted core |
+| supply_current | at most 9 uA | 6.82 uA | tt alone | top | extracted core |
+| stability | at least 45 deg | 56.9 deg | 56.1 deg (ff) | loop | extracted core |
+| startup | at most 20 us | 8.8 us | 9.7 us (ss) | startup | schematic (the bench holds the bias alone) |
+| model | at most 2 mV | 0.038 mV | 0.393 mV (ss) | model | model against transistors, extracted core |
 | sequencer_bench, sequencer_reset | no failure, no unknown output | 0 failures, 0 unknown outputs | one run, around the model at the three corners' parameters | sequencer | RTL in the model; RTL and synthesised netlist in Icarus |
-| setup_slack, hold_slack, routing | slack at least 0 ns, no violation | 49.31 ns setup, 0.146 ns hold, 0 violations | slow and fast Liberty, timed by the flow script | flow | routed layout, the flow's own parasitics |
+| setup_slack, hold_slack, routing | slack at least 0 ns, no violation | 48.73 ns setup, 0.099 ns hold, 0 violations | slow and fast Liberty, timed by the flow script | flow | routed layout, the flow's own parasitics |
 
 The settling figure at tt is the top bench's printout at tt, which no row reads.
 The model row compares the behavioural model with the transistors at the five
@@ -69,15 +75,33 @@ The project holds itself to a few rows of its own, in the same run:
 
 | own row | limit | figure | corners | bench | view |
 |---|---|---|---|---|---|
-| ready_error, largest VREF error while READY is asserted, from EN | at most 6 mV | 0.30 mV at tt, 0.46 mV worst (ff) | tt, ss, ff | top | extracted core |
-| ramp_ready_error, the same with VDD ramping in 100 us and EN high, from zero and from forced flop states | at most 6 mV | 0.47 mV worst (ff, from zero) | ss, ff | ramp | extracted core |
-| ramp_vref, VREF after that ramp | 0.588 to 0.612 V | 0.59731 to 0.59895 V | ss, ff | ramp | extracted core |
-| pulse_ready_error, after EN low for one period in each phase | at most 6 mV | 0.15 mV worst | ss | pulse | extracted core |
-| pulse_vref, VREF after that restart | 0.588 to 0.612 V | 0.59882 to 0.59890 V | ss | pulse | extracted core |
-| pulse_ready_fall, READY's fall after EN's | at most 100 ns | 0.7 ns | ss | pulse | extracted core |
-| supply_ripple, held output with 20 mV peak on VDD at 10 and 12.5 kHz | at most 2 mV (0.5 mV stretch at tt) | 0.11 mV at tt, 0.21 mV worst (ss) | tt, ss, ff | supply | extracted core |
+| ready_error, largest VREF error while READY is asserted, from EN | at most 6 mV | 0.25 mV at tt, 0.52 mV worst (ff) | tt, ss, ff | top | extracted core |
+| ramp_ready_error, the same with VDD ramping in 100 us and EN high, from zero and from forced flop states | at most 6 mV | 0.51 mV worst (ff, forced states) | ss, ff | ramp | extracted core |
+| ramp_vref, VREF after that ramp | 0.588 to 0.612 V | 0.59649 to 0.59843 V | ss, ff | ramp | extracted core |
+| ramp_ready_error_1ms and ramp_vref_1ms, a 1 ms ramp | at most 6 mV; 0.588 to 0.612 V | 0.39 mV worst (ff); 0.59683 to 0.59829 V | ss, ff | ramp | extracted core |
+| ramp_ready_error_stall and ramp_vref_stall, VDD stalled 600 us at 1.50 V (ss) or 1.35 V (ff) | at most 6 mV; 0.588 to 0.612 V | 0.41 mV worst (ff); 0.59650 to 0.59829 V | ss, ff | ramp | extracted core |
+| dip_ready_error, VDD dipped for 20 us to 1.35 V and to 1.0 V with EN high | at most 6 mV | 0.35 mV worst (ff) | ss, ff | dip | extracted core |
+| dip_vref and dip_bias, VREF and the bias current after the dip | 0.588 to 0.612 V; 0.95 to 1.05 of before | 0.59683 to 0.59843 V; 1.0000 at every run | ss, ff | dip | extracted core |
+| brown_out_release, supply at which BOR_N rises on a slow ramp | at most 1.6 V | 1.460 V at tt, 1.465 V worst (ff) | tt, ss, ff | bor | schematic (the bench holds the bias and the detector alone) |
+| bias_restart, bias current after the loop was stopped with BIAS_EN high | 0.95 to 1.05 of before | 1.000 at every corner | tt, ss, ff | startup | schematic |
+| pulse_ready_error, after EN low for 2 ns, 20 ns and one period in each phase | at most 6 mV | 0.19 mV worst, 15 runs | ss | pulse | extracted core |
+| pulse_vref, VREF after that restart | 0.588 to 0.612 V | 0.59829 to 0.59842 V | ss | pulse | extracted core |
+| pulse_ready_fall, READY's fall after EN's, from the driver's input | at most 100 ns | 0.89 ns | ss | pulse | extracted core |
+| supply_ripple, held output with 20 mV peak on VDD at 10 and 12.5 kHz | at most 2 mV (0.5 mV stretch at tt) | 0.18 mV at tt, 0.26 mV worst (ss) | tt, ss, ff | supply | extracted core |
 | por_release, supply at which the power-on reset releases | 1.2 to 1.55 V | 1.40 V at tt, 1.32 to 1.48 V | tt, ss, ff | por | schematic (the bench holds the power-on reset alone) |
 | por_current, the power-on reset's own current at 1.98 V | at most 50 nA | 17.9 nA at tt, 31.7 nA worst (ff) | tt, ss, ff | por | schematic (the same bench) |
+| level1_vref, VREF at level 1 | 1.176 to 1.224 V | 1.19209 to 1.19724 V | tt, ss, ff | top | extracted core |
+| level1_ripple | at most 2 mV | 0.25 to 1.15 mV | tt, ss, ff | top | extracted core |
+| level1_settling, EN to READY at level 1 | at most 25 periods | 19.2 periods | ss | top | extracted core |
+| level1_ready_error | at most 12 mV | 0.20 to 1.15 mV | tt, ss, ff | top | extracted core |
+| level1_stability | at least 45 deg | 56.1 to 56.9 deg | tt, ss, ff | loop | extracted core |
+| level1_tc | at most 60 ppm/C (30 stretch) | 19.5 to 29.0 ppm/C | tt, ss, ff | tc | extracted core |
+| level1_line | at most 6 mV | 0.36 to 0.58 mV | tt, ss, ff | line | extracted core |
+| level_change_ready_error, LEVEL changed with EN high, both ways | at most 1 % of the new level | 0.68 % worst | ss, ff | level | extracted core |
+| trim_step, VREF a code around code 16 | 0.3 to 1.0 mV | 0.632 mV | tt | trim | extracted core |
+| trim_range_low and trim_range_high, codes 0 and 31 at 27 C | at most 0.594 V; at least 0.606 V | 0.58810 to 0.58908 V; 0.60772 to 0.60865 V | tt, ss, ff | trim | extracted core |
+| trimmed_error, each sample trimmed at 27 C | at most 0.5 mV | 0.32 mV worst, 30 samples | tt | mc | extracted core |
+| trimmed_box, each trimmed sample at -40, 27 and 85 C | at most 3 mV (2 mV stretch) | 2.07 mV worst, 1 of 30 over the stretch | tt | mc | extracted core |
 
 The drawn core has its own configuration, `signoff/core.toml`, which passes in the same
 CI run: DRC in the kit's KLayout deck and in Magic, LVS against `spice/meesa_core.sp`,
@@ -95,11 +119,11 @@ to E, 0.08 fF to C2L, 0.04 fF to C34F and 0.081 fF to O, against bounds of 5, 0.
 and 0.5 fF, and 581 fF from X to VSS, which cancels in the ratio (note on the drawn core).
 
 The top bench of the same run also prints each block's average supply current at tt
-(extracted core): 2.92 uA in the op-amp, 2.06 uA in the core, 1.22 uA in the bias, 0.03 uA in the sequencer and
-0.02 uA in the power-on reset. From EN, the bias gets two periods to settle before the
-first sample. The first hold update starts from the cleared output and lands high
-(28.8 mV at ss in this run, the top bench's `vref_update_1`). The second starts near O
-and settles, and READY waits for it.
+(extracted core): 2.92 uA in the op-amp, 2.06 uA in the core, 1.27 uA in the bias,
+0.50 uA in the brown-out detector, 0.06 uA in the sequencer and 0.02 uA in the power-on
+reset. From EN, the bias gets two periods to settle before the first sample. The first
+hold update starts from the cleared output and lands high (35.7 mV at ss in this run, the
+top bench's `vref_update_1`). The second starts near O and settles, and READY waits for it.
 
 The sampled noise of the held output is an estimate, because ngspice has no periodic
 noise analysis and its devices are silent in transient. The noise bench (`make noise`,
@@ -132,9 +156,10 @@ bench that starts from the running reference, and stand on the open-items list f
 ## Use
 
 Run the whole reference from enable at one corner and temperature, and print its
-figures:
+figures, at level 0 or 1 and at any trim code (16 is the untrimmed design):
 
     make sim CORNER=tt TEMP=27
+    make sim CORNER=ss TEMP=-40 LEVEL=1 TRIM=20
 
 Draw the core, check it and extract it:
 
@@ -144,8 +169,11 @@ Draw the core, check it and extract it:
     make pex         # extraction, its couplings to X, and the top bench on it at CORNER
     make layout-plot # doc/core-layout.png
 
-Other targets run one bench at its corners (`make tc`, `line`, `mc`, `loop`,
-`startup`, `ramp`, `pulse`, `supply`, `noise`, `droop`), run the sequencer's testbench
+Other targets run one bench at its corners (`make tc` and `make line`, which take LEVEL
+and TRIM too, `mc`, which prints each sample's figures at code 16 and after its trim,
+`trim`, `level`, `loop`, `startup`, `ramp`, `dip`, `bor`, `pulse`, `supply`, `noise`,
+`droop`), record VREF at every trim code (`make trim-sweep`, into `doc/trim-sweep.csv`),
+run the sequencer's testbench
 and reset test in Icarus (`make sequencer`), record the supply-ripple sweep (`make
 ripple-sweep`, into `doc/ripple-sweep.csv`, after the held shift at the synchronous
 frequencies of `make ripple-phases` in `doc/ripple-phases.csv`), or run every block's

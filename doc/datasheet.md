@@ -1,15 +1,22 @@
 # MEESA 0.60 V switched-capacitor reference
 
-MEESA gives 0.60 V from a 1.62 to 1.98 V rail on SKY130 for the synthesizer bias and the
-receive ADC of a low-power radio. One substrate pnp is biased in turn at 8I and I by
-switched, cascoded PMOS sources, and four MIM capacitors store VBE(8I) and the difference
-in VBE. The difference gets a gain of about ten (C1/C2), the sum is scaled to 0.60 V (C2
-over C3 + C4), and an offset-cancelling op-amp moves the result to its output once every
-six clock periods. A hold capacitor samples the op-amp's output at the end of each cycle
-and drives the 2 pF load between updates. There is no trim, so every figure below is
-untrimmed.
+MEESA gives 0.60 V, or 1.20 V with LEVEL high, from a 1.62 to 1.98 V rail on SKY130 for
+the synthesizer bias and the receive ADC of a low-power radio. One substrate pnp is biased
+in turn at 8I and I by switched, cascoded PMOS sources, and four MIM capacitors store
+VBE(8I) and the difference in VBE. The difference gets a gain of about ten (C1/C2), the sum
+is scaled to 0.60 V (C2 over C3 + C4, or over C3 alone at level 1), and an
+offset-cancelling op-amp moves the result to its output once every six clock periods
+(eight at level 1). A hold capacitor samples the op-amp's output at the end of each cycle
+and drives the 2 pF load between updates. A five-bit code trims C1 at 27 C in steps of
+about 0.64 mV. Every figure below is at level 0 and code 16, the untrimmed design, unless
+its section says otherwise.
 
 ## Error budget
+
+This budget was made on the array before the trim and the second level (C1 of 204 units,
+C2 of 21, C3 + C4 of 43, the CI run of commit 8e7b997) and has not been redone for the
+doubled array. On the doubled array the mismatch sigma of VREF is 1.67 mV untrimmed
+(Electrical characteristics).
 
 Every source below is untrimmed, at tt (1.8 V, 27 C). The systematic terms are the
 model's, whose parameters come from block runs on the extracted core and the schematics
@@ -46,7 +53,9 @@ against 0.60 V. The held output at tt is 599.34 mV, 0.66 mV under 0.60 V, and 59
 | VSS | supply | ground |
 | CLK | input | 100 kHz clock from the chip |
 | EN | input | enable, asynchronous, active high |
-| VREF | output | held reference, 0.60 V, for a load of 2 pF |
+| LEVEL | input | output level: low 0.60 V, high 1.20 V |
+| TRIM4..TRIM0 | input | trim code, 0 to 31, TRIM4 the most significant bit; 16 is the untrimmed design |
+| VREF | output | held reference, 0.60 V or 1.20 V, for a load of 2 pF |
 | READY | output | high while VREF is within 1 % of its final value |
 
 ## Operating conditions
@@ -65,6 +74,27 @@ from a rising EN. EN may go low at any time, for 2 ns or longer. READY then fall
 while READY is used, because a stopped clock leaves READY asserted on a drooping output
 (below).
 
+LEVEL and TRIM4..TRIM0 are static settings. Each passes a two-flop synchroniser and is
+taken at the clock edge that starts P1 of a cycle, so a change reaches the switches at
+the next cycle. A new setting clears the count of complete updates at that edge: READY
+falls there, before VREF moves, and rises again after the second update at the new
+setting. In the level bench LEVEL changes 5 us into a cycle, and READY falls at 61.002 to 81.002 us, at the next cycle's P1 rise (61 or 81 us).
+
+A brown-out detector beside the bias watches the leg that needs the most supply, the one
+that sets the cascode gate VBPC (about 1.45 V at every corner). Once that leg carries less
+than three quarters of its current, BOR_N falls, READY falls with it and the count of
+complete updates is cleared. On a slow supply ramp BOR_N falls at 1.405 to 1.415 V and
+rises again at 1.458 to 1.465 V over tt, ss and ff (`make bor`, schematic of the bias and
+the detector). VREF first moves by 1 % with the supply dipped to 1.35 V at ss, -40 C, so
+READY is low wherever the reference has left its 1 % window. After the supply returns,
+the reference runs on and READY rises after two complete updates. The dip bench drops
+VDD for 20 us to 1.35 V and to 1.0 V with EN high at ss and ff (`dip_ready_error` row):
+the largest VREF error with READY asserted was 0.17 to 0.35 mV, VREF came back to its
+value before the dip, and the bias current after the dip was within 0.001 % of before.
+At ss and 1.35 V VREF moved 10 mV while READY was low, and READY returned 153 us after
+the supply. A bias loop stopped by a deep dip starts again by itself, because a weak pull-up
+re-arms its start-up whenever the loop is not running.
+
 The pulse bench holds EN low for 2 ns, 20 ns and one period in each of the five phases at
 ss (`make pulse`, extracted core). In all 15 runs READY fell 0.89 ns after EN's edge at its
 driver, was asserted again 15.3 periods after EN returned, and VREF was then within
@@ -77,34 +107,38 @@ row is missed, so 120 kHz is the highest clock.
 
 ## Electrical characteristics
 
-Over tt (1.8 V, 27 C), ss (1.62 V, -40 C) and ff (1.98 V, 85 C), from the CI run named
-under Sources, with the extracted core.
+Over tt (1.8 V, 27 C), ss (1.62 V, -40 C) and ff (1.98 V, 85 C), at level 0 and code 16,
+from the CI run named under Sources, with the extracted core.
 
 | parameter | min | typ (tt) | max | unit | bench |
 |---|---|---|---|---|---|
-| VREF, held | 0.59733 (ff) | 0.59934 | 0.59934 | V | top |
-| temperature coefficient, box over -40, 0, 27, 55, 85 C | 19.3 (ss) | 20.3 | 22.7 (ff) | ppm/C | tc |
-| mismatch sigma of VREF, 30 samples at tt | | 1.55 | | mV | mc |
-| VREF change, 1.62 to 1.98 V | 0.28 (ss) | 0.33 | 0.40 (ff) | mV | line |
-| held-output ripple into 2 pF | 0.16 (ss) | 0.30 | 0.47 (ff) | mV p-p | top |
-| held output, 20 mV peak on VDD at 10 and 12.5 kHz | 0.06 (ff) | 0.11 | 0.21 (ss) | mV p-p | supply |
+| VREF, held | 0.59651 (ff) | 0.59880 | 0.59880 | V | top |
+| temperature coefficient, box over -40, 0, 27, 55, 85 C | 20.5 (ss) | 20.8 | 23.3 (ff) | ppm/C | tc |
+| mismatch sigma of VREF, 30 samples at tt, untrimmed | | 1.67 | | mV | mc |
+| VREF change, 1.62 to 1.98 V | 0.10 (tt) | 0.10 | 0.18 (ss) | mV | line |
+| held-output ripple into 2 pF | 0.17 (ss) | 0.30 | 0.91 (ff) | mV p-p | top |
+| held output, 20 mV peak on VDD at 10 and 12.5 kHz | 0.14 (ff) | 0.18 | 0.26 (ss) | mV p-p | supply |
 | EN to READY, VREF within 1 % | | 15.2 | 15.2 (ss) | clock periods | top |
-| largest VREF error while READY is asserted | 0.16 (ss) | 0.30 | 0.46 (ff) | mV | top |
-| supply current, sequencer included | 4.62 (ss) | 6.25 | 8.17 (ff) | uA | top |
-| bias start-up from BIAS_EN | 7.2 (ff) | 8.6 | 10.1 (ss) | us | startup |
-| phase margin, autozero and transfer | 65.9 (ff) | 67.0 | 67.0 | deg | loop |
+| largest VREF error while READY is asserted | 0.17 (ss) | 0.25 | 0.52 (ff) | mV | top |
+| supply current, sequencer included | 5.03 (ss) | 6.82 | 8.99 (ff) | uA | top |
+| bias start-up from BIAS_EN | 7.9 (ff) | 8.8 | 9.7 (ss) | us | startup |
+| phase margin, autozero | 56.1 (ff) | 56.9 | 56.9 (ss) | deg | loop |
 | power-on reset release | 1.32 (ff) | 1.40 | 1.48 (ss) | V | por |
+| brown-out release, rising supply | 1.459 (ss) | 1.460 | 1.465 (ff) | V | bor |
+| brown-out trip, falling supply | 1.412 (ff) | 1.414 | 1.414 (ss) | V | bor |
 
 The specification's limits are 0.588 to 0.612 V, 60 ppm/C, 5 mV sigma, 3 mV over the
-supply, 2 mV ripple, 25 periods from EN and 9 uA at tt. The startup and por benches hold
-the bias and the power-on reset alone, as schematics.
+supply, 2 mV ripple, 25 periods from EN and 9 uA at tt. The transfer loop's phase margin
+is 104 to 106 deg. The startup, por and bor benches hold the bias, the power-on reset and
+the brown-out detector alone, as schematics. The brown-out detector takes 0.50 uA at tt
+(0.36 at ss, 0.70 at ff) of the supply current above.
 
 ## Start-up
 
 BIAS_EN rises once EN has passed the two-flop synchroniser. P1 of the first cycle lasts
 three periods, so the first sample is taken 35 us after BIAS_EN, once the bias and VCM
 have settled, and the first hold update ends 8.7 periods after EN. It starts from the
-cleared output and lands 28.8 mV high at ss, because the op-amp's output slews into the
+cleared output and lands 35.7 mV high at ss, because the op-amp's output slews into the
 hold capacitor and the load and overshoots. The second update starts near O and settles
 (0.05 mV from the final value), and READY rises with it, 15.2 periods after EN.
 
@@ -114,9 +148,69 @@ hold capacitor and the load and overshoots. The second update starts near O and 
 
 ![VREF against temperature at the three corners](plots/vref-temperature.png)
 
+## Second output level
+
+With LEVEL high, C4's far plate stays on VSS in every phase, so only C3 takes the charge
+back to O. C3 equals C4 exactly (43 units each), so VREF doubles. C4 stays on X, and the
+op-amp sees the same load at both levels. The feedback factor halves, though, and O
+travels twice as far, so P3 lasts four periods at level 1 and a cycle takes eight.
+Over the corners, from the CI run with the extracted core:
+
+| parameter | tt | ss | ff | unit | bench |
+|---|---|---|---|---|---|
+| VREF, held | 1.19724 | 1.19547 | 1.19209 | V | top |
+| temperature coefficient, box over -40 to 85 C | 21.4 | 19.5 | 29.0 | ppm/C | tc |
+| VREF change, 1.62 to 1.98 V | 0.37 | 0.58 | 0.36 | mV | line |
+| held-output ripple into 2 pF | 0.55 | 1.15 | 0.25 | mV p-p | top |
+| EN to READY, VREF within 1 % | 19.2 | 19.2 | 20.2 | clock periods | top |
+| largest VREF error while READY is asserted | 0.56 | 1.15 | 0.20 | mV | top |
+| supply current | 6.81 | 5.02 | 8.98 | uA | top |
+| phase margin, autozero | 56.9 | 56.9 | 56.1 | deg | loop |
+
+The specification's limits at level 1 are 1.176 to 1.224 V, 60 ppm/C, 6 mV over the
+supply, 2 mV of ripple, 25 periods from EN at ss and 12 mV of error while READY is
+asserted. A level change with EN high was run both ways at ss and ff (`level` bench):
+the largest VREF error while READY was asserted was 0.68 % of the level that READY stood
+for (`level_change_ready_error`, at most 1 %), and READY was low for 120 to 160 us.
+
+## Trim
+
+Five of C1's bottom-plate groups (1, 2, 4, 8 and 16 units) sit on E while their bit is set
+and on VSS while it is clear, so the total on X does not change with the code. Code n
+puts 392 + n units of C1 on E. Code 16 is the untrimmed design, and each code adds one
+unit, about 0.64 mV at level 0 (1.28 mV at level 1).
+
+| code | C1 units on E | VREF at tt, 27 C (`make trim-sweep`, extracted core) |
+|---|---|---|
+| 0 | 392 | 588.67 mV |
+| 8 | 400 | 593.74 mV |
+| 15 | 407 | 598.17 mV |
+| 16 | 408 | 598.80 mV |
+| 17 | 409 | 599.43 mV |
+| 24 | 416 | 603.87 mV |
+| 31 | 423 | 608.30 mV |
+
+The step is 0.630 to 0.635 mV over the 31 code changes, and the range 588.67 to 608.30 mV at tt. The `trim_step` row (0.3 to 1.0 mV a code around code 16, tt) and the `trim_range` rows (code 0 at most 0.594 V and code 31 at least 0.606 V at 27 C, every corner) read the trim bench at codes 0, 15, 16, 17 and 31: step 0.632, 0.631, 0.632 mV, code 0 588.67, 589.08, 588.10 mV and code 31 608.30, 608.65, 607.72 mV at tt, ss and ff.
+
+![VREF against trim code at tt, 27 C](plots/trim.png)
+
+To trim a die, measure VREF at 27 C with code 16 and set the code nearest to
+16 + (0.600 V - VREF) / step, with the step read from the die itself at two codes if
+needed. The mc bench does exactly this on each of its 30 mismatch samples: it reads VREF
+at code 16, sets the code from the nominal step, reads again, corrects the code once with
+the step that the sample shows, keeps the better code, and then runs the trimmed sample
+at -40 and 85 C.
+
+Over the 30 samples at tt (mc bench, extracted core), VREF at code 16 spans 595.88 to
+602.46 mV (1.67 mV sigma), and the search picks codes 12 to 23. The trimmed VREF at 27 C
+spans 599.69 to 600.32 mV, at most 0.32 mV from 0.600 V against the `trimmed_error` row's
+0.5 mV. Each trimmed sample stays within 0.51 to 2.07 mV of 0.600 V at -40, 27 and 85 C,
+against the `trimmed_box` row's 3 mV. One sample is above the 2 mV stretch goal, and
+what is left is the variation over temperature, which a trim at 27 C does not remove.
+
 ## Mismatch
 
-![VREF over 30 fixed-seed mismatch samples at tt](plots/mismatch.png)
+![VREF over 30 fixed-seed mismatch samples at tt, untrimmed and trimmed](plots/mismatch.png)
 
 ## Sampled noise
 
@@ -158,7 +252,7 @@ the next, and those points are drawn apart. The held value is shifted instead, b
 that follows the ripple's phase at the cycle. `make ripple-phases` records that shift
 against a clean supply at four phases (`doc/ripple-phases.csv`, tt, extracted core). It is
 -0.13 to +0.13 mV at 100 kHz and largest at 66.7 kHz, 0.24 mV either way. Sign-off holds
-the held output at 10 and 12.5 kHz at every corner (0.21 mV worst, at ss).
+the held output at 10 and 12.5 kHz at every corner (0.26 mV worst, at ss).
 
 ![Held output against ripple frequency at tt](plots/supply-ripple.png)
 
@@ -169,17 +263,20 @@ the real sequencer. It follows the pnp's saturation-current law, the charge bala
 with the extracted capacitances, az's and the hold switch's charge, the op-amp's finite
 gain, its slew and settling, the bias start and the hold's droop, all fitted at each
 corner from block runs (the behavioural model note). The model bench compares it with
-the transistors at the five temperatures of the tc bench, and from EN on the first two
-updates.
+the transistors at the five temperatures of the tc bench and over the supply.
 
 | corner | largest difference over five temperatures | model at 27 C | first update from EN, model / transistors | second update, difference |
 |---|---|---|---|---|
-| tt | 0.02 mV | 599.32 mV | 609.43 / 609.34 mV | -0.03 mV |
-| ss | 0.06 mV | 599.87 mV | 625.77 / 627.66 mV | +0.02 mV |
-| ff | 0.20 mV | 598.96 mV | 600.53 / 600.14 mV | +0.20 mV |
+| corner | largest difference over five temperatures | model at 27 C | transistors at 27 C | change from 1.62 to 1.98 V, model / transistors |
+|---|---|---|---|---|
+| tt | 0.04 mV | 598.80 mV | 598.80 mV | 0.20 / 0.10 mV |
+| ss | 0.39 mV | 599.52 mV | 599.18 mV | 0.15 / 0.18 mV |
+| ff | 0.26 mV | 598.22 mV | 598.22 mV | 0.13 / 0.14 mV |
 
-The specification's bound is 2 mV at every sampled temperature and corner. Long sweeps
-run on the model alone (`make sweep`, tt's parameters, `doc/model-sweep.csv`). Over
+The specification's bound is 2 mV at every sampled temperature and corner. The model holds
+LEVEL low and the code at 16, and its level and trim terms come with the quiet-output work
+(open items). Long sweeps run on the model alone (`make sweep`, tt's parameters,
+`doc/model-sweep.csv`, made on the earlier array and not redone). Over
 temperature in 1 C steps VREF spans 597.84 to 599.39 mV, over the supply in 10 mV steps it
 moves 0.40 mV, and from 100 to 200 kHz it falls 1.17 mV. Clocks above 120 kHz are outside
 the range that the transistors hold their figures at.
@@ -188,27 +285,36 @@ the range that the transistors hold their figures at.
 
 ## Sequencer
 
-The sequencer (`rtl/meesa_seq.sv`, synthesised to sky130_fd_sc_hd cells) runs six-period
-cycles in five phases: P1 reset, P2 sample, P3 transfer for two periods, P4 hold update
-and P5 release. A switch that closes and opens on different edges is the AND of a
-rising-edge and a falling-edge flop, so no control can glitch. In every cycle after the
-first:
+The sequencer (`rtl/meesa_seq.sv`, synthesised to sky130_fd_sc_hd cells) runs cycles of
+five phases: P1 reset, P2 sample, P3 transfer, P4 hold update and P5 release. P3 lasts two
+periods at level 0 (a six-period cycle) and four at level 1 (eight periods). A switch that
+closes and opens on different edges is the AND of a rising-edge and a falling-edge flop, so
+no control can glitch. In every cycle after the first:
 
 | switch | closes | opens |
 |---|---|---|
 | az | P1 rise | P2 fall |
-| e2, g34 | P1 fall | P3 rise |
+| e2, g3 | P1 fall | P3 rise |
+| g4 | P1 fall at level 0, and stays closed at level 1 | P3 rise at level 0 |
 | hi | P1 fall | P3 fall, first period |
-| g2, o34 | P3 fall, first period | P1 rise |
+| g2, o3 | P3 fall, first period | P1 rise |
+| o4 | P3 fall, first period, at level 0 only | P1 rise |
 | hold | P4 fall | P5 fall |
 
-The sequencer's testbench runs the RTL inside the model at the three corners' parameters
-with EN low for 0.3, 1 and 3 periods in every period of the cycle, power-up with EN high,
-and clocks of 80, 100 and 120 kHz, and checks the phases, the gaps between them and that
-READY is asserted only while VREF is within 1 % (the sequencer testbench note). A reset
+The trim switches follow the code registered at the last P1 rise, and stay put in
+between. READY is the AND of the count of two complete updates with the run flop, EN,
+the power-on reset and BOR_N, so it falls with any of them at once, no later than CLEAR
+acts on VREF.
+
+The sequencer's testbench runs the RTL inside the model at the three corners' parameters,
+189 cases a corner at clocks of 80, 100 and 120 kHz: EN low for 0.3, 1 and 3 periods in
+every period of the cycle and for 2 and 20 ns, power-up with EN high, level and code
+changes from every phase, runts on LEVEL, and BOR_N low from 2 ns to three periods. It
+checks the phases, the gaps between them, the registered level and code, and that READY
+is asserted only while VREF is within 1 % (the sequencer testbench note). A reset
 test runs the RTL and the synthesised netlist in Icarus from unknown state, with EN high
 from time zero. The stock OpenROAD flow routes the block with no violation, and its
-layout has 49.3 ns of setup slack and 0.146 ns of hold slack at the slow and fast corners
+layout has 48.7 ns of setup slack and 0.099 ns of hold slack at the slow and fast corners
 with a 120 kHz clock and 5 % derates (`make flow`).
 
 ## Layout
@@ -219,9 +325,11 @@ with a 120 kHz clock and 5 % derates (`make flow`).
 
 | figures | run | view |
 |---|---|---|
-| electrical characteristics and the plots of temperature, mismatch and start-up | `.ci/run` of 2026-12-25 on commit 8e7b997 (`signoff run signoff/meesa.toml`, whole, on a fresh clone) | extracted core, startup and por schematic |
-| error budget | the model bench's parameters at each corner in the same run (equal to those committed under `rtl/params/`) through `make budget`, and its tc, line and mc benches | as in its table |
-| model | the model bench of the same run, and `make sweep` | model against transistors, extracted core |
+| electrical characteristics, second level, trim over the samples, brown-out, dip and the plots of temperature, mismatch and start-up | `.ci/run` of 2026-12-25 on commit 849676f (`signoff run signoff/meesa.toml`, whole, on a fresh clone) | extracted core; startup, por and bor schematic |
+| error budget | the model bench's parameters at each corner in the CI run of commit 8e7b997 through `make budget`, and that run's tc, line and mc benches | as in its table |
+| model | `signoff sim signoff/meesa.toml model --corner tt,ss,ff` on commit 5356a52, because the CI run's model bench lacked the brown-out detector in its cell list; `make sweep` | model against transistors, extracted core |
+| VREF against trim code | `make trim-sweep` (`doc/trim-sweep.csv`) | extracted core |
+| brown-out levels before the detector, dip sweep | the dip bench at ss with BOR_N tied to POR_N (note on supply dips above the reset level) | schematic |
 | sequencer | the sequencer and flow benches of the same run | RTL in the model, synthesised netlist, routed layout |
 | sampled noise | `make noise` | schematic, estimate |
 | stopped clock | `make droop` | extracted core |
@@ -230,5 +338,5 @@ with a 120 kHz clock and 5 % derates (`make flow`).
 | shift at the synchronous ripple frequencies | `make ripple-phases` | extracted core |
 
 The plots are drawn by `make plots` (`doc/plots/plots.py`) from the folders of a whole
-sign-off run and from `doc/ripple-sweep.csv`, and the layout picture by `make
-layout-plot`.
+sign-off run and from `doc/ripple-sweep.csv` and `doc/trim-sweep.csv`, and the layout
+picture by `make layout-plot`.
