@@ -29,6 +29,8 @@ let code = 16
 let tries = 0
 let trimmed_error_mv = 0
 let trimmed_box_mv = 0
+let trimmed_cold_mv = 0
+let trimmed_hot_mv = 0
 
 * untrimmed, code 16
 tran 50n $&stop 0 0.5u
@@ -73,10 +75,11 @@ reset
 option temp=-40
 tran 50n $&stop 0 0.5u
 meas tran vref_cold find v(vref) at=$&read_at
+* a measure lives in its run's plot, so the next run would hide it
+let trimmed_cold_mv = abs(vref_cold - target) * 1e3
 option temp=85
 tran 50n $&stop 0 0.5u
 meas tran vref_hot find v(vref) at=$&read_at
-let trimmed_cold_mv = abs(vref_cold - target) * 1e3
 let trimmed_hot_mv = abs(vref_hot - target) * 1e3
 echo "trimmed_cold_mv = $&trimmed_cold_mv"
 echo "trimmed_hot_mv = $&trimmed_hot_mv"
