@@ -34,10 +34,12 @@ while the supply is too low for the reference to hold 1 %.
 
 Figures come from the CI run of 2026-12-25 on commit 849676f (`signoff run
 signoff/meesa.toml` and `signoff run signoff/core.toml`, whole, in `.ci/run` on a fresh
-clone), at level 0 and code 16 unless a row says otherwise. That run failed the model row
-alone, because the model bench did not yet list the brown-out detector among its cells.
-Commit 5356a52 adds it, and the model figures below come from the model bench run alone on
-that commit (`signoff sim signoff/meesa.toml model --corner tt,ss,ff`). Wherever a bench
+clone), at level 0 and code 16 unless a row says otherwise. That run was not signed off. It failed
+the model row, because the model bench did not yet list the brown-out detector among its
+cells (commit 5356a52 adds it, and the model figures below come from the model bench run
+alone on that commit, `signoff sim signoff/meesa.toml model --corner tt,ss,ff`), and it
+voided the mc rows, because the mc deck lost its -40 C measure (fixed in commit bf4ae6c).
+A whole CI run on the fixed commits is still to be made. Wherever a bench
 holds the core, `meesa_core`, it simulates the extracted layout (Magic, capacitance only,
 drawn by `make core`); the other blocks are their transistor-level schematics with
 estimated wire loads, the sequencer synthesised to kit cells. The view column says which
@@ -49,7 +51,7 @@ for each row. The worst corner is over tt (1.8 V, 27 C), ss (1.62 V, -40 C) and 
 | function_typical | 0.588 to 0.612 V | 0.59880 V | tt alone | top | extracted core |
 | vref | 0.588 to 0.612 V | 0.59880 V | 0.59651 V (ff) | top | extracted core |
 | tc | at most 60 ppm/C (30 stretch) | 20.8 ppm/C | 23.3 ppm/C (ff) | tc | extracted core |
-| sigma | at most 5 mV (3 stretch) | 1.67 mV, 30 samples | tt alone | mc | extracted core |
+| sigma | at most 5 mV (3 stretch) | 1.67 mV printed by 30 samples, but every sample was voided by an ngspice error at its last step (fixed in bf4ae6c), so the row was not measured | tt alone | mc | extracted core |
 | line | at most 3 mV | 0.10 mV | 0.18 mV (ss) | line | extracted core |
 | ripple | at most 2 mV peak to peak | 0.30 mV | 0.91 mV (ff) | top | extracted core |
 | settling | at most 25 periods | 15.2 periods | 15.2 periods (ss, the row's corner) | top | extracted core |
@@ -100,8 +102,8 @@ The project holds itself to a few rows of its own, in the same run:
 | level_change_ready_error, LEVEL changed with EN high, both ways | at most 1 % of the new level | 0.68 % worst | ss, ff | level | extracted core |
 | trim_step, VREF a code around code 16 | 0.3 to 1.0 mV | 0.632 mV | tt | trim | extracted core |
 | trim_range_low and trim_range_high, codes 0 and 31 at 27 C | at most 0.594 V; at least 0.606 V | 0.58810 to 0.58908 V; 0.60772 to 0.60865 V | tt, ss, ff | trim | extracted core |
-| trimmed_error, each sample trimmed at 27 C | at most 0.5 mV | 0.32 mV worst, 30 samples | tt | mc | extracted core |
-| trimmed_box, each trimmed sample at -40, 27 and 85 C | at most 3 mV (2 mV stretch) | 2.07 mV worst, 1 of 30 over the stretch | tt | mc | extracted core |
+| trimmed_error, each sample trimmed at 27 C | at most 0.5 mV | 0.32 mV worst as printed, not measured by sign-off for the same error | tt | mc | extracted core |
+| trimmed_box, each trimmed sample at -40, 27 and 85 C | at most 3 mV (2 mV stretch) | not measured: the -40 C point was lost to the same error | tt | mc | extracted core |
 
 The drawn core has its own configuration, `signoff/core.toml`, which passes in the same
 CI run: DRC in the kit's KLayout deck and in Magic, LVS against `spice/meesa_core.sp`,
@@ -133,25 +135,31 @@ was run once at the crossings of the ranges and with 120 and 200 kHz clocks, out
 CI (`make crossings`, the crossings note): no block stopped working, and the clock
 may go to 120 kHz.
 
-| bench | what it runs | time a run, one thread |
-|---|---|---|
-| top | whole reference from EN, five cycles (335 us) | 71 to 72 s |
-| ramp | supply ramp with EN high, 400 us | 69 to 79 s |
-| pulse | EN low for one period, from the running reference, 271 us | 35 to 44 s |
-| supply | rippling supply, six cycles from the running reference | 55 to 67 s |
-| tc | two cycles from the running reference, five temperatures | 109 to 124 s |
-| line | two cycles from the running reference, two supplies | 42 to 66 s |
-| mc | two cycles from the running reference, one sample | 24 to 38 s |
-| model | block runs, fit, the model in Icarus, the tc deck and a run from EN | 203 to 243 s |
-| sequencer | the sequencer's testbench at three parameter sets and its reset test, Icarus | 53 s |
-| flow | the stock OpenROAD flow and the timing of both corners, two cores | 63 s |
-| loop, startup, por | loop gain through the real switches; bias start-up; power-on reset | 6 s or less |
+| bench | runs | time a run, one thread | in all |
+|---|---|---|---|
+| bor | 3 | 1 to 1 s | 0.0 min |
+| dip | 4 | 437 to 507 s | 30.6 min |
+| level | 4 | 150 to 175 s | 11.0 min |
+| line | 6 | 166 to 257 s | 21.0 min |
+| loop | 6 | 1 to 1 s | 0.1 min |
+| mc | 30 | 190 to 469 s | 161.9 min |
+| por | 3 | 5 to 5 s | 0.2 min |
+| pulse | 15 | 180 to 255 s | 56.3 min |
+| ramp | 8 | 396 to 1130 s | 100.0 min |
+| startup | 3 | 3 to 4 s | 0.2 min |
+| supply | 6 | 199 to 230 s | 21.3 min |
+| tc | 6 | 465 to 650 s | 53.8 min |
+| top | 6 | 329 to 412 s | 36.9 min |
+| trim | 3 | 271 to 301 s | 14.3 min |
+| all | 103 |  | 507.6 min |
 
 Times are wall-clock times of the CI run above, from each run's start to its log, with up
-to eight runs sharing the machine. The whole `make test` took 551 s. The tc, supply and
-pulse benches solve with KLU (note on the short-bench run time). The tc and model
-benches, and the supply bench at two of its six runs, are over the one-minute aim for a
-bench that starts from the running reference, and stand on the open-items list for it.
+to eight runs sharing the machine; the CI log prints them after every sign-off run. The
+command benches (model, sequencer, flow) are not in the table. The spec check of
+`signoff/meesa.toml` alone took 3994 s (67 min), over the 30-minute aim for the whole CI,
+and the open-items list carries it. The tc, line,
+supply, pulse and mc benches start from the running reference and are over the one-minute
+aim for such a bench, which the open-items list also carries.
 
 ## Use
 

@@ -114,7 +114,7 @@ from the CI run named under Sources, with the extracted core.
 |---|---|---|---|---|---|
 | VREF, held | 0.59651 (ff) | 0.59880 | 0.59880 | V | top |
 | temperature coefficient, box over -40, 0, 27, 55, 85 C | 20.5 (ss) | 20.8 | 23.3 (ff) | ppm/C | tc |
-| mismatch sigma of VREF, 30 samples at tt, untrimmed | | 1.67 | | mV | mc |
+| mismatch sigma of VREF, 30 samples at tt, untrimmed, printed by runs that sign-off voided (Trim) | | 1.67 | | mV | mc |
 | VREF change, 1.62 to 1.98 V | 0.10 (tt) | 0.10 | 0.18 (ss) | mV | line |
 | held-output ripple into 2 pF | 0.17 (ss) | 0.30 | 0.91 (ff) | mV p-p | top |
 | held output, 20 mV peak on VDD at 10 and 12.5 kHz | 0.14 (ff) | 0.18 | 0.26 (ss) | mV p-p | supply |
@@ -201,12 +201,13 @@ at code 16, sets the code from the nominal step, reads again, corrects the code 
 the step that the sample shows, keeps the better code, and then runs the trimmed sample
 at -40 and 85 C.
 
-Over the 30 samples at tt (mc bench, extracted core), VREF at code 16 spans 595.88 to
-602.46 mV (1.67 mV sigma), and the search picks codes 12 to 23. The trimmed VREF at 27 C
-spans 599.69 to 600.32 mV, at most 0.32 mV from 0.600 V against the `trimmed_error` row's
-0.5 mV. Each trimmed sample stays within 0.51 to 2.07 mV of 0.600 V at -40, 27 and 85 C,
-against the `trimmed_box` row's 3 mV. One sample is above the 2 mV stretch goal, and
-what is left is the variation over temperature, which a trim at 27 C does not remove.
+In the CI run every mc sample ended in an ngspice error at its last step, because the
+deck read its -40 C measure after the 85 C run had hidden it, so sign-off voided the mc
+rows (`sigma`, `trimmed_error`, `trimmed_box`) and the box over temperature was not
+measured. Commit bf4ae6c fixes the deck. The figures at 27 C that each sample printed
+before the error are these (extracted core): VREF at code 16 spans 595.88 to 602.46 mV
+(1.67 mV sigma), the search picks codes 12 to 23, and the trimmed VREF spans 599.69 to
+600.32 mV, at most 0.32 mV from 0.600 V against the `trimmed_error` row's 0.5 mV.
 
 ## Mismatch
 
