@@ -155,9 +155,9 @@ may go to 120 kHz.
 
 Times are wall-clock times of the CI run above, from each run's start to its log, with up
 to eight runs sharing the machine; the CI log prints them after every sign-off run. The
-command benches (model, sequencer, flow) are not in the table. The spec check of
-`signoff/meesa.toml` alone took 3994 s (67 min), over the 30-minute aim for the whole CI,
-and the open-items list carries it. The tc, line,
+command benches (model, sequencer, flow) are not in the table. The whole `.ci/run`
+took 77 min (its spec check of `signoff/meesa.toml` 67 min), over the 30-minute aim, and
+the open-items list carries it. The tc, line,
 supply, pulse and mc benches start from the running reference and are over the one-minute
 aim for such a bench, which the open-items list also carries.
 
