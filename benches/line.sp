@@ -2,6 +2,11 @@ MEESA held output at both ends of the supply range
 .include $ROOT/spice/meesa_top.sp
 .include $ROOT/benches/include/reference.inc
 .include $ROOT/benches/include/preset.inc
+
+* KLU: figures within 1 uV of the default solver's in 73 to 86 % of its time (design
+* note CI time); the ramp bench keeps the default solver, which is quicker there
+.option klu
+
 VENS ens 0 {vdd}
 
 .control

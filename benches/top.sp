@@ -3,6 +3,10 @@ MEESA whole reference from enable
 .include $ROOT/benches/include/reference.inc
 .include $ROOT/benches/include/drive.inc
 
+* KLU: figures within 1 uV of the default solver's in 73 to 86 % of its time (design
+* note CI time); the ramp bench keeps the default solver, which is quicker there
+.option klu
+
 * EN at 3 us, so P1 of cycle 1 starts at 15 us and lasts three periods
 VENS ens 0 PULSE(0 {vdd} 3u 2n 2n 1 2)
 
