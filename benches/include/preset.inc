@@ -9,6 +9,8 @@
 VCLKS clks 0 PULSE(0 {vdd} 1u 2n 2n 5u 10u)
 
 * timestep ticks after every clock edge, as in the whole-circuit fixture
+VTICKC tickc 0 PULSE(0 1 1.0005u 0.5n 0.5n 0.5n 5u)
+RTICKC tickc 0 1meg
 VTICKA ticka 0 PULSE(0 1 1.003u 1n 1n 1n 5u)
 RTICKA ticka 0 1meg
 VTICKB tickb 0 PULSE(0 1 1.007u 3n 3n 3n 5u)

@@ -27,3 +27,31 @@ made a 280 us whole-circuit run take 2 min 15 s instead of 40 s.
 A later try of ngspice's default `trtol=7`, to shorten the runs, broke the latches
 again in a whole-circuit run at tt on the schematic (the sequence went wrong in the
 first cycles), so `trtol=1` stays for every bench.
+
+## At ff, after the trim and the second level
+
+Seen: in the CI run of commit 849676f the top bench at ff printed `hold_close_us` 315.001
+at level 0 and 380.004 at level 1, against 320.004 and 420.004 at tt and ss. A hand copy
+of the ff deck, with HOLD and the clock written out, showed the hold closing at the rising
+clock edges of 135, 195 and 315 us, half a period early, in three of the five cycles: the
+falling-edge hold flop took its input at the rising edge that moved the phase count. VREF
+then followed O while O was still settling, and the ripple read 0.90 mV, where an earlier
+run on the circuit before the sequencer's last change had read 0.41 mV. No row read the
+sequence, so every row passed.
+
+Cause: the same as above. The sequencer grew to 38 flops, and at ff its cells switch within
+the first nanosecond after the clock edge, before the first tick (3 ns), so a step could
+still cross a latch's transition.
+
+Fix: a third tick source puts breakpoints 0.5, 1.0, 1.5 and 2.0 ns after every clock edge,
+in both fixtures. The top bench's `hold_close_us` is now a row at every corner, at level 0
+(`sequence`, 320 us) and at level 1 (`level1_sequence`, 420 us), so a wrong sequence fails
+sign-off.
+
+Run: hand copies of the top deck that `signoff sim signoff/meesa.toml top --corner ff`
+wrote (extracted core), with and without the tick: every hold edge at a falling clock
+edge (80, 140, 200, 260, 320 us), ripple 0.4135 against 0.9041 mV, READY error 0.398
+against 0.514 mV, VREF 0.596505 against 0.596506 V; at level 1, `hold_close_us` 420.004,
+settling 19.2 against 20.2 periods, ripple 0.230 against 0.253 mV. A second copy with a
+fourth source (ticks 2.2 to 2.8 ns after the edge) gave the same sequence and a ripple of
+0.4133 mV, so one more source is enough.
