@@ -39,9 +39,10 @@ then followed O while O was still settling, and the ripple read 0.90 mV, where a
 run on the circuit before the sequencer's last change had read 0.41 mV. No row read the
 sequence, so every row passed.
 
-Cause: the same as above. The sequencer grew to 38 flops, and at ff its cells switch within
-the first nanosecond after the clock edge, before the first tick (3 ns), so a step could
-still cross a latch's transition.
+Cause: the same as above. The buffered clock crosses mid-rail 1 ns after its source's edge
+starts and the flops switch right after it, while the first tick came at 3 ns, so at ff a
+step could still cross a latch's transition. The sequencer now has 38 flops, twice its
+earlier count, and more chances of it.
 
 Fix: a third tick source puts breakpoints 0.5, 1.0, 1.5 and 2.0 ns after every clock edge,
 in both fixtures. The top bench's `hold_close_us` is now a row at every corner, at level 0
