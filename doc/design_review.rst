@@ -338,9 +338,9 @@ in that reading, and the failing cases of R25 to R29 are hand estimates.
        gives 2 ns as the shortest EN-low time, the shortest that was run.
      - ``benches/pulse.sp`` at ss, EN low for 2 ns, 20 ns and one period in each of
        the five phases, rows ``pulse_ready_error``, ``pulse_vref`` and
-       ``pulse_ready_fall`` (CI). In the CI run of commit 849676f, all 15 runs: READY
+       ``pulse_ready_fall`` (CI). In the CI run of commit ee51a8f, all 15 runs: READY
        fell 0.89 ns after EN's edge at its driver's input, the largest READY error was
-       0.19 mV and VREF came back to 0.59829 to 0.59842 V (extracted core).
+       0.20 mV and VREF came back to 0.59830 to 0.59842 V (extracted core).
    * - R23
      - At multiples of 16.67 kHz, 100 kHz included, every update sees the same ripple
        phase. The peak-to-peak figure is then near zero while the held value shifts
@@ -405,7 +405,8 @@ in that reading, and the failing cases of R25 to R29 are hand estimates.
        2.04 mV short at P4 fall in the top bench at tt (schematic) and 4.9 mV short
        at ss (note on the level-1 transfer).
      - ``level1_ripple`` and the top bench's other level-1 rows (``level1_vref``,
-       ``level1_settling``, ``level1_ready_error``) (CI).
+       ``level1_settling``, ``level1_ready_error``, and ``level1_sequence``, the fifth
+       hold closing at 420 us, which holds the four-period P3 at every corner) (CI).
    * - R29
      - An rms within 10 % needs about 50 independent updates. Under averaging each
        update counts as a/(2 - a) = 1/15 of one, and a noise transient would need
@@ -417,7 +418,10 @@ in that reading, and the failing cases of R25 to R29 are hand estimates.
        row (``benches/mc.sp``). ``make test`` prints each bench's run times
        (``benches/run_times.py``). The quiet-mode noise, the noise bench's estimate
        times sqrt(a/(2 - a)), comes with the quiet-output work.
-     - The CI log's bench times and the total of ``make test``.
+     - The CI log's bench times and the total of ``make test``. The whole CI takes
+       76 min on 8 cores (CI run of commit ee51a8f), over the 30-minute aim; three
+       attempts at a shorter run are in the note on CI time, and the item is on the
+       open-items list.
 
 Planted faults
 --------------

@@ -4,7 +4,7 @@ MEESA is a 0.60 V switched-capacitor bandgap reference for the transceiver of a
 low-power radio chip on SKY130, with a second output level of 1.20 V on one pin (LEVEL)
 and a five-bit ratio trim (TRIM4..TRIM0, code 16 untrimmed) for setting each die to
 0.600 V at 27 C. It runs from a 1.62 to 1.98 V rail on the chip's
-100 kHz clock, draws 6.25 uA at tt against a 9 uA limit, and drives the
+100 kHz clock, draws 6.82 uA at tt against a 9 uA limit, and drives the
 synthesizer bias and the receive ADC (2 pF) from a held output. A single substrate
 pnp is biased in turn at 8I and I by switched, cascoded PMOS sources. Four MIM
 capacitors store VBE and the difference in VBE (54 mV at 27 C), apply a gain of
@@ -32,14 +32,10 @@ while the supply is too low for the reference to hold 1 %.
 
 ## Results
 
-Figures come from the CI run of 2026-12-25 on commit 849676f (`signoff run
+Figures come from the CI run of 2026-12-25 on commit ee51a8f (`signoff run
 signoff/meesa.toml` and `signoff run signoff/core.toml`, whole, in `.ci/run` on a fresh
-clone), at level 0 and code 16 unless a row says otherwise. That run was not signed off. It failed
-the model row, because the model bench did not yet list the brown-out detector among its
-cells (commit 5356a52 adds it, and the model figures below come from the model bench run
-alone on that commit, `signoff sim signoff/meesa.toml model --corner tt,ss,ff`), and it
-voided the mc rows, because the mc deck lost its -40 C measure (fixed in commit bf4ae6c).
-A whole CI run on the fixed commits is still to be made. Wherever a bench
+clone with an empty HOME), at level 0 and code 16 unless a row says otherwise. Both
+configurations ended in SIGNOFF PASS. Wherever a bench
 holds the core, `meesa_core`, it simulates the extracted layout (Magic, capacitance only,
 drawn by `make core`); the other blocks are their transistor-level schematics with
 estimated wire loads, the sequencer synthesised to kit cells. The view column says which
@@ -49,16 +45,16 @@ for each row. The worst corner is over tt (1.8 V, 27 C), ss (1.62 V, -40 C) and 
 | row | limit | tt | worst corner | bench | view |
 |---|---|---|---|---|---|
 | function_typical | 0.588 to 0.612 V | 0.59880 V | tt alone | top | extracted core |
-| vref | 0.588 to 0.612 V | 0.59880 V | 0.59651 V (ff) | top | extracted core |
-| tc | at most 60 ppm/C (30 stretch) | 20.8 ppm/C | 23.3 ppm/C (ff) | tc | extracted core |
-| sigma | at most 5 mV (3 stretch) | 1.67 mV printed by 30 samples, but every sample was voided by an ngspice error at its last step (fixed in bf4ae6c), so the row was not measured | tt alone | mc | extracted core |
+| vref | 0.588 to 0.612 V | 0.59880 V | 0.59650 V (ff) | top | extracted core |
+| tc | at most 60 ppm/C (30 stretch) | 20.9 ppm/C | 23.3 ppm/C (ff) | tc | extracted core |
+| sigma | at most 5 mV (3 stretch) | 1.67 mV over 30 samples, untrimmed | tt alone | mc | extracted core |
 | line | at most 3 mV | 0.10 mV | 0.18 mV (ss) | line | extracted core |
-| ripple | at most 2 mV peak to peak | 0.30 mV | 0.91 mV (ff) | top | extracted core |
+| ripple | at most 2 mV peak to peak | 0.30 mV | 0.41 mV (ff) | top | extracted core |
 | settling | at most 25 periods | 15.2 periods | 15.2 periods (ss, the row's corner) | top | extracted core |
 | supply_current | at most 9 uA | 6.82 uA | tt alone | top | extracted core |
 | stability | at least 45 deg | 56.9 deg | 56.1 deg (ff) | loop | extracted core |
 | startup | at most 20 us | 8.8 us | 9.7 us (ss) | startup | schematic (the bench holds the bias alone) |
-| model | at most 2 mV | 0.038 mV | 0.393 mV (ss) | model | model against transistors, extracted core |
+| model | at most 2 mV | 0.038 mV | 0.389 mV (ss) | model | model against transistors, extracted core |
 | sequencer_bench, sequencer_reset | no failure, no unknown output | 0 failures, 0 unknown outputs | one run, around the model at the three corners' parameters | sequencer | RTL in the model; RTL and synthesised netlist in Icarus |
 | setup_slack, hold_slack, routing | slack at least 0 ns, no violation | 48.73 ns setup, 0.099 ns hold, 0 violations | slow and fast Liberty, timed by the flow script | flow | routed layout, the flow's own parasitics |
 
@@ -77,33 +73,34 @@ The project holds itself to a few rows of its own, in the same run:
 
 | own row | limit | figure | corners | bench | view |
 |---|---|---|---|---|---|
-| ready_error, largest VREF error while READY is asserted, from EN | at most 6 mV | 0.25 mV at tt, 0.52 mV worst (ff) | tt, ss, ff | top | extracted core |
-| ramp_ready_error, the same with VDD ramping in 100 us and EN high, from zero and from forced flop states | at most 6 mV | 0.51 mV worst (ff, forced states) | ss, ff | ramp | extracted core |
-| ramp_vref, VREF after that ramp | 0.588 to 0.612 V | 0.59649 to 0.59843 V | ss, ff | ramp | extracted core |
-| ramp_ready_error_1ms and ramp_vref_1ms, a 1 ms ramp | at most 6 mV; 0.588 to 0.612 V | 0.39 mV worst (ff); 0.59683 to 0.59829 V | ss, ff | ramp | extracted core |
-| ramp_ready_error_stall and ramp_vref_stall, VDD stalled 600 us at 1.50 V (ss) or 1.35 V (ff) | at most 6 mV; 0.588 to 0.612 V | 0.41 mV worst (ff); 0.59650 to 0.59829 V | ss, ff | ramp | extracted core |
+| ready_error, largest VREF error while READY is asserted, from EN | at most 6 mV | 0.25 mV at tt, 0.40 mV worst (ff) | tt, ss, ff | top | extracted core |
+| ramp_ready_error, the same with VDD ramping in 100 us and EN high, from zero and from forced flop states | at most 6 mV | 0.41 mV worst (ff, from zero) | ss, ff | ramp | extracted core |
+| ramp_vref, VREF after that ramp | 0.588 to 0.612 V | 0.59649 to 0.59844 V | ss, ff | ramp | extracted core |
+| ramp_ready_error_1ms and ramp_vref_1ms, a 1 ms ramp | at most 6 mV; 0.588 to 0.612 V | 0.39 mV worst (ff); 0.59683 to 0.59830 V | ss, ff | ramp | extracted core |
+| ramp_ready_error_stall and ramp_vref_stall, VDD stalled 600 us at 1.50 V (ss) or 1.35 V (ff) | at most 6 mV; 0.588 to 0.612 V | 0.41 mV worst (ff); 0.59649 to 0.59830 V | ss, ff | ramp | extracted core |
 | dip_ready_error, VDD dipped for 20 us to 1.35 V and to 1.0 V with EN high | at most 6 mV | 0.35 mV worst (ff) | ss, ff | dip | extracted core |
-| dip_vref and dip_bias, VREF and the bias current after the dip | 0.588 to 0.612 V; 0.95 to 1.05 of before | 0.59683 to 0.59843 V; 1.0000 at every run | ss, ff | dip | extracted core |
+| dip_vref and dip_bias, VREF and the bias current after the dip | 0.588 to 0.612 V; 0.95 to 1.05 of before | 0.59682 to 0.59843 V; 0.99999 to 1.00012 | ss, ff | dip | extracted core |
 | brown_out_release, supply at which BOR_N rises on a slow ramp | at most 1.6 V | 1.460 V at tt, 1.465 V worst (ff) | tt, ss, ff | bor | schematic (the bench holds the bias and the detector alone) |
 | bias_restart, bias current after the loop was stopped with BIAS_EN high | 0.95 to 1.05 of before | 1.000 at every corner | tt, ss, ff | startup | schematic |
-| pulse_ready_error, after EN low for 2 ns, 20 ns and one period in each phase | at most 6 mV | 0.19 mV worst, 15 runs | ss | pulse | extracted core |
-| pulse_vref, VREF after that restart | 0.588 to 0.612 V | 0.59829 to 0.59842 V | ss | pulse | extracted core |
+| pulse_ready_error, after EN low for 2 ns, 20 ns and one period in each phase | at most 6 mV | 0.20 mV worst, 15 runs | ss | pulse | extracted core |
+| pulse_vref, VREF after that restart | 0.588 to 0.612 V | 0.59830 to 0.59842 V | ss | pulse | extracted core |
 | pulse_ready_fall, READY's fall after EN's, from the driver's input | at most 100 ns | 0.89 ns | ss | pulse | extracted core |
 | supply_ripple, held output with 20 mV peak on VDD at 10 and 12.5 kHz | at most 2 mV (0.5 mV stretch at tt) | 0.18 mV at tt, 0.26 mV worst (ss) | tt, ss, ff | supply | extracted core |
 | por_release, supply at which the power-on reset releases | 1.2 to 1.55 V | 1.40 V at tt, 1.32 to 1.48 V | tt, ss, ff | por | schematic (the bench holds the power-on reset alone) |
 | por_current, the power-on reset's own current at 1.98 V | at most 50 nA | 17.9 nA at tt, 31.7 nA worst (ff) | tt, ss, ff | por | schematic (the same bench) |
-| level1_vref, VREF at level 1 | 1.176 to 1.224 V | 1.19209 to 1.19724 V | tt, ss, ff | top | extracted core |
-| level1_ripple | at most 2 mV | 0.25 to 1.15 mV | tt, ss, ff | top | extracted core |
+| sequence and level1_sequence, the fifth hold closing from EN in the top bench | 319.9 to 320.1 us; 419.9 to 420.1 us | 320.004 us; 420.004 us at every corner | tt, ss, ff | top | extracted core |
+| level1_vref, VREF at level 1 | 1.176 to 1.224 V | 1.19212 to 1.19724 V | tt, ss, ff | top | extracted core |
+| level1_ripple | at most 2 mV | 0.23 to 1.15 mV | tt, ss, ff | top | extracted core |
 | level1_settling, EN to READY at level 1 | at most 25 periods | 19.2 periods | ss | top | extracted core |
-| level1_ready_error | at most 12 mV | 0.20 to 1.15 mV | tt, ss, ff | top | extracted core |
+| level1_ready_error | at most 12 mV | 0.22 to 1.15 mV | tt, ss, ff | top | extracted core |
 | level1_stability | at least 45 deg | 56.1 to 56.9 deg | tt, ss, ff | loop | extracted core |
-| level1_tc | at most 60 ppm/C (30 stretch) | 19.5 to 29.0 ppm/C | tt, ss, ff | tc | extracted core |
+| level1_tc | at most 60 ppm/C (30 stretch) | 19.4 to 28.0 ppm/C | tt, ss, ff | tc | extracted core |
 | level1_line | at most 6 mV | 0.36 to 0.58 mV | tt, ss, ff | line | extracted core |
 | level_change_ready_error, LEVEL changed with EN high, both ways | at most 1 % of the new level | 0.68 % worst | ss, ff | level | extracted core |
 | trim_step, VREF a code around code 16 | 0.3 to 1.0 mV | 0.632 mV | tt | trim | extracted core |
-| trim_range_low and trim_range_high, codes 0 and 31 at 27 C | at most 0.594 V; at least 0.606 V | 0.58810 to 0.58908 V; 0.60772 to 0.60865 V | tt, ss, ff | trim | extracted core |
-| trimmed_error, each sample trimmed at 27 C | at most 0.5 mV | 0.32 mV worst as printed, not measured by sign-off for the same error | tt | mc | extracted core |
-| trimmed_box, each trimmed sample at -40, 27 and 85 C | at most 3 mV (2 mV stretch) | not measured: the -40 C point was lost to the same error | tt | mc | extracted core |
+| trim_range_low and trim_range_high, codes 0 and 31 at 27 C | at most 0.594 V; at least 0.606 V | 0.58809 to 0.58908 V; 0.60772 to 0.60865 V | tt, ss, ff | trim | extracted core |
+| trimmed_error, each sample trimmed at 27 C | at most 0.5 mV | 0.32 mV worst, 30 samples | tt | mc | extracted core |
+| trimmed_box, each trimmed sample at -40, 27 and 85 C | at most 3 mV (2 mV stretch) | 0.98 to 2.07 mV over 30 samples; the stretch is missed by one sample, 2.07 mV at 85 C | tt | mc | extracted core |
 
 The drawn core has its own configuration, `signoff/core.toml`, which passes in the same
 CI run: DRC in the kit's KLayout deck and in Magic, LVS against `spice/meesa_core.sp`,
@@ -124,7 +121,7 @@ The top bench of the same run also prints each block's average supply current at
 (extracted core): 2.92 uA in the op-amp, 2.06 uA in the core, 1.27 uA in the bias,
 0.50 uA in the brown-out detector, 0.06 uA in the sequencer and 0.02 uA in the power-on
 reset. From EN, the bias gets two periods to settle before the first sample. The first
-hold update starts from the cleared output and lands high (35.7 mV at ss in this run, the
+hold update starts from the cleared output and lands high (35.8 mV at ss in this run, the
 top bench's `vref_update_1`). The second starts near O and settles, and READY waits for it.
 
 The sampled noise of the held output is an estimate, because ngspice has no periodic
@@ -138,26 +135,27 @@ may go to 120 kHz.
 | bench | runs | time a run, one thread | in all |
 |---|---|---|---|
 | bor | 3 | 1 to 1 s | 0.0 min |
-| dip | 4 | 437 to 507 s | 30.6 min |
-| level | 4 | 150 to 175 s | 11.0 min |
-| line | 6 | 166 to 257 s | 21.0 min |
-| loop | 6 | 1 to 1 s | 0.1 min |
-| mc | 30 | 190 to 469 s | 161.9 min |
-| por | 3 | 5 to 5 s | 0.2 min |
-| pulse | 15 | 180 to 255 s | 56.3 min |
-| ramp | 8 | 396 to 1130 s | 100.0 min |
-| startup | 3 | 3 to 4 s | 0.2 min |
-| supply | 6 | 199 to 230 s | 21.3 min |
-| tc | 6 | 465 to 650 s | 53.8 min |
-| top | 6 | 329 to 412 s | 36.9 min |
-| trim | 3 | 271 to 301 s | 14.3 min |
-| all | 103 |  | 507.6 min |
+| dip | 4 | 357 to 425 s | 25.2 min |
+| level | 4 | 160 to 202 s | 12.3 min |
+| line | 6 | 133 to 226 s | 16.8 min |
+| loop | 6 | 0 to 1 s | 0.0 min |
+| mc | 30 | 214 to 417 s | 145.5 min |
+| por | 3 | 4 to 5 s | 0.2 min |
+| pulse | 15 | 188 to 232 s | 52.2 min |
+| ramp | 8 | 375 to 1153 s | 97.0 min |
+| startup | 3 | 3 to 3 s | 0.2 min |
+| supply | 6 | 213 to 257 s | 23.3 min |
+| tc | 6 | 412 to 603 s | 51.9 min |
+| top | 6 | 205 to 283 s | 24.1 min |
+| trim | 3 | 318 to 322 s | 16.0 min |
+| all | 103 |  | 464.7 min |
 
 Times are wall-clock times of the CI run above, from each run's start to its log, with up
 to eight runs sharing the machine; the CI log prints them after every sign-off run. The
 command benches (model, sequencer, flow) are not in the table. The whole `.ci/run`
-took 77 min (its spec check of `signoff/meesa.toml` 67 min), over the 30-minute aim, and
-the open-items list carries it. The tc, line,
+took 76 min (its spec check of `signoff/meesa.toml` 66 min, its faults check 10 min), over
+the 30-minute aim, and the open-items list carries it with three attempts at a shorter
+run (design note CI time). The tc, line,
 supply, pulse and mc benches start from the running reference and are over the one-minute
 aim for such a bench, which the open-items list also carries.
 

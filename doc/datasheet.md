@@ -112,15 +112,15 @@ from the CI run named under Sources, with the extracted core.
 
 | parameter | min | typ (tt) | max | unit | bench |
 |---|---|---|---|---|---|
-| VREF, held | 0.59651 (ff) | 0.59880 | 0.59880 | V | top |
-| temperature coefficient, box over -40, 0, 27, 55, 85 C | 20.5 (ss) | 20.8 | 23.3 (ff) | ppm/C | tc |
-| mismatch sigma of VREF, 30 samples at tt, untrimmed, printed by runs that sign-off voided (Trim) | | 1.67 | | mV | mc |
+| VREF, held | 0.59650 (ff) | 0.59880 | 0.59880 | V | top |
+| temperature coefficient, box over -40, 0, 27, 55, 85 C | 20.5 (ss) | 20.9 | 23.3 (ff) | ppm/C | tc |
+| mismatch sigma of VREF, 30 samples at tt, untrimmed | | 1.67 | | mV | mc |
 | VREF change, 1.62 to 1.98 V | 0.10 (tt) | 0.10 | 0.18 (ss) | mV | line |
-| held-output ripple into 2 pF | 0.17 (ss) | 0.30 | 0.91 (ff) | mV p-p | top |
+| held-output ripple into 2 pF | 0.17 (ss) | 0.30 | 0.41 (ff) | mV p-p | top |
 | held output, 20 mV peak on VDD at 10 and 12.5 kHz | 0.14 (ff) | 0.18 | 0.26 (ss) | mV p-p | supply |
 | EN to READY, VREF within 1 % | | 15.2 | 15.2 (ss) | clock periods | top |
-| largest VREF error while READY is asserted | 0.17 (ss) | 0.25 | 0.52 (ff) | mV | top |
-| supply current, sequencer included | 5.03 (ss) | 6.82 | 8.99 (ff) | uA | top |
+| largest VREF error while READY is asserted | 0.17 (ss) | 0.25 | 0.40 (ff) | mV | top |
+| supply current, sequencer included | 5.03 (ss) | 6.82 | 8.98 (ff) | uA | top |
 | bias start-up from BIAS_EN | 7.9 (ff) | 8.8 | 9.7 (ss) | us | startup |
 | phase margin, autozero | 56.1 (ff) | 56.9 | 56.9 (ss) | deg | loop |
 | power-on reset release | 1.32 (ff) | 1.40 | 1.48 (ss) | V | por |
@@ -138,9 +138,9 @@ the brown-out detector alone, as schematics. The brown-out detector takes 0.50 u
 BIAS_EN rises once EN has passed the two-flop synchroniser. P1 of the first cycle lasts
 three periods, so the first sample is taken 35 us after BIAS_EN, once the bias and VCM
 have settled, and the first hold update ends 8.7 periods after EN. It starts from the
-cleared output and lands 35.7 mV high at ss, because the op-amp's output slews into the
+cleared output and lands 35.8 mV high at ss, because the op-amp's output slews into the
 hold capacitor and the load and overshoots. The second update starts near O and settles
-(0.05 mV from the final value), and READY rises with it, 15.2 periods after EN.
+(0.07 mV from the final value at ss), and READY rises with it, 15.2 periods after EN.
 
 ![Held VREF after each update from EN at ss, 1.62 V, -40 C](plots/startup-ss.png)
 
@@ -158,13 +158,13 @@ Over the corners, from the CI run with the extracted core:
 
 | parameter | tt | ss | ff | unit | bench |
 |---|---|---|---|---|---|
-| VREF, held | 1.19724 | 1.19547 | 1.19209 | V | top |
-| temperature coefficient, box over -40 to 85 C | 21.4 | 19.5 | 29.0 | ppm/C | tc |
-| VREF change, 1.62 to 1.98 V | 0.37 | 0.58 | 0.36 | mV | line |
-| held-output ripple into 2 pF | 0.55 | 1.15 | 0.25 | mV p-p | top |
-| EN to READY, VREF within 1 % | 19.2 | 19.2 | 20.2 | clock periods | top |
-| largest VREF error while READY is asserted | 0.56 | 1.15 | 0.20 | mV | top |
-| supply current | 6.81 | 5.02 | 8.98 | uA | top |
+| VREF, held | 1.19724 | 1.19546 | 1.19212 | V | top |
+| temperature coefficient, box over -40 to 85 C | 21.3 | 19.4 | 28.0 | ppm/C | tc |
+| VREF change, 1.62 to 1.98 V | 0.36 | 0.58 | 0.51 | mV | line |
+| held-output ripple into 2 pF | 0.55 | 1.15 | 0.23 | mV p-p | top |
+| EN to READY, VREF within 1 % | 19.2 | 19.2 | 19.2 | clock periods | top |
+| largest VREF error while READY is asserted | 0.55 | 1.15 | 0.22 | mV | top |
+| supply current | 6.81 | 5.02 | 8.97 | uA | top |
 | phase margin, autozero | 56.9 | 56.9 | 56.1 | deg | loop |
 
 The specification's limits at level 1 are 1.176 to 1.224 V, 60 ppm/C, 6 mV over the
@@ -187,10 +187,10 @@ unit, about 0.64 mV at level 0 (1.28 mV at level 1).
 | 15 | 407 | 598.17 mV |
 | 16 | 408 | 598.80 mV |
 | 17 | 409 | 599.43 mV |
-| 24 | 416 | 603.87 mV |
+| 24 | 416 | 603.86 mV |
 | 31 | 423 | 608.30 mV |
 
-The step is 0.630 to 0.635 mV over the 31 code changes, and the range 588.67 to 608.30 mV at tt. The `trim_step` row (0.3 to 1.0 mV a code around code 16, tt) and the `trim_range` rows (code 0 at most 0.594 V and code 31 at least 0.606 V at 27 C, every corner) read the trim bench at codes 0, 15, 16, 17 and 31: step 0.632, 0.631, 0.632 mV, code 0 588.67, 589.08, 588.10 mV and code 31 608.30, 608.65, 607.72 mV at tt, ss and ff.
+The step is 0.631 to 0.635 mV over the 31 code changes, and the range 588.67 to 608.30 mV at tt. The `trim_step` row (0.3 to 1.0 mV a code around code 16, tt) and the `trim_range` rows (code 0 at most 0.594 V and code 31 at least 0.606 V at 27 C, every corner) read the trim bench at codes 0, 15, 16, 17 and 31: step 0.632, 0.631, 0.632 mV, code 0 588.67, 589.08, 588.10 mV and code 31 608.30, 608.65, 607.72 mV at tt, ss and ff.
 
 ![VREF against trim code at tt, 27 C](plots/trim.png)
 
@@ -201,13 +201,14 @@ at code 16, sets the code from the nominal step, reads again, corrects the code 
 the step that the sample shows, keeps the better code, and then runs the trimmed sample
 at -40 and 85 C.
 
-In the CI run every mc sample ended in an ngspice error at its last step, because the
-deck read its -40 C measure after the 85 C run had hidden it, so sign-off voided the mc
-rows (`sigma`, `trimmed_error`, `trimmed_box`) and the box over temperature was not
-measured. Commit bf4ae6c fixes the deck. The figures at 27 C that each sample printed
-before the error are these (extracted core): VREF at code 16 spans 595.88 to 602.46 mV
-(1.67 mV sigma), the search picks codes 12 to 23, and the trimmed VREF spans 599.69 to
-600.32 mV, at most 0.32 mV from 0.600 V against the `trimmed_error` row's 0.5 mV.
+Over the 30 samples of the CI run (extracted core), VREF at code 16 spans 595.88 to
+602.46 mV (1.67 mV sigma), the search picks codes 12 to 23, and the trimmed VREF spans
+599.69 to 600.32 mV (0.19 mV sigma), at most 0.32 mV from 0.600 V against the
+`trimmed_error` row's 0.5 mV. Over -40, 27 and 85 C each trimmed sample stays within 0.98
+to 2.07 mV of 0.600 V (`trimmed_box`, at most 3 mV): the trimmed samples read 598.31 to
+599.60 mV at -40 C and 597.93 to 599.49 mV at 85 C, and the farthest point is at 85 C in
+18 samples and at -40 C in 12. The trim sets 27 C only, so the curvature of VBE (a box of
+1.56 mV at tt in the tc bench, untrimmed) stays. One sample, 2.07 mV at 85 C, misses the 2 mV stretch goal.
 
 ## Mismatch
 
@@ -266,13 +267,11 @@ gain, its slew and settling, the bias start and the hold's droop, all fitted at 
 corner from block runs (the behavioural model note). The model bench compares it with
 the transistors at the five temperatures of the tc bench and over the supply.
 
-| corner | largest difference over five temperatures | model at 27 C | first update from EN, model / transistors | second update, difference |
-|---|---|---|---|---|
 | corner | largest difference over five temperatures | model at 27 C | transistors at 27 C | change from 1.62 to 1.98 V, model / transistors |
 |---|---|---|---|---|
-| tt | 0.04 mV | 598.80 mV | 598.80 mV | 0.20 / 0.10 mV |
-| ss | 0.39 mV | 599.52 mV | 599.18 mV | 0.15 / 0.18 mV |
-| ff | 0.26 mV | 598.22 mV | 598.22 mV | 0.13 / 0.14 mV |
+| tt | 0.038 mV | 598.80 mV | 598.80 mV | 0.197 / 0.097 mV |
+| ss | 0.389 mV | 599.52 mV | 599.18 mV | 0.147 / 0.185 mV |
+| ff | 0.263 mV | 598.22 mV | 598.22 mV | 0.129 / 0.138 mV |
 
 The specification's bound is 2 mV at every sampled temperature and corner. The model holds
 LEVEL low and the code at 16, and its level and trim terms come with the quiet-output work
@@ -307,6 +306,12 @@ between. READY is the AND of the count of two complete updates with the run flop
 the power-on reset and BOR_N, so it falls with any of them at once, no later than CLEAR
 acts on VREF.
 
+At transistor level the kit's cells carry no parasitic capacitance, and ngspice can settle a
+flop in the wrong state when a step crosses its transition; the fixtures keep the steps
+short after every clock edge, and the top bench's fifth hold closing is a row at every
+corner (`sequence` and `level1_sequence`, 320.004 and 420.004 us in the CI run), so a
+wrong sequence fails sign-off (note on sequencer flops settling in the wrong state).
+
 The sequencer's testbench runs the RTL inside the model at the three corners' parameters,
 189 cases a corner at clocks of 80, 100 and 120 kHz: EN low for 0.3, 1 and 3 periods in
 every period of the cycle and for 2 and 20 ns, power-up with EN high, level and code
@@ -326,17 +331,17 @@ with a 120 kHz clock and 5 % derates (`make flow`).
 
 | figures | run | view |
 |---|---|---|
-| electrical characteristics, second level, trim over the samples, brown-out, dip and the plots of temperature, mismatch and start-up | `.ci/run` of 2026-12-25 on commit 849676f (`signoff run signoff/meesa.toml`, whole, on a fresh clone) | extracted core; startup, por and bor schematic |
+| electrical characteristics, second level, trim over the samples, brown-out, dip, model and the plots of temperature, mismatch and start-up | `.ci/run` of 2026-12-25 on commit ee51a8f (`signoff run signoff/meesa.toml`, whole, on a fresh clone; SIGNOFF PASS) | extracted core; startup, por and bor schematic |
 | error budget | the model bench's parameters at each corner in the CI run of commit 8e7b997 through `make budget`, and that run's tc, line and mc benches | as in its table |
-| model | `signoff sim signoff/meesa.toml model --corner tt,ss,ff` on commit 5356a52, because the CI run's model bench lacked the brown-out detector in its cell list; `make sweep` | model against transistors, extracted core |
-| VREF against trim code | `make trim-sweep` (`doc/trim-sweep.csv`) | extracted core |
+| model sweeps | `make sweep` on the earlier array | model |
+| VREF against trim code | `make trim-sweep` on commit ee51a8f (`doc/trim-sweep.csv`) | extracted core |
 | brown-out levels before the detector, dip sweep | the dip bench at ss with BOR_N tied to POR_N (note on supply dips above the reset level) | schematic |
 | sequencer | the sequencer and flow benches of the same run | RTL in the model, synthesised netlist, routed layout |
 | sampled noise | `make noise` | schematic, estimate |
 | stopped clock | `make droop` | extracted core |
 | EN low for 2 ns, 20 ns and one period | `make pulse` | extracted core |
-| supply ripple | `make ripple-sweep` | extracted core |
-| shift at the synchronous ripple frequencies | `make ripple-phases` | extracted core |
+| supply ripple | `make ripple-sweep` on commit 657e0fb, before the fixtures' third tick source | extracted core |
+| shift at the synchronous ripple frequencies | `make ripple-phases` on commit f122c75, before the fixtures' third tick source | extracted core |
 
 The plots are drawn by `make plots` (`doc/plots/plots.py`) from the folders of a whole
 sign-off run and from `doc/ripple-sweep.csv` and `doc/trim-sweep.csv`, and the layout

@@ -48,7 +48,9 @@ run in pairs on the same machine.
 | KLU in the line bench | 172 s against 199 s | line 0.1007 against 0.1012 mV: kept |
 | KLU in the ramp bench, ff, 1 ms ramp | stopped unfinished after 1776 s, against 853 s | not kept |
 
-KLU saves about 13 of the 508 core-minutes. Why it is slower in the ramp bench was not
+KLU saves about 13 of the 508 core-minutes. In the next whole CI run (commit ee51a8f, with KLU in
+the top and line benches and a third tick source in the fixtures) the benches took 465
+core-minutes, top 24 against 37 and line 17 against 21, and the whole `.ci/run` 76 min. Why it is slower in the ramp bench was not
 looked into; the bench keeps the default solver.
 
 ## What is left
