@@ -26,9 +26,10 @@ short-bench note:
 The steps and iterations did not change; each iteration costs 2.3 times as much. The
 sequencer holds 1541 of the deck's about 1770 transistors (1064 of them in its 38 flops),
 where it held 640 before: the two-flop synchronisers and the P1 registers of LEVEL and
-the five TRIM bits are 18 flops, and C4's switch phases four more. The kit's transistors bring
-internal nodes (the models set rbodymod=1, a body network of three nodes), about five
-equations a transistor in this deck, so the equations and the load grow with the sequencer, although it is idle between clock edges.
+the five TRIM bits are 18 flops, and C4's switch phases four more. The kit's transistors
+bring internal nodes (the models set rbodymod=1, a body network of three nodes), about
+five equations a transistor in this deck, so the equations and the load grow with the
+sequencer, although it is idle between clock edges.
 
 A hand run of a written deck must be given the sign-off's start-up file
 (`SPICE_USERINIT_DIR=build/signoff/meesa/spice`, which sets `ngbehavior=hsa`). Without it,
@@ -48,15 +49,16 @@ run in pairs on the same machine.
 | KLU in the line bench | 172 s against 199 s | line 0.1007 against 0.1012 mV: kept |
 | KLU in the ramp bench, ff, 1 ms ramp | stopped unfinished after 1776 s, against 853 s | not kept |
 
-KLU saves about 13 of the 508 core-minutes. In the next whole CI run (commit ee51a8f, with KLU in
-the top and line benches and a third tick source in the fixtures) the benches took 465
-core-minutes, top 24 against 37 and line 17 against 21, and the whole `.ci/run` 76 min. Why it is slower in the ramp bench was not
-looked into; the bench keeps the default solver.
+KLU saves about 13 of the 508 core-minutes. Why it is slower in the ramp bench was not
+looked into; the bench keeps the default solver. In the next whole CI run (commit ee51a8f,
+with KLU in the top and line benches and a third tick source in the fixtures) the benches
+took 465 core-minutes, top 24 against 37 and line 17 against 21, and the whole `.ci/run`
+76 min.
 
 ## What is left
 
-The check is bound by the cores: 508 core-minutes on 8 cores is 63 min even when perfectly
-packed, and the CI run's spec check took 67. Under 30 minutes for the whole CI needs about
+The check is bound by the cores: 465 core-minutes on 8 cores is 58 min even when perfectly
+packed, and the spec check of commit ee51a8f took 66. Under 30 minutes for the whole CI needs about
 a third of today's transistor-level run time. The rows that cost it (30 trimmed samples at
 three temperatures, the 1 ms ramp and the 600 us stall, five EN phases at three corners)
 are the specification's and the review's, and every bench runs the transistor-level
