@@ -4,7 +4,8 @@ CORNER ?= tt
 TEMP ?= 27
 LEVEL ?= 0
 TRIM ?= 16
-SETTINGS = --at level=$(LEVEL) --at trim=$(TRIM)
+QUIET ?= 0
+SETTINGS = --at level=$(LEVEL) --at quiet=$(QUIET) --at trim=$(TRIM)
 CONFIG := signoff/meesa.toml
 CORE_CONFIG := signoff/core.toml
 LAYOUT := build/layout/meesa_core.gds

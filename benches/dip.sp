@@ -16,7 +16,7 @@ XCLKD clks 0 0 vdrv vdrv clk sky130_fd_sc_hd__buf_2
 XEND ens 0 0 vdrv vdrv en sky130_fd_sc_hd__buf_2
 .include $ROOT/benches/include/settings.inc
 
-XTOP vdd 0 clk en level trim4 trim3 trim2 trim1 trim0 vref ready meesa_top
+XTOP vdd 0 clk en level quiet trim4 trim3 trim2 trim1 trim0 vref ready meesa_top
 CLOAD vref 0 2p
 
 .control

@@ -9,7 +9,7 @@ VINJ xin x dc 0 ac 1
 * trim at code 16: group 4 on E, the others on VSS
 XCORE vdd 0 x o vbp vbpc az azb e2 e2b e2 e2b g4 g4b hi hib g2 g2b g2 g2b o4 o4b
 + 0 vdd 0 vdd 0 vdd 0 vdd vdd 0 meesa_core
-XHOLD o vref vdd 0 hold holdb clear meesa_hold
+XHOLD o vref vdd 0 hold holdb clear 0 vdd 0 vdd meesa_hold
 CLOAD vref 0 2p
 
 * DC path for the transfer's operating point. 1 GOhm into about 6 pF puts its pole

@@ -10,7 +10,7 @@ XAMP inp x o vdd 0 vbp meesa_opamp
 * level 0, trim at code 16: group 4 on E, the others on VSS
 XCORE vdd 0 x o vbp vbpc az azb e2 e2b e2 e2b e2 e2b hi hib g2 g2b g2 g2b g2 g2b
 + 0 vdd 0 vdd 0 vdd 0 vdd vdd 0 meesa_core
-XHOLD o vref vdd 0 hold holdb clear meesa_hold
+XHOLD o vref vdd 0 hold holdb clear 0 vdd 0 vdd meesa_hold
 CLOAD vref 0 2p
 
 * DC path for the transfer's operating point

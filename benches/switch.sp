@@ -19,7 +19,7 @@ xaz az_a node on onb vdd 0 meesa_tg nw=0.6 nl=0.5 pw=0.42 pl=0.5
 vo3 o3_a node 1m
 xo3 o3_a node on onb vdd 0 meesa_tg nw=1 nl=0.5 pw=2 pl=0.5
 vhold hold_a node 1m
-xhold hold_a node vdd 0 on onb 0 meesa_hold
+xhold hold_a node vdd 0 on onb 0 0 vdd 0 vdd meesa_hold
 
 .control
 set num_threads=1

@@ -26,23 +26,25 @@ module meesa_model #(parameter real TEMP_C = 27.0) (
     localparam real STEP_NS = 20.0;
 
     logic por_n;
-    logic az, az_b, e2, e2_b, hi, hi_b, g2, g2_b, g4, g4_b, o4, o4_b, hold, hold_b, clear, bias_en;
+    logic az, az_b, e2, e2_b, hi, hi_b, g2, g2_b, g4, g4_b, o4, o4_b, hold, hold_b, samp, samp_b, share, share_b, clear, bias_en;
     logic [4:0] t, t_b;
 
-    // The model has no terms for LEVEL, the trim or a brown-out yet, so they are held at
-    // level 0, code 16 and a good supply. The sequencer's testbench drives them by name.
+    // The model has no terms for LEVEL, QUIET, the trim or a brown-out yet, so they are held
+    // at level 0, direct hold, code 16 and a good supply. The sequencer's testbench drives
+    // them by name.
     logic level = 1'b0;
+    logic quiet = 1'b0;
     logic [4:0] trim = 5'd16;
     logic bor_n = 1'b1;
 
     meesa_seq seq (
-        .clk(clk), .en(en), .por_n(por_n), .bor_n(bor_n), .level(level),
+        .clk(clk), .en(en), .por_n(por_n), .bor_n(bor_n), .level(level), .quiet(quiet),
         .trim4(trim[4]), .trim3(trim[3]), .trim2(trim[2]), .trim1(trim[1]), .trim0(trim[0]),
         .az(az), .az_b(az_b), .e2(e2), .e2_b(e2_b), .hi(hi), .hi_b(hi_b),
         .g2(g2), .g2_b(g2_b), .g4(g4), .g4_b(g4_b), .o4(o4), .o4_b(o4_b),
         .t4(t[4]), .t4_b(t_b[4]), .t3(t[3]), .t3_b(t_b[3]), .t2(t[2]), .t2_b(t_b[2]),
         .t1(t[1]), .t1_b(t_b[1]), .t0(t[0]), .t0_b(t_b[0]),
-        .hold(hold), .hold_b(hold_b), .clear(clear), .bias_en(bias_en), .ready(ready)
+        .hold(hold), .hold_b(hold_b), .samp(samp), .samp_b(samp_b), .share(share), .share_b(share_b), .clear(clear), .bias_en(bias_en), .ready(ready)
     );
 
     // temperature terms

@@ -3,8 +3,9 @@
 // in P1, the reference runs cycles of five phases, with P3 two periods long at level 0 and
 // four at level 1. LEVEL and the trim code are synchronised and taken at each P1 rise,
 // and a new setting or a brown-out restarts the count of complete updates behind READY.
-// A switch whose close and open edges differ is the AND of a rising-edge and a
-// falling-edge flop, so no control can glitch.
+// QUIET is taken like LEVEL; once READY is up in quiet mode the hold switch rests and Cs
+// samples O in P4 and shares it with VREF from P5 fall to P1 rise. A switch whose close and
+// open edges differ is the AND of a rising-edge and a falling-edge flop, so none can glitch.
 
 module meesa_seq (
     input  logic clk,
@@ -12,6 +13,7 @@ module meesa_seq (
     input  logic por_n,
     input  logic bor_n,
     input  logic level,
+    input  logic quiet,
     input  logic trim4,
     input  logic trim3,
     input  logic trim2,
@@ -41,6 +43,10 @@ module meesa_seq (
     output logic t0_b,
     output logic hold,
     output logic hold_b,
+    output logic samp,
+    output logic samp_b,
+    output logic share,
+    output logic share_b,
     output logic clear,
     output logic bias_en,
     output logic ready
@@ -61,14 +67,15 @@ module meesa_seq (
 
     // settings
     logic       level_sync1, level_sync2, cycle_level, level_next;
+    logic       quiet_sync1, quiet_sync2, cycle_quiet, averaging;
     logic [4:0] trim_sync1, trim_sync2, cycle_trim;
     logic       cycle_start, setting_change;
 
     // rising-edge halves
-    logic rise_sample, rise_transfer, rise_g4, rise_o4;
+    logic rise_sample, rise_transfer, rise_g4, rise_o4, rise_samp, rise_share;
 
     // falling-edge halves and whole falling-edge controls
-    logic fall_az, fall_e2, fall_g2, fall_g4, fall_o4, fall_hi, fall_hold;
+    logic fall_az, fall_e2, fall_g2, fall_g4, fall_o4, fall_hi, fall_hold, fall_share;
 
     assign enable = en & por_n;
     assign count_enable = enable & bor_n;
@@ -100,7 +107,7 @@ module meesa_seq (
     // because the synchronisers are cleared with the rest and are only valid from the
     // second warm-up period.
     assign cycle_start = sync1 && count_next == P1;
-    assign setting_change = {level_sync2, trim_sync2} != {cycle_level, cycle_trim};
+    assign setting_change = {level_sync2, quiet_sync2, trim_sync2} != {cycle_level, cycle_quiet, cycle_trim};
     assign level_next = cycle_start ? level_sync2 : cycle_level;
 
     always_ff @(posedge clk or negedge enable) begin
@@ -111,14 +118,19 @@ module meesa_seq (
             count   <= P1;
             level_sync1 <= 1'b0;
             level_sync2 <= 1'b0;
+            quiet_sync1 <= 1'b0;
+            quiet_sync2 <= 1'b0;
             trim_sync1  <= 5'd0;
             trim_sync2  <= 5'd0;
             cycle_level <= 1'b0;
             cycle_trim  <= 5'd0;
+            cycle_quiet <= 1'b0;
             rise_sample   <= 1'b0;
             rise_transfer <= 1'b0;
             rise_g4       <= 1'b0;
             rise_o4       <= 1'b0;
+            rise_samp     <= 1'b0;
+            rise_share    <= 1'b0;
         end else begin
             sync1 <= 1'b1;
             run   <= sync1;
@@ -129,11 +141,14 @@ module meesa_seq (
 
             level_sync1 <= level;
             level_sync2 <= level_sync1;
+            quiet_sync1 <= quiet;
+            quiet_sync2 <= quiet_sync1;
             trim_sync1  <= {trim4, trim3, trim2, trim1, trim0};
             trim_sync2  <= trim_sync1;
             if (cycle_start) begin
                 cycle_level <= level_sync2;
                 cycle_trim  <= trim_sync2;
+                cycle_quiet <= quiet_sync2;
             end
 
             // sync1 is the value that run takes at this edge
@@ -141,6 +156,10 @@ module meesa_seq (
             rise_transfer <= sync1 && in_transfer(count_next);
             rise_g4       <= sync1 && (level_next || count_next == P1 || count_next == P2);
             rise_o4       <= sync1 && !level_next && in_transfer(count_next);
+            // Cs takes O through P4, in every quiet-mode cycle; the share's rising half
+            // spans P5, so the share opens at P1 rise, before the next cycle starts
+            rise_samp     <= sync1 && cycle_quiet && count_next == P4;
+            rise_share    <= sync1 && count_next == P5;
         end
     end
 
@@ -168,6 +187,9 @@ module meesa_seq (
         end
     end
 
+    // Quiet mode averages only once READY is up, so the updates behind READY stay direct.
+    assign averaging = cycle_quiet & cycles[1];
+
     always_ff @(negedge clk or negedge enable) begin
         if (!enable) begin
             fall_az   <= 1'b0;
@@ -177,6 +199,7 @@ module meesa_seq (
             fall_o4   <= 1'b0;
             fall_hi   <= 1'b0;
             fall_hold <= 1'b0;
+            fall_share <= 1'b0;
         end else begin
             fall_az   <= run && (count == P5 || count == P1);
             fall_e2   <= run && (count == P1 || count == P2);
@@ -184,7 +207,8 @@ module meesa_seq (
             fall_g4   <= run && (cycle_level || count == P1 || count == P2);
             fall_o4   <= run && !cycle_level && in_transfer(count);
             fall_hi   <= run && (count == P1 || count == P2);
-            fall_hold <= run && count == P4;
+            fall_hold <= run && count == P4 && !averaging;
+            fall_share <= run && count == P5 && averaging;
         end
     end
 
@@ -199,6 +223,8 @@ module meesa_seq (
 
     assign hi   = fall_hi;
     assign hold = fall_hold;
+    assign samp = rise_samp;
+    assign share = rise_share & fall_share;
 
     assign {t4, t3, t2, t1, t0} = cycle_trim;
 
@@ -214,6 +240,8 @@ module meesa_seq (
     assign t1_b   = ~t1;
     assign t0_b   = ~t0;
     assign hold_b = ~hold;
+    assign samp_b = ~samp;
+    assign share_b = ~share;
 
     assign bias_en = run;
     assign clear   = ~run;

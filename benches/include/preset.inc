@@ -18,8 +18,8 @@ RTICKB tickb 0 1meg
 
 * sequencer state in the second half of P5: run, warm-up over, count = 5,
 * transfer half set, falling-edge az and g2 halves set, READY set (two whole cycles
-* counted), and the deck's level and trim code already through the synchronisers and
-* registered, so the first P1 rise sees no change of setting.
+* counted), and the deck's level, quiet mode and trim code already through the
+* synchronisers and registered, so the first P1 rise sees no change of setting.
 * Q of a kit flop is its slave node a_1108_47#; a falling-edge flop's slave is
 * transparent while the clock is low, so its master node a_761_289# is set too.
 .ic v(xtop.xseq.xff_sync1.a_1108_47#)={vdd}
@@ -45,6 +45,15 @@ RTICKB tickb 0 1meg
 .ic v(xtop.xseq.xff_rise_o4.a_1108_47#)={vdd*(1 - level)}
 .ic v(xtop.xseq.xff_fall_o4.a_1108_47#)={vdd*(1 - level)} v(xtop.xseq.xff_fall_o4.a_761_289#)={vdd*(1 - level)}
 
+* quiet: both synchroniser stages and the register; with READY up, quiet mode averages,
+* so the share switch is closed in the second half of P5
+.ic v(xtop.xseq.xff_quiet_sync1.a_1108_47#)={vdd*quiet}
+.ic v(xtop.xseq.xff_quiet_sync2.a_1108_47#)={vdd*quiet}
+.ic v(xtop.xseq.xff_cycle_quiet.a_1108_47#)={vdd*quiet}
+.ic v(xtop.xseq.xff_samp.a_1108_47#)=0
+.ic v(xtop.xseq.xff_rise_share.a_1108_47#)={vdd}
+.ic v(xtop.xseq.xff_fall_share.a_1108_47#)={vdd*quiet} v(xtop.xseq.xff_fall_share.a_761_289#)={vdd*quiet}
+
 * level: both synchroniser stages and the register
 .ic v(xtop.xseq.xff_level_sync1.a_1108_47#)={vdd*level}
 .ic v(xtop.xseq.xff_level_sync2.a_1108_47#)={vdd*level}
@@ -62,8 +71,8 @@ RTICKB tickb 0 1meg
 .ic v(xtop.xseq.xff_trim_sync1_3.a_1108_47#)={vdd*trim_bit3} v(xtop.xseq.xff_trim_sync2_3.a_1108_47#)={vdd*trim_bit3} v(xtop.xseq.xff_t3.a_1108_47#)={vdd*trim_bit3}
 .ic v(xtop.xseq.xff_trim_sync1_4.a_1108_47#)={vdd*trim_bit4} v(xtop.xseq.xff_trim_sync2_4.a_1108_47#)={vdd*trim_bit4} v(xtop.xseq.xff_t4.a_1108_47#)={vdd*trim_bit4}
 
-* preset hold voltage, at the deck's level
-.ic v(vref)={0.6*(1 + level)}
+* preset hold voltage, at the deck's level, on Cs too
+.ic v(vref)={0.6*(1 + level)} v(xtop.xhold.cs)={0.6*(1 + level)}
 
 * Newton needs more than the default 100 iterations for the operating point at
 * ss, -40 C, 1.62 V with the extracted core; when it fails, ngspice falls back to a

@@ -8,7 +8,7 @@ XBIAS vdd 0 vdd vbp vbpc vcm meesa_bias
 XAMP vcm x o vdd 0 vbp meesa_opamp
 XCORE vdd 0 x o vbp vbpc az azb e2 e2b e2 e2b e2 e2b hi hib g2 g2b g2 g2b g2 g2b
 + 0 vdd 0 vdd 0 vdd 0 vdd vdd 0 meesa_core
-XHOLD o vref vdd 0 hold holdb clear meesa_hold
+XHOLD o vref vdd 0 hold holdb clear 0 vdd 0 vdd meesa_hold
 CLOAD vref 0 2p
 
 * one cycle with the sequencer's intervals: az opens at 2 us, e2, g3 and g4 at 7 us, the
@@ -41,7 +41,7 @@ RGAIN_IN gain_set gain_inn 1G
 RGAIN_FB gain_out gain_inn 1G
 
 * the hold capacitor and load alone, for the droop and the hold's capacitance
-XHOLD_C cap_o cap_vref vdd 0 0 vdd 0 meesa_hold
+XHOLD_C cap_o cap_vref vdd 0 0 vdd 0 0 vdd 0 vdd meesa_hold
 VCAP_O cap_o 0 0.6
 VCAP_VREF cap_vref 0 0.6 ac 1
 CCAP_LOAD cap_vref 0 2p
