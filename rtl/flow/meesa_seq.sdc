@@ -17,7 +17,7 @@ set_timing_derate -late -net_delay 1.05
 
 # drivers and loads
 set_driving_cell -lib_cell sky130_fd_sc_hd__buf_2 -pin X [all_inputs]
-set switches [get_ports {az az_b e2 e2_b hi hi_b g2 g2_b g4 g4_b o4 o4_b t4 t4_b t3 t3_b t2 t2_b t1 t1_b t0 t0_b hold hold_b clear bias_en}]
+set switches [get_ports {az az_b e2 e2_b hi hi_b g2 g2_b g4 g4_b o4 o4_b t4 t4_b t3 t3_b t2 t2_b t1 t1_b t0 t0_b hold hold_b samp samp_b share share_b clear bias_en}]
 set_load 0.005 $switches
 set_load 0.005 [get_ports ready]
 
@@ -38,11 +38,12 @@ set_max_delay 50 -ignore_clock_latency -from $asynchronous -to [all_registers -a
 set_false_path -hold -from $asynchronous
 
 # settings
-# LEVEL and TRIM4..TRIM0 are static pins with no relation to the clock. Each reaches one flop,
-# the first stage of its synchroniser, which is there to take a change that meets the edge.
+# LEVEL, QUIET and TRIM4..TRIM0 are static pins with no relation to the clock. Each reaches
+# one flop, the first stage of its synchroniser, which is there to take a change that meets
+# the edge.
 # Exception: the clock relation is replaced by the same 50 ns bound as the clears, so the
 # flow still keeps the wires short, and there is no hold check.
-set settings [get_ports {level trim4 trim3 trim2 trim1 trim0}]
+set settings [get_ports {level quiet trim4 trim3 trim2 trim1 trim0}]
 set_input_delay 0 -clock clk $settings
 set_max_delay 50 -ignore_clock_latency -from $settings
 set_false_path -hold -from $settings
