@@ -6,8 +6,8 @@ module meesa_seq_tb;
     parameter real VDD = 1.8;
     parameter real TEMP_C = 27.0;
 
-    localparam int OUTPUTS = 27;
-    localparam int SEGMENTS = 256;
+    localparam int OUTPUTS = 31;
+    localparam int SEGMENTS = 512;
     localparam real READY_TOLERANCE = 0.01;
 
     real vdd = 0.0;
@@ -26,6 +26,8 @@ module meesa_seq_tb;
     wire g4 = dut.seq.g4;
     wire o4 = dut.seq.o4;
     wire hold = dut.seq.hold;
+    wire samp = dut.seq.samp;
+    wire share = dut.seq.share;
     wire clear = dut.seq.clear;
     wire bor = dut.seq.bor_n;
     wire enable = dut.seq.en & dut.seq.por_n;
@@ -35,15 +37,17 @@ module meesa_seq_tb;
         dut.seq.g2, dut.seq.g2_b, dut.seq.g4, dut.seq.g4_b, dut.seq.o4, dut.seq.o4_b,
         dut.seq.t4, dut.seq.t4_b, dut.seq.t3, dut.seq.t3_b, dut.seq.t2, dut.seq.t2_b,
         dut.seq.t1, dut.seq.t1_b, dut.seq.t0, dut.seq.t0_b,
-        dut.seq.hold, dut.seq.hold_b, dut.seq.clear, dut.seq.bias_en, dut.seq.ready
+        dut.seq.hold, dut.seq.hold_b, dut.seq.samp, dut.seq.samp_b, dut.seq.share, dut.seq.share_b,
+        dut.seq.clear, dut.seq.bias_en, dut.seq.ready
     };
 
     string names [OUTPUTS] = '{"az", "az_b", "e2", "e2_b", "hi", "hi_b", "g2", "g2_b",
                                "g4", "g4_b", "o4", "o4_b", "t4", "t4_b", "t3", "t3_b",
                                "t2", "t2_b", "t1", "t1_b", "t0", "t0_b",
-                               "hold", "hold_b", "clear", "bias_en", "ready"};
+                               "hold", "hold_b", "samp", "samp_b", "share", "share_b",
+                               "clear", "bias_en", "ready"};
 
-    localparam logic [OUTPUTS-1:0] RESET_OUTPUTS = 27'b010101010101_0101010101_01100;
+    localparam logic [OUTPUTS-1:0] RESET_OUTPUTS = 31'b010101010101_0101010101_010101_100;
 
     // failures, one a check and case
     int failures = 0;
@@ -70,12 +74,12 @@ module meesa_seq_tb;
     int k = 0;
     int c = 0;
 
-    // LEVEL and TRIM as the two synchroniser stages and the cycle's register hold them.
-    // The register takes the second stage at every rising edge that starts a P1 period,
-    // the warm-up's included.
-    logic [5:0] setting_first = '0;
-    logic [5:0] setting_second = '0;
-    logic [5:0] setting = '0;
+    // LEVEL, QUIET and TRIM as the two synchroniser stages and the cycle's register hold
+    // them. The register takes the second stage at every rising edge that starts a P1
+    // period, the warm-up's included.
+    logic [6:0] setting_first = '0;
+    logic [6:0] setting_second = '0;
+    logic [6:0] setting = '0;
     logic previous_level = 1'b0;
 
     // complete updates since the last reset, brown-out or change of setting
@@ -83,8 +87,21 @@ module meesa_seq_tb;
     bit whole_cycle = 1'b0;
     int ready_cycles = 0;
 
+    // hold and share for the current cycle, as decided at P4 fall and P5 fall
+    bit hold_due = 1'b1;
+    bit share_due = 1'b0;
+
     function automatic logic cycle_level;
+        return setting[6];
+    endfunction
+
+    function automatic logic cycle_quiet;
         return setting[5];
+    endfunction
+
+    // READY up in quiet mode, with the count kept since this cycle's P1 rise
+    function automatic bit averaging;
+        return cycle_quiet() && updates == 2 && bor === 1'b1;
     endfunction
 
     function automatic int cycle_halves;
@@ -109,6 +126,8 @@ module meesa_seq_tb;
         updates = 0;
         whole_cycle = 1'b0;
         ready_cycles = 0;
+        hold_due = 1'b1;
+        share_due = 1'b0;
     endtask
 
     task automatic lose_updates;
@@ -118,12 +137,12 @@ module meesa_seq_tb;
     endtask
 
     task automatic rising_edge;
-        logic [5:0] taken;
+        logic [6:0] taken;
         bit cycle_start, cycle_end;
         h = h < 0 ? 0 : h + 1;
         taken = setting_second;
         setting_second = setting_first;
-        setting_first = {dut.level, dut.trim};
+        setting_first = {dut.level, dut.quiet, dut.trim};
         if (h < 2)
             return;
 
@@ -158,8 +177,13 @@ module meesa_seq_tb;
 
     task automatic falling_edge;
         h++;
-        if (h >= 2)
-            c++;
+        if (h < 2)
+            return;
+        c++;
+        if (folded(c) == 9)
+            hold_due = !averaging();
+        if (folded(c) == 11)
+            share_due = averaging();
     endtask
 
     // clock
@@ -209,7 +233,7 @@ module meesa_seq_tb;
     function automatic logic [OUTPUTS-1:0] expected;
         int f;
         bit first;
-        logic s_az, s_e2, s_hi, s_g2, s_g4, s_o4, s_hold, s_ready;
+        logic s_az, s_e2, s_hi, s_g2, s_g4, s_o4, s_hold, s_samp, s_share, s_ready;
         logic [4:0] s_trim;
         if (h < 2)
             return RESET_OUTPUTS;
@@ -219,7 +243,9 @@ module meesa_seq_tb;
         s_e2 = first ? (c >= -3 && c <= 3) : (c >= 1 && c <= 3);
         s_hi = first ? (c >= -3 && c <= 4) : (c >= 1 && c <= 4);
         s_g2 = f >= 5;
-        s_hold = f == 9 || f == 10;
+        s_hold = (f == 9 || f == 10) && hold_due;
+        s_samp = (f == 8 || f == 9) && cycle_quiet();
+        s_share = f == 11 && share_due;
 
         // g4 keeps the last cycle's level through the first half of P1
         if (first && c < 4)
@@ -235,14 +261,14 @@ module meesa_seq_tb;
         return {s_az, ~s_az, s_e2, ~s_e2, s_hi, ~s_hi, s_g2, ~s_g2, s_g4, ~s_g4, s_o4, ~s_o4,
                 s_trim[4], ~s_trim[4], s_trim[3], ~s_trim[3], s_trim[2], ~s_trim[2],
                 s_trim[1], ~s_trim[1], s_trim[0], ~s_trim[0],
-                s_hold, ~s_hold, 1'b0, 1'b1, s_ready};
+                s_hold, ~s_hold, s_samp, ~s_samp, s_share, ~s_share, 1'b0, 1'b1, s_ready};
     endfunction
 
     function automatic string where_now;
         if (h < 2)
             return "before the bias";
-        return $sformatf("%s of cycle %0d, level %0d, code %0d", phase_name(c), k + 1,
-                         cycle_level(), setting[4:0]);
+        return $sformatf("%s of cycle %0d, level %0d, quiet %0d, code %0d", phase_name(c), k + 1,
+                         cycle_level(), cycle_quiet(), setting[4:0]);
     endfunction
 
     // every output against its expected value, mid-way between clock edges
@@ -351,14 +377,79 @@ module meesa_seq_tb;
             az_close = k >= 1 ? $realtime : -1.0;
         end
 
-    // hold closed from P4 fall to P5 fall only
-    always @(posedge hold)
+    // hold closed from P4 fall to P5 fall only, and never in an averaging cycle
+    always @(posedge hold) begin
         if ($realtime != edge_time || clk !== 1'b0 || h < 2 || folded(c) != 9)
             fail("hold window", "hold closed other than at P4 fall");
+        if (averaging())
+            fail("hold while averaging", "hold closed in an averaging cycle");
+    end
 
     always @(negedge hold)
         if (!by_reset() && ($realtime != edge_time || clk !== 1'b0 || h < 2 || folded(c) != 11))
             fail("hold window", "hold opened other than at P5 fall");
+
+    // samp closed from P4 rise to P5 rise in quiet-mode cycles only
+    always @(posedge samp)
+        if ($realtime != edge_time || clk !== 1'b1 || h < 2 || folded(c) != 8 || !cycle_quiet())
+            fail("samp window", "samp closed other than at P4 rise of a quiet-mode cycle");
+
+    always @(negedge samp)
+        if (!by_reset() && ($realtime != edge_time || clk !== 1'b1 || h < 2 || folded(c) != 10))
+            fail("samp window", "samp opened other than at P5 rise");
+
+    // share closed from P5 fall to the next P1 rise in averaging cycles only
+    always @(posedge share)
+        if ($realtime != edge_time || clk !== 1'b0 || h < 2 || folded(c) != 11 || !averaging())
+            fail("share window", "share closed other than at P5 fall of an averaging cycle");
+
+    always @(negedge share)
+        if (!by_reset() && ($realtime != edge_time || clk !== 1'b1 || h < 2 || c != 0))
+            fail("share window", "share opened other than at P1 rise");
+
+    // break before make: samp and share, share and hold, never together, at least half a
+    // period apart
+    // The gaps are taken 1 ps after the closing edge, once an opening at the same edge
+    // has been recorded.
+    real samp_open = -1.0e12;
+    real share_open = -1.0e12;
+    real hold_open = -1.0e12;
+
+    always @(negedge samp) samp_open = $realtime;
+    always @(negedge share) share_open = $realtime;
+    always @(negedge hold) hold_open = $realtime;
+
+    always @(samp or share)
+        if (samp === 1'b1 && share === 1'b1)
+            fail("samp with share", "samp and share closed together");
+
+    always @(share or hold)
+        if (share === 1'b1 && hold === 1'b1)
+            fail("share with hold", "share and hold closed together");
+
+    always @(posedge share) begin
+        #0.001;
+        if ($realtime - samp_open < period / 2)
+            fail("samp to share gap", $sformatf("share closed %0.3f us after samp opened",
+                 ($realtime - 0.001 - samp_open) / 1000.0));
+        if ($realtime - hold_open < period / 2)
+            fail("hold to share gap", $sformatf("share closed %0.3f us after hold opened",
+                 ($realtime - 0.001 - hold_open) / 1000.0));
+    end
+
+    always @(posedge samp) begin
+        #0.001;
+        if ($realtime - share_open < period / 2)
+            fail("share to samp gap", $sformatf("samp closed %0.3f us after share opened",
+                 ($realtime - 0.001 - share_open) / 1000.0));
+    end
+
+    always @(posedge hold) begin
+        #0.001;
+        if ($realtime - share_open < period / 2)
+            fail("share to hold gap", $sformatf("hold closed %0.3f us after share opened",
+                 ($realtime - 0.001 - share_open) / 1000.0));
+    end
 
     // READY falls no later than CLEAR rises
     always @(posedge clear) begin
@@ -369,13 +460,15 @@ module meesa_seq_tb;
 
     // every flop and output reset while EN is low
     task automatic check_reset(input string when);
-        logic [43:0] flops;
+        logic [44:0] flops;
         flops = {dut.seq.sync1, dut.seq.run, dut.seq.warm, dut.seq.count, dut.seq.cycles,
                  dut.seq.whole_cycle, dut.seq.level_sync1, dut.seq.level_sync2, dut.seq.cycle_level,
+                 dut.seq.quiet_sync1, dut.seq.quiet_sync2, dut.seq.cycle_quiet,
                  dut.seq.trim_sync1, dut.seq.trim_sync2, dut.seq.cycle_trim,
                  dut.seq.rise_sample, dut.seq.rise_transfer, dut.seq.rise_g4, dut.seq.rise_o4,
+                 dut.seq.rise_samp, dut.seq.rise_share,
                  dut.seq.fall_az, dut.seq.fall_e2, dut.seq.fall_g2, dut.seq.fall_g4, dut.seq.fall_o4,
-                 dut.seq.fall_hi, dut.seq.fall_hold};
+                 dut.seq.fall_hi, dut.seq.fall_hold, dut.seq.fall_share};
         if (flops !== '0)
             fail("flops reset", $sformatf("flops %b %s", flops, when));
         if (outputs !== RESET_OUTPUTS)
@@ -404,8 +497,10 @@ module meesa_seq_tb;
         segment_high[segment] = -1.0e9;
     endtask
 
+    // The model does not average yet and lets VREF droop through averaging cycles, so
+    // those are left out.
     task automatic watch;
-        if (segment < 0 || ready !== 1'b1 || enable !== 1'b1)
+        if (segment < 0 || ready !== 1'b1 || enable !== 1'b1 || averaging())
             return;
         if (vref != vref) begin
             fail("VREF a number", "VREF is not a number while READY is asserted");
@@ -497,21 +592,39 @@ module meesa_seq_tb;
         #1 restart(name);
     endtask
 
-    // new LEVEL and code, from an offset into a half-period of a cycle with READY up
-    task automatic set_inputs(input string where, input int c_target, input real offset,
-                              input logic new_level, input logic [4:0] new_trim);
-        string name = $sformatf("level %0d, code %0d to level %0d, code %0d, %0.2f into %s",
-                                dut.level, dut.trim, new_level, new_trim, offset, where);
+    // new LEVEL, QUIET and code, from an offset into a half-period of a cycle with READY up
+    task automatic change_setting(input string where, input int c_target, input real offset,
+                                  input logic new_level, input logic new_quiet,
+                                  input logic [4:0] new_trim);
+        string name;
+        if (dut.quiet || new_quiet)
+            name = $sformatf({"level %0d, quiet %0d, code %0d to level %0d, quiet %0d, code %0d, ",
+                              "%0.2f into %s"}, dut.level, dut.quiet, dut.trim, new_level, new_quiet,
+                             new_trim, offset, where);
+        else
+            name = $sformatf("level %0d, code %0d to level %0d, code %0d, %0.2f into %s",
+                             dut.level, dut.trim, new_level, new_trim, offset, where);
         wait_ready(c_target);
         #(offset * period);
         open_case(name);
         dut.level = new_level;
+        dut.quiet = new_quiet;
         dut.trim = new_trim;
 
         // The next case waits for this setting to be registered, or it could be undone
         // in the synchroniser and never be seen.
-        while (setting !== {new_level, new_trim})
+        while (setting !== {new_level, new_quiet, new_trim})
             @(clk);
+    endtask
+
+    task automatic set_inputs(input string where, input int c_target, input real offset,
+                              input logic new_level, input logic [4:0] new_trim);
+        change_setting(where, c_target, offset, new_level, dut.quiet, new_trim);
+    endtask
+
+    task automatic set_quiet(input string where, input int c_target, input real offset,
+                             input logic new_quiet);
+        change_setting(where, c_target, offset, dut.level, new_quiet, dut.trim);
     endtask
 
     // LEVEL high or low for a while, then back
@@ -526,11 +639,23 @@ module meesa_seq_tb;
         #(periods * period) dut.level = !dut.level;
     endtask
 
+    // QUIET high or low for a while, then back
+    task automatic quiet_pulse(input string where, input int c_target, input real offset,
+                               input real periods);
+        string name = $sformatf("level %0d, QUIET at %0d for %0.1f periods from %0.2f into %s",
+                                dut.level, !dut.quiet, periods, offset, where);
+        wait_ready(c_target);
+        #(offset * period);
+        open_case(name);
+        dut.quiet = !dut.quiet;
+        #(periods * period) dut.quiet = !dut.quiet;
+    endtask
+
     // BOR_N low for a length, from an offset into a half-period of a cycle with READY up
     task automatic brown_out(input string where, input int c_target, input real offset,
                              input real length_ns);
-        string name = $sformatf("level %0d, BOR_N low %0.1f ns from %0.2f into %s", dut.level,
-                                length_ns, offset, where);
+        string name = $sformatf("level %0d%s, BOR_N low %0.1f ns from %0.2f into %s", dut.level,
+                                dut.quiet ? ", quiet" : "", length_ns, offset, where);
         wait_ready(c_target);
         #(offset * period);
         open_case(name);
@@ -646,10 +771,93 @@ module meesa_seq_tb;
         #(0.3 * period) judge(first, final_vref, "100 kHz, level and trim");
     endtask
 
-    // The whole run is about 45 ms of simulated time, so 100 ms means a hung wait.
+    // quiet mode at 100 kHz, judged against the same settled VREF
+    task automatic quiet_block(input real final_vref);
+        int first = segment + 1;
+
+        // QUIET on and off from several phases at level 0, some while samp or share is closed
+        set_quiet("P3 second period", 6, 0.15, 1'b1);
+        set_quiet("P4, samp closed", 9, 0.15, 1'b0);
+        set_quiet("P5, just before P1", 11, 0.35, 1'b1);
+        set_quiet("P5, share closed", 11, 0.15, 1'b0);
+        set_quiet("P1", 0, 0.15, 1'b1);
+        set_quiet("P3 first period", 4, 0.15, 1'b0);
+        set_quiet("P4", 8, 0.15, 1'b1);
+        set_quiet("P1, just after share opened", 0, 0.05, 1'b0);
+        set_quiet("P2", 2, 0.35, 1'b1);
+
+        // QUIET pulses, all but one too short to be registered, and one that holds
+        // through one registering edge
+        quiet_pulse("P5, share closed", 11, 0.15, 0.3);
+        quiet_pulse("P4, samp closed", 8, 0.15, 1.0);
+        quiet_pulse("P5, just before P1", 11, 0.35, 1.0);
+        quiet_pulse("P3 first period", 4, 0.15, 3.0);
+        quiet_pulse("P3 second period", 6, 0.65, 3.0);
+
+        // level and trim changes while averaging and together with QUIET
+        set_inputs("P3 first period", 4, 0.15, 1'b1, 5'd16);
+        set_inputs("P3 third period", 8, 0.15, 1'b1, 5'd21);
+        change_setting("P4 of a level-1 cycle, samp closed", 12, 0.15, 1'b0, 1'b0, 5'd16);
+        change_setting("P5", 11, 0.15, 1'b1, 1'b1, 5'd9);
+        set_quiet("P5 of a level-1 cycle, share closed", 15, 0.15, 1'b0);
+        set_quiet("P3 fourth period", 10, 0.15, 1'b1);
+
+        // at level 1 in quiet mode: EN low in every phase and in the warm-up, runts while
+        // samp or share is closed, and brown-outs of every length in P4 and in P5
+        foreach (starts_level1[p])
+            pulse("100 kHz, level 1, quiet", phases_level1[p], 3, 1000, starts_level1[p], 0.65,
+                  1.0);
+        pulse("100 kHz, level 1, quiet", "the warm-up", 0, 0, -2, 0.65, 1.0);
+        foreach (runts[r]) begin
+            pulse("100 kHz, level 1, quiet", phases_level1[6], 3, 1000, starts_level1[6], 0.65,
+                  runts[r] / period);
+            pulse("100 kHz, level 1, quiet", phases_level1[7], 3, 1000, starts_level1[7], 0.65,
+                  runts[r] / period);
+        end
+        foreach (brown_outs[b]) begin
+            brown_out(phases_level1[6], starts_level1[6], 0.65, brown_outs[b]);
+            brown_out(phases_level1[7], starts_level1[7], 0.65, brown_outs[b]);
+        end
+
+        // the same at level 0, with brown-outs of every length in every phase
+        set_inputs("P1 of a level-1 cycle", 0, 0.15, 1'b0, 5'd16);
+        foreach (starts[p])
+            foreach (lengths[l])
+                pulse("100 kHz, quiet", phases[p], 3, 1000, starts[p], 0.65, lengths[l]);
+        foreach (runts[r]) begin
+            pulse("100 kHz, quiet", phases[4], 3, 1000, starts[4], 0.65, runts[r] / period);
+            pulse("100 kHz, quiet", phases[5], 3, 1000, starts[5], 0.65, runts[r] / period);
+        end
+        pulse("100 kHz, quiet", "the warm-up", 0, 0, -2, 0.65, 1.0);
+        pulse("100 kHz, quiet", "P4 of the second cycle", 1, 1, 8, 0.65, 3.0);
+        foreach (brown_outs[b])
+            foreach (starts[p])
+                brown_out(phases[p], starts[p], 0.65, brown_outs[b]);
+
+        // a brown-out over a QUIET change, and EN low while QUIET moves
+        wait_ready(6);
+        #(0.15 * period);
+        open_case("BOR_N low over QUIET moving to 0");
+        dut.quiet = 1'b0;
+        #(0.5 * period) dut.bor_n = 1'b0;
+        #(5.0 * period) dut.bor_n = 1'b1;
+        wait_ready(5);
+        #(0.65 * period);
+        case_name = "EN low with QUIET moving to 1";
+        en_fall_time = $realtime;
+        en = 1'b0;
+        #(0.5 * period) dut.quiet = 1'b1;
+        #(0.5 * period) restart(case_name);
+        set_quiet("P3 first period", 4, 0.15, 1'b0);
+
+        wait_ready(11);
+        #(0.3 * period) judge(first, final_vref, "100 kHz, quiet mode");
+    endtask
+
+    // The whole run is about 76 ms of simulated time, so 150 ms means a hung wait.
     initial begin
-        #100.0e6;
-        $fatal(1, "simulation ran past 100 ms in case %s", case_name);
+        #150.0e6;
+        $fatal(1, "simulation ran past 150 ms in case %s", case_name);
     end
 
     initial begin
@@ -664,6 +872,7 @@ module meesa_seq_tb;
         join_none
         clock_block("100 kHz", 2, final_vref);
         settings_block(final_vref);
+        quiet_block(final_vref);
 
         // other clocks, each changed while EN is low
         foreach (periods_ns[i]) begin
