@@ -12,6 +12,7 @@ ROOT = pathlib.Path(__file__).resolve().parents[1]
 
 # the specification's corners, as the model's parameter sets are fitted
 CORNERS = {"ss": (1.62, -40.0), "tt": (1.8, 27.0), "ff": (1.98, 85.0)}
+QUIET_VALUES = (0, 1)
 
 RTL = "rtl/meesa_seq.sv"
 MODEL = "rtl/meesa_model.sv"
@@ -96,17 +97,19 @@ def main():
             for line in lines:
                 print("%s: %s" % (corner, line))
 
+        # the reset test at both QUIET values, on the RTL and on the netlist
+        views = {"rtl": ([RESET_TESTBENCH, RTL], []),
+                 "netlist": ([RESET_TESTBENCH, NETLIST] + [str(path) for path in kit_verilog],
+                             ["-DFUNCTIONAL", "-DUNIT_DELAY=#1"])}
         unknown = {}
-        unknown["rtl"], lines = simulate("reset_rtl", [RESET_TESTBENCH, RTL], [], work,
-                                         "unknown_outputs")
-        for line in lines:
-            print("rtl: %s" % line)
-        gate_options = ["-DFUNCTIONAL", "-DUNIT_DELAY=#1"]
-        unknown["netlist"], lines = simulate("reset_netlist",
-                                             [RESET_TESTBENCH, NETLIST] + [str(path) for path in kit_verilog],
-                                             gate_options, work, "unknown_outputs")
-        for line in lines:
-            print("netlist: %s" % line)
+        for view, (sources, view_options) in views.items():
+            for quiet in QUIET_VALUES:
+                name = "%s_quiet%d" % (view, quiet)
+                options = view_options + ["-Pmeesa_seq_reset_tb.QUIET=%d" % quiet]
+                unknown[name], lines = simulate("reset_" + name, sources, options, work,
+                                                "unknown_outputs")
+                for line in lines:
+                    print("%s, quiet %d: %s" % (view, quiet, line))
     except BenchError as error:
         print("sequencer: %s" % error, file=sys.stderr)
         return 1

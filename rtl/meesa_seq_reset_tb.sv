@@ -11,6 +11,7 @@ module meesa_seq_reset_case #(
     parameter real POR_DIP = 0.0,
     parameter real BOR_DIP = 0.0,
     parameter logic LEVEL = 1'b0,
+    parameter logic QUIET = 1'b0,
     parameter logic [4:0] TRIM = 5'd16
 ) (
     output int unknown_outputs,
@@ -18,33 +19,37 @@ module meesa_seq_reset_case #(
 );
 
     localparam real PERIOD = 10000.0;
-    localparam int OUTPUTS = 27;
+    localparam int OUTPUTS = 31;
 
     logic clk, en, por_n, bor_n;
     wire level = LEVEL;
+    wire quiet = QUIET;
     wire [4:0] trim = TRIM;
 
-    wire az, az_b, e2, e2_b, hi, hi_b, g2, g2_b, g4, g4_b, o4, o4_b, hold, hold_b, clear, bias_en, ready;
+    wire az, az_b, e2, e2_b, hi, hi_b, g2, g2_b, g4, g4_b, o4, o4_b, hold, hold_b;
+    wire samp, samp_b, share, share_b, clear, bias_en, ready;
     wire [4:0] t, t_b;
 
     meesa_seq dut (
-        .clk(clk), .en(en), .por_n(por_n), .bor_n(bor_n), .level(level),
+        .clk(clk), .en(en), .por_n(por_n), .bor_n(bor_n), .level(level), .quiet(quiet),
         .trim4(trim[4]), .trim3(trim[3]), .trim2(trim[2]), .trim1(trim[1]), .trim0(trim[0]),
         .az(az), .az_b(az_b), .e2(e2), .e2_b(e2_b), .hi(hi), .hi_b(hi_b),
         .g2(g2), .g2_b(g2_b), .g4(g4), .g4_b(g4_b), .o4(o4), .o4_b(o4_b),
         .t4(t[4]), .t4_b(t_b[4]), .t3(t[3]), .t3_b(t_b[3]), .t2(t[2]), .t2_b(t_b[2]),
         .t1(t[1]), .t1_b(t_b[1]), .t0(t[0]), .t0_b(t_b[0]),
-        .hold(hold), .hold_b(hold_b), .clear(clear), .bias_en(bias_en), .ready(ready)
+        .hold(hold), .hold_b(hold_b), .samp(samp), .samp_b(samp_b), .share(share), .share_b(share_b),
+        .clear(clear), .bias_en(bias_en), .ready(ready)
     );
 
     wire [OUTPUTS-1:0] outputs = {az, az_b, e2, e2_b, hi, hi_b, g2, g2_b, g4, g4_b, o4, o4_b,
                                   t[4], t_b[4], t[3], t_b[3], t[2], t_b[2], t[1], t_b[1], t[0], t_b[0],
-                                  hold, hold_b, clear, bias_en, ready};
+                                  hold, hold_b, samp, samp_b, share, share_b, clear, bias_en, ready};
 
     string names [OUTPUTS] = '{"az", "az_b", "e2", "e2_b", "hi", "hi_b", "g2", "g2_b",
                                "g4", "g4_b", "o4", "o4_b", "t4", "t4_b", "t3", "t3_b",
                                "t2", "t2_b", "t1", "t1_b", "t0", "t0_b",
-                               "hold", "hold_b", "clear", "bias_en", "ready"};
+                               "hold", "hold_b", "samp", "samp_b", "share", "share_b",
+                               "clear", "bias_en", "ready"};
 
     logic checking = 1'b0;
     logic [OUTPUTS-1:0] seen_unknown = '0;
@@ -113,6 +118,9 @@ endmodule
 
 module meesa_seq_reset_tb;
 
+    // every case runs at this QUIET
+    parameter logic QUIET = 1'b0;
+
     localparam int CASES = 4;
     localparam real STOP = 900000.0;
 
@@ -121,17 +129,19 @@ module meesa_seq_reset_tb;
     string names [CASES] = '{"EN low at start", "EN high, power-on reset",
                              "EN high, no clock in reset", "EN and reset pulses"};
 
-    meesa_seq_reset_case #(.NAME("EN low at start"), .EN_RISE(23300.0))
+    meesa_seq_reset_case #(.NAME("EN low at start"), .EN_RISE(23300.0), .QUIET(QUIET))
         en_low_at_start (.unknown_outputs(unknown[0]), .ready_rises(rises[0]));
 
-    meesa_seq_reset_case #(.NAME("EN high, power-on reset"), .POR_RISE(47100.0), .LEVEL(1'b1), .TRIM(5'd21))
+    meesa_seq_reset_case #(.NAME("EN high, power-on reset"), .POR_RISE(47100.0), .LEVEL(1'b1),
+                           .QUIET(QUIET), .TRIM(5'd21))
         power_on_reset (.unknown_outputs(unknown[1]), .ready_rises(rises[1]));
 
-    meesa_seq_reset_case #(.NAME("EN high, no clock in reset"), .POR_RISE(41700.0), .CLOCK_START(52200.0))
+    meesa_seq_reset_case #(.NAME("EN high, no clock in reset"), .POR_RISE(41700.0), .CLOCK_START(52200.0),
+                           .QUIET(QUIET))
         no_clock_in_reset (.unknown_outputs(unknown[2]), .ready_rises(rises[2]));
 
     meesa_seq_reset_case #(.NAME("EN and reset pulses"), .EN_RISE(23300.0), .EN_PULSE(213700.0),
-                           .POR_DIP(407100.0), .BOR_DIP(607100.0), .TRIM(5'd10))
+                           .POR_DIP(407100.0), .BOR_DIP(607100.0), .QUIET(QUIET), .TRIM(5'd10))
         pulses (.unknown_outputs(unknown[3]), .ready_rises(rises[3]));
 
     int total = 0;
