@@ -22,6 +22,10 @@ case, the check and the time.
 | az first off X | az opens at a falling edge with e2 and hi closed and g2 open, and none of them moves within half a period of it |
 | cycle length | from the third cycle on, six periods from one az close to the next at level 0 and eight at level 1 |
 | hold window | the hold closes only at P4 fall and opens only at P5 fall |
+| hold while averaging | the hold never closes in an averaging cycle |
+| samp window | samp closes only at P4 rise of a cycle whose registered setting has QUIET high, and opens only at P5 rise |
+| share window | share closes only at P5 fall of an averaging cycle, and opens only at P1 rise |
+| samp with share, share with hold | never both closed, and each closes at least half a period after the other opened |
 | READY before CLEAR | READY is low 1 ps after CLEAR rises |
 | READY with BOR_N | READY is low 1 ps after BOR_N falls |
 | reset | 1 ns after EN falls and 1 ns before it rises, every flop is zero, every output is at its reset value and READY is low |
@@ -40,21 +44,28 @@ second hold update, 14 periods after BIAS_EN at level 0. In every later cycle:
 | hi | P1 fall | P3 fall, first period |
 | g2, o3 | P3 fall, first period | P1 rise |
 | o4 | P3 fall, first period, at level 0 only | P1 rise |
-| hold | P4 fall | P5 fall |
+| hold | P4 fall, except in averaging cycles | P5 fall |
+| samp | P4 rise, in cycles with QUIET registered high | P5 rise |
+| share | P5 fall, in averaging cycles | P1 rise |
 
-At level 1, P3 lasts four periods and the cycle eight. The testbench keeps its own copy of
-the two synchroniser stages and of the register, which takes the second stage at every rising
-edge that starts a P1 period, the warm-up's included, and expects T4 to T0 to follow the
-register. A new registered setting clears its count of complete updates at that edge, so
-READY is expected low from that P1 rise until the P1 rise after the second complete update at
-the new setting. A level change keeps the previous cycle's g4 through the first half of the
-registering P1, so o4 opens at the P1 rise and g4 closes at the P1 fall, as in any level-0
-cycle. BOR_N low clears the count at once, and a cycle counts only if it started with BOR_N
-high.
+An averaging cycle is one with QUIET registered high and READY up, so the hold's turn is
+decided at P4 fall and share's at P5 fall. A brown-out in P4's second half therefore leaves
+both open for that cycle, and one in P5's second half leaves share closed until P1 rise.
+
+At level 1, P3 lasts four periods and the cycle eight. The testbench keeps its own copy of the
+two synchroniser stages and of the register for LEVEL, QUIET and the code, which takes the
+second stage at every rising edge that starts a P1 period, the warm-up's included, and expects
+T4 to T0 to follow the register. A new registered setting, QUIET included, clears its count of
+complete updates at that edge, so READY is expected low from that P1 rise until the P1 rise
+after the second complete update at the new setting. A level change keeps the previous cycle's
+g4 through the first half of the registering P1, so o4 opens at the P1 rise and g4 closes at
+the P1 fall, as in any level-0 cycle. BOR_N low clears the count at once, and a cycle counts
+only if it started with BOR_N high.
 
 The settled value is VREF in P1 of the ninth cycle after the first start at each clock.
 Every restart opens a segment whose VREF extremes while READY is asserted are judged
-against it once it is known.
+against it once it is known. The model ignores samp and share for now, and its VREF droops
+through averaging cycles, so VREF is not judged in them; the controls and READY are.
 
 The cases run one after another in a single simulation, at 100, 80 and 120 kHz:
 
@@ -66,6 +77,7 @@ The cases run one after another in a single simulation, at 100, 80 and 120 kHz:
 | EN low for 2 ns and for 20 ns in each period of a cycle | yes | yes |
 | EN low in the second warm-up period (1 period), in P2 of the first cycle (0.3 periods) and during the second hold update (3 periods) | yes | yes |
 | level and trim changes (below) | yes | |
+| quiet mode (below) | yes | |
 
 The level and trim cases start once READY has held for a cycle, and each waits until its new
 setting has been registered before the next starts:
@@ -77,14 +89,25 @@ setting has been registered before the next starts:
 | 2 | EN low for 2 ns and 20 ns in the third P3 period at level 1 |
 | 6 | LEVEL 1 to 0 from the third P3 period; codes 16 to 17, 0, 31, then level 1 with code 15 and back to level 0 with code 16 |
 | 6 | LEVEL pulses of 0.3, 1 and 3 periods, all but one too short to be registered and one that holds through one registering edge |
-| 36 | BOR_N low for 2 ns, 20 ns, 0.3, 1 and 3 periods at level 0, from each period of a cycle; the same five lengths in the third P3 period at level 1, and 0.3 periods in P5 at level 1 |
+| 37 | BOR_N low for 2 ns, 20 ns, 0.3, 1 and 3 periods at level 0, from each period of a cycle; a change to level 1, the same five lengths in the third P3 period at level 1, and 0.3 periods in P5 at level 1 |
 | 3 | BOR_N low over a level change, EN low while LEVEL moves, and a restart at level 1 |
 
-That makes 189 cases a corner. The model does not yet move VREF with the level or the code,
-so the level and trim cases are judged against the settled VREF at 100 kHz. The outputs are
-not judged while VDD is below 1 V, because no logic on the chip reads levels there (the note
-on power-up with EN already high). The clock starts 10 ns after time zero so that no clock
-edge meets one of the model's 20 ns steps, where the power-on reset releases.
+The quiet-mode cases follow, in the same way:
+
+| cases | what changes |
+|---|---|
+| 9 | QUIET on and off at level 0, from P1, P2, P3, P4 and P5, with samp or share closed in three of them |
+| 5 | QUIET pulses of 0.3, 1 and 3 periods, one of which holds through one registering edge |
+| 6 | level 1, then code 21, while averaging; level 0 and QUIET low together from P4 at level 1; level 1, QUIET high and code 9 together; QUIET off and on again at level 1 |
+| 23 | at level 1 in quiet mode, EN low for one period in each period of a cycle and in the warm-up, for 2 and 20 ns in P4 and in P5, and BOR_N low for the five lengths in P4 and in P5 |
+| 55 | a change to level 0, then in quiet mode EN low for 0.3, 1 and 3 periods in each period of a cycle, for 2 and 20 ns in P4 and in P5, in the warm-up and in P4 of the second cycle, and BOR_N low for the five lengths in each period |
+| 3 | BOR_N low over QUIET moving to 0, EN low while QUIET moves to 1, and QUIET off |
+
+That makes 289 cases a parameter set. The model does not yet move VREF with the level or the
+code, so the level, trim and quiet-mode cases are judged against the settled VREF at 100 kHz. The outputs
+are not judged while VDD is below 1 V, because no logic on the chip reads levels there (the
+note on power-up with EN already high). The clock starts 10 ns after time zero so that no
+clock edge meets one of the model's 20 ns steps, where the power-on reset releases.
 
 ## Reset test
 
@@ -100,6 +123,10 @@ or z in each case, summed over the cases.
 | EN high, no clock in reset | high from time zero | both release at 41.7 us | from 52.2 us | level 0, code 16 |
 | EN and reset pulses | rises at 23.3 us, low for 0.3 periods at 213.7 us | reset low for one period at 407.1 us, BOR_N low for 2 ns at 607.1 us | from time zero | level 0, code 10 |
 
+Every case takes QUIET from the testbench's own parameter, and the bench runs the test at
+QUIET 0 and at QUIET 1 on each view, so `unknown_outputs` sums four runs. At QUIET 1 the last
+case averages after READY, and samp and share move.
+
 A case in which READY never rises after its last release stops the run with an error, so a
 netlist whose outputs are stuck at a known level cannot pass. The netlist runs on the kit's
 hd Verilog models (`primitives.v`, `sky130_fd_sc_hd.v`) with `FUNCTIONAL` and a unit delay
@@ -107,15 +134,17 @@ of 1 ns.
 
 ## Results
 
-`make sequencer` (`signoff sim signoff/meesa.toml sequencer --out build/run/sequencer`) took
-about 3.5 minutes on one thread and gave `failures = 0` at each parameter set (view: RTL
-sequencer in the model) and `unknown_outputs = 0` (views: RTL and synthesised netlist).
+`make sequencer` (`signoff sim signoff/meesa.toml sequencer --out build/run/sequencer`) on
+commit 2ed1c1a took 2 minutes 43 s on one thread and gave `failures = 0` at each parameter
+set (view: RTL sequencer in the model) and `unknown_outputs = 0` at QUIET 0 and 1 (views: RTL
+and synthesised netlist). At 800a166, before the quiet-mode cases and the second QUIET value
+of the reset test, the same command took 1 minute 31 s.
 
-| parameters | VREF settled, 100 / 80 / 120 kHz | largest error while READY is asserted |
+| parameters | VREF settled, 100 / 80 / 120 kHz | largest error while READY is asserted, averaging cycles left out |
 |---|---|---|
-| ss | 0.59882 / 0.59883 / 0.59879 V | 0.141 mV |
-| tt | 0.59932 / 0.59933 / 0.59929 V | 0.237 mV |
-| ff | 0.59753 / 0.59753 / 0.59752 V | 0.335 mV |
+| ss | 0.59882 / 0.59883 / 0.59879 V | 0.143 mV |
+| tt | 0.59932 / 0.59933 / 0.59929 V | 0.239 mV |
+| ff | 0.59753 / 0.59753 / 0.59752 V | 0.336 mV |
 
 ## What the bench catches
 
@@ -131,6 +160,27 @@ Five slips were compiled into the testbench in place of the RTL and run at the t
 | trim outputs straight from the synchroniser, not the register | 126 | T4 to T0 waveforms |
 | g4 following e2 at level 1 | 52 | g4 waveforms |
 | BOR_N left out of the count's clear | 73 | READY waveform, change between edges |
+
+The second planted fault (`tests/faults/cs_overlap.patch`) sets both halves of share in P4
+as well, so in an averaging cycle share closes at P4 fall while samp is closed until P5 rise.
+Run by `make sequencer` on a copy of commit 2ed1c1a with the patch applied, the bench gave
+`failures = 300` at each parameter set, in 75 cases: samp with share, share window, and the
+share and share_b waveforms.
+
+Nine slips of the quiet mode were compiled into the testbench in place of the RTL and run at
+the tt parameters, on the same commit.
+
+| slip | failures | checks that failed |
+|---|---|---|
+| a change of QUIET does not clear the ready count | 53 | READY, hold and share waveforms, share window |
+| the hold closes in averaging cycles too | 300 | hold waveforms, hold while averaging, hold to share gap |
+| share closes in every quiet-mode cycle, READY or not | 284 | share waveforms, share window, hold to share gap |
+| averaging from the first quiet-mode cycle, before READY | 355 | hold and share waveforms, share window |
+| averaging after the first complete update | 335 | hold and share waveforms, share window |
+| samp closes in every cycle | 336 | samp waveforms, samp window |
+| samp closed through P5 | 312 | samp waveforms, samp window, samp with share |
+| samp follows the synchroniser, not the register | 31 | samp waveforms, samp window |
+| share open at P1 fall, not P1 rise | 225 | share waveforms, share window |
 
 The earlier READY slips (READY after the first hold update, the hold closed through P5, no
 warm-up periods) were not rerun.
