@@ -299,9 +299,11 @@ no control can glitch. In every cycle after the first:
 | hi | P1 fall | P3 fall, first period |
 | g2, o3 | P3 fall, first period | P1 rise |
 | o4 | P3 fall, first period, at level 0 only | P1 rise |
-| hold | P4 fall | P5 fall |
+| hold | P4 fall, except in an averaging cycle | P5 fall |
+| samp (quiet mode) | P4 rise | P5 rise |
+| share (averaging cycles) | P5 fall | P1 rise |
 
-The trim switches follow the code registered at the last P1 rise, and stay put in
+An averaging cycle is one in quiet mode that starts with READY up. The trim switches follow the code registered at the last P1 rise, and stay put in
 between. READY is the AND of the count of two complete updates with the run flop, EN,
 the power-on reset and BOR_N, so it falls with any of them at once, no later than CLEAR
 acts on VREF.
@@ -313,9 +315,10 @@ corner (`sequence` and `level1_sequence`, 320.004 and 420.004 us in the CI run),
 wrong sequence fails sign-off (note on sequencer flops settling in the wrong state).
 
 The sequencer's testbench runs the RTL inside the model at the three corners' parameters,
-189 cases a corner at clocks of 80, 100 and 120 kHz: EN low for 0.3, 1 and 3 periods in
+289 cases a corner at clocks of 80, 100 and 120 kHz: EN low for 0.3, 1 and 3 periods in
 every period of the cycle and for 2 and 20 ns, power-up with EN high, level and code
-changes from every phase, runts on LEVEL, and BOR_N low from 2 ns to three periods. It
+changes from every phase, runts on LEVEL, BOR_N low from 2 ns to three periods, and the
+same in quiet mode with QUIET turned on and off from every phase. It
 checks the phases, the gaps between them, the registered level and code, and that READY
 is asserted only while VREF is within 1 % (the sequencer testbench note). A reset
 test runs the RTL and the synthesised netlist in Icarus from unknown state, with EN high
