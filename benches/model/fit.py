@@ -277,3 +277,75 @@ def settle_time(times_us, wave, final, band):
     if outside[-1] == len(wave) - 1:
         raise FitError("the wave ends outside its band")
     return float(times_us[outside[-1] + 1])
+
+
+def transfer_share(times_us, output, before_us, start_us):
+    """O's least value in the first 0.5 us after start_us, on the model's step, over O
+    at before_us: the share left when the far plates switch onto O"""
+    times_us = np.asarray(times_us, dtype=float)
+    output = np.asarray(output, dtype=float)
+    if times_us.size < 10 or times_us[0] > before_us or times_us[-1] < start_us + 1.0:
+        raise FitError(f"the wave does not span {before_us:g} to {start_us + 1.0:g} us")
+    before = float(np.interp(before_us, times_us, output))
+    if abs(before) < 1e-3:
+        raise FitError(f"O is {before:.4g} V before the transfer")
+    window = (times_us >= start_us) & (times_us <= start_us + 1.0)
+    grid, wave = resample(times_us[window], output[window], STEP_US)
+    return float(np.min(wave[grid < start_us + 0.5])) / before
+
+
+def code_units(code, groups):
+    """C1 units that a trim code puts on E, bit 0 first"""
+    if int(code) != code or not 0 <= code < 2 ** len(groups):
+        raise FitError(f"trim code {code} is outside 0 to {2 ** len(groups) - 1}")
+    return sum(size for bit, size in enumerate(groups) if int(code) >> bit & 1)
+
+
+def trim_unit_ff(c1_code0_ff, c1_code31_ff, groups):
+    """one trim unit as seen from X, from C1 with every group on VSS and on E"""
+    units = code_units(2 ** len(groups) - 1, groups)
+    unit = (c1_code31_ff - c1_code0_ff) / units
+    if not unit > 0:
+        raise FitError(f"C1 does not grow with the code ({c1_code0_ff:g} to {c1_code31_ff:g} fF)")
+    return unit
+
+
+def averaging(figures, cycle_us):
+    """a, Cs's sample step and the share's step (mV) from the hold bench. Before each
+    share VREF falls by the droop d over a cycle, and the share moves VREF by a of its
+    distance to Cs's sample plus the switch's step s. The fixed point, VREF - Cs = off,
+    gives s - d = a off, and the first update, from vref_0 to vref_1 with Cs at cs_1,
+    gives vref_1 - vref_0 = a (cs_1 - vref_0 + off)."""
+    names = ("vref_0", "cs_1", "vref_1", "fixed_offset_mv", "sample_offset_mv", "droop_mv_per_ms")
+    missing = [name for name in names if name not in figures]
+    if missing:
+        raise FitError("missing figures: " + ", ".join(missing))
+    offset_mv = figures["fixed_offset_mv"]
+    distance_mv = (figures["cs_1"] - figures["vref_0"]) * 1e3 + offset_mv
+    if abs(distance_mv) < 1.0:
+        raise FitError(f"the first update starts {distance_mv:.3f} mV from the fixed point")
+    a = (figures["vref_1"] - figures["vref_0"]) * 1e3 / distance_mv
+    if not 0.0 < a < 1.0:
+        raise FitError(f"averaging a = {a:.4g} is outside 0 to 1")
+    share_step_mv = a * offset_mv + figures["droop_mv_per_ms"] * cycle_us * 1e-3
+    return a, figures["sample_offset_mv"], share_step_mv
+
+
+def fit_tail(times_us, wave, o_before, share, target, slew_in, out_tau, slew_out, taus=None):
+    """the loop's time constant alone against a waveform, on the model's step, with the
+    slews and the output lag held; the objective is fit_loop's"""
+    taus = np.geomspace(0.3, 100.0, 200) if taus is None else np.asarray(taus, dtype=float)
+    wave = np.asarray(wave, dtype=float)[:, None]
+    if wave.shape[0] < 10 or taus.size == 0:
+        raise FitError("the tail fit needs a waveform and a grid")
+
+    def score(values):
+        trace = loop_response(times_us, o_before, share, target, values, slew_in, out_tau, slew_out)
+        return np.sqrt(np.mean((trace - wave) ** 2, axis=0)) + np.abs(trace[-1] - wave[-1])
+
+    objective = score(taus)
+    best = float(taus[int(np.argmin(objective))])
+    finer = np.geomspace(best / 1.1, best * 1.1, 81)
+    objective = score(finer)
+    index = int(np.argmin(objective))
+    return float(objective[index]), float(finer[index])
