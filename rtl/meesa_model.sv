@@ -1,16 +1,22 @@
 // MEESA behavioural model.
 // The real sequencer runs the phases, and the model samples VBE(8I) when az opens and
-// drives O towards the array's charge balance from the start of the transfer. The op-amp
+// drives O towards the array's charge balance from the start of the transfer, with C1's
+// trim units and the level's feedback capacitor as the sequencer sets them. The op-amp
 // is a slew-limited integrator with a slew-limited output lag, and O shares its charge
-// with the far plates of C3 and C4, and with the hold capacitor, as each switches onto it.
-// The bias and VCM rise after BIAS_EN as the startup bench shows, the charge balance on X
-// takes VCM as it is when az opens and through the transfer, and the held output droops
-// between updates, so a READY that rises too early or a transfer that is too short shows
-// here as it does on transistors.
+// with the far plates of C3 and C4, with the hold capacitor and with Cs as each switches
+// onto it. The bias and VCM rise after BIAS_EN as the startup bench shows, and the held
+// output droops between updates, or in quiet mode moves by a share of Cs's sample at each
+// update, so a READY that rises too early or a transfer that is too short shows here as it
+// does on transistors.
 
 `timescale 1ns / 1ps
 
-module meesa_model #(parameter real TEMP_C = 27.0) (
+module meesa_model #(
+    parameter real TEMP_C = 27.0,
+    parameter real LOAD_CHARGE_FC = 0.0,
+    parameter real NOISE_MV_RMS = 0.0,
+    parameter integer NOISE_SEED = 1
+) (
     input  real  vdd,
     input  logic clk,
     input  logic en,
@@ -29,9 +35,7 @@ module meesa_model #(parameter real TEMP_C = 27.0) (
     logic az, az_b, e2, e2_b, hi, hi_b, g2, g2_b, g4, g4_b, o4, o4_b, hold, hold_b, samp, samp_b, share, share_b, clear, bias_en;
     logic [4:0] t, t_b;
 
-    // The model has no terms for LEVEL, QUIET, the trim or a brown-out yet, so they are held
-    // at level 0, direct hold, code 16 and a good supply. The sequencer's testbench drives
-    // them by name.
+    // settings, driven by name from a testbench: level 0, direct hold, code 16, supply good
     logic level = 1'b0;
     logic quiet = 1'b0;
     logic [4:0] trim = 5'd16;
@@ -84,19 +88,42 @@ module meesa_model #(parameter real TEMP_C = 27.0) (
                + LINE_DVBE * (supply - VDD_FIT);
     endfunction
 
+    // level and trim, as the sequencer's outputs set the array
+    // G4 closed through the transfer holds C4's far plate on VSS, so C3 alone is the
+    // feedback; it is read when g2 closes, half a period after G4 has moved.
+    logic level_one;
+    real feedback_ff;
+
+    function automatic real trim_units();
+        return (t[0] ? TRIM_GROUP0_UNITS : 0.0) + (t[1] ? TRIM_GROUP1_UNITS : 0.0)
+               + (t[2] ? TRIM_GROUP2_UNITS : 0.0) + (t[3] ? TRIM_GROUP3_UNITS : 0.0)
+               + (t[4] ? TRIM_GROUP4_UNITS : 0.0);
+    endfunction
+
+    function automatic real c1_ff();
+        return C1_FIXED_FF + TRIM_UNIT_FF * trim_units();
+    endfunction
+
+    // sampled noise, one draw at each sampling instant
+    integer noise_seed = NOISE_SEED;
+    real sample_noise = 0.0;
+
     // O at the end of the transfer: charge balance on X from the sampling instant, where
     // X's reference moves with VCM from its sampled value, az's charge on X, which grows
-    // with its gate swing, then the finite gain of the op-amp
+    // with its gate swing, then the finite gain of the op-amp at the level's output
     function automatic real transfer_target(input real supply, input real vbe_sample, input real vbe_low,
                                             input real vcm_then, input real vcm_now);
         real ideal, gain, loading;
-        ideal = (C1_FF * (vbe_sample - vbe_low) + C2_FF * vbe_sample + CXO_FF * vcm_then
+        ideal = (c1_ff() * (vbe_sample - vbe_low) + C2_FF * vbe_sample + CXO_FF * vcm_then
                  + CX_FF * (vcm_now - vcm_then)
                  - poly(QAZ_FC0, QAZ_FC1, QAZ_FC2) - QAZ_LINE_FC_PER_V * (supply - VDD_FIT))
-                / (C34_FF + CXO_FF);
-        gain = $pow(10.0, poly(A0_DB0, A0_DB1, A0_DB2) / 20.0);
-        loading = CX_FF / (C34_FF * gain);
-        return (ideal + loading * vcm_then) / (1.0 + loading);
+                / (feedback_ff + CXO_FF);
+        if (level_one)
+            gain = $pow(10.0, poly(LEVEL1_A_DB0, LEVEL1_A_DB1, LEVEL1_A_DB2) / 20.0);
+        else
+            gain = $pow(10.0, poly(A0_DB0, A0_DB1, A0_DB2) / 20.0);
+        loading = CX_FF / (feedback_ff * gain);
+        return (ideal + loading * vcm_then) / (1.0 + loading) + sample_noise;
     endfunction
 
     // power-on reset on the supply
@@ -110,6 +137,7 @@ module meesa_model #(parameter real TEMP_C = 27.0) (
     real vbe_sample;
     real o_target;
     real drive, o, held;
+    real sample;
 
     // Power-on pulse on the sequencer's reset. Its flops reset on an edge of enable, and a
     // supply that is up from time zero gives none, so the pulse is forced onto that net.
@@ -132,6 +160,9 @@ module meesa_model #(parameter real TEMP_C = 27.0) (
         drive = 0.0;
         o = 0.0;
         held = 0.0;
+        sample = 0.0;
+        level_one = 1'b0;
+        feedback_ff = C34_FF;
     end
 
     function automatic real bias_fraction();
@@ -190,6 +221,19 @@ module meesa_model #(parameter real TEMP_C = 27.0) (
             slew_in = hold ? HOLD_SLEW_IN_V_PER_US : SLEW_IN_V_PER_US;
             out_tau_us = hold ? HOLD_OUT_TAU_US : OUT_TAU_US;
             slew_out = hold ? HOLD_SLEW_OUT_V_PER_US : SLEW_OUT_V_PER_US;
+
+            // At level 1 the transfer has its own fit, and with the hold closed only the
+            // loop's time constant differs, because O's last approach sets the update.
+            if (level_one && !az) begin
+                if (hold) begin
+                    loop_tau_us = LEVEL1_HOLD_TAU_US;
+                end else begin
+                    loop_tau_us = LEVEL1_TAU_US;
+                    slew_in = LEVEL1_SLEW_IN_V_PER_US;
+                    out_tau_us = LEVEL1_OUT_TAU_US;
+                    slew_out = LEVEL1_SLEW_OUT_V_PER_US;
+                end
+            end
             if (az)
                 o_target = vcm;
             else if (g2)
@@ -208,30 +252,39 @@ module meesa_model #(parameter real TEMP_C = 27.0) (
             held = held * $exp(-step_us / CLEAR_TAU_US);
         else if (hold)
             held = o;
+        else if (level_one)
+            held = held - poly(LEVEL1_DROOP_MV_PER_MS0, LEVEL1_DROOP_MV_PER_MS1, LEVEL1_DROOP_MV_PER_MS2) * 1e-6 * step_us;
         else
             held = held - poly(DROOP_MV_PER_MS0, DROOP_MV_PER_MS1, DROOP_MV_PER_MS2) * 1e-6 * step_us;
         if (held < 0.0)
             held = 0.0;
+        if (samp)
+            sample = o;
         vref = held;
     end
 
     always @(posedge bias_en) bias_on_us = $realtime / 1000.0;
     always @(negedge bias_en) bias_on_us = -1.0;
 
-    // sampling instant
+    // sampling instant, where the load also takes its charge
     always @(negedge az) begin
         now_us = $realtime / 1000.0;
         vbe_sample = vbe_high(vdd, bias_fraction());
         vcm_sample = vcm;
+        if (NOISE_MV_RMS > 0.0)
+            sample_noise = NOISE_MV_RMS * 1e-3 * $dist_normal(noise_seed, 0, 1000000) / 1.0e6;
+        held = held - LOAD_CHARGE_FC / CH_FF;
     end
 
-    // transfer: E at VBE(I), C2's plate to VSS, and C3 and C4 onto O from VSS, which
-    // first pulls O down
+    // transfer: E at VBE(I), C2's plate to VSS, and the level's far plates onto O from
+    // VSS, which first pulls O down
     always @(posedge g2) begin
         now_us = $realtime / 1000.0;
+        level_one = g4;
+        feedback_ff = g4 ? C3_FF : C34_FF;
         o_target = transfer_target(vdd, vbe_sample, vbe_high(vdd, bias_fraction()) - delta_vbe(vdd),
                                    vcm_sample, vcm);
-        o = o * TRANSFER_SHARE;
+        o = o * (level_one ? LEVEL1_TRANSFER_SHARE : TRANSFER_SHARE);
     end
 
     // hold closes: O shares its charge with the hold capacitor and the load
@@ -240,9 +293,33 @@ module meesa_model #(parameter real TEMP_C = 27.0) (
         held = o;
     end
 
-    // hold opens: the switch's charge lands on VREF
+    // hold opens: the switch's charge, which depends on O's level, lands on VREF
     always @(negedge hold)
-        held = o + (poly(HOLD_STEP_MV0, HOLD_STEP_MV1, HOLD_STEP_MV2)
+        held = o + ((level_one ? poly(LEVEL1_HOLD_STEP_MV0, LEVEL1_HOLD_STEP_MV1, LEVEL1_HOLD_STEP_MV2)
+                               : poly(HOLD_STEP_MV0, HOLD_STEP_MV1, HOLD_STEP_MV2))
                     + HOLD_STEP_LINE_MV_PER_V * (vdd - VDD_FIT)) / 1000.0;
+
+    // quiet mode: Cs takes O through P4, and each share moves VREF by a of the difference
+    function automatic real average_a();
+        return level_one ? LEVEL1_AVERAGE_A : AVERAGE_A;
+    endfunction
+
+    always @(posedge samp) begin
+        real cs_ff;
+        cs_ff = CH_FF * average_a() / (1.0 - average_a());
+        o = (CO_FF * o + cs_ff * sample) / (CO_FF + cs_ff);
+        sample = o;
+    end
+
+    always @(negedge samp)
+        sample = o + (level_one ? LEVEL1_SAMPLE_STEP_MV : SAMPLE_STEP_MV) / 1000.0;
+
+    always @(posedge share) begin
+        held = held + average_a() * (sample - held);
+        sample = held;
+    end
+
+    always @(negedge share)
+        held = held + (level_one ? LEVEL1_SHARE_STEP_MV : SHARE_STEP_MV) / 1000.0;
 
 endmodule

@@ -9,16 +9,21 @@ import sys
 
 import numpy as np
 
-sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-import fit  # noqa: E402
-
 ROOT = os.path.abspath(os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", ".."))
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, os.path.join(ROOT, "spice"))
+import fit  # noqa: E402
+import meesa_units  # noqa: E402
+
 BENCH_DIR = os.path.join(ROOT, "benches", "model")
 TEMPERATURES = fit.TEMPERATURES
-PLACEHOLDER = re.compile(r"@[A-Z]+@")
+PLACEHOLDER = re.compile(r"@[A-Z0-9]+@")
 
 # band of the VCM settling time
 VCM_BAND_V = 1e-4
+
+# cycle of the hold bench's averaging, at either level
+HOLD_BENCH_CYCLE_US = 60.0
 
 
 def environment():
@@ -64,12 +69,38 @@ def ngspice(run_dir, name, text, values, required):
     return fit.parse_figures(simulate(run_dir, name, text, values), required)
 
 
-def project_deck(name, header, netlist):
-    """a project bench deck, with the models and cells that signoff gives"""
+def project_deck(name, header, netlist, settings=None):
+    """a project bench deck, with the models and cells that signoff gives, and its
+    parameters set after the deck's own, as signoff sets them"""
     with open(os.path.join(ROOT, "benches", name + ".sp")) as deck:
         lines = deck.read().splitlines()
     lines[1:1] = [f".include {header}", f".include {netlist}"]
+    if settings:
+        starts = [index for index, line in enumerate(lines) if line.strip().lower().startswith(".control")]
+        if len(starts) != 1:
+            raise fit.FitError(f"{name}: the deck needs exactly one .control")
+        lines.insert(starts[0], ".param " + " ".join(f"{key}={value}" for key, value in settings.items()))
     return "\n".join(lines).replace("$ROOT", ROOT) + "\n"
+
+
+def settings(environ):
+    """LEVEL and the trim code of the run, from a row's parameters, else level 0 at the
+    untrimmed code"""
+    values = {}
+    for key, default, top in (("level", 0, 1), ("trim", meesa_units.TRIM_CODE_UNTRIMMED,
+                                                 2 ** len(meesa_units.TRIM_GROUPS) - 1)):
+        text = environ.get("SIGNOFF_" + key.upper(), "")
+        if not text.strip():
+            values[key] = default
+            continue
+        try:
+            number = float(text)
+        except ValueError:
+            raise fit.FitError(f"{key}: unparsed value {text!r}") from None
+        if number != int(number) or not 0 <= number <= top:
+            raise fit.FitError(f"{key} = {text} is not a setting from 0 to {top}")
+        values[key] = int(number)
+    return values["level"], values["trim"]
 
 
 def startup_deck(env):
@@ -78,6 +109,15 @@ def startup_deck(env):
     if text.count("\n.endc") != 1:
         raise fit.FitError("startup: the deck needs exactly one .endc")
     return text.replace("\n.endc", "\nwrdata startup_wave.txt v(bias_en) v(vcm)\n.endc")
+
+
+def hold_deck(env, level):
+    """the project's hold bench at a level, which also echoes the first update's measures"""
+    text = project_deck("hold", env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"], {"level": level})
+    if text.count("\n.endc") != 1:
+        raise fit.FitError("hold: the deck needs exactly one .endc")
+    echoes = "".join(f'\necho "{name} = $&{name}"' for name in ("vref_0", "cs_1", "vref_1"))
+    return text.replace("\n.endc", echoes + "\n.endc")
 
 
 def model_deck(name):
@@ -104,7 +144,8 @@ def block_runs(run_dir, env):
     runs["core_line"] = line_figures(output)
 
     runs["caps"] = ngspice(run_dir, "caps", model_deck("caps"), base,
-                           ["c1_ff", "c2_ff", "c34_ff", "cxo_ff", "cx_core_ff", "camp_ff"])
+                           ["c1_ff", "c2_ff", "c34_ff", "cxo_ff", "cx_core_ff", "camp_ff", "c3_ff",
+                            "c1_code0_ff", "c1_code31_ff"])
     output = simulate(run_dir, "inject", model_deck("inject"), base)
     runs["inject"] = fit.parse_figures(output, [f"x_step_uv_{index}" for index in range(5)])
     runs["inject_line"] = supply_pairs(output, "line_x_step_uv")
@@ -117,6 +158,18 @@ def block_runs(run_dir, env):
     runs["transfer"] = fit.parse_figures(output, names + ["ch_ff"])
     runs["transfer_line"] = supply_pairs(output, "line_hold_step_mv")
     runs["transfer_wave"] = fit.read_wave(os.path.join(run_dir, "transfer_wave.txt"))
+
+    target = static_target(runs, temp, level=1)
+    values = dict(base, VCM=f"{vcm:.6f}", OTARGET=f"{target:.6f}")
+    names = [f"level1_{prefix}_{index}" for prefix in ("gain_db", "leak_fa", "o_settled", "hold_step_mv")
+             for index in range(5)]
+    runs["level1"] = ngspice(run_dir, "level1", model_deck("level1"), values, names)
+    runs["level1_wave"] = fit.read_wave(os.path.join(run_dir, "level1_wave.txt"))
+
+    for level in (0, 1):
+        runs[f"hold_{level}"] = ngspice(
+            run_dir, f"hold_{level}", hold_deck(env, level), {},
+            ["vref_0", "cs_1", "vref_1", "fixed_offset_mv", "sample_offset_mv", "droop_mv_per_ms"])
 
     runs["startup"] = ngspice(run_dir, "startup", startup_deck(env), {}, ["start_us"])
     runs["startup_wave"] = fit.read_wave(os.path.join(run_dir, "startup_wave.txt"))
@@ -165,12 +218,13 @@ def line_figures(text):
     return supplies, highs, lows
 
 
-def static_target(runs, temp):
-    """O at the end of the transfer from the core and caps runs alone, for the loop run's gain fixture"""
+def static_target(runs, temp, level=0):
+    """O at the end of the transfer from the core and caps runs alone, for the loop runs' gain fixtures"""
     core, caps = runs["core"], runs["caps"]
     index = corner_index(temp)
     high, low = core[f"vbe_high_{index}"], core[f"vbe_low_{index}"]
-    return (caps["c1_ff"] * (high - low) + caps["c2_ff"] * high) / (caps["c34_ff"] + caps["cxo_ff"])
+    feedback = caps["c3_ff"] if level else caps["c34_ff"]
+    return (caps["c1_ff"] * (high - low) + caps["c2_ff"] * high) / (feedback + caps["cxo_ff"])
 
 
 def fit_parameters(runs, env):
@@ -198,10 +252,17 @@ def fit_parameters(runs, env):
     params["C1_FF"] = caps["c1_ff"]
     params["C2_FF"] = caps["c2_ff"]
     params["C34_FF"] = caps["c34_ff"]
+    params["C3_FF"] = caps["c3_ff"]
+    groups = meesa_units.TRIM_GROUPS
+    params["TRIM_UNIT_FF"] = fit.trim_unit_ff(caps["c1_code0_ff"], caps["c1_code31_ff"], groups)
+    params["C1_FIXED_FF"] = caps["c1_ff"] - params["TRIM_UNIT_FF"] * fit.code_units(
+        meesa_units.TRIM_CODE_UNTRIMMED, groups)
+    for bit, size in enumerate(groups):
+        params[f"TRIM_GROUP{bit}_UNITS"] = float(size)
     params["CXO_FF"] = caps["cxo_ff"]
     params["CX_FF"] = caps["cx_core_ff"] + caps["camp_ff"]
     params["VCM_V0"], params["VCM_V1"], params["VCM_V2"] = fit.poly2(temps, fit.series(core, "vcm"))
-    source["capacitances"] = "caps (extracted core, AC from X)"
+    source["capacitances"] = "caps (extracted core, AC from X, C3 alone and C1 at codes 0, 16 and 31)"
 
     # az's charge on X, with X's own capacitance
     charge_fc = fit.series(inject, "x_step_uv") * 1e-6 * params["CX_FF"]
@@ -225,6 +286,27 @@ def fit_parameters(runs, env):
     # dynamics at the corner's temperature
     params.update(fit_dynamics(runs["transfer_wave"], params))
     source["slew, settling, charge sharing"] = "transfer (loop cycle waveform at the corner's temperature)"
+
+    # level 1: gain at 1.2 V, the hold's step there, droop, O's share with C3 alone
+    level1 = runs["level1"]
+    params["LEVEL1_A_DB0"], params["LEVEL1_A_DB1"], params["LEVEL1_A_DB2"] = fit.poly2(
+        temps, fit.series(level1, "level1_gain_db"))
+    params["LEVEL1_HOLD_STEP_MV0"], params["LEVEL1_HOLD_STEP_MV1"], params["LEVEL1_HOLD_STEP_MV2"] = fit.poly2(
+        temps, fit.series(level1, "level1_hold_step_mv"))
+    droop = fit.series(level1, "level1_leak_fa") / transfer["ch_ff"]
+    params["LEVEL1_DROOP_MV_PER_MS0"], params["LEVEL1_DROOP_MV_PER_MS1"], params["LEVEL1_DROOP_MV_PER_MS2"] = \
+        fit.poly2(temps, droop)
+    params.update(fit_level1_dynamics(runs["level1_wave"], params))
+    source["level 1"] = ("level1 (op-amp from VCM to 1.2 V, a level-1 cycle and its waveform at the corner's "
+                         "temperature, hold alone at 1.2 V)")
+
+    # quiet mode at the corner's temperature
+    for level, prefix in ((0, ""), (1, "LEVEL1_")):
+        a, sample_step, share_step = fit.averaging(runs[f"hold_{level}"], HOLD_BENCH_CYCLE_US)
+        params[prefix + "AVERAGE_A"] = a
+        params[prefix + "SAMPLE_STEP_MV"] = sample_step
+        params[prefix + "SHARE_STEP_MV"] = share_step
+    source["averaging"] = "hold (the project's hold bench at levels 0 and 1)"
 
     # bias and power-on reset
     params["BIAS_DELAY_US"] = 0.0
@@ -263,7 +345,7 @@ def fit_dynamics(wave, params):
         before = float(np.interp(before_us, times_us, output))
         window = (times_us >= start_us) & (times_us <= end_us)
         grid, wave_o = fit.resample(times_us[window], output[window], fit.STEP_US)
-        share = float(np.min(wave_o[grid < start_us + 0.5])) / before
+        share = fit.transfer_share(times_us, output, before_us, start_us)
         objective, (tau, slew_in, out_tau, slew_out) = fit.fit_loop(
             grid, wave_o, before, share, settled,
             taus=np.geomspace(0.5, 10.0, 14), slews_in=np.geomspace(0.03, 3.0, 14),
@@ -283,6 +365,45 @@ def fit_dynamics(wave, params):
     return result
 
 
+def fit_level1_dynamics(wave, params):
+    """the level-1 transfer from 12 us, fitted as at level 0, and the time constant of O's
+    last approach with the hold closed from 52 us onto VREF near O; both run towards O as
+    it is at 132 us"""
+    times, values = wave
+    if values.shape[1] != 2:
+        raise fit.FitError("level-1 wave: needs O and VREF")
+    times_us = times * 1e6
+    output, vref = values[:, 0], values[:, 1]
+    if times_us[-1] < 131.95:
+        raise fit.FitError("level-1 wave: ends before O has settled")
+    settled = float(np.interp(131.95, times_us, output))
+    result = {}
+
+    before = float(np.interp(11.95, times_us, output))
+    window = (times_us >= 12.0) & (times_us <= 51.95)
+    grid, wave_o = fit.resample(times_us[window], output[window], fit.STEP_US)
+    share = fit.transfer_share(times_us, output, 11.95, 12.0)
+    objective, (tau, slew_in, out_tau, slew_out) = fit.fit_loop(
+        grid, wave_o, before, share, settled,
+        taus=np.geomspace(0.5, 20.0, 16), slews_in=np.geomspace(0.01, 3.0, 16),
+        out_taus=np.geomspace(0.02, 2.0, 10), slews_out=np.geomspace(0.05, 5.0, 14))
+    result.update({"LEVEL1_TAU_US": tau, "LEVEL1_SLEW_IN_V_PER_US": slew_in, "LEVEL1_OUT_TAU_US": out_tau,
+                   "LEVEL1_SLEW_OUT_V_PER_US": slew_out, "LEVEL1_TRANSFER_SHARE": share,
+                   "LEVEL1_FIT_MV": objective * 1e3})
+
+    # the hold closes as the model closes it, sharing O's charge with VREF's
+    before = float(np.interp(51.95, times_us, output))
+    held = float(np.interp(51.95, times_us, vref))
+    start = (params["CO_FF"] * before + params["CH_FF"] * held) / (params["CO_FF"] + params["CH_FF"])
+    window = (times_us >= 52.0) & (times_us <= 61.95)
+    grid, wave_o = fit.resample(times_us[window], output[window], fit.STEP_US)
+    objective, tau = fit.fit_tail(grid, wave_o, before, start / before, settled, params["HOLD_SLEW_IN_V_PER_US"],
+                                  params["HOLD_OUT_TAU_US"], params["HOLD_SLEW_OUT_V_PER_US"])
+    result["LEVEL1_HOLD_TAU_US"] = tau
+    result["LEVEL1_HOLD_FIT_MV"] = objective * 1e3
+    return result
+
+
 def write_params(path, params, command):
     order = [
         "T0_C", "VDD_FIT", "POR_RELEASE_V", "POR_REASSERT_V", "POR_DELAY_US", "BIAS_DELAY_US", "BIAS_TAU_US",
@@ -293,6 +414,14 @@ def write_params(path, params, command):
         "TAU_US", "SLEW_IN_V_PER_US", "OUT_TAU_US", "SLEW_OUT_V_PER_US", "TRANSFER_SHARE", "TAU_AZ_US",
         "HOLD_TAU_US", "HOLD_SLEW_IN_V_PER_US", "HOLD_OUT_TAU_US", "HOLD_SLEW_OUT_V_PER_US", "CO_FF", "CH_FF",
         "CLEAR_TAU_US", "HOLD_STEP_MV0", "HOLD_STEP_MV1", "HOLD_STEP_MV2", "HOLD_STEP_LINE_MV_PER_V", "DROOP_MV_PER_MS0", "DROOP_MV_PER_MS1", "DROOP_MV_PER_MS2",
+        "C3_FF", "C1_FIXED_FF", "TRIM_UNIT_FF", "TRIM_GROUP0_UNITS", "TRIM_GROUP1_UNITS", "TRIM_GROUP2_UNITS",
+        "TRIM_GROUP3_UNITS", "TRIM_GROUP4_UNITS",
+        "LEVEL1_A_DB0", "LEVEL1_A_DB1", "LEVEL1_A_DB2", "LEVEL1_TRANSFER_SHARE",
+        "LEVEL1_TAU_US", "LEVEL1_SLEW_IN_V_PER_US", "LEVEL1_OUT_TAU_US", "LEVEL1_SLEW_OUT_V_PER_US",
+        "LEVEL1_HOLD_TAU_US", "LEVEL1_HOLD_STEP_MV0", "LEVEL1_HOLD_STEP_MV1", "LEVEL1_HOLD_STEP_MV2",
+        "LEVEL1_DROOP_MV_PER_MS0", "LEVEL1_DROOP_MV_PER_MS1", "LEVEL1_DROOP_MV_PER_MS2",
+        "AVERAGE_A", "SAMPLE_STEP_MV", "SHARE_STEP_MV", "LEVEL1_AVERAGE_A", "LEVEL1_SAMPLE_STEP_MV",
+        "LEVEL1_SHARE_STEP_MV",
     ]
     lines = [f"// generated by benches/model/run.py ({command}); do not edit"]
     for name in order:
@@ -304,13 +433,17 @@ def write_params(path, params, command):
         out.write("\n".join(lines) + "\n")
 
 
-def model_run(run_dir, params_dir, temp_c, vdd, period_ns=10000.0, updates=4, tag="model"):
+def model_run(run_dir, params_dir, temp_c, vdd, period_ns=10000.0, updates=4, tag="model", level=0,
+              trim=meesa_units.TRIM_CODE_UNTRIMMED, quiet=0, noise_mv_rms=0.0, noise_seed=1, load_charge_fc=0.0):
     """the model in Icarus from EN; returns its printed figures"""
     binary = os.path.join(run_dir, f"{tag}.vvp")
-    compile_command = [
-        "iverilog", "-g2012", "-I", params_dir, "-o", binary,
-        f"-Pmodel_tb.TEMP_C={temp_c}", f"-Pmodel_tb.VDD_V={vdd}", f"-Pmodel_tb.PERIOD_NS={period_ns}",
-        f"-Pmodel_tb.UPDATES={updates}", "-s", "model_tb",
+    overrides = {"TEMP_C": temp_c, "VDD_V": vdd, "PERIOD_NS": period_ns, "UPDATES": updates, "LEVEL": level,
+                 "TRIM": trim, "QUIET": quiet, "NOISE_MV_RMS": noise_mv_rms, "NOISE_SEED": noise_seed,
+                 "LOAD_CHARGE_FC": load_charge_fc}
+    compile_command = ["iverilog", "-g2012", "-I", params_dir, "-o", binary]
+    compile_command += [f"-Pmodel_tb.{name}={value}" for name, value in overrides.items()]
+    compile_command += [
+        "-s", "model_tb",
         os.path.join(ROOT, "rtl", "meesa_model.sv"), os.path.join(ROOT, "rtl", "meesa_seq.sv"),
         os.path.join(BENCH_DIR, "model_tb.sv"),
     ]
@@ -326,12 +459,25 @@ def model_run(run_dir, params_dir, temp_c, vdd, period_ns=10000.0, updates=4, ta
     return figures
 
 
+def transistor_vref(run_dir, env, level, trim):
+    """the held output on transistors from the running reference: the tc bench's deck at
+    the untrimmed code, else one run at the corner's temperature"""
+    if trim == meesa_units.TRIM_CODE_UNTRIMMED:
+        deck = project_deck("tc", env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"], {"level": level} if level else None)
+        return TEMPERATURES, fit.series(ngspice(run_dir, "tc", deck, {}, []), "vref")
+    values = {"HEADER": env["SIGNOFF_HEADER"], "NETLIST": env["SIGNOFF_NETLIST"], "ROOT": ROOT, "LEVEL": level,
+              "TRIM": trim}
+    figures = ngspice(run_dir, "settled", model_deck("settled"), values, ["vref_0"])
+    return (float(env["SIGNOFF_TEMP"]),), np.array([figures["vref_0"]])
+
+
 def main():
     env = environment()
     run_dir = env["SIGNOFF_DIR"]
     corner = env["SIGNOFF_CORNER"]
     vdd = float(env["SIGNOFF_VDD"])
     temp = float(env["SIGNOFF_TEMP"])
+    level, trim = settings(os.environ)
     command = os.environ.get("MEESA_MODEL_COMMAND", f"signoff sim signoff/meesa.toml model --corner {corner}")
 
     runs = block_runs(run_dir, env)
@@ -339,34 +485,34 @@ def main():
     params_path = os.path.join(run_dir, "meesa_model_params.svh")
     write_params(params_path, params, command)
 
-    for name in ("FIT_MV", "HOLD_FIT_MV"):
+    for name in ("FIT_MV", "HOLD_FIT_MV", "LEVEL1_FIT_MV", "LEVEL1_HOLD_FIT_MV"):
         print(f"{('transfer_' + name if name == 'FIT_MV' else name).lower()} = {params[name]:.4g}")
     print(f"vcm_fit_log_rms = {params['VCM_FIT']:.4g}")
     print(f"transistor_vcm_settle_us = {params['VCM_SETTLE_US']:.3f}")
     print(f"model_vcm_settle_us = {params['MODEL_VCM_SETTLE_US']:.3f}")
+    print(f"average_a = {params['AVERAGE_A']:.5f}")
+    print(f"level = {level}")
+    print(f"trim = {trim}")
     for term, run in source.items():
         print(f"# {term}: {run}")
 
-    # model at the five temperatures, settled after four updates
-    model_vref = []
-    for temp_c in TEMPERATURES:
-        figures = model_run(run_dir, run_dir, temp_c, vdd, tag=f"model_{temp_c:g}")
-        model_vref.append(figures["update_4"])
+    # transistors from the running reference, and the model after four updates from EN
+    temperatures, transistor = transistor_vref(run_dir, env, level, trim)
+    model_vref = [model_run(run_dir, run_dir, temp_c, vdd, tag=f"model_{temp_c:g}", level=level, trim=trim)["update_4"]
+                  for temp_c in temperatures]
 
-    # transistors, as the tc bench runs them
-    tc = ngspice(run_dir, "tc", project_deck("tc", env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"]), {},
-                 [f"vref_{index}" for index in range(5)])
-    transistor_vref = fit.series(tc, "vref")
-
-    error_v, worst = fit.worst_difference(model_vref, transistor_vref)
-    for index, temp_c in enumerate(TEMPERATURES):
+    error_v, worst = fit.worst_difference(model_vref, transistor)
+    for index, temp_c in enumerate(temperatures):
         print(f"temp_{index} = {temp_c:g}")
         print(f"model_vref_{index} = {model_vref[index]:.6f}")
-        print(f"transistor_vref_{index} = {transistor_vref[index]:.6f}")
-        print(f"difference_mv_{index} = {(model_vref[index] - transistor_vref[index]) * 1e3:.4f}")
-    print(f"worst_temp = {TEMPERATURES[worst]:g}")
-    print(f"vref_27c_v = {model_vref[TEMPERATURES.index(27.0)]:.6f}")
+        print(f"transistor_vref_{index} = {transistor[index]:.6f}")
+        print(f"difference_mv_{index} = {(model_vref[index] - transistor[index]) * 1e3:.4f}")
+    print(f"worst_temp = {temperatures[worst]:g}")
+    if 27.0 in temperatures:
+        print(f"vref_27c_v = {model_vref[temperatures.index(27.0)]:.6f}")
     print(f"error_mv = {error_v * 1e3:.4f}")
+    if (level, trim) != (0, meesa_units.TRIM_CODE_UNTRIMMED):
+        return
 
     # line at the corner's temperature, model and the line bench's deck
     model_ends = [model_run(run_dir, run_dir, temp, supply, tag=f"model_line_{supply:g}")["update_4"]
