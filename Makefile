@@ -15,7 +15,7 @@ HD_SPICE := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.s
 HD_LIB := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
 SEQ := build/rtl/meesa_seq.sp
 
-.PHONY: all seq caps core drc lvs pex layout-plot sim tc line mc trim level loop startup ramp dip bor pulse supply ripple-sweep ripple-phases trim-sweep droop noise opamp pnp switch flow sequencer crossings check test unit pending model sweep budget plots clean
+.PHONY: all seq caps core drc lvs pex layout-plot sim tc line mc trim level loop startup ramp dip bor pulse supply ripple-sweep ripple-phases trim-sweep droop noise opamp pnp switch flow sequencer crossings check test unit pending model sweep quiet-plot budget plots clean
 
 all: seq
 
@@ -185,11 +185,12 @@ pending:
 # CI's command: open items first, so they print even when sign-off fails
 test: seq core unit pending check
 
-# model against transistors at one corner; the fit's parameters land in rtl/params
+# model against transistors at one corner, every model row's setting there (level 0 at
+# code 16, level 1, codes 0 and 31); the fit's parameters land in rtl/params
 MODEL_RUN = build/run/model_$(CORNER)
 
 model: seq core
-	MEESA_MODEL_COMMAND="make model CORNER=$(CORNER)" signoff sim $(CONFIG) model --corner $(CORNER) --out $(MODEL_RUN)
+	MEESA_MODEL_COMMAND="make model CORNER=$(CORNER)" signoff sim $(CONFIG) model --corner $(CORNER) -j $(JOBS) --out $(MODEL_RUN)
 	@mkdir -p rtl/params/$(CORNER)
 	cp $(MODEL_RUN)/spec/model/$(CORNER)/meesa_model_params.svh rtl/params/$(CORNER)/
 
@@ -210,6 +211,15 @@ SWEEP_CSV := doc/model-sweep.csv
 sweep:
 	python3 benches/model/sweep.py rtl/params/$(CORNER) $(SWEEP_CSV) "make sweep CORNER=$(CORNER) (benches/model/sweep.py rtl/params/$(CORNER))"
 	$(PLOT_PYTHON) benches/model/plot_sweep.py $(SWEEP_CSV) doc/model-sweep.png
+
+# VREF over the 40 updates after READY in both modes, on the model at tt's parameters, with
+# the sampled-noise estimate at tt (make noise, schematic) drawn once an update
+QUIET_CSV := doc/model-quiet.csv
+SAMPLED_NOISE_MV := 0.82
+
+quiet-plot:
+	python3 benches/model/quiet.py rtl/params/tt $(SAMPLED_NOISE_MV) $(QUIET_CSV) "make quiet-plot (benches/model/quiet.py rtl/params/tt $(SAMPLED_NOISE_MV))"
+	$(PLOT_PYTHON) benches/model/plot_quiet.py $(QUIET_CSV) doc/model-quiet.png
 
 clean:
 	rm -rf build

@@ -10,6 +10,7 @@ ROOT = pathlib.Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "benches" / "model"))
 
 import fit  # noqa: E402
+import quiet  # noqa: E402
 import run  # noqa: E402
 import sweep  # noqa: E402
 
@@ -255,6 +256,108 @@ class Vcm(unittest.TestCase):
         self.assertIn(".include header.spice", deck)
 
 
+class LevelTrimQuiet(unittest.TestCase):
+    def hold_figures(self, a, share_step_mv, droop_mv_per_ms, cycle_us=60.0, sample=0.6, start_mv=5.0):
+        drop_mv = droop_mv_per_ms * cycle_us * 1e-3
+        vref_0 = sample + start_mv * 1e-3
+        vref_1 = vref_0 + a * (sample - vref_0) + (share_step_mv - drop_mv) * 1e-3
+        return {"vref_0": vref_0, "cs_1": sample, "vref_1": vref_1,
+                "fixed_offset_mv": (share_step_mv - drop_mv) / a, "sample_offset_mv": -0.3,
+                "droop_mv_per_ms": droop_mv_per_ms}
+
+    def test_averaging_known_answer(self):
+        a, sample_step, share_step = fit.averaging(self.hold_figures(0.14, 0.05, -0.12), 60.0)
+        self.assertAlmostEqual(a, 0.14, places=9)
+        self.assertAlmostEqual(share_step, 0.05, places=9)
+        self.assertEqual(sample_step, -0.3)
+        a, _, share_step = fit.averaging(self.hold_figures(0.28, -0.4, 0.5), 60.0)
+        self.assertAlmostEqual(a, 0.28, places=9)
+        self.assertAlmostEqual(share_step, -0.4, places=9)
+
+    def test_averaging_from_below_and_swapped_updates(self):
+        a, _, _ = fit.averaging(self.hold_figures(0.14, 0.05, -0.12, start_mv=-5.0), 60.0)
+        self.assertAlmostEqual(a, 0.14, places=9)
+        figures = self.hold_figures(0.14, 0.05, -0.12)
+        figures["vref_0"], figures["vref_1"] = figures["vref_1"], figures["vref_0"]
+        with self.assertRaises(fit.FitError):
+            fit.averaging(figures, 60.0)
+
+    def test_averaging_missing_or_too_close_fails(self):
+        figures = self.hold_figures(0.14, 0.05, -0.12)
+        del figures["cs_1"]
+        with self.assertRaises(fit.FitError):
+            fit.averaging(figures, 60.0)
+        with self.assertRaises(fit.FitError):
+            fit.averaging(self.hold_figures(0.14, 0.0, 0.0, start_mv=0.2), 60.0)
+
+    def test_code_units(self):
+        groups = (1, 2, 4, 8, 16)
+        self.assertEqual(fit.code_units(0, groups), 0)
+        self.assertEqual(fit.code_units(16, groups), 16)
+        self.assertEqual(fit.code_units(31, groups), 31)
+        self.assertEqual(fit.code_units(5, (3, 7, 11)), 14)
+        self.assertEqual(fit.code_units(2, (3, 7, 11)), 7)
+        for code in (32, -1, 1.5):
+            with self.assertRaises(fit.FitError):
+                fit.code_units(code, groups)
+
+    def test_trim_unit(self):
+        self.assertAlmostEqual(fit.trim_unit_ff(9000.0, 9000.0 + 31 * 23.5, (1, 2, 4, 8, 16)), 23.5)
+        self.assertAlmostEqual(fit.trim_unit_ff(100.0, 121.0, (3, 7, 11)), 1.0)
+        with self.assertRaises(fit.FitError):
+            fit.trim_unit_ff(9000.0 + 31 * 23.5, 9000.0, (1, 2, 4, 8, 16))
+
+    def test_transfer_share_known_answer(self):
+        times = np.arange(0.0, 20.0, 0.01)
+        wave = np.where(times < 12.0, 0.4, 1.2 - 1.3 * np.exp(-(times - 12.0) / 0.2))
+        self.assertAlmostEqual(fit.transfer_share(times, wave, 11.95, 12.0), -0.1 / 0.4, places=3)
+        wave = np.where(times < 12.0, 0.4, 0.6 - 0.55 * np.exp(-(times - 12.0) / 0.2))
+        self.assertAlmostEqual(fit.transfer_share(times, wave, 11.95, 12.0), 0.05 / 0.4, places=3)
+        with self.assertRaises(fit.FitError):
+            fit.transfer_share(times[times < 12.5], wave[times < 12.5], 11.95, 12.0)
+
+    def test_tail_fit_recovers_the_time_constant(self):
+        times = np.arange(0.0, 10.0, fit.STEP_US)
+        for tau in (2.0, 12.0):
+            wave = fit.loop_response(times, 1.195, 0.9995, 1.1968, tau, 1.0, 0.2, 0.2)[:, 0]
+            _, found = fit.fit_tail(times, wave, 1.195, 0.9995, 1.1968, 1.0, 0.2, 0.2)
+            self.assertAlmostEqual(found / tau, 1.0, places=2)
+        with self.assertRaises(fit.FitError):
+            fit.fit_tail(times[:5], wave[:5], 1.195, 0.9995, 1.1968, 1.0, 0.2, 0.2)
+
+    def test_settings_from_the_row(self):
+        self.assertEqual(run.settings({}), (0, 16))
+        self.assertEqual(run.settings({"SIGNOFF_LEVEL": "1.0"}), (1, 16))
+        self.assertEqual(run.settings({"SIGNOFF_TRIM": "0", "SIGNOFF_LEVEL": "0"}), (0, 0))
+        self.assertEqual(run.settings({"SIGNOFF_TRIM": "31"}), (0, 31))
+        for environ in ({"SIGNOFF_LEVEL": "2"}, {"SIGNOFF_TRIM": "32"}, {"SIGNOFF_TRIM": "1.5"},
+                        {"SIGNOFF_LEVEL": "high"}, {"SIGNOFF_TRIM": "-1"}):
+            with self.assertRaises(fit.FitError):
+                run.settings(environ)
+
+    def test_settings_follow_the_deck_own_parameters(self):
+        env = {"SIGNOFF_HEADER": "header.spice", "SIGNOFF_NETLIST": "netlist.spice"}
+        lines = run.hold_deck(env, 1).splitlines()
+        setting = lines.index(".param level=1")
+        self.assertLess(lines.index(".include netlist.spice"), setting)
+        self.assertLess(max(index for index, line in enumerate(lines) if line.startswith(".param level=0")), setting)
+        self.assertEqual(lines[setting + 1].strip().lower(), ".control")
+        self.assertIn('echo "cs_1 = $&cs_1"', lines)
+        self.assertNotIn(".param level", run.project_deck("tc", "header.spice", "netlist.spice").split(".control")[1])
+
+    def test_project_deck_without_a_control_block_fails(self):
+        with tempfile.TemporaryDirectory() as folder:
+            root = run.ROOT
+            try:
+                run.ROOT = folder
+                pathlib.Path(folder, "benches").mkdir()
+                pathlib.Path(folder, "benches", "plain.sp").write_text("title\nR1 a 0 1k\n.end\n")
+                with self.assertRaises(fit.FitError):
+                    run.project_deck("plain", "header.spice", "netlist.spice", {"level": 1})
+            finally:
+                run.ROOT = root
+
+
 class Sweep(unittest.TestCase):
     def test_clock_above_the_held_range_is_labelled(self):
         self.assertEqual(sweep.clock_label(100.0), "")
@@ -275,6 +378,31 @@ class Sweep(unittest.TestCase):
         del figures["ready_us"]
         with self.assertRaises(fit.FitError):
             sweep.settle_periods(figures, 100.0, 0.60)
+
+
+class QuietPlot(unittest.TestCase):
+    def test_quiet_noise_known_answer(self):
+        self.assertAlmostEqual(quiet.quiet_noise(0.82, 1.0), 0.82)
+        self.assertAlmostEqual(quiet.quiet_noise(0.82, 0.125), 0.82 * math.sqrt(1.0 / 15.0))
+        for a in (0.0, 1.5, -0.1):
+            with self.assertRaises(fit.FitError):
+                quiet.quiet_noise(0.82, a)
+
+    def test_updates_after_ready(self):
+        figures = {"ready_us": 155.0}
+        for update in range(1, 7):
+            figures[f"update_{update}"] = 0.6 + update * 1e-3
+            figures[f"update_{update}_us"] = 94.0 + 60.0 * (update - 1)
+        self.assertEqual(quiet.after_ready(figures, 3), [0.603, 0.604, 0.605])
+        with self.assertRaises(fit.FitError):
+            quiet.after_ready(figures, 5)
+        del figures["ready_us"]
+        with self.assertRaises(fit.FitError):
+            quiet.after_ready(figures, 3)
+
+    def test_trace_rms_about_its_mean(self):
+        self.assertAlmostEqual(quiet.rms_mv([0.599, 0.601, 0.599, 0.601]), 1.0)
+        self.assertAlmostEqual(quiet.rms_mv([0.6, 0.6]), 0.0)
 
 
 if __name__ == "__main__":
