@@ -102,6 +102,13 @@ The project holds itself to a few rows of its own, in the same run:
 | trimmed_error, each sample trimmed at 27 C | at most 0.5 mV | 0.32 mV worst, 30 samples | tt | mc | extracted core |
 | trimmed_box, each trimmed sample at -40, 27 and 85 C | at most 3 mV (2 mV stretch) | 0.98 to 2.07 mV over 30 samples; the stretch is missed by one sample, 2.07 mV at 85 C | tt | mc | extracted core |
 
+Two model rows were added after that run: model_level1, the model against the
+transistors at level 1 at the five temperatures (at most 2 mV, tt, ss and ff), and
+model_trim, at codes 0 and 31 at tt (at most 2 mV). `make model` at each corner on the
+change that added them gave 0.19, 0.97 and 0.21 mV at level 1 (tt, ss, ff) and 0.002
+and 0.004 mV at the two codes (model against transistors, extracted core; the behavioural
+model note).
+
 The drawn core has its own configuration, `signoff/core.toml`, which passes in the same
 CI run: DRC in the kit's KLayout deck and in Magic, LVS against `spice/meesa_core.sp`,
 extraction, and two rows of its own on the extracted core
@@ -198,9 +205,14 @@ sweeps at tt's parameters:
     make model CORNER=ss   # block runs, fit, rtl/params/ss/meesa_model_params.svh, figures
     make budget CORNER=ss
     make sweep PLOT_PYTHON=/path/to/python-with-matplotlib
+    make quiet-plot PLOT_PYTHON=/path/to/python-with-matplotlib
 
-`make model` takes about four minutes of one thread. `make sweep` writes
-`doc/model-sweep.csv` and `doc/model-sweep.png` from the model alone. A testbench that
+`make model` runs the model bench at every setting that a model row names at that
+corner (level 0 at code 16, level 1, and codes 0 and 31), two runs at a time (`JOBS`),
+which took 14.6 to 18.3 minutes a corner with two corners running at once. `make sweep` writes
+`doc/model-sweep.csv` and `doc/model-sweep.png` from the model alone, and `make quiet-plot`
+writes `doc/model-quiet.csv` and `doc/model-quiet.png`, VREF over the 40 updates after
+READY in both modes with the sampled-noise estimate drawn once an update. A testbench that
 instantiates `meesa_model` compiles it with the sequencer and the parameters of its
 corner, for example `iverilog -g2012 -I rtl/params/tt rtl/meesa_model.sv
 rtl/meesa_seq.sv tb.sv`. After `make test`, `make plots PLOT_PYTHON=...` draws the

@@ -5,8 +5,8 @@
 same phases and READY as the synthesised logic, and it computes the analog side at the
 sequencer's edges and on a 20 ns step in between. Its parameters for one corner are in
 `meesa_model_params.svh`, found on the include path. `make model CORNER=tt` (or ss, ff)
-fits them from block runs at that corner, compares the model with the transistors and
-copies the file to `rtl/params/CORNER/`.
+fits them from block runs at that corner, compares the model with the transistors at every
+setting that a model row names there and copies the file to `rtl/params/CORNER/`.
 
 | port | direction | type | function |
 |---|---|---|---|
@@ -16,7 +16,21 @@ copies the file to `rtl/params/CORNER/`.
 | vref | output | real | held output, V |
 | ready | output | logic | READY from the sequencer |
 
-The parameter `TEMP_C` sets the temperature (27 C by default).
+| parameter or variable | default | function |
+|---|---|---|
+| TEMP_C | 27 | temperature, C |
+| LOAD_CHARGE_FC | 0 | charge that the load takes from VREF once an update, fC |
+| NOISE_MV_RMS | 0 | sampled noise added to O once an update, mV rms |
+| NOISE_SEED | 1 | seed of that noise |
+| level | 0 | LEVEL |
+| quiet | 0 | QUIET |
+| trim | 16 | TRIM4..TRIM0 |
+| bor_n | 1 | BOR_N |
+
+The first four are module parameters. The last four are variables that a testbench sets by
+name (`dut.level = 1'b1`), and the sequencer takes them as it takes its pins. The analog
+side never reads them. It follows the sequencer's outputs, so a new setting counts from
+the cycle in which the sequencer registers it, as on transistors.
 
 ## Equations
 
@@ -47,6 +61,25 @@ hold's leakage over its capacitance until the next update. The supply enters thr
 VBE and dVBE, and through az's charge and the hold's step, which both grow with the gate
 swing (at tt they move VREF by +0.40 mV and -0.12 mV from 1.62 to 1.98 V).
 
+## Level and trim
+
+The sequencer's outputs set the array. C1 is its fixed units plus the trim units that the
+code puts on E, C1 = C1fixed + u n(code), where n counts the units of the groups whose bits
+are set (1, 2, 4, 8 and 16 units, from `spice/meesa_units.py`) and u is one trim unit as
+seen from X (23.48 fF at tt). The groups on VSS stay part of CX. At level 1 G4 stays closed
+through the transfer, so C4's far plate stays on VSS and C3 alone takes the place of C34
+in the balance above, which doubles O. The model reads G4 when g2 closes, half a period
+after G4 has moved at either level.
+
+At level 0 O moves about 0.2 V from VCM in the transfer, and the op-amp's small-signal gain
+at O's level serves as A. At level 1 O moves 0.8 V and the gain changes on the way: at tt
+the small-signal gain at 1.2 V is 84.2 dB at 27 C and 90.6 dB at 85 C (64.1 dB at ff,
+85 C), while the output change over the input change from O at VCM to O at 1.2 V is 81.3
+and 80.6 dB. X moves by that input change, so at level 1 A is the large-signal one. The
+hold's step and the droop have their own fits at level 1, because the switch's charge and
+its leakage change with O's level (at tt, 27 C, the step is -0.23 mV at 0.6 V and
++0.10 mV at 1.2 V).
+
 ## Dynamics
 
 The op-amp is a slew-limited integrator (the drive) followed by a slew-limited output
@@ -70,10 +103,38 @@ as the leg's pull-down does. While az is closed the op-amp drives O towards VCM 
 and through the transfer the target above is recomputed on every step from VCM and VBE(I)
 as they are, so the sampled VCMs and the present VCMe both enter.
 
+At level 1 the transfer is twice as slow, and its last millivolts set the update: on
+transistors at ss O is still 1.8 mV short of its settled value when the hold closes, 40 us
+into the transfer. The transfer therefore has its own slews, time constants and share at
+level 1, fitted as at level 0 on a level-1 cycle. With the hold closed only the loop's time
+constant differs from level 0, fitted on the same cycle's hold window, and the slews and
+the output lag are level 0's, because in the steady state O is near its target there.
+
 The power-on reset releases at the por bench's release level and delay, and reasserts at
 its reassert level. A supply that is already up at time zero counts as released, as in a
 transistor bench that starts from its operating point, and a pulse is then forced onto the
 sequencer's enable net, because its flops reset only on an edge of enable.
+
+## Quiet mode
+
+In quiet mode the sequencer closes SAMP through P4 in every cycle, and once READY is up it
+rests the hold and closes SHARE from P5 fall to P1 rise. When SAMP closes, O shares its
+charge with Cs, which then follows O, and when SAMP opens Cs keeps O plus the sample
+switch's step p. When SHARE closes, VREF moves by a (the averaging's share, not the
+current-ratio error above) of its distance to Cs, and when SHARE opens the share switch's
+step s lands on VREF. Between shares VREF droops by d over a cycle, as in direct mode. The fixed point is Cs's sample plus (s - d)/a, and an error
+shrinks by 1 - a an update. Cs is taken as a/(1 - a) of the hold capacitor and load.
+
+The load takes LOAD_CHARGE_FC from VREF at each sampling instant (az opening, P2 fall), a
+step of Q over the hold capacitor and load. In direct mode the next update restores VREF.
+In quiet mode the charge stands on the fixed point as Q/(a CH), about Q/Cs: a run of
+`benches/model/model_tb.sv` at tt's parameters with QUIET=1 and 4.2 fC reads VREF 5.1 mV
+lower after 44 updates than with none (Q/(a CH) = 6.0 mV less the step Q/CH = 0.85 mV that
+the readout, 4 us after the share, comes before), and 0.0001 mV lower in direct mode.
+
+NOISE_MV_RMS adds a normal draw from NOISE_SEED to O's target at each sampling instant,
+since the sampled noise is frozen on X when az opens. In direct mode each update carries
+it whole, and in quiet mode the shares average it to sqrt(a/(2 - a)) of its rms.
 
 ## Parameters and their block runs
 
@@ -87,15 +148,32 @@ with.
 |---|---|---|
 | Is0, XTI, Eg, a, unit current, line | core.sp | operating points of the extracted core with the bias, HI high and low, at five temperatures, and at 1.62 and 1.98 V |
 | C1, C2, C34, Cxo, CX | caps.sp | AC from X of the extracted core, each plate driven in turn, and the op-amp's input on a copy of its own |
+| C3, trim unit u | caps.sp | the same, with C3's far plate alone driven, and with E driven at codes 0 and 31; u is the difference over the 31 units of the groups |
 | q_az | inject.sp | X's step when az opens, driven by kit cells as the sequencer drives it, times CX, at five temperatures and at 1.62 and 1.98 V |
 | A, hold step, clear, droop, hold capacitance | transfer.sp | op-amp gain at O's level, one cycle of core, op-amp and hold from kit-cell drivers (the hold step also at 1.62 and 1.98 V), and the hold alone |
 | slews, time constants, shares | transfer.sp | the same cycle's waveform of O at the corner's temperature, fitted on the model's own step |
 | bias start | startup.sp | the project's startup bench |
 | VCM start, S and tau | startup.sp | the same run, which the model bench also has write BIAS_EN and VCM against time; S and tau are fitted on the model's step to the logarithm of VCM's distance from its final value, with a 10 uV floor, so that the ramp and the last tenth of a millivolt count alike |
 | power-on reset | por.sp | the project's por bench |
+| level 1: A, hold step, droop | level1.sp | the op-amp's output change over its input change from O at VCM to O at the level-1 target, a level-1 cycle of core, op-amp and hold with G4 held closed (the hold's step on a settled O), and the hold alone at 1.2 V, at five temperatures |
+| level 1: slews, time constants, share | level1.sp | the same cycle's waveform at the corner's temperature: the transfer from 12 to 52 us fitted as at level 0 towards O at 132 us, then, with the hold closed at 52 us onto VREF preset at the static estimate of O, the loop's time constant alone |
+| a, p, s, each level | hold.sp | the project's hold bench at levels 0 and 1 at the corner's temperature, which also echoes its first update |
 
 The fit of quadratics, the saturation law, the ratio error, the op-amp's grid search and
 VCM's start are in `benches/model/fit.py`, with their tests in `tests/test_model_fit.py`.
+
+The hold bench's own alpha, (vref1 - vref0)/(cs1 - vref0), from VREF 5 mV above O, also
+holds the share's step and the droop, and at tt it reads 0.134 at level 0 and 0.162 at
+level 1. The fit takes the fixed point with it. With off = VREF - Cs at the fixed point,
+s - d = a off, and the first update gives vref1 - vref0 = a (cs1 - vref0 + off), so a is
+the first update's step over cs1 - vref0 + off, and s = a off + d. The two levels then
+agree:
+
+| corner | a, level 0 / 1 | p, level 0 / 1 | s, level 0 / 1 |
+|---|---|---|---|
+| tt | 0.1427 / 0.1414 | -0.31 / +0.48 mV | +0.041 / -0.056 mV |
+| ss | 0.1486 / 0.1496 | -0.20 / +0.22 mV | +0.027 / -0.029 mV |
+| ff | 0.1363 / 0.1368 | -0.39 / +0.75 mV | +0.049 / -0.085 mV |
 
 VCM's start as fitted, with the last time VCM is more than 0.1 mV from its final value,
 read on the startup run's waveform and on the model's fitted response (`make model`,
@@ -103,9 +181,12 @@ read on the startup run's waveform and on the model's fitted response (`make mod
 
 | corner | S | tau | VCM within 0.1 mV, transistors / model |
 |---|---|---|---|
-| tt | 0.0550 V/us | 1.47 us | 18.0 / 18.3 us |
-| ss | 0.0314 V/us | 2.09 us | 29.6 / 29.6 us |
-| ff | 0.343 V/us | 1.93 us | 17.4 / 16.3 us |
+| tt | 27.3 V/us | 2.30 us | 20.2 / 19.0 us |
+| ss | 0.0595 V/us | 1.88 us | 22.2 / 22.2 us |
+| ff | 27.3 V/us | 2.19 us | 18.3 / 17.8 us |
+
+At tt and ff the search ends with S far above any ramp that VCM shows, so there VCM
+settles with tau alone.
 
 At ff the bias current overshoots when it starts, and VCM on transistors passes its final
 value by 0.48 mV 12 us after BIAS_EN. The model's VCM only approaches from below, so it
@@ -113,32 +194,101 @@ misses that overshoot, which is over long before the first sample.
 
 ## Comparison with the transistors
 
-The bench runs the model at -40, 0, 27, 55 and 85 C from EN for four updates and takes
-the last, and runs the tc bench's own deck (preset fixture, VREF 4 us after the second
-update). It prints each pair, `error_mv` (the largest difference), `vref_27c_v` (the
-model at 27 C) and, from EN at the corner's temperature, the first two updates on the
-model and on transistors (`enable.sp`, the top bench's drivers, 156 us).
+The bench takes LEVEL and the code from the row (`--at level=1`, `--at trim=0`), and
+level 0 at code 16 where the row names neither. It runs the model from EN for four
+updates and takes the last. At code 16 it does so at -40, 0, 27, 55 and 85 C and runs the
+tc bench's own deck at the same level (preset fixture, VREF 4 us after the second update).
+At another code it runs both at the corner's temperature only, the transistors in
+`settled.sp`, which is the tc deck's run at one temperature. It prints each pair and
+`error_mv`, the largest difference, which the rows `model`, `model_level1` and
+`model_trim` read. At level 0 and code 16 it also prints, from EN at the corner's
+temperature, the first two updates on the model and on transistors (`enable.sp`, the
+top bench's drivers, 156 us), and the change from 1.62 to 1.98 V against the line
+bench's deck.
+
+Level 0, code 16 (row `model`):
 
 | corner | error_mv | worst at | model at 27 C | update 1, model / transistors | update1_error_mv | update2_error_mv | line, model / transistors |
 |---|---|---|---|---|---|---|---|
-| tt | 0.021 | 55 C | 0.59932 V | 0.60943 / 0.60934 V | 0.09 | -0.03 | 0.40 / 0.33 mV |
-| ss | 0.057 | 0 C | 0.59987 V | 0.62577 / 0.62766 V | -1.88 | 0.02 | 0.27 / 0.28 mV |
-| ff | 0.203 | 85 C | 0.59896 V | 0.60053 / 0.60014 V | 0.39 | 0.20 | 0.38 / 0.41 mV |
+| tt | 0.039 | 85 C | 0.59880 V | 0.60979 / 0.61264 V | -2.85 | 0.01 | 0.20 / 0.10 mV |
+| ss | 0.388 | 85 C | 0.59952 V | 0.62387 / 0.63389 V | -10.02 | 0.25 | 0.15 / 0.18 mV |
+| ff | 0.264 | 85 C | 0.59822 V | 0.60144 / 0.60088 V | 0.56 | 0.26 | 0.13 / 0.14 mV |
 
-Runs: `make model CORNER=tt`, `CORNER=ss` and `CORNER=ff` (model against transistors,
-extracted core), about 4.5 minutes each with the three corners sharing the machine, of
-which the tc deck takes about three. VCM's start moved only the first update at ss, by
-+0.06 mV, since the warm-up leaves VCM 35 us to settle before the first sample. At ss the
-first update from the cleared output holds 27 mV above the final value on the model and
-29 mV on transistors, and the second is within 0.02 mV, so a READY after the first update
-would show as wrong on the model too.
+Level 1, code 16 (row `model_level1`), model less transistors:
+
+| corner | -40 C | 0 C | 27 C | 55 C | 85 C | error_mv |
+|---|---|---|---|---|---|---|
+| tt | +0.029 | +0.087 | +0.066 | +0.078 | +0.193 | 0.193 |
+| ss | +0.721 | +0.974 | +0.967 | +0.934 | +0.931 | 0.974 |
+| ff | -0.037 | -0.006 | -0.103 | -0.210 | +0.015 | 0.210 |
+
+Codes 0 and 31 at level 0 (row `model_trim`, which is taken at tt), at the corner's
+temperature:
+
+| corner | code 0, model / transistors | code 31, model / transistors | error_mv |
+|---|---|---|---|
+| tt, 27 C | 0.588672 / 0.588674 V | 0.608292 / 0.608296 V | 0.004 |
+| ss, -40 C | 0.590642 / 0.590444 V | 0.605875 / 0.605669 V | 0.206 |
+| ff, 85 C | 0.584666 / 0.584410 V | 0.608119 / 0.607849 V | 0.270 |
+
+At level 1 and tt the two codes read 1.1771 V on the model against 1.1770 V on
+transistors (code 0, 0.086 mV apart) and 1.2163 against 1.2162 V (code 31, 0.052 mV).
+
+Runs: `make model CORNER=tt`, `CORNER=ss` and `CORNER=ff` on the extracted core, each of
+which runs every setting above at its corner, two at a time. With up to five model runs
+sharing the machine, one run of the bench took:
+
+| setting | tt | ss | ff | of which block runs and fit |
+|---|---|---|---|---|
+| level 0, code 16 | 995 s | 1096 s | 870 s | 59 to 92 s |
+| level 1, code 16 | 715 s | 808 s | 651 s | 58 to 93 s |
+| code 0 or 31 | 215 s | 225 to 236 s | 152 to 154 s | 59 to 104 s |
+
+The tc deck takes most of each run at code 16 (507 s at level 0 and 621 s at level 1 at
+tt), and the one-temperature deck about two minutes at the other codes. The level-1 run,
+the two hold-bench runs and the level-1 fit add about 40 s to the block runs of every
+run. CI runs the bench eight times: three corners at level 0 and at level 1, and the two
+codes at tt.
+
+At level 0 and level 1 the model sits above the transistors at ss at every temperature,
+by 0.20 to 0.39 mV at level 0 and 0.72 to 0.97 mV at level 1. That is about 2.5 times
+as much, as a charge on X that the model misses would give, since C3 alone is half of C34.
+Neither the large-signal gain nor the level-1 fits touch it. The level-1 block run's O
+settles 0.23 mV above the model's charge balance at ss, -40 C, while in a copy of the
+`settled.sp` run at level 1 that also wrote O, O on transistors ran 0.9 mV below the
+block run's O through the whole transfer and hold window, with the same shape. The real
+cycle therefore acts as if it left about 1 fC more on X at ss than the block runs, with
+their static drivers, do. az's step on X in that copy (-38.5 uV) is within 7 uV of the inject
+run's, which is 0.1 fC, so az's own charge is not it, and where the rest comes from was
+not found.
+
+At ss the first update from the cleared output holds 25 mV above the final value on the
+model and 36 mV on transistors, and the second is within 0.25 mV, so a READY after the
+first update would show as wrong on the model too.
+
+## Quiet-mode plot
+
+`make quiet-plot` runs the model at tt's parameters from EN in both modes, each with the
+sampled-noise estimate (0.82 mV rms at tt, `make noise`, schematic) drawn onto O once an
+update from the same fixed seed, and writes VREF over the 40 updates after READY to
+`doc/model-quiet.csv` and `doc/model-quiet.png`. The quiet trace's estimate is the direct
+one times sqrt(a/(2 - a)) with the model's a, 0.23 mV rms at a = 0.1427. In the run
+committed with this note the direct trace's own rms over its 40 updates is 0.78 mV and
+the quiet trace's 0.25 mV, and the two means differ by 0.27 mV (598.75 against
+599.02 mV), because the direct update keeps the hold switch's -0.23 mV step while the
+quiet fixed point sits 0.03 mV above O. Forty updates hold only about three independent
+stretches of the averaged trace, so its own rms is a rough check of the estimate.
+
+![VREF over 40 updates after READY, direct and quiet, model at tt](../model-quiet.png)
 
 ## Sweeps
 
 `make sweep` runs the model alone at tt's parameters over temperature (-40 to 85 C in
 1 C steps), supply (1.62 to 1.98 V in 10 mV steps) and clock (100 to 200 kHz in 10 kHz
 steps) and writes `doc/model-sweep.csv` and `doc/model-sweep.png`. Each point runs five
-updates from EN, and all 174 points ran (about 40 s). At tt's parameters VREF spans
+updates from EN, and all 174 points ran (about 40 s). The files and the figures below
+come from tt's parameters on an earlier array and were not rerun with the parameters
+above. At those parameters VREF spans
 597.84 to 599.39 mV over temperature, moves by 0.40 mV over the supply, and falls by
 1.17 mV from 100 to 200 kHz, where the first update also ends 52 mV high against 10 mV
 at 100 kHz. At 200 kHz the first sample comes 17.5 us after BIAS_EN, when the model's VCM
@@ -148,6 +298,27 @@ transistors have been run at the clock up to 200 kHz, but every figure held only
 The picture needs matplotlib, so its Python is `PLOT_PYTHON`.
 
 ## Problems met on the way
+
+**Small-signal gain at level 1.** The first level-1 run took A from the op-amp's
+small-signal gain at 1.2 V, as at level 0. At ff, 85 C that gain is 64.1 dB, and the
+model sat 6.76 mV below the transistors (`signoff sim signoff/meesa.toml model --corner
+ff --at level=1`; 0.62 mV at tt and 1.25 mV at ss). A is now the output change over the
+input change from O at VCM to O at 1.2 V, 74.6 dB at ff, 85 C.
+
+**Level-1 settling.** With the large-signal gain, level 0's time constants scaled by
+C34/C3 gave 0.23, 1.14 and 0.37 mV at tt, ss and ff against the transistor runs above.
+A full fit of both windows on a level-1 cycle whose hold closes from the cleared output
+ran to a degenerate hold window (a drive slew of 1e-13 V/us at tt) and gave 0.53, 1.27
+and 0.40 mV. The level-1 transfer fit with level 0's hold window, its time constant
+scaled by C34/C3, gave 0.09, 0.82 and 0.25 mV, and with a hold time constant of level 1's
+transfer time constant times level 0's hold-to-transfer ratio 0.11, 0.70 and 0.24 mV.
+Those slower hold windows come closer at ss only because a slower approach hides part
+of the ss offset above: through the hold window the real cycle's O rises by 1.40 mV,
+from 1.19404 to 1.19543 V, as the block run's does from 1.19496 to 1.19636 V, so it
+settles no slower. The hold-window time constant
+fitted on a closure onto VREF near O is kept (0.19, 0.97 and 0.21 mV). These trials
+reran the block runs and the model by hand against the transistor figures of the
+level-1 runs, which do not change with the model.
 
 **Cxo read through the op-amp.** The first capacitance run had the op-amp on X, and at tt
 it read 28.8 fF from O to X against 0.6 fF at ss. With O driven, the signal reaches X
