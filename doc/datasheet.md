@@ -273,15 +273,24 @@ the transistors at the five temperatures of the tc bench and over the supply.
 | ss | 0.389 mV | 599.52 mV | 599.18 mV | 0.147 / 0.185 mV |
 | ff | 0.263 mV | 598.22 mV | 598.22 mV | 0.129 / 0.138 mV |
 
-The specification's bound is 2 mV at every sampled temperature and corner. The model holds
-LEVEL low and the code at 16, and its level and trim terms come with the quiet-output work
-(open items). Long sweeps run on the model alone (`make sweep`, tt's parameters,
+The specification's bound is 2 mV at every sampled temperature and corner. The model also
+takes LEVEL, the trim code and QUIET. In `make model` at each corner, after the run above,
+it came within 0.19, 0.97 and 0.21 mV of the transistors at level 1 (tt, ss, ff, five
+temperatures each) and within 0.004 mV at codes 0 and 31 at tt, 27 C. Long sweeps run on the model alone (`make sweep`, tt's parameters,
 `doc/model-sweep.csv`, made on the earlier array and not redone). Over
 temperature in 1 C steps VREF spans 597.84 to 599.39 mV, over the supply in 10 mV steps it
 moves 0.40 mV, and from 100 to 200 kHz it falls 1.17 mV. Clocks above 120 kHz are outside
 the range that the transistors hold their figures at.
 
 ![Model sweeps over temperature, supply and clock at tt](model-sweep.png)
+
+In quiet mode each update moves VREF by a = 0.143 (tt) of the distance to Cs's sample, so
+the sampled noise falls by sqrt(a/(2 - a)), from the 0.82 mV rms estimate at tt to
+0.23 mV rms, also an estimate. The picture shows VREF over the 40 updates after READY in
+both modes on the model at tt's parameters, with that noise drawn onto O once an update
+from one fixed seed (`make quiet-plot`, `doc/model-quiet.csv`).
+
+![VREF over 40 updates after READY, direct and quiet, model at tt](model-quiet.png)
 
 ## Sequencer
 
