@@ -274,7 +274,7 @@ the transistors at the five temperatures of the tc bench and over the supply.
 | ff | 0.263 mV | 598.22 mV | 598.22 mV | 0.129 / 0.138 mV |
 
 The specification's bound is 2 mV at every sampled temperature and corner. The model also
-takes LEVEL, the trim code and QUIET. In `make model` at each corner, after the run above,
+takes LEVEL, the trim code and QUIET. In `make model` at each corner on the change that added them,
 it came within 0.19, 0.97 and 0.21 mV of the transistors at level 1 (tt, ss, ff, five
 temperatures each) and within 0.004 mV at codes 0 and 31 at tt, 27 C. Long sweeps run on the model alone (`make sweep`, tt's parameters,
 `doc/model-sweep.csv`, made on the earlier array and not redone). Over
