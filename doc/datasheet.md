@@ -274,13 +274,13 @@ the transistors at the five temperatures of the tc bench and over the supply.
 | ff | 0.263 mV | 598.22 mV | 598.22 mV | 0.129 / 0.138 mV |
 
 The specification's bound is 2 mV at every sampled temperature and corner. The model also
-takes LEVEL, the trim code and QUIET. In `make model` at each corner on the change that added them,
-it came within 0.19, 0.97 and 0.21 mV of the transistors at level 1 (tt, ss, ff, five
-temperatures each) and within 0.004 mV at codes 0 and 31 at tt, 27 C. Long sweeps run on the model alone (`make sweep`, tt's parameters,
-`doc/model-sweep.csv`, made on the earlier array and not redone). Over
-temperature in 1 C steps VREF spans 597.84 to 599.39 mV, over the supply in 10 mV steps it
-moves 0.40 mV, and from 100 to 200 kHz it falls 1.17 mV. Clocks above 120 kHz are outside
-the range that the transistors hold their figures at.
+takes LEVEL, the trim code and QUIET. In `make model` at each corner on the change that
+added them, it came within 0.19, 0.97 and 0.21 mV of the transistors at level 1 (tt, ss,
+ff, five temperatures each) and within 0.004 mV at codes 0 and 31 at tt, 27 C. Long sweeps
+run on the model alone (`make sweep`, tt's parameters, `doc/model-sweep.csv`, made on the
+earlier array and not redone). Over temperature in 1 C steps VREF spans 597.84 to 599.39
+mV, over the supply in 10 mV steps it moves 0.40 mV, and from 100 to 200 kHz it falls 1.17
+mV. Clocks above 120 kHz are outside the range that the transistors hold their figures at.
 
 ![Model sweeps over temperature, supply and clock at tt](model-sweep.png)
 
