@@ -497,15 +497,33 @@ module meesa_seq_tb;
         segment_high[segment] = -1.0e9;
     endtask
 
-    // The model does not average yet and lets VREF droop through averaging cycles, so
-    // those are left out.
+    // Each setting is judged against its own settled VREF. A sample takes the setting of
+    // the last update, so READY's fall at the registering edge still counts against the old
+    // setting, and a case that changes setting goes on in a segment of its own.
+    int segment_key [SEGMENTS];
+    int update_key = 16;
+    real settled [64];
+    bit settled_valid [64];
+
+    always @(posedge hold or posedge share)
+        update_key = {dut.seq.cycle_level, dut.seq.cycle_trim};
+
     task automatic watch;
-        if (segment < 0 || ready !== 1'b1 || enable !== 1'b1 || averaging())
+        if (segment < 0 || ready !== 1'b1 || enable !== 1'b1)
             return;
         if (vref != vref) begin
             fail("VREF a number", "VREF is not a number while READY is asserted");
             return;
         end
+        if (ready_cycles >= 2) begin
+            settled[update_key] = vref;
+            settled_valid[update_key] = 1'b1;
+        end
+        if (segment_samples[segment] > 0 && update_key != segment_key[segment])
+            start_segment($sformatf("%s, then level %0d, code %0d", segment_name[segment],
+                                    update_key[5], update_key[4:0]));
+        if (segment_samples[segment] == 0)
+            segment_key[segment] = update_key;
         segment_samples[segment]++;
         if (vref < segment_low[segment]) begin
             segment_low[segment] = vref;
@@ -520,29 +538,35 @@ module meesa_seq_tb;
     always @(vref or ready) watch();
     always #100 watch();
 
-    task automatic judge(input int first, input real final_vref, input string clock);
+    task automatic judge(input int first, input string clock);
         string saved = case_name;
         real worst = 0.0;
-        case_name = clock;
-        if (!(final_vref > 0.3 && final_vref < 0.9))
-            fail("final VREF", $sformatf("VREF settled at %0.5f V", final_vref));
+        real final_vref;
         for (int s = first; s <= segment; s++) begin
             case_name = segment_name[s];
             if (segment_samples[s] == 0)
                 continue;
-            if (final_vref - segment_low[s] > worst)
-                worst = final_vref - segment_low[s];
-            if (segment_high[s] - final_vref > worst)
-                worst = segment_high[s] - final_vref;
+            if (!settled_valid[segment_key[s]]) begin
+                fail("settled VREF", $sformatf("READY at level %0d, code %0d, which never held two cycles",
+                     segment_key[s] >> 5, segment_key[s] & 31));
+                continue;
+            end
+            final_vref = settled[segment_key[s]];
+            if (!(final_vref > 0.3 && final_vref < 1.5))
+                fail("final VREF", $sformatf("VREF settled at %0.5f V", final_vref));
+            if (final_vref - segment_low[s] > worst * final_vref)
+                worst = (final_vref - segment_low[s]) / final_vref;
+            if (segment_high[s] - final_vref > worst * final_vref)
+                worst = (segment_high[s] - final_vref) / final_vref;
             if (final_vref - segment_low[s] > READY_TOLERANCE * final_vref)
-                fail("READY honest", $sformatf("READY with VREF %0.5f V at %0.3f us, final %0.5f V",
+                fail("READY honest", $sformatf("READY with VREF %0.5f V at %0.3f us, settled %0.5f V",
                      segment_low[s], segment_low_time[s] / 1000.0, final_vref));
             else if (segment_high[s] - final_vref > READY_TOLERANCE * final_vref)
-                fail("READY honest", $sformatf("READY with VREF %0.5f V at %0.3f us, final %0.5f V",
+                fail("READY honest", $sformatf("READY with VREF %0.5f V at %0.3f us, settled %0.5f V",
                      segment_high[s], segment_high_time[s] / 1000.0, final_vref));
         end
-        $display("%s: VREF settles at %0.5f V, at most %0.3f mV from it while READY is asserted",
-                 clock, final_vref, worst * 1000.0);
+        $display("%s: VREF at level 0, code 16 settles at %0.5f V; at most %0.3f %% from the settled value of its setting while READY is asserted",
+                 clock, settled[16], worst * 100.0);
         case_name = saved;
     endtask
 
@@ -677,13 +701,9 @@ module meesa_seq_tb;
     real periods_ns [2] = '{12500.0, 8333.333};
     string clock_names [2] = '{"80 kHz", "120 kHz"};
 
-    task automatic clock_block(input string clock, input int offsets, output real final_vref);
+    task automatic clock_block(input string clock, input int offsets);
         int first = segment;
         real offset;
-
-        // final value, long after the restart
-        wait_position(8, 8, 1);
-        #(period / 4) final_vref = vref;
 
         // EN low in every phase once READY has held for a cycle
         for (int o = 0; o < offsets; o++)
@@ -704,14 +724,13 @@ module meesa_seq_tb;
         pulse(clock, "P4 of the second cycle", 1, 1, 8, 0.65, 3.0);
 
         wait_position(3, 3, 11);
-        #(0.3 * period) judge(first, final_vref, clock);
+        #(0.3 * period) judge(first, clock);
     endtask
 
-    // level, trim and brown-out at 100 kHz, judged against the settled VREF there, which
-    // the model does not yet move with either setting
+    // level, trim and brown-out at 100 kHz
     real brown_outs [5] = '{2.0, 20.0, 3000.0, 10000.0, 30000.0};
 
-    task automatic settings_block(input real final_vref);
+    task automatic settings_block;
         int first = segment + 1;
 
         // level changes both ways, from several phases
@@ -768,11 +787,11 @@ module meesa_seq_tb;
         set_inputs("P3 first period", 5, 0.65, 1'b0, 5'd16);
 
         wait_ready(11);
-        #(0.3 * period) judge(first, final_vref, "100 kHz, level and trim");
+        #(0.3 * period) judge(first, "100 kHz, level and trim");
     endtask
 
-    // quiet mode at 100 kHz, judged against the same settled VREF
-    task automatic quiet_block(input real final_vref);
+    // quiet mode at 100 kHz
+    task automatic quiet_block;
         int first = segment + 1;
 
         // QUIET on and off from several phases at level 0, some while samp or share is closed
@@ -851,7 +870,7 @@ module meesa_seq_tb;
         set_quiet("P3 first period", 4, 0.15, 1'b0);
 
         wait_ready(11);
-        #(0.3 * period) judge(first, final_vref, "100 kHz, quiet mode");
+        #(0.3 * period) judge(first, "100 kHz, quiet mode");
     endtask
 
     // The whole run is about 76 ms of simulated time, so 150 ms means a hung wait.
@@ -861,8 +880,6 @@ module meesa_seq_tb;
     end
 
     initial begin
-        real final_vref;
-
         // power-up with EN high, the clock running
         en_fall_time = -1.0;
         restart("100 kHz, power-up with EN high");
@@ -870,9 +887,9 @@ module meesa_seq_tb;
             for (int i = 1; i <= 1000; i++)
                 #100 vdd = VDD * i / 1000.0;
         join_none
-        clock_block("100 kHz", 2, final_vref);
-        settings_block(final_vref);
-        quiet_block(final_vref);
+        clock_block("100 kHz", 2);
+        settings_block();
+        quiet_block();
 
         // other clocks, each changed while EN is low
         foreach (periods_ns[i]) begin
@@ -883,7 +900,7 @@ module meesa_seq_tb;
             #(1.5 * period) check_reset("before the restart");
             @(posedge clk) #(0.3 * period);
             restart({clock_names[i], ", restart"});
-            clock_block(clock_names[i], 1, final_vref);
+            clock_block(clock_names[i], 1);
         end
 
         $display("cases = %0d", cases);

@@ -62,10 +62,12 @@ g4 through the first half of the registering P1, so o4 opens at the P1 rise and 
 the P1 fall, as in any level-0 cycle. BOR_N low clears the count at once, and a cycle counts
 only if it started with BOR_N high.
 
-The settled value is VREF in P1 of the ninth cycle after the first start at each clock.
-Every restart opens a segment whose VREF extremes while READY is asserted are judged
-against it once it is known. The model ignores samp and share for now, and its VREF droops
-through averaging cycles, so VREF is not judged in them; the controls and READY are.
+Every restart opens a segment whose VREF extremes while READY is asserted are judged against
+the settled VREF of their setting (level and code), which is the last VREF seen with READY
+held for two whole cycles at that setting. A sample takes the setting of the last hold or
+share closing, so a READY that lingers across the registering edge is judged against the old
+setting, and a case that moves to a new setting goes on in a segment of its own. Averaging
+cycles are judged like the others, because the model averages.
 
 The cases run one after another in a single simulation, at 100, 80 and 120 kHz:
 
@@ -103,8 +105,7 @@ The quiet-mode cases follow, in the same way:
 | 55 | a change to level 0, then in quiet mode EN low for 0.3, 1 and 3 periods in each period of a cycle, for 2 and 20 ns in P4 and in P5, in the warm-up and in P4 of the second cycle, and BOR_N low for the five lengths in each period |
 | 3 | BOR_N low over QUIET moving to 0, EN low while QUIET moves to 1, and QUIET off |
 
-That makes 289 cases a parameter set. The model does not yet move VREF with the level or the
-code, so the level, trim and quiet-mode cases are judged against the settled VREF at 100 kHz. The outputs
+That makes 289 cases a parameter set. The outputs
 are not judged while VDD is below 1 V, because no logic on the chip reads levels there (the
 note on power-up with EN already high). The clock starts 10 ns after time zero so that no
 clock edge meets one of the model's 20 ns steps, where the power-on reset releases.
@@ -140,11 +141,15 @@ set (view: RTL sequencer in the model) and `unknown_outputs = 0` at QUIET 0 and 
 and synthesised netlist). At 800a166, before the quiet-mode cases and the second QUIET value
 of the reset test, the same command took 1 minute 31 s.
 
-| parameters | VREF settled, 100 / 80 / 120 kHz | largest error while READY is asserted, averaging cycles left out |
+With the model's level, trim and averaging terms in (commit 3ddf39f merged with the model's
+work, and the per-setting judgement), the same command took 2 minutes 53 s and again gave no
+failure and no unknown output:
+
+| parameters | VREF settled at level 0, code 16, 100 / 80 / 120 kHz | largest error while READY is asserted, share of its setting's settled VREF |
 |---|---|---|
-| ss | 0.59882 / 0.59883 / 0.59879 V | 0.143 mV |
-| tt | 0.59932 / 0.59933 / 0.59929 V | 0.239 mV |
-| ff | 0.59753 / 0.59753 / 0.59752 V | 0.336 mV |
+| ss | 0.59850 / 0.59851 / 0.59850 V | 0.200 % |
+| tt | 0.59880 / 0.59881 / 0.59874 V | 0.075 % |
+| ff | 0.59677 / 0.59678 / 0.59674 V | 0.055 % |
 
 ## What the bench catches
 
