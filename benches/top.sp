@@ -16,7 +16,7 @@ VENS ens 0 PULSE(0 {vdd} 3u 2n 2n 1 2)
 
 .control
 set num_threads=1
-save vref ready xtop.hold xtop.por_n v(xtop.o) v(xtop.x) v(xtop.xcore.e) v(xtop.xcore.c2l) i(vdd) i(v.xtop.vmseq) i(v.xtop.vmbias) i(v.xtop.vmamp) i(v.xtop.vmcore) i(v.xtop.vmhold) i(v.xtop.vmpor) i(v.xtop.vmbor) v(cycle)
+save vref ready xtop.hold xtop.share v(quiets) xtop.por_n v(xtop.o) v(xtop.x) v(xtop.xcore.e) v(xtop.xcore.c2l) i(vdd) i(v.xtop.vmseq) i(v.xtop.vmbias) i(v.xtop.vmamp) i(v.xtop.vmcore) i(v.xtop.vmhold) i(v.xtop.vmpor) i(v.xtop.vmbor) v(cycle)
 run
 
 * Cycle n starts at 35 us + (n - 1) x cycle. In a cycle, az opens 15 us in (P2 fall),
@@ -45,9 +45,17 @@ let ripple_mv = (vref_max - vref_min) * 1e3
 echo "ripple_mv = $&ripple_mv"
 
 * sequence check: the fifth hold update closes 15 us before cycle 5 ends
-meas tran hold_close_t when v(xtop.hold)=0.9 rise=5
-let hold_close_us = hold_close_t * 1e6
-echo "hold_close_us = $&hold_close_us"
+* In quiet mode the hold closes only for the two updates behind READY, and the third
+* share, 5 us before cycle 5 ends, is read instead.
+if v(quiets)[0] < 0.5
+  meas tran hold_close_t when v(xtop.hold)=0.9 rise=5
+  let hold_close_us = hold_close_t * 1e6
+  echo "hold_close_us = $&hold_close_us"
+else
+  meas tran share_close_t when v(xtop.share)=0.9 rise=3
+  let share_close_us = share_close_t * 1e6
+  echo "share_close_us = $&share_close_us"
+end
 
 * EN at 3 us to the later of READY and VREF staying inside 1 %
 meas tran ready_t when v(ready)=0.9 rise=1
