@@ -71,8 +71,9 @@ RTICKB tickb 0 1meg
 .ic v(xtop.xseq.xff_trim_sync1_3.a_1108_47#)={vdd*trim_bit3} v(xtop.xseq.xff_trim_sync2_3.a_1108_47#)={vdd*trim_bit3} v(xtop.xseq.xff_t3.a_1108_47#)={vdd*trim_bit3}
 .ic v(xtop.xseq.xff_trim_sync1_4.a_1108_47#)={vdd*trim_bit4} v(xtop.xseq.xff_trim_sync2_4.a_1108_47#)={vdd*trim_bit4} v(xtop.xseq.xff_t4.a_1108_47#)={vdd*trim_bit4}
 
-* preset hold voltage, at the deck's level, on Cs too
-.ic v(vref)={0.6*(1 + level)} v(xtop.xhold.cs)={0.6*(1 + level)}
+* preset hold voltage, at the deck's level, on Cs too; preset_mv moves both
+.param preset_mv=0
+.ic v(vref)={0.6*(1 + level) + preset_mv*1e-3} v(xtop.xhold.cs)={0.6*(1 + level) + preset_mv*1e-3}
 
 * Newton needs more than the default 100 iterations for the operating point at
 * ss, -40 C, 1.62 V with the extracted core; when it fails, ngspice falls back to a
