@@ -41,6 +41,21 @@ VHOLD hold 0 {vdd}
 VHOLDB holdb 0 0
 VCLEAR clear 0 0
 
+* second hold block in averaging mode, O ideal, for a (as in the hold bench)
+* VREF starts 20 mV above O. The share switch's own charge holds the fixed point off Cs's
+* sample (fixed_offset_mv = 0.34 in the hold bench at tt, schematic) and biases a by that
+* offset over the step, so the step is made large.
+VOAVG o_avg 0 0.6
+XHOLDAVG o_avg vref_avg vdd 0 0 vdd 0 samp sampb share shareb meesa_hold
+CLOADAVG vref_avg 0 2p
+.ic v(vref_avg)=0.62 v(xholdavg.cs)=0.62
+VSAMPIN samp_in 0 PULSE(0 {vdd} 40u 2n 2n 10u 60u)
+XSAMPD samp_in 0 0 vdd vdd samp sky130_fd_sc_hd__buf_2
+XSAMPI samp 0 0 vdd vdd sampb sky130_fd_sc_hd__clkinv_1
+VSHAREIN share_in 0 PULSE(0 {vdd} 55u 2n 2n 5u 60u)
+XSHARED share_in 0 0 vdd vdd share sky130_fd_sc_hd__buf_2
+XSHAREI share 0 0 vdd vdd shareb sky130_fd_sc_hd__clkinv_1
+
 .control
 set num_threads=1
 option gmin=1e-15
@@ -147,5 +162,17 @@ echo "hold_uv = $&hold_uv"
 echo "total_est_uv = $&total_est_uv"
 echo "plain_est_uv = $&plain_est_uv"
 echo "top_decade_pct = $&top_decade_pct"
+
+* quiet mode: the same noise averaged over updates, times sqrt(a/(2 - a)), with a from one
+* update of the averaging hold
+tran 20n 62u 0 0.2u
+meas tran avg_before find v(vref_avg) at=54u
+meas tran avg_sample find v(xholdavg.cs) at=52u
+meas tran avg_after find v(vref_avg) at=61u
+let alpha = (avg_after - avg_before) / (avg_sample - avg_before)
+let quiet_est_uv = noise3.total_est_uv * sqrt(alpha / (2 - alpha))
+echo "estimate, uV rms at VREF in quiet mode"
+echo "alpha = $&alpha"
+echo "quiet_est_uv = $&quiet_est_uv"
 .endc
 .end
