@@ -4,7 +4,7 @@ MEESA hold block in averaging mode, O ideal
 * The block alone, so it runs in seconds: a from the first update, the fixed point
 * against Cs's sample after 40 updates, and the droop the averaging turns into it.
 
-.param level=0 off_mv=5
+.param level=0 off_mv=5 load=0 load_ff=0.2
 VDD vdd 0 {vdd}
 VLOGIC vdd_logic 0 {vdd}
 VO o 0 {0.6*(1 + level)}
@@ -25,11 +25,15 @@ VSHAREIN share_in 0 PULSE(0 {vdd} 55u 2n 2n 5u 60u)
 XSHARED share_in 0 0 vdd_logic vdd_logic share sky130_fd_sc_hd__buf_2
 XSHAREI share 0 0 vdd_logic vdd_logic shareb sky130_fd_sc_hd__clkinv_1
 
+* ADC-like load in P3 of each cycle, with load = 1
+.param cycle=60u load_at=21.5u
+.include $ROOT/benches/include/load.inc
+
 .tran 20n 2.41m 0 0.2u
 
 .control
 set num_threads=1
-save v(vref) v(o) v(xhold.cs)
+save v(vref) v(o) v(xhold.cs) i(vmload)
 run
 
 * Cs's sample, read 2 us into P5 once the sample switch has opened; VREF before and
@@ -49,6 +53,21 @@ echo "fixed_offset_mv = $&fixed_offset_mv"
 meas tran o_40 find v(o) at=2.392m
 let sample_offset_mv = (cs_40 - o_40) * 1e3
 echo "sample_offset_mv = $&sample_offset_mv"
+
+* VREF against Cs at the end of P4 after 39 updates, Cs still on O
+let vref_less_cs = v(vref) - v(xhold.cs)
+meas tran settled find vref_less_cs at=2.38995m
+let settled_mv = settled * 1e3
+echo "settled_mv = $&settled_mv"
+
+* charge drawn from VREF by the load over the cycle before
+* Summed from the running integral, because meas integ misreads the current's
+* step-to-step ringing while the gate switches.
+let load_charge = integ(i(vmload))
+meas tran charge_from find load_charge at=2.33m
+meas tran charge_to find load_charge at=2.39m
+let load_fc = (charge_to - charge_from) * 1e15
+echo "load_fc = $&load_fc"
 
 * VREF's droop between shares, over the last cycle
 meas tran vref_after find v(vref) at=2.341m
