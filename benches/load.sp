@@ -4,9 +4,9 @@ MEESA ADC-like load on VREF, in the deck's mode
 .include $ROOT/benches/include/preset.inc
 
 * The default solver, not KLU: in quiet mode KLU read the charge over a cycle 13 % low
-* (0.56 against 0.65 fC at tt after three updates, schematic, where the hold bench reads
-* 0.65). A quarter of the charge flows after the gate has opened, at picoampere currents
-* near the solvers' tolerance.
+* (0.56 against 0.65 fC at tt after three updates, extracted core; the hold bench on the
+* schematic reads 0.65). A quarter of the charge flows after the gate has opened, at
+* picoampere currents near the solvers' tolerance.
 
 * The load closes in P3, 21.5 us into each cycle. VREF and Cs start 2 mV low, near the
 * loaded fixed point of the quiet mode, so that its updates track the load and not the preset.
