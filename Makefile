@@ -15,7 +15,7 @@ HD_SPICE := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.s
 HD_LIB := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
 SEQ := build/rtl/meesa_seq.sp
 
-.PHONY: all seq caps core drc lvs pex layout-plot sim tc line mc trim level loop startup ramp dip bor pulse supply ripple-sweep ripple-phases trim-sweep droop noise opamp pnp switch flow sequencer crossings check test unit pending model sweep budget plots clean
+.PHONY: all seq caps core drc lvs pex layout-plot sim tc line mc trim level quiet mode load hold loop startup ramp dip bor pulse supply ripple-sweep ripple-phases trim-sweep droop noise opamp pnp switch flow sequencer crossings check test unit pending model sweep budget plots clean
 
 all: seq
 
@@ -90,6 +90,26 @@ trim-sweep: seq core
 # LEVEL changed with EN high, from level 0 and from level 1
 level: seq core
 	signoff sim $(CONFIG) level --corner ss,ff --at level=0,1
+
+# quiet mode from the running reference: a, VREF against Cs's sample after 30 averaging
+# updates, and VREF against the direct mode's
+quiet: seq core
+	signoff sim $(CONFIG) quiet --corner tt,ss,ff --at quiet=1
+
+# QUIET changed with EN high, from the direct mode and from the quiet mode
+mode: seq core
+	signoff sim $(CONFIG) mode --corner ss,ff --at quiet=0,1
+
+# ADC-like load on VREF: the quiet mode at the stated charge, and the direct mode at that
+# charge and a larger one
+load: seq core
+	signoff sim $(CONFIG) load --corner tt --at quiet=1 --out build/run/load-quiet
+	signoff sim $(CONFIG) load --corner tt --at quiet=0 --at load_ff=0.2,6 --out build/run/load-direct
+
+# hold block alone in averaging mode, then with the load at three sizes
+hold:
+	signoff sim $(CONFIG) hold --corner tt,ss,ff --out build/run/hold
+	signoff sim $(CONFIG) hold --corner tt,ss,ff --at load=1 --at load_ff=0,0.2,1 --out build/run/hold-load
 
 loop: core
 	signoff sim $(CONFIG) loop --corner tt,ss,ff
