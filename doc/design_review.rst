@@ -371,9 +371,14 @@ in that reading, and the failing cases of R25 to R29 are hand estimates.
      - In the plan, averaging is a mode (QUIET, low by default) and every locked row
        is taken in the direct mode. Quiet-mode benches read the averaging's fixed
        point (Cs's sample at the end of P4), and one long run a corner shows VREF
-       reaching it.
-     - Pending. The quiet-output work is not built yet, and the item is on the
-       open-items list.
+       reaching it. Built so: QUIET is low by default and registered like LEVEL, the
+       averaging starts only once READY is up, and the preset fixture presets the quiet
+       flops, so every direct-mode bench is unchanged (``rtl/meesa_seq.sv``,
+       ``benches/include/preset.inc``).
+     - ``quiet_settled`` (30 averaging updates, VREF within 0.1 mV of Cs's sample at the
+       end of P4, tt, ss and ff), ``quiet_vref_shift`` and ``quiet_alpha`` on the quiet
+       bench (CI). The runs that built it read +0.044, +0.022 and +0.039 mV (note on the
+       averaging hold).
    * - R26
      - ss, 1.62 V, -40 C, level 1. The hold was a transmission gate (w = 0.42, l = 1)
        with a standard-threshold pfet. Above about 0.85 V its nfet is off and the
@@ -392,9 +397,17 @@ in that reading, and the failing cases of R25 to R29 are hand estimates.
        -2.2 mV on the fixed point.
      - serious
      - In the plan, the datasheet states the largest charge an update as an
-       operating condition, and Cs's switches are sized for low charge.
-     - Pending. The quiet-output work is not built yet, and the item is on the
-       open-items list.
+       operating condition, and Cs's switches are sized for low charge. Built so: Cs's
+       sample and share switches are identical and smallest-area, so their charges
+       cancel at the fixed point, and the clear pull-down is a T-switch, because its
+       1.2 pA at ff, 85 C stood 0.13 mV on the fixed point (note on the averaging hold).
+       The datasheet states 0.65 fC an update in quiet mode and about 4 fC in the direct
+       mode. The error is about 1.5 mV a fC, more than the plan's 1/Cs, because the
+       charge also leaves Ch and the load between updates.
+     - ``quiet_load`` on the load bench (a transmission gate and 0.2 fF once a cycle,
+       24 averaging updates, at most 1 mV at tt, CI); -0.91 mV in the run that built
+       it. The hold bench (``make hold``) gives the same load at tt, ss and ff: -0.90,
+       -0.94 and -1.06 mV, so at ff the stated charge gives just over 1 mV.
    * - R28
      - At level 1 the feedback factor is about 43/551 = 0.078, so the transfer's time
        constant and its swing both double. O at P4 fall, 20 us after the transfer
@@ -416,8 +429,9 @@ in that reading, and the failing cases of R25 to R29 are hand estimates.
      - serious
      - The mc deck is the trim search, so the 30 samples run once for every mismatch
        row (``benches/mc.sp``). ``make test`` prints each bench's run times
-       (``benches/run_times.py``). The quiet-mode noise, the noise bench's estimate
-       times sqrt(a/(2 - a)), comes with the quiet-output work.
+       (``benches/run_times.py``). The quiet-mode noise is the noise bench's estimate
+       times sqrt(a/(2 - a)), with a from a hold block's step in the same deck: 0.21 mV
+       rms at tt (``make noise``, schematic), labelled an estimate.
      - The CI log's bench times and the total of ``make test``. The whole CI takes
        76 min on 8 cores (CI run of commit ee51a8f), over the 30-minute aim; three
        attempts at a shorter run are in the note on CI time, and the item is on the
@@ -456,3 +470,7 @@ CI must find each one caught by the item named.
    * - ``trim_bits_reversed``
      - the trim bits wired to the core in reverse order, TRIM4 on the one-unit group
      - ``trim_step``
+   * - ``cs_overlap``
+     - Cs's share switch closing at P4 fall while its sample switch is still closed, so
+       Cs joins O to VREF directly (R25)
+     - ``quiet_alpha``; the sequencer bench also reports it (300 failures a corner)

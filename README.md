@@ -2,8 +2,9 @@
 
 MEESA is a 0.60 V switched-capacitor bandgap reference for the transceiver of a
 low-power radio chip on SKY130, with a second output level of 1.20 V on one pin (LEVEL)
-and a five-bit ratio trim (TRIM4..TRIM0, code 16 untrimmed) for setting each die to
-0.600 V at 27 C. It runs from a 1.62 to 1.98 V rail on the chip's
+a five-bit ratio trim (TRIM4..TRIM0, code 16 untrimmed) for setting each die to
+0.600 V at 27 C, and a quiet mode (QUIET) in which the hold averages after READY and the
+sampled noise falls about four times. It runs from a 1.62 to 1.98 V rail on the chip's
 100 kHz clock, draws 6.82 uA at tt against a 9 uA limit, and drives the
 synthesizer bias and the receive ADC (2 pF) from a held output. A single substrate
 pnp is biased in turn at 8I and I by switched, cascoded PMOS sources. Four MIM
@@ -102,12 +103,24 @@ The project holds itself to a few rows of its own, in the same run:
 | trimmed_error, each sample trimmed at 27 C | at most 0.5 mV | 0.32 mV worst, 30 samples | tt | mc | extracted core |
 | trimmed_box, each trimmed sample at -40, 27 and 85 C | at most 3 mV (2 mV stretch) | 0.98 to 2.07 mV over 30 samples; the stretch is missed by one sample, 2.07 mV at 85 C | tt | mc | extracted core |
 
-Two model rows were added after that run: model_level1, the model against the
-transistors at level 1 at the five temperatures (at most 2 mV, tt, ss and ff), and
-model_trim, at codes 0 and 31 at tt (at most 2 mV). `make model` at each corner on the
-change that added them gave 0.19, 0.97 and 0.21 mV at level 1 (tt, ss, ff) and 0.002
-and 0.004 mV at the two codes (model against transistors, extracted core; the behavioural
-model note).
+The quiet mode and the model's level and trim terms came after that run, with rows of
+their own. Their figures below are from the runs on the commits that built them (800a166
+to f508362, the quiet mode's benches on the extracted core, and `make model` at each
+corner for the model rows); the CI run of the merged work is in the closing record of the
+work and in the open items.
+
+| own row | limit | figure | corners | bench | view |
+|---|---|---|---|---|---|
+| quiet_alpha, VREF's move in one averaging update over Cs's held sample less VREF | 0.10 to 0.16 | 0.127, 0.140, 0.126 | tt, ss, ff | quiet, three updates | extracted core |
+| quiet_settled, VREF less Cs's sample at the end of P4 after 30 averaging updates | at most 0.1 mV either way | +0.044, +0.022, +0.039 mV | tt, ss, ff | quiet | extracted core |
+| quiet_vref_shift, VREF in quiet mode less VREF in the direct mode | at most 1 mV either way | +0.21, +0.15, +0.34 mV | tt, ss, ff | quiet | extracted core |
+| quiet_ready_error, QUIET turned on and off with EN high | at most 6 mV | 0.24 and 0.19 mV (ss), 0.41 and 0.41 mV (ff) | ss, ff | mode | extracted core |
+| quiet_load, VREF less Cs's sample after 24 updates with an ADC-like load drawing 0.65 fC an update | at most 1 mV either way | -0.91 mV | tt | load | extracted core |
+| model_level1, model against transistors at level 1, five temperatures | at most 2 mV | 0.19, 0.97, 0.21 mV | tt, ss, ff | model | model against transistors, extracted core |
+| model_trim, model against transistors at codes 0 and 31, 27 C | at most 2 mV | 0.002 and 0.004 mV | tt | model | model against transistors, extracted core |
+
+The quiet-mode noise estimate, 0.21 mV rms at tt (`make noise`, schematic), has no row yet
+(open items).
 
 The drawn core has its own configuration, `signoff/core.toml`, which passes in the same
 CI run: DRC in the kit's KLayout deck and in Magic, LVS against `spice/meesa_core.sp`,
@@ -173,6 +186,11 @@ figures, at level 0 or 1 and at any trim code (16 is the untrimmed design):
 
     make sim CORNER=tt TEMP=27
     make sim CORNER=ss TEMP=-40 LEVEL=1 TRIM=20
+    make sim QUIET=1
+
+In quiet mode the top bench prints the third share closing (`share_close_us`) in place of
+the fifth hold closing, which that mode does not have, so `signoff sim` reports the two
+sequence rows as not measured and exits non-zero although every figure is printed.
 
 Draw the core, check it and extract it:
 
@@ -185,7 +203,8 @@ Draw the core, check it and extract it:
 Other targets run one bench at its corners (`make tc` and `make line`, which take LEVEL
 and TRIM too, `mc`, which prints each sample's figures at code 16 and after its trim,
 `trim`, `level`, `loop`, `startup`, `ramp`, `dip`, `bor`, `pulse`, `supply`, `noise`,
-`droop`), record VREF at every trim code (`make trim-sweep`, into `doc/trim-sweep.csv`),
+which prints the direct and the quiet-mode noise estimates, `droop`, and for the quiet
+mode `quiet`, `mode`, `load` and `hold`, the hold block alone), record VREF at every trim code (`make trim-sweep`, into `doc/trim-sweep.csv`),
 run the sequencer's testbench
 and reset test in Icarus (`make sequencer`), record the supply-ripple sweep (`make
 ripple-sweep`, into `doc/ripple-sweep.csv`, after the held shift at the synchronous

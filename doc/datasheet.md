@@ -54,6 +54,7 @@ against 0.60 V. The held output at tt is 599.34 mV, 0.66 mV under 0.60 V, and 59
 | CLK | input | 100 kHz clock from the chip |
 | EN | input | enable, asynchronous, active high |
 | LEVEL | input | output level: low 0.60 V, high 1.20 V |
+| QUIET | input | output mode: low direct hold, high averaging after READY (quiet mode) |
 | TRIM4..TRIM0 | input | trim code, 0 to 31, TRIM4 the most significant bit; 16 is the untrimmed design |
 | VREF | output | held reference, 0.60 V or 1.20 V, for a load of 2 pF |
 | READY | output | high while VREF is within 1 % of its final value |
@@ -66,6 +67,8 @@ against 0.60 V. The held output at tt is 599.34 mV, 0.66 mV under 0.60 V, and 59
 | temperature | -40 | 27 | 85 | C |
 | CLK frequency | | 100 | 120 | kHz |
 | VREF load | | 2 | | pF |
+| charge drawn from VREF per update, quiet mode | | | 0.65 | fC |
+| charge drawn from VREF per update, direct mode | | | 4.3 | fC |
 
 EN may be high while VDD ramps. A power-on reset holds the sequencer in reset until VDD
 has passed 1.32 to 1.48 V (the `por_release` row at ff and ss) and then lets it start as
@@ -74,7 +77,14 @@ from a rising EN. EN may go low at any time, for 2 ns or longer. READY then fall
 while READY is used, because a stopped clock leaves READY asserted on a drooping output
 (below).
 
-LEVEL and TRIM4..TRIM0 are static settings. Each passes a two-flop synchroniser and is
+The charge that the load takes from VREF once a cycle (an ADC's sampling capacitor and
+its switch) stands on VREF as an error. In the direct mode each update restores VREF, so
+the error is the drop over one cycle, about 0.2 mV a fC into Ch and the load. In quiet mode
+it builds up over the updates to about 1.5 mV a fC, because only Cs restores it (quiet
+mode, below). The limits above give at most 1 mV at tt in quiet mode and about 1.1 mV
+below O's held value in the direct mode.
+
+LEVEL, QUIET and TRIM4..TRIM0 are static settings. Each passes a two-flop synchroniser and is
 taken at the clock edge that starts P1 of a cycle, so a change reaches the switches at
 the next cycle. A new setting clears the count of complete updates at that edge: READY
 falls there, before VREF moves, and rises again after the second update at the new
@@ -226,22 +236,63 @@ the sampled-noise estimate gives the method.
 
 | term, uV rms at VREF (estimate) | tt | ss | ff |
 |---|---|---|---|
-| op-amp and bias, both instants combined | 803 | 655 | 954 |
-| core's devices (switches, pnp, sources, kT/C on the array) | 166 | 154 | 181 |
-| hold switch (kT/C on the hold and the load) | 18.7 | 16.9 | 22.4 |
-| total, root-sum-square | 820 | 673 | 971 |
+| op-amp and bias, both instants combined | 766 | 629 | 902 |
+| core's devices (switches, pnp, sources, kT/C on the array) | 152 | 143 | 163 |
+| hold switch (kT/C on the hold and the load) | 19.3 | 17.4 | 22.5 |
+| total in the direct mode, root-sum-square | 781 | 645 | 917 |
+| a, from one update of a hold block in averaging mode in the same deck | 0.140 | 0.147 | 0.134 |
+| total in quiet mode, the direct total times sqrt(a/(2 - a)) | 215 | 182 | 245 |
 
-The estimate is above the plan's 0.3 mV rms budget. Most of it is the op-amp's input pair
-and mirror in autozero, multiplied by Ctot/C34 (about 6.3). A slower ADC that averages
-several updates sees less, because each update is a fresh sample.
+The figures are from `make noise` on commit 748ec90 (schematic). The same deck with the
+extracted core gave 839 and 231 uV at tt. The direct estimate is above the plan's 0.3 mV rms
+budget. Most of it is the op-amp's input pair and mirror in autozero, multiplied by Ctot/C34
+(about 6.3). In quiet mode each update keeps 1 - a of the last held value, so the noise of
+successive updates is averaged and the estimate falls under the budget. A slower ADC that
+averages several updates in the direct mode sees less as well, because each update is a
+fresh sample.
+
+## Quiet mode
+
+With QUIET high the hold averages once READY is up. A sampling capacitor Cs (20 x 20 um,
+about 0.8 pF) takes O through P4 and shares its charge with Ch and the load from P5 fall to
+the next P1 rise, and the hold switch rests. Each update then moves VREF by a =
+Cs/(Cs + Ch + CL) of its distance to Cs's sample, so a step decays by 1 - a an update and
+the sampled noise falls by sqrt(a/(2 - a)). The updates behind READY stay direct, so READY
+rises 15.2 periods after EN in both modes, and a change of QUIET clears READY like a change
+of LEVEL. VREF settles where Cs's sample sits at the end of P4, because the charges of Cs's
+two identical switches cancel there (note on the averaging hold).
+
+| parameter | direct | quiet | unit | run |
+|---|---|---|---|---|
+| sampled noise at VREF, tt (estimate) | 0.78 | 0.21 | mV rms | `make noise`, schematic |
+| a, share of a step taken each update | 1 | 0.127 (tt), 0.140 (ss), 0.126 (ff) | | quiet bench |
+| settling of a step after READY | one update | 1 - a an update, 24 updates to 4 % | | quiet bench |
+| VREF, tt | 0.59880 | 0.59902 | V | quiet bench |
+| held-output ripple into 2 pF, tt | 0.31 | 0.10 | mV p-p | top bench |
+| largest charge per update for 1 mV, tt | about 4 | 0.65 | fC | load bench |
+| supply current, tt | 6.822 | 6.824 | uA | top bench |
+
+The step a is read from the first two updates after VREF is preset 2 mV above Cs's sample,
+as VREF's move over Cs's held sample less VREF. Cs's own sample switch leaves its charge on
+Cs, so this reading is about 10 % under the share of the way to the fixed point (0.141,
+0.151 and 0.138 at tt, ss and ff, from the same runs against the final VREF). After 30
+updates VREF stands within 0.044 mV of Cs's sample at the end of P4 at every corner, and
+0.15 to 0.34 mV above the direct mode's VREF. With QUIET turned on or off with EN high at
+ss and ff, VREF stays within 0.41 mV of its value while READY is asserted. These figures
+are from runs of the quiet, mode, load and top benches on the extracted core on the commits
+that built the quiet mode (800a166 to f508362), before the CI run named under Sources.
+
+In quiet mode the picture of 40 updates after READY in the model section shows what the
+averaging does to the sampled noise.
 
 ## Stopped clock
 
-With the clock stopped low after an update at ff, 85 C (1.98 V), the hold stays open and
-VREF droops 0.28 mV/ms through the off hold switch and the clear pull-down. READY stays
-asserted. VREF leaves the 1 % window about 20 ms after the clock stops. The figure is
-from `make droop` (`benches/droop.sp`, 2 ms with the clock stopped after the second update
-from the running state, extracted core).
+With the clock stopped low after an update at ff, 85 C (1.98 V), the hold stays open.
+VREF moved by -0.05 mV/ms (it rose) in `make droop` (`benches/droop.sp`, 2 ms with the clock
+stopped after the second update from the running state, extracted core, commit 800a166),
+once the clear pull-down became a T-switch. The single clear device before it took
+0.28 mV/ms. The figure is the simulator's junction conductance as much as the kit's
+junctions (note on the averaging hold). READY stays asserted while the clock is stopped.
 
 ## Supply ripple
 
@@ -284,11 +335,12 @@ mV. Clocks above 120 kHz are outside the range that the transistors hold their f
 
 ![Model sweeps over temperature, supply and clock at tt](model-sweep.png)
 
-In quiet mode each update moves VREF by a = 0.143 (tt) of the distance to Cs's sample, so
-the sampled noise falls by sqrt(a/(2 - a)), from the 0.82 mV rms estimate at tt to
-0.23 mV rms, also an estimate. The picture shows VREF over the 40 updates after READY in
-both modes on the model at tt's parameters, with that noise drawn onto O once an update
-from one fixed seed (`make quiet-plot`, `doc/model-quiet.csv`).
+The model's a is fitted from the hold bench together with the fixed point, 0.143 at tt.
+The picture shows VREF over the 40 updates after READY in
+both modes on the model at tt's parameters, with noise of 0.82 mV rms (the direct estimate of the noise bench before the quiet-mode
+work) drawn onto O once an update from one fixed seed (`make quiet-plot`,
+`doc/model-quiet.csv`). Over these 40 updates the direct trace has 0.78 mV rms and the quiet
+trace 0.25 mV rms.
 
 ![VREF over 40 updates after READY, direct and quiet, model at tt](model-quiet.png)
 
@@ -349,8 +401,10 @@ with a 120 kHz clock and 5 % derates (`make flow`).
 | VREF against trim code | `make trim-sweep` on commit ee51a8f (`doc/trim-sweep.csv`) | extracted core |
 | brown-out levels before the detector, dip sweep | the dip bench at ss with BOR_N tied to POR_N (note on supply dips above the reset level) | schematic |
 | sequencer | the sequencer and flow benches of the same run | RTL in the model, synthesised netlist, routed layout |
-| sampled noise | `make noise` | schematic, estimate |
-| stopped clock | `make droop` | extracted core |
+| sampled noise, both modes | `make noise` on commit 748ec90 | schematic, estimate |
+| quiet mode | the quiet, mode, load and top benches on commits 800a166 to f508362 | extracted core |
+| 40 updates in both modes | `make quiet-plot` | model |
+| stopped clock | `make droop` on commit 800a166 | extracted core |
 | EN low for 2 ns, 20 ns and one period | `make pulse` | extracted core |
 | supply ripple | `make ripple-sweep` on commit 657e0fb, before the fixtures' third tick source | extracted core |
 | shift at the synchronous ripple frequencies | `make ripple-phases` on commit f122c75, before the fixtures' third tick source | extracted core |
