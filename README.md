@@ -106,8 +106,8 @@ The project holds itself to a few rows of its own, in the same run:
 The quiet mode and the model's level and trim terms came after that run, with rows of
 their own. Their figures below are from the runs on the commits that built them (800a166
 to f508362, the quiet mode's benches on the extracted core, and `make model` at each
-corner for the model rows); the CI run of the merged work is in the closing record of the
-work and in the open items.
+corner for the model rows). A whole CI run of the merged work (commit 035e7cb) had not
+ended when this was written.
 
 | own row | limit | figure | corners | bench | view |
 |---|---|---|---|---|---|
