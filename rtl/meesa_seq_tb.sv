@@ -307,6 +307,13 @@ module meesa_seq_tb;
     end
 
     // break before make: e2 and g2, g4 and o4, never together, at least half a period apart
+    function automatic void check_gap(input string opened, input string closed, input real opened_at,
+                                      input real closed_at, input real bound);
+        if (closed_at - opened_at < bound)
+            fail({opened, " to ", closed, " gap"}, $sformatf("%s closed %0.3f us after %s opened", closed,
+                 (closed_at - opened_at) / 1000.0, opened));
+    endfunction
+
     real e2_open = -1.0e12;
     real g2_open = -1.0e12;
     real g4_open = -1.0e12;
@@ -322,24 +329,20 @@ module meesa_seq_tb;
             fail("e2 with g2", "e2 and g2 closed together");
 
     always @(posedge g2)
-        if ($realtime - e2_open < period / 2 - 1.0)
-            fail("e2 to g2 gap", $sformatf("g2 closed %0.3f us after e2 opened", ($realtime - e2_open) / 1000.0));
+        check_gap("e2", "g2", e2_open, $realtime, period / 2 - 1.0);
 
     always @(posedge e2)
-        if ($realtime - g2_open < period / 2 - 1.0)
-            fail("g2 to e2 gap", $sformatf("e2 closed %0.3f us after g2 opened", ($realtime - g2_open) / 1000.0));
+        check_gap("g2", "e2", g2_open, $realtime, period / 2 - 1.0);
 
     always @(g4 or o4)
         if (g4 === 1'b1 && o4 === 1'b1)
             fail("g4 with o4", "g4 and o4 closed together");
 
     always @(posedge o4)
-        if ($realtime - g4_open < period / 2 - 1.0)
-            fail("g4 to o4 gap", $sformatf("o4 closed %0.3f us after g4 opened", ($realtime - g4_open) / 1000.0));
+        check_gap("g4", "o4", g4_open, $realtime, period / 2 - 1.0);
 
     always @(posedge g4)
-        if ($realtime - o4_open < period / 2 - 1.0)
-            fail("o4 to g4 gap", $sformatf("g4 closed %0.3f us after o4 opened", ($realtime - o4_open) / 1000.0));
+        check_gap("o4", "g4", o4_open, $realtime, period / 2 - 1.0);
 
     // az opens first off X, at a falling edge, while E is driven through e2 and hi
     real az_open = -1.0e12;
@@ -429,26 +432,18 @@ module meesa_seq_tb;
 
     always @(posedge share) begin
         #0.001;
-        if ($realtime - samp_open < period / 2)
-            fail("samp to share gap", $sformatf("share closed %0.3f us after samp opened",
-                 ($realtime - 0.001 - samp_open) / 1000.0));
-        if ($realtime - hold_open < period / 2)
-            fail("hold to share gap", $sformatf("share closed %0.3f us after hold opened",
-                 ($realtime - 0.001 - hold_open) / 1000.0));
+        check_gap("samp", "share", samp_open, $realtime - 0.001, period / 2 - 0.001);
+        check_gap("hold", "share", hold_open, $realtime - 0.001, period / 2 - 0.001);
     end
 
     always @(posedge samp) begin
         #0.001;
-        if ($realtime - share_open < period / 2)
-            fail("share to samp gap", $sformatf("samp closed %0.3f us after share opened",
-                 ($realtime - 0.001 - share_open) / 1000.0));
+        check_gap("share", "samp", share_open, $realtime - 0.001, period / 2 - 0.001);
     end
 
     always @(posedge hold) begin
         #0.001;
-        if ($realtime - share_open < period / 2)
-            fail("share to hold gap", $sformatf("hold closed %0.3f us after share opened",
-                 ($realtime - 0.001 - share_open) / 1000.0));
+        check_gap("share", "hold", share_open, $realtime - 0.001, period / 2 - 0.001);
     end
 
     // READY falls no later than CLEAR rises
