@@ -74,9 +74,9 @@ line: seq core
 mc: seq core
 	signoff sim $(CONFIG) mc
 
-# trim codes 0, 15, 16, 17 and 31 at 27 C
+# trim step (codes 15 and 17) and range (codes 0 and 31) at 27 C
 trim: seq core
-	signoff sim $(CONFIG) trim --corner tt,ss,ff --at temp=27
+	signoff sim $(CONFIG) trim --corner tt,ss,ff --at temp=27 --at part=1,2
 
 # every trim code at tt, 27 C, for the datasheet's curve
 TRIM_RUNS := build/run/trim-sweep

@@ -7,9 +7,12 @@ MEESA held output against the trim code at 27 C
 
 VENS ens 0 {vdd}
 
-* a group of four codes for the datasheet's curve (make trim-sweep runs groups 1 to 8)
-* Group g holds codes 4(g - 1) to 4g - 1. Group 0 is the five codes that the rows read.
-.param group=0
+* the rows' codes in two runs, part 1 the step (codes 15 and 17) and part 2 the range
+* (codes 0 and 31), or a group of four codes for the datasheet's curve (make trim-sweep
+* runs groups 1 to 8, group g holding codes 4(g - 1) to 4g - 1)
+.param part=1 group=0
+VPART part 0 {part}
+RPART part 0 1meg
 VGROUP group 0 {group}
 RGROUP group 0 1meg
 
@@ -21,13 +24,18 @@ save vref
 let cycle = @vcycle[dc]
 let read_at = 2 * cycle
 let stop = read_at + 1u
+let part = @vpart[dc]
 let group = @vgroup[dc]
 if group > 0.5
   let first = 4 * (group - 1)
   let last = first + 3
   compose codes start=$&first stop=$&last step=1
 else
-  compose codes values 0 15 16 17 31
+  if part < 1.5
+    compose codes values 15 17
+  else
+    compose codes values 0 31
+  end
 end
 let count = length(codes)
 let vref_at = vector(32)
@@ -45,10 +53,13 @@ while index < count
 end
 
 if group < 0.5
-  let trim_step_mv = (vref_at[17] - vref_at[15]) / 2 * 1e3
-  echo "trim_step_mv = $&trim_step_mv"
-  let trim_range_mv = (vref_at[31] - vref_at[0]) * 1e3
-  echo "trim_range_mv = $&trim_range_mv"
+  if part < 1.5
+    let trim_step_mv = (vref_at[17] - vref_at[15]) / 2 * 1e3
+    echo "trim_step_mv = $&trim_step_mv"
+  else
+    let trim_range_mv = (vref_at[31] - vref_at[0]) * 1e3
+    echo "trim_range_mv = $&trim_range_mv"
+  end
 end
 .endc
 .end

@@ -25,3 +25,9 @@ it, so the count can no longer outlive a cleared run. READY's timing from EN is
 unchanged, because whole_cycle is still set during the warm-up. `make sequencer` passes
 at the three corners (0 failures, 0 unknown outputs), and the pulse rows are taken again
 in the next CI run.
+
+## Seen again
+
+The CI run of commit 8b1a6c6 gave the same 599 mV error with the runt in P1. Its waveforms
+showed the count flops changing state inside one ngspice step as BOR_N began to fall, with
+no clear missed. That cause and its fix are in the design note on the sequencer in ngspice.

@@ -56,3 +56,49 @@ against 0.514 mV, VREF 0.596505 against 0.596506 V; at level 1, `hold_close_us` 
 settling 19.2 against 20.2 periods, ripple 0.230 against 0.253 mV. A second copy with a
 fourth source (ticks 2.2 to 2.8 ns after the edge) gave the same sequence and a ripple of
 0.4133 mV, so one more source is enough.
+
+## Between clock edges, as BOR_N starts to fall
+
+Seen: in the CI run of commit 8b1a6c6 the pulse bench at ss, EN low for 2 ns in P1, read a
+READY error of 599.05 mV, where the other 14 runs read 0.15 to 0.19 mV. A hand copy of the
+deck, with the count flops' nodes written out, showed the restart going as designed until
+366 ns after the clock edge that raised run again (21.37 us). Then, inside one 5 ns step,
+cycles_0, cycles_1 and whole_cycle all changed to 1, master and slave alike, with D low,
+the clock high and RESET_B high, which no path in the cell allows. BOR_N had just begun to
+fall (the bias was restarting), and 8 ns later its low cleared the three flops again. READY,
+the AND of cycles_1, run and count_enable, was high for those 8 ns over a VREF of 0 V.
+
+Cause: the same as above, at an edge that no tick source can follow, because BOR_N comes
+from the brown-out detector's comparator. The three flops share count_enable, whose gate
+takes BOR_N. A latch node of a kit cell holds under 2 fC, below ngspice's default chgtol of
+10 fC, so the truncation-error test never sees a latch change state, and Newton settled all
+three latches in their other state. The earlier runt in P4 (note "A 2 ns EN runt left the
+ready count set") may have been this too; its waveforms were not kept.
+
+Fix: every simulation adds 0.1 fF from each node to ground (`cshunt=1e-16` beside
+`trtol=1` in the sign-off configuration's `[spice] options`). That is far below the
+parasitic capacitance of any drawn node and moves no analog figure we read. The
+synchronous clear of the count when run is low stays, because it is sound logic.
+
+Runs: hand copies of the pulse deck that `signoff sim signoff/meesa.toml pulse --corner ss
+--at phase=1 --at en_low=2n` wrote, two to five at once, first 40 us only:
+
+| option | count flops after the restart | timepoints | time |
+|---|---|---|---|
+| none | set for 8 ns, READY high | 1102 | 57.0 s |
+| newtrunc | set for 8 ns, READY high | 1102 | 59.5 s |
+| chgtol=1e-15 | stay cleared | 1874 | 81.8 s |
+| chgtol=1e-16 | stay cleared | 3047 | 129.3 s |
+| cshunt=1e-16 | stay cleared | 1098 | 57.9 s |
+
+The whole 271 us deck with `cshunt=1e-16` read a READY error of 0.189 mV, VREF 0.59842 V
+(0.598424 V without it) and READY 15.3 periods after EN returned. The top bench at tt,
+level 0, read with it and without it:
+
+| figure | without | with `cshunt=1e-16` |
+|---|---|---|
+| VREF | 0.5988013 V | 0.5988006 V |
+| ripple | 0.3119 mV | 0.3168 mV |
+| READY error | 0.257247 mV | 0.257231 mV |
+| supply current | 6.8222 uA | 6.8248 uA |
+| fifth hold closing | 320.004 us | 320.004 us |
