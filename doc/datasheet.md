@@ -282,6 +282,14 @@ ss and ff, VREF stays within 0.41 mV of its value while READY is asserted. These
 are from runs of the quiet, mode, load and top benches on the extracted core on the commits
 that built the quiet mode (800a166 to f508362), before the CI run named under Sources.
 
+From EN in quiet mode at tt the two updates behind READY are direct (the hold closes from
+80 to 90 us and from 140 to 150 us), READY rises at 155 us, and from then on the hold switch
+rests, Cs samples O in every P4 and shares with VREF from P5 fall to the next P1 rise. O's
+value at the end of P4 is 598.971 mV, Cs holds 598.657 mV once its sample switch opens, and
+VREF climbs from 598.792 mV by about 0.02 mV an update towards the fixed point near O. These
+are read from the waveforms of a hand copy of the top bench's deck with QUIET high (commit
+8b1a6c6, extracted core), which printed a ripple of 0.097 mV and a READY error of 0.124 mV.
+
 In quiet mode the picture of 40 updates after READY in the model section shows what the
 averaging does to the sampled noise.
 

@@ -63,3 +63,18 @@ a third of today's transistor-level run time. The rows that cost it (30 trimmed 
 three temperatures, the 1 ms ramp and the 600 us stall, five EN phases at three corners)
 are the specification's and the review's, and every bench runs the transistor-level
 sequencer. The CI time stays on the open-items list.
+
+## A digital view of the sequencer
+
+Profiles of the tc deck put almost all of a step's cost in the sequencer's transistors, so a
+bench that reads only analog figures would run several times faster with the sequencer as
+logic inside ngspice (XSPICE's d_cosim, which runs the RTL in Icarus through bridges). A small
+test on this machine's ngspice 45 showed the obstacle for our short benches: d_cosim's outputs
+take no part in the DC operating point. They read 0 V in the initial transient solution and
+take the Verilog's values only after the model's delay (1 ns by default). The preset fixture
+needs the running sequencer's switch states, BIAS_EN and CLEAR in the operating point, and with
+every output at 0 V there every transmission gate's pmos is on and the bias is powered down.
+We did not take it further. XSPICE's own flops do take part in the operating point (a d_dff
+with ic=1, through a dac_bridge, read 1.8 V in the same kind of test), so a view of the
+synthesised logic in XSPICE gates and flops, each flop with the preset as its initial state,
+is the next thing to try.
