@@ -10,6 +10,12 @@ MEESA EN low for a given time in a given phase
 * in about three quarters of the time a step (design note on short-bench run time)
 .option klu
 
+* As BOR_N falls during the restart, the count flops could change state inside one step,
+* because a kit latch node holds under 2 fC and the default chgtol of 10 fC hides it from
+* the truncation-error test. At 1 fC the test sees it, for about half as much time again
+* (design note on the sequencer in ngspice).
+.option chgtol=1e-15
+
 * X floats in the operating point, since the az switch is open. At ss, -40 C
 * Newton then reaches it only after about 2500 iterations of gmin stepping, and
 * with this guess it converges directly (design note on short-bench run time).

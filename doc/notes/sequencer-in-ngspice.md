@@ -75,30 +75,30 @@ takes BOR_N. A latch node of a kit cell holds under 2 fC, below ngspice's defaul
 three latches in their other state. The earlier runt in P4 (note "A 2 ns EN runt left the
 ready count set") may have been this too; its waveforms were not kept.
 
-Fix: every simulation adds 0.1 fF from each node to ground (`cshunt=1e-16` beside
-`trtol=1` in the sign-off configuration's `[spice] options`). That is far below the
-parasitic capacitance of any drawn node and moves no analog figure we read. The
-synchronous clear of the count when run is low stays, because it is sound logic.
+Fix: the pulse deck runs with `chgtol=1e-15`, so the truncation-error test sees a charge of
+1 fC and rejects a step in which a latch changes state. We first tried 0.1 fF from every node
+to ground (`cshunt=1e-16` for every simulation). It cleared the runs below, but the next CI
+run (commit 8c5057e) showed the same 599 mV error with EN low for 20 ns in P1, and
+`cshunt=1e-15` moved the change of state to BOR_N's rising edge (24.1 us) in the 2 ns run,
+so neither is kept. The synchronous clear of the count when run is low stays, because it is
+sound logic.
 
-Runs: hand copies of the pulse deck that `signoff sim signoff/meesa.toml pulse --corner ss
---at phase=1 --at en_low=2n` wrote, two to five at once, first 40 us only:
+Runs: hand copies of the pulse decks that `signoff sim signoff/meesa.toml pulse --corner ss`
+and the CI run of commit 8c5057e wrote, first 40 us only, two to five at once:
 
-| option | count flops after the restart | timepoints | time |
-|---|---|---|---|
-| none | set for 8 ns, READY high | 1102 | 57.0 s |
-| newtrunc | set for 8 ns, READY high | 1102 | 59.5 s |
-| chgtol=1e-15 | stay cleared | 1874 | 81.8 s |
-| chgtol=1e-16 | stay cleared | 3047 | 129.3 s |
-| cshunt=1e-16 | stay cleared | 1098 | 57.9 s |
+| deck | option | count flops after the restart | timepoints | time |
+|---|---|---|---|---|
+| 2 ns, P1 | none | set for 8 ns, READY high | 1102 | 57.0 s |
+| 2 ns, P1 | newtrunc | set for 8 ns, READY high | 1102 | 59.5 s |
+| 2 ns, P1 | chgtol=1e-15 | stay cleared | 1874 | 81.8 s |
+| 2 ns, P1 | chgtol=1e-16 | stay cleared | 3047 | 129.3 s |
+| 2 ns, P1 | cshunt=1e-16 | stay cleared | 1098 | 57.9 s |
+| 2 ns, P1 | cshunt=1e-15 | set at BOR_N's rise, READY high | 1212 | 64.3 s |
+| 20 ns, P1 | cshunt=1e-16 | set for 8 ns, READY high | | 62.5 s |
+| 20 ns, P1 | cshunt=1e-15 | stay cleared | | 67.0 s |
+| 20 ns, P1 | cshunt=1e-16, chgtol=1e-15 | stay cleared | | 95.8 s |
+| 20 ns, P1 | chgtol=1e-15 | stay cleared | | 89.3 s |
 
-The whole 271 us deck with `cshunt=1e-16` read a READY error of 0.189 mV, VREF 0.59842 V
-(0.598424 V without it) and READY 15.3 periods after EN returned. The top bench at tt,
-level 0, read with it and without it:
-
-| figure | without | with `cshunt=1e-16` |
-|---|---|---|
-| VREF | 0.5988013 V | 0.5988006 V |
-| ripple | 0.3119 mV | 0.3168 mV |
-| READY error | 0.257247 mV | 0.257231 mV |
-| supply current | 6.8222 uA | 6.8248 uA |
-| fifth hold closing | 320.004 us | 320.004 us |
+The whole 271 us deck at 2 ns in P1 with `chgtol=1e-15` read a READY error of 0.190 mV,
+VREF 0.598434 V (0.598424 V without it) and READY 15.3 periods after EN returned, in 277 s
+against 179 s.
