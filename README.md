@@ -33,7 +33,7 @@ while the supply is too low for the reference to hold 1 %.
 
 ## Results
 
-Figures come from the CI run of 2026-12-25 on commit ee51a8f (`signoff run
+Figures come from the CI run of 2026-12-26 on commit b4972f2 (`signoff run
 signoff/meesa.toml` and `signoff run signoff/core.toml`, whole, in `.ci/run` on a fresh
 clone with an empty HOME), at level 0 and code 16 unless a row says otherwise. Both
 configurations ended in SIGNOFF PASS. Wherever a bench
@@ -47,17 +47,17 @@ for each row. The worst corner is over tt (1.8 V, 27 C), ss (1.62 V, -40 C) and 
 |---|---|---|---|---|---|
 | function_typical | 0.588 to 0.612 V | 0.59880 V | tt alone | top | extracted core |
 | vref | 0.588 to 0.612 V | 0.59880 V | 0.59650 V (ff) | top | extracted core |
-| tc | at most 60 ppm/C (30 stretch) | 20.9 ppm/C | 23.3 ppm/C (ff) | tc | extracted core |
-| sigma | at most 5 mV (3 stretch) | 1.67 mV over 30 samples, untrimmed | tt alone | mc | extracted core |
+| tc | at most 60 ppm/C (30 stretch) | 20.8 ppm/C | 23.3 ppm/C (ff) | tc | extracted core |
+| sigma | at most 5 mV (3 stretch) | 1.49 mV over 30 samples, untrimmed | tt alone | mc | extracted core |
 | line | at most 3 mV | 0.10 mV | 0.18 mV (ss) | line | extracted core |
-| ripple | at most 2 mV peak to peak | 0.30 mV | 0.41 mV (ff) | top | extracted core |
+| ripple | at most 2 mV peak to peak | 0.31 mV | 0.41 mV (ff) | top | extracted core |
 | settling | at most 25 periods | 15.2 periods | 15.2 periods (ss, the row's corner) | top | extracted core |
 | supply_current | at most 9 uA | 6.82 uA | tt alone | top | extracted core |
 | stability | at least 45 deg | 56.9 deg | 56.1 deg (ff) | loop | extracted core |
 | startup | at most 20 us | 8.8 us | 9.7 us (ss) | startup | schematic (the bench holds the bias alone) |
-| model | at most 2 mV | 0.038 mV | 0.389 mV (ss) | model | model against transistors, extracted core |
+| model | at most 2 mV | 0.039 mV | 0.388 mV (ss) | model | model against transistors, extracted core |
 | sequencer_bench, sequencer_reset | no failure, no unknown output | 0 failures, 0 unknown outputs | one run, around the model at the three corners' parameters | sequencer | RTL in the model; RTL and synthesised netlist in Icarus |
-| setup_slack, hold_slack, routing | slack at least 0 ns, no violation | 48.73 ns setup, 0.099 ns hold, 0 violations | slow and fast Liberty, timed by the flow script | flow | routed layout, the flow's own parasitics |
+| setup_slack, hold_slack, routing | slack at least 0 ns, no violation | 48.16 ns setup, 0.097 ns hold, 0 violations | slow and fast Liberty, timed by the flow script | flow | routed layout, the flow's own parasitics |
 
 The settling figure at tt is the top bench's printout at tt, which no row reads.
 The model row compares the behavioural model with the transistors at the five
@@ -74,18 +74,18 @@ The project holds itself to a few rows of its own, in the same run:
 
 | own row | limit | figure | corners | bench | view |
 |---|---|---|---|---|---|
-| ready_error, largest VREF error while READY is asserted, from EN | at most 6 mV | 0.25 mV at tt, 0.40 mV worst (ff) | tt, ss, ff | top | extracted core |
+| ready_error, largest VREF error while READY is asserted, from EN | at most 6 mV | 0.26 mV at tt, 0.41 mV worst (ff) | tt, ss, ff | top | extracted core |
 | ramp_ready_error, the same with VDD ramping in 100 us and EN high, from zero and from forced flop states | at most 6 mV | 0.41 mV worst (ff, from zero) | ss, ff | ramp | extracted core |
-| ramp_vref, VREF after that ramp | 0.588 to 0.612 V | 0.59649 to 0.59844 V | ss, ff | ramp | extracted core |
+| ramp_vref, VREF after that ramp | 0.588 to 0.612 V | 0.59648 to 0.59844 V | ss, ff | ramp | extracted core |
 | ramp_ready_error_1ms and ramp_vref_1ms, a 1 ms ramp | at most 6 mV; 0.588 to 0.612 V | 0.39 mV worst (ff); 0.59683 to 0.59830 V | ss, ff | ramp | extracted core |
 | ramp_ready_error_stall and ramp_vref_stall, VDD stalled 600 us at 1.50 V (ss) or 1.35 V (ff) | at most 6 mV; 0.588 to 0.612 V | 0.41 mV worst (ff); 0.59649 to 0.59830 V | ss, ff | ramp | extracted core |
-| dip_ready_error, VDD dipped for 20 us to 1.35 V and to 1.0 V with EN high | at most 6 mV | 0.35 mV worst (ff) | ss, ff | dip | extracted core |
-| dip_vref and dip_bias, VREF and the bias current after the dip | 0.588 to 0.612 V; 0.95 to 1.05 of before | 0.59682 to 0.59843 V; 0.99999 to 1.00012 | ss, ff | dip | extracted core |
+| dip_ready_error, VDD dipped for 20 us to 1.35 V and to 1.0 V with EN high | at most 6 mV | 0.37 mV worst (ff) | ss, ff | dip | extracted core |
+| dip_vref and dip_bias, VREF and the bias current after the dip | 0.588 to 0.612 V; 0.95 to 1.05 of before | 0.59682 to 0.59844 V; 0.99999 to 1.00012 | ss, ff | dip | extracted core |
 | brown_out_release, supply at which BOR_N rises on a slow ramp | at most 1.6 V | 1.460 V at tt, 1.465 V worst (ff) | tt, ss, ff | bor | schematic (the bench holds the bias and the detector alone) |
 | bias_restart, bias current after the loop was stopped with BIAS_EN high | 0.95 to 1.05 of before | 1.000 at every corner | tt, ss, ff | startup | schematic |
-| pulse_ready_error, after EN low for 2 ns, 20 ns and one period in each phase | at most 6 mV | 0.20 mV worst, 15 runs | ss | pulse | extracted core |
-| pulse_vref, VREF after that restart | 0.588 to 0.612 V | 0.59830 to 0.59842 V | ss | pulse | extracted core |
-| pulse_ready_fall, READY's fall after EN's, from the driver's input | at most 100 ns | 0.89 ns | ss | pulse | extracted core |
+| pulse_ready_error, after EN low for 2 ns, 20 ns and one period in each phase | at most 6 mV | 0.19 mV worst, 15 runs | ss | pulse | extracted core |
+| pulse_vref, VREF after that restart | 0.588 to 0.612 V | 0.59831 to 0.59843 V | ss | pulse | extracted core |
+| pulse_ready_fall, READY's fall after EN's, from the driver's input | at most 100 ns | 0.91 ns | ss | pulse | extracted core |
 | supply_ripple, held output with 20 mV peak on VDD at 10 and 12.5 kHz | at most 2 mV (0.5 mV stretch at tt) | 0.18 mV at tt, 0.26 mV worst (ss) | tt, ss, ff | supply | extracted core |
 | por_release, supply at which the power-on reset releases | 1.2 to 1.55 V | 1.40 V at tt, 1.32 to 1.48 V | tt, ss, ff | por | schematic (the bench holds the power-on reset alone) |
 | por_current, the power-on reset's own current at 1.98 V | at most 50 nA | 17.9 nA at tt, 31.7 nA worst (ff) | tt, ss, ff | por | schematic (the same bench) |
@@ -93,21 +93,17 @@ The project holds itself to a few rows of its own, in the same run:
 | level1_vref, VREF at level 1 | 1.176 to 1.224 V | 1.19212 to 1.19724 V | tt, ss, ff | top | extracted core |
 | level1_ripple | at most 2 mV | 0.23 to 1.15 mV | tt, ss, ff | top | extracted core |
 | level1_settling, EN to READY at level 1 | at most 25 periods | 19.2 periods | ss | top | extracted core |
-| level1_ready_error | at most 12 mV | 0.22 to 1.15 mV | tt, ss, ff | top | extracted core |
+| level1_ready_error | at most 12 mV | 0.22 to 1.16 mV | tt, ss, ff | top | extracted core |
 | level1_stability | at least 45 deg | 56.1 to 56.9 deg | tt, ss, ff | loop | extracted core |
 | level1_tc | at most 60 ppm/C (30 stretch) | 19.4 to 28.0 ppm/C | tt, ss, ff | tc | extracted core |
-| level1_line | at most 6 mV | 0.36 to 0.58 mV | tt, ss, ff | line | extracted core |
+| level1_line | at most 6 mV | 0.37 to 0.58 mV | tt, ss, ff | line | extracted core |
 | level_change_ready_error, LEVEL changed with EN high, both ways | at most 1 % of the new level | 0.68 % worst | ss, ff | level | extracted core |
 | trim_step, VREF a code around code 16 | 0.3 to 1.0 mV | 0.632 mV | tt | trim | extracted core |
-| trim_range_low and trim_range_high, codes 0 and 31 at 27 C | at most 0.594 V; at least 0.606 V | 0.58809 to 0.58908 V; 0.60772 to 0.60865 V | tt, ss, ff | trim | extracted core |
+| trim_range_low and trim_range_high, codes 0 and 31 at 27 C | at most 0.594 V; at least 0.606 V | 0.58809 to 0.58909 V; 0.60772 to 0.60865 V | tt, ss, ff | trim | extracted core |
 | trimmed_error, each sample trimmed at 27 C | at most 0.5 mV | 0.32 mV worst, 30 samples | tt | mc | extracted core |
-| trimmed_box, each trimmed sample at -40, 27 and 85 C | at most 3 mV (2 mV stretch) | 0.98 to 2.07 mV over 30 samples; the stretch is missed by one sample, 2.07 mV at 85 C | tt | mc | extracted core |
+| trimmed_box, each trimmed sample at -40, 27 and 85 C | at most 3 mV (2 mV stretch) | 0.99 to 2.20 mV over 30 samples; the stretch is missed by one sample, 2.20 mV (sample 7) | tt | mc | extracted core |
 
-The quiet mode and the model's level and trim terms came after that run, with rows of
-their own. Their figures below are from the runs on the commits that built them (800a166
-to f508362, the quiet mode's benches on the extracted core, and `make model` at each
-corner for the model rows). A whole CI run of the merged work (commit 035e7cb) had not
-ended when this was written.
+The quiet mode's rows and the model's rows at level 1 and at the trim's ends, in the same run:
 
 | own row | limit | figure | corners | bench | view |
 |---|---|---|---|---|---|
@@ -155,25 +151,28 @@ may go to 120 kHz.
 | bench | runs | time a run, one thread | in all |
 |---|---|---|---|
 | bor | 3 | 1 to 1 s | 0.0 min |
-| dip | 4 | 357 to 425 s | 25.2 min |
-| level | 4 | 160 to 202 s | 12.3 min |
-| line | 6 | 133 to 226 s | 16.8 min |
-| loop | 6 | 0 to 1 s | 0.0 min |
-| mc | 30 | 214 to 417 s | 145.5 min |
-| por | 3 | 4 to 5 s | 0.2 min |
-| pulse | 15 | 188 to 232 s | 52.2 min |
-| ramp | 8 | 375 to 1153 s | 97.0 min |
-| startup | 3 | 3 to 3 s | 0.2 min |
-| supply | 6 | 213 to 257 s | 23.3 min |
-| tc | 6 | 412 to 603 s | 51.9 min |
-| top | 6 | 205 to 283 s | 24.1 min |
-| trim | 3 | 318 to 322 s | 16.0 min |
-| all | 103 |  | 464.7 min |
+| dip | 4 | 352 to 402 s | 25.3 min |
+| level | 4 | 179 to 218 s | 13.3 min |
+| line | 6 | 143 to 225 s | 18.6 min |
+| load | 1 | 1800 to 1800 s | 30.0 min |
+| loop | 6 | 0 to 1 s | 0.1 min |
+| mc | 30 | 315 to 671 s | 185.6 min |
+| mode | 4 | 225 to 286 s | 16.3 min |
+| por | 3 | 3 to 4 s | 0.2 min |
+| pulse | 15 | 354 to 395 s | 93.5 min |
+| quiet | 6 | 165 to 1476 s | 79.4 min |
+| ramp | 8 | 425 to 1189 s | 105.4 min |
+| startup | 3 | 3 to 3 s | 0.1 min |
+| supply | 6 | 254 to 314 s | 28.3 min |
+| tc | 6 | 530 to 679 s | 60.0 min |
+| top | 6 | 268 to 323 s | 29.5 min |
+| trim | 4 | 137 to 191 s | 10.1 min |
+| all | 115 |  | 695.9 min |
 
 Times are wall-clock times of the CI run above, from each run's start to its log, with up
 to eight runs sharing the machine; the CI log prints them after every sign-off run. The
 command benches (model, sequencer, flow) are not in the table. The whole `.ci/run`
-took 76 min (its spec check of `signoff/meesa.toml` 66 min, its faults check 10 min), over
+took 112 min (its spec check of `signoff/meesa.toml` 99 min, its faults check 13 min), over
 the 30-minute aim, and the open-items list carries it with three attempts at a shorter
 run (design note CI time). The tc, line,
 supply, pulse and mc benches start from the running reference and are over the one-minute

@@ -106,9 +106,9 @@ the supply. A bias loop stopped by a deep dip starts again by itself, because a 
 re-arms its start-up whenever the loop is not running.
 
 The pulse bench holds EN low for 2 ns, 20 ns and one period in each of the five phases at
-ss (`make pulse`, extracted core). In all 15 runs READY fell 0.89 ns after EN's edge at its
-driver, was asserted again 15.3 periods after EN returned, and VREF was then within
-0.20 mV of its final value.
+ss (`make pulse`, extracted core). In all 15 runs of the CI run named under Sources READY
+fell 0.93 ns after EN's edge at its driver, was asserted again 15.3 periods after EN
+returned, and VREF was then within 0.19 mV of its final value.
 
 The clock was run at 120 and 200 kHz in the whole circuit at ss outside sign-off (note on
 the crossings of the ranges). At 120 kHz every figure holds. At 200 kHz the transfer is
@@ -200,7 +200,7 @@ unit, about 0.64 mV at level 0 (1.28 mV at level 1).
 | 24 | 416 | 603.86 mV |
 | 31 | 423 | 608.30 mV |
 
-The step is 0.631 to 0.635 mV over the 31 code changes, and the range 588.67 to 608.30 mV at tt. The `trim_step` row (0.3 to 1.0 mV a code around code 16, tt) and the `trim_range` rows (code 0 at most 0.594 V and code 31 at least 0.606 V at 27 C, every corner) read the trim bench at codes 0, 15, 16, 17 and 31: step 0.632, 0.631, 0.632 mV, code 0 588.67, 589.08, 588.10 mV and code 31 608.30, 608.65, 607.72 mV at tt, ss and ff.
+The step is 0.631 to 0.635 mV over the 31 code changes, and the range 588.67 to 608.30 mV at tt. The `trim_step` row (0.3 to 1.0 mV a code around code 16, tt) and the `trim_range` rows (code 0 at most 0.594 V and code 31 at least 0.606 V at 27 C, every corner) read the trim bench, in two runs a corner, at codes 15 and 17 (the step) and at codes 0 and 31 (the range). In the CI run named under Sources for the quiet mode the step is 0.632 mV at tt, code 0 reads 588.67, 589.09 and 588.10 mV and code 31 608.30, 608.65 and 607.72 mV at tt, ss and ff.
 
 ![VREF against trim code at tt, 27 C](plots/trim.png)
 
@@ -279,8 +279,9 @@ Cs, so this reading is about 10 % under the share of the way to the fixed point 
 updates VREF stands within 0.044 mV of Cs's sample at the end of P4 at every corner, and
 0.15 to 0.34 mV above the direct mode's VREF. With QUIET turned on or off with EN high at
 ss and ff, VREF stays within 0.41 mV of its value while READY is asserted. These figures
-are from runs of the quiet, mode, load and top benches on the extracted core on the commits
-that built the quiet mode (800a166 to f508362), before the CI run named under Sources.
+are from the CI run named under Sources for the quiet mode (extracted core), and the rest of
+the table from runs of the top and load benches on the commits that built the quiet mode
+(800a166 to f508362).
 
 From EN in quiet mode at tt the two updates behind READY are direct (the hold closes from
 80 to 90 us and from 140 to 150 us), READY rises at 155 us, and from then on the hold switch
@@ -410,10 +411,10 @@ with a 120 kHz clock and 5 % derates (`make flow`).
 | brown-out levels before the detector, dip sweep | the dip bench at ss with BOR_N tied to POR_N (note on supply dips above the reset level) | schematic |
 | sequencer | the sequencer and flow benches of the same run | RTL in the model, synthesised netlist, routed layout |
 | sampled noise, both modes | `make noise` on commit 748ec90 | schematic, estimate |
-| quiet mode | the quiet, mode, load and top benches on commits 800a166 to f508362 | extracted core |
+| quiet mode, its rows and the trim rows | `.ci/run` of 2026-12-26 on commit b4972f2 (SIGNOFF PASS); the top and load benches on commits 800a166 to f508362 for the rest of the mode table | extracted core |
 | 40 updates in both modes | `make quiet-plot` | model |
 | stopped clock | `make droop` on commit 800a166 | extracted core |
-| EN low for 2 ns, 20 ns and one period | `make pulse` | extracted core |
+| EN low for 2 ns, 20 ns and one period | the pulse bench in the `.ci/run` of commit b4972f2 | extracted core |
 | supply ripple | `make ripple-sweep` on commit 657e0fb, before the fixtures' third tick source | extracted core |
 | shift at the synchronous ripple frequencies | `make ripple-phases` on commit f122c75, before the fixtures' third tick source | extracted core |
 
