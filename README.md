@@ -85,7 +85,7 @@ The project holds itself to a few rows of its own, in the same run:
 | bias_restart, bias current after the loop was stopped with BIAS_EN high | 0.95 to 1.05 of before | 1.000 at every corner | tt, ss, ff | startup | schematic |
 | pulse_ready_error, after EN low for 2 ns, 20 ns and one period in each phase | at most 6 mV | 0.19 mV worst, 15 runs | ss | pulse | extracted core |
 | pulse_vref, VREF after that restart | 0.588 to 0.612 V | 0.59831 to 0.59843 V | ss | pulse | extracted core |
-| pulse_ready_fall, READY's fall after EN's, from the driver's input | at most 100 ns | 0.91 ns | ss | pulse | extracted core |
+| pulse_ready_fall, READY's fall after EN's, from the driver's input | at most 100 ns | 0.93 ns | ss | pulse | extracted core |
 | supply_ripple, held output with 20 mV peak on VDD at 10 and 12.5 kHz | at most 2 mV (0.5 mV stretch at tt) | 0.18 mV at tt, 0.26 mV worst (ss) | tt, ss, ff | supply | extracted core |
 | por_release, supply at which the power-on reset releases | 1.2 to 1.55 V | 1.40 V at tt, 1.32 to 1.48 V | tt, ss, ff | por | schematic (the bench holds the power-on reset alone) |
 | por_current, the power-on reset's own current at 1.98 V | at most 50 nA | 17.9 nA at tt, 31.7 nA worst (ff) | tt, ss, ff | por | schematic (the same bench) |
