@@ -83,6 +83,11 @@ run (commit 8c5057e) showed the same 599 mV error with EN low for 20 ns in P1, a
 so neither is kept. The synchronous clear of the count when run is low stays, because it is
 sound logic.
 
+The option sits in the pulse deck and not in the configuration's `[spice] options`, where it
+would cover every bench, because it costs about half as much time again a run and the CI run
+is already near its two-hour limit. The dip and ramp benches also see BOR_N move between
+clock edges and run at the default chgtol; they have not shown the change of state so far.
+
 Runs: hand copies of the pulse decks that `signoff sim signoff/meesa.toml pulse --corner ss`
 and the CI run of commit 8c5057e wrote, first 40 us only, two to five at once:
 
