@@ -182,10 +182,15 @@ flow:
 
 # each block's bench at the crossings of the ranges, outside CI: slow and cold,
 # fast and hot at the low supply, and passives against transistors
+# Every command runs, whatever the one before it returned, because signoff sim holds each
+# row at every corner that it runs: the supply current, a row at tt alone, reads over
+# 9 uA at ff and 1.62 V and makes the second command exit non-zero.
 crossings: seq core
-	signoff sim $(CONFIG) $(BLOCK_BENCHES) --corner ss --out build/crossings/ss_cold
-	signoff sim $(CONFIG) $(BLOCK_BENCHES) --corner ff --at vdd=1.62 --out build/crossings/ff_hot_low_supply
-	signoff sim $(CROSSINGS) $(BLOCK_BENCHES) --corner ss_passives_low,ff_passives_high --out build/crossings/passives
+	@status=0; \
+	signoff sim $(CONFIG) $(BLOCK_BENCHES) --corner ss --out build/crossings/ss_cold || status=1; \
+	signoff sim $(CONFIG) $(BLOCK_BENCHES) --corner ff --at vdd=1.62 --out build/crossings/ff_hot_low_supply || status=1; \
+	signoff sim $(CROSSINGS) $(BLOCK_BENCHES) --corner ss_passives_low,ff_passives_high --out build/crossings/passives || status=1; \
+	exit $$status
 
 # every configuration in signoff/, whole, then each bench's run times
 check: seq core

@@ -430,12 +430,18 @@ in that reading, and the failing cases of R25 to R29 are hand estimates.
      - The mc deck is the trim search, so the 30 samples run once for every mismatch
        row (``benches/mc.sp``). ``make test`` prints each bench's run times
        (``benches/run_times.py``). The quiet-mode noise is the noise bench's estimate
-       times sqrt(a/(2 - a)), with a from a hold block's step in the same deck: 0.21 mV
+       times sqrt(a/(2 - a)), with a from a hold block's step in the same deck: 0.22 mV
        rms at tt (``make noise``, schematic), labelled an estimate.
      - The CI log's bench times and the total of ``make test``. The whole CI takes
        76 min on 8 cores (CI run of commit ee51a8f), over the 30-minute aim; three
        attempts at a shorter run are in the note on CI time, and the item is on the
        open-items list.
+   * - R30
+     - At ff, 85 C with res and cap high the bias current is lowest, and O was 2.5 mV
+       short at the hold's closing (2.2 mV ripple).
+     - moderate
+     - Op-amp tail at six units and second stage at twelve.
+     - ``passives_high_ripple`` rows, ``make crossings``.
 
 Planted faults
 --------------
