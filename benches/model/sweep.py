@@ -10,7 +10,7 @@ sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import fit  # noqa: E402
 import run  # noqa: E402
 
-# the transistors have been run up to 200 kHz, and every figure held up to 120 kHz
+# at ss the transistors have been run up to 200 kHz, and every figure held there up to 120 kHz
 CLOCK_HELD_KHZ = 120.0
 NOMINAL_VDD = 1.8
 NOMINAL_TEMP = 27.0

@@ -115,7 +115,7 @@ The quiet mode's rows and the model's rows at level 1 and at the trim's ends, in
 | model_level1, model against transistors at level 1, five temperatures | at most 2 mV | 0.19, 0.97, 0.21 mV | tt, ss, ff | model | model against transistors, extracted core |
 | model_trim, model against transistors at codes 0 and 31, 27 C | at most 2 mV | 0.002 and 0.004 mV | tt | model | model against transistors, extracted core |
 
-The quiet-mode noise estimate, 0.21 mV rms at tt (`make noise`, schematic), has no row yet
+The quiet-mode noise estimate, 0.22 mV rms at tt (`make noise`, schematic), has no row yet
 (open items).
 
 The drawn core has its own configuration, `signoff/core.toml`, which passes in the same
@@ -142,11 +142,16 @@ top bench's `vref_update_1`). The second starts near O and settles, and READY wa
 
 The sampled noise of the held output is an estimate, because ngspice has no periodic
 noise analysis and its devices are silent in transient. The noise bench (`make noise`,
-on the schematic, the core's too) puts it at 0.82 mV rms at tt, 0.67 mV at ss and
-0.97 mV at ff, above the plan's 0.3 mV budget, and the open-items list carries it. Each block's shortest bench
-was run once at the crossings of the ranges and with 120 and 200 kHz clocks, outside
-CI (`make crossings`, the crossings note): no block stopped working, and the clock
-may go to 120 kHz.
+on the schematic, the core's too) puts it at 0.78 mV rms at tt, 0.64 mV at ss and
+0.93 mV at ff (commit 95e2258), above the plan's 0.3 mV budget, and the open-items list carries it.
+
+Each block's shortest bench was run once at the crossings of the ranges, outside CI
+(`make crossings` on commit 95e2258, the crossings note), and no block stopped working.
+The ripple is largest at ff, 85 C with res and cap high, where the bias current is
+lowest: 0.90 mV at 1.98 V and 0.88 mV at 1.62 V (0.71 and 0.81 mV at level 1), which the
+crossings configuration holds to 2 mV in rows of its own (`passives_high_ripple` and
+`passives_high_level1_ripple`). With a 120 kHz clock every figure holds at ss, but the
+ripple at that crossing is 2.10 mV, so 100 kHz is the highest clock over the whole range.
 
 | bench | runs | time a run, one thread | in all |
 |---|---|---|---|

@@ -65,7 +65,7 @@ against 0.60 V. The held output at tt is 599.34 mV, 0.66 mV under 0.60 V, and 59
 |---|---|---|---|---|
 | VDD | 1.62 | 1.80 | 1.98 | V |
 | temperature | -40 | 27 | 85 | C |
-| CLK frequency | | 100 | 120 | kHz |
+| CLK frequency | | 100 | 100 | kHz |
 | VREF load | | 2 | | pF |
 | charge drawn from VREF per update, quiet mode | | | 0.65 | fC |
 | charge drawn from VREF per update, direct mode | | | 4.3 | fC |
@@ -110,10 +110,12 @@ ss (`make pulse`, extracted core). In all 15 runs of the CI run named under Sour
 fell 0.93 ns after EN's edge at its driver, was asserted again 15.3 periods after EN
 returned, and VREF was then within 0.19 mV of its final value.
 
-The clock was run at 120 and 200 kHz in the whole circuit at ss outside sign-off (note on
-the crossings of the ranges). At 120 kHz every figure holds. At 200 kHz the transfer is
-too short, O is still 2.2 mV from its final value when the hold closes, and the ripple
-row is missed, so 120 kHz is the highest clock.
+The whole circuit was run with faster clocks outside sign-off (note on the crossings of
+the ranges). At ss every figure holds at 120 kHz, and every row even at 200 kHz. At ff,
+85 C with res and cap high, where the bias current is lowest, the transfer has too little
+time at 120 kHz. O is then 2.4 mV short when the hold closes, and the ripple is 2.1 mV,
+over its limit. So 120 kHz has been shown at ss alone, and 100 kHz is the highest clock
+over the whole range.
 
 ## Electrical characteristics
 
@@ -236,17 +238,16 @@ the sampled-noise estimate gives the method.
 
 | term, uV rms at VREF (estimate) | tt | ss | ff |
 |---|---|---|---|
-| op-amp and bias, both instants combined | 766 | 629 | 902 |
-| core's devices (switches, pnp, sources, kT/C on the array) | 152 | 143 | 163 |
-| hold switch (kT/C on the hold and the load) | 19.3 | 17.4 | 22.5 |
-| total in the direct mode, root-sum-square | 781 | 645 | 917 |
+| op-amp and bias, both instants combined | 768 | 624 | 914 |
+| core's devices (switches, pnp, sources, kT/C on the array) | 158 | 147 | 170 |
+| hold switch (kT/C on the hold and the load) | 20.9 | 18.7 | 24.3 |
+| total in the direct mode, root-sum-square | 784 | 641 | 930 |
 | a, from one update of a hold block in averaging mode in the same deck | 0.140 | 0.147 | 0.134 |
-| total in quiet mode, the direct total times sqrt(a/(2 - a)) | 215 | 182 | 245 |
+| total in quiet mode, the direct total times sqrt(a/(2 - a)) | 216 | 181 | 249 |
 
-The figures are from `make noise` on commit 748ec90 (schematic). The same deck with the
-extracted core gave 839 and 231 uV at tt. The direct estimate is above the plan's 0.3 mV rms
+The figures are from `make noise` on commit 95e2258 (schematic). The direct estimate is above the plan's 0.3 mV rms
 budget. Most of it is the op-amp's input pair and mirror in autozero, multiplied by Ctot/C34
-(about 6.3). In quiet mode each update keeps 1 - a of the last held value, so the noise of
+(about 6.4). In quiet mode each update keeps 1 - a of the last held value, so the noise of
 successive updates is averaged and the estimate falls under the budget. A slower ADC that
 averages several updates in the direct mode sees less as well, because each update is a
 fresh sample.
@@ -264,7 +265,7 @@ two identical switches cancel there (note on the averaging hold).
 
 | parameter | direct | quiet | unit | run |
 |---|---|---|---|---|
-| sampled noise at VREF, tt (estimate) | 0.78 | 0.21 | mV rms | `make noise`, schematic |
+| sampled noise at VREF, tt (estimate) | 0.78 | 0.22 | mV rms | `make noise`, schematic |
 | a, share of a step taken each update | 1 | 0.127 (tt), 0.140 (ss), 0.126 (ff) | | quiet bench |
 | settling of a step after READY | one update | 1 - a an update, 24 updates to 4 % | | quiet bench |
 | VREF, tt | 0.59880 | 0.59902 | V | quiet bench |
@@ -340,7 +341,9 @@ ff, five temperatures each) and within 0.004 mV at codes 0 and 31 at tt, 27 C. L
 run on the model alone (`make sweep`, tt's parameters, `doc/model-sweep.csv`, made on the
 earlier array and not redone). Over temperature in 1 C steps VREF spans 597.84 to 599.39
 mV, over the supply in 10 mV steps it moves 0.40 mV, and from 100 to 200 kHz it falls 1.17
-mV. Clocks above 120 kHz are outside the range that the transistors hold their figures at.
+mV. The transistors hold every figure at 120 kHz at ss but not at ff with res and cap
+high (operating conditions), and the sweep labels the points above 120 kHz as outside
+their range.
 
 ![Model sweeps over temperature, supply and clock at tt](model-sweep.png)
 
@@ -410,7 +413,7 @@ with a 120 kHz clock and 5 % derates (`make flow`).
 | VREF against trim code | `make trim-sweep` on commit ee51a8f (`doc/trim-sweep.csv`) | extracted core |
 | brown-out levels before the detector, dip sweep | the dip bench at ss with BOR_N tied to POR_N (note on supply dips above the reset level) | schematic |
 | sequencer | the sequencer and flow benches of the same run | RTL in the model, synthesised netlist, routed layout |
-| sampled noise, both modes | `make noise` on commit 748ec90 | schematic, estimate |
+| sampled noise, both modes | `make noise` on commit 95e2258 | schematic, estimate |
 | quiet mode, its rows and the trim rows | `.ci/run` of 2026-12-26 on commit b4972f2 (SIGNOFF PASS); the top and load benches on commits 800a166 to f508362 for the rest of the mode table | extracted core |
 | 40 updates in both modes | `make quiet-plot` | model |
 | stopped clock | `make droop` on commit 800a166 | extracted core |

@@ -292,9 +292,10 @@ above. At those parameters VREF spans
 597.84 to 599.39 mV over temperature, moves by 0.40 mV over the supply, and falls by
 1.17 mV from 100 to 200 kHz, where the first update also ends 52 mV high against 10 mV
 at 100 kHz. At 200 kHz the first sample comes 17.5 us after BIAS_EN, when the model's VCM
-is still about 0.2 mV short at tt, which adds 1.4 mV to that first update. The
-transistors have been run at the clock up to 200 kHz, but every figure held only up to
-120 kHz (crossings note), so the rows above 120 kHz are labelled as outside that range.
+is still about 0.2 mV short at tt, which adds 1.4 mV to that first update. At ss the
+transistors have been run at the clock up to 200 kHz, and every figure held there up to
+120 kHz, so the rows above 120 kHz are labelled as outside that range. At ff with res and
+cap high the ripple already misses at 120 kHz (crossings note).
 The picture needs matplotlib, so its Python is `PLOT_PYTHON`.
 
 ## Problems met on the way
