@@ -52,7 +52,7 @@ The first crossings run was made on the schematic before the trim and the second
 doubled the array, and gave 0.70 mV of ripple at ff with res and cap high. Run again on
 commit 608e08d with the extracted core, the top bench there gave 2.20 mV at 1.98 V and
 2.12 mV at 1.62 V, and 2.64 and 2.78 mV at level 1, against 2 mV. O was 2.54 mV short of
-its final value when the hold closed at P4 fall, VREF was pulled down towards it by 2.2 mV,
+its final value when the hold closed at P4 fall, VREF was pulled down towards it by 1.9 mV,
 and it recovered only inside the hold window.
 
 The waveforms of a copy of that run's deck show O, X and E relaxing together, after the

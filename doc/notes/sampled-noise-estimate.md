@@ -72,16 +72,18 @@ run against sqrt(kT Ctot)/C34 = 164 uV for a plain switch into Ctot. The hold sw
 | plain_est_uv | plain sum of both runs |
 
 The circuit as it stands (the supply work's cascoded bias and low-threshold op-amp pair, the
-two-unit VCM leg with its 80 um capacitor), run
-`signoff sim signoff/meesa.toml noise --corner tt,ss,ff`, schematic, estimate:
+two-unit VCM leg with its 80 um capacitor, the doubled array, and the op-amp's tail at six
+units that the crossings note explains), run `make noise` on commit 95e2258, schematic,
+estimate:
 
 | corner | az_uv | transfer_uv | cds_uv | array_uv | hold_uv | total_est_uv | plain_est_uv |
 |---|---|---|---|---|---|---|---|
-| tt | 754 | 444 | 803 | 166 | 18.7 | 820 | 891 |
-| ss | 619 | 386 | 655 | 154 | 16.9 | 673 | 746 |
-| ff | 893 | 501 | 954 | 181 | 22.4 | 971 | 1040 |
+| tt | 717 | 453 | 768 | 158 | 20.9 | 784 | 863 |
+| ss | 586 | 392 | 624 | 147 | 18.7 | 641 | 721 |
+| ff | 851 | 513 | 914 | 170 | 24.3 | 930 | 1008 |
 
-The first circuit read 855, 705 and 988 uV in the same bench.
+The first circuit read 855, 705 and 988 uV in the same bench, and the circuit before the
+six-unit tail 781, 645 and 917 uV.
 
 ## What was tried
 
@@ -119,7 +121,7 @@ bench with a tenth of a millivolt as the band, VCM settled 19 us after BIAS_EN a
 
 ## What is left
 
-The estimate is 820 uV rms at tt and 971 uV at ff, about 2.7 and 3.2 times the 0.3 mV
+The estimate is 784 uV rms at tt and 930 uV at ff, about 2.6 and 3.1 times the 0.3 mV
 budget. The largest groups on the first circuit's op-amp were the mirror, the second stage
 with Rz (which reach X above the autozero loop's unity gain, through az into the array), the
 bias core through VBP and the input pair. A 13 pF capacitor from VBP to VDD took the
