@@ -5,12 +5,12 @@ low-power radio chip on SKY130, with a second output level of 1.20 V on one pin 
 a five-bit ratio trim (TRIM4..TRIM0, code 16 untrimmed) for setting each die to
 0.600 V at 27 C, and a quiet mode (QUIET) in which the hold averages after READY and the
 sampled noise falls about four times. It runs from a 1.62 to 1.98 V rail on the chip's
-100 kHz clock, draws 6.82 uA at tt against a 9 uA limit, and drives the
+100 kHz clock, draws 8.28 uA at tt against a 9 uA limit, and drives the
 synthesizer bias and the receive ADC (2 pF) from a held output. A single substrate
 pnp is biased in turn at 8I and I by switched, cascoded PMOS sources. Four MIM
 capacitors store VBE and the difference in VBE (54 mV at 27 C), apply a gain of
 about ten to the difference and scale the sum to 0.60 V. The current is from the CI
-run below, with the extracted core, and the difference in VBE from the pnp bench
+run of commit 95e2258 below, with the extracted core, and the difference in VBE from the pnp bench
 (`signoff sim signoff/meesa.toml pnp`, schematic). The core has no resistor. An offset-cancelling op-amp moves the charge of
 each six-period cycle (eight at level 1) to its output, which a hold capacitor samples
 at the end of the cycle. A power-on reset holds the sequencer in reset until the supply
@@ -36,7 +36,11 @@ while the supply is too low for the reference to hold 1 %.
 Figures come from the CI run of 2026-12-26 on commit b4972f2 (`signoff run
 signoff/meesa.toml` and `signoff run signoff/core.toml`, whole, in `.ci/run` on a fresh
 clone with an empty HOME), at level 0 and code 16 unless a row says otherwise. Both
-configurations ended in SIGNOFF PASS. Wherever a bench
+configurations ended in SIGNOFF PASS. The op-amp's tail then went from four units to six
+(crossings note), and the rows that this moved (ripple, supply_current, stability,
+ready_error) give the CI run of commit 95e2258 on 2026-12-27. That run measured 51 of the
+56 rows of `signoff/meesa.toml` and met each, and five runs at ss timed out after 30
+minutes (open items, ci-time). Wherever a bench
 holds the core, `meesa_core`, it simulates the extracted layout (Magic, capacitance only,
 drawn by `make core`); the other blocks are their transistor-level schematics with
 estimated wire loads, the sequencer synthesised to kit cells. The view column says which
@@ -50,10 +54,10 @@ for each row. The worst corner is over tt (1.8 V, 27 C), ss (1.62 V, -40 C) and 
 | tc | at most 60 ppm/C (30 stretch) | 20.8 ppm/C | 23.3 ppm/C (ff) | tc | extracted core |
 | sigma | at most 5 mV (3 stretch) | 1.49 mV over 30 samples, untrimmed | tt alone | mc | extracted core |
 | line | at most 3 mV | 0.10 mV | 0.18 mV (ss) | line | extracted core |
-| ripple | at most 2 mV peak to peak | 0.31 mV | 0.41 mV (ff) | top | extracted core |
+| ripple | at most 2 mV peak to peak | 0.29 mV | 0.43 mV (ff) | top | extracted core |
 | settling | at most 25 periods | 15.2 periods | 15.2 periods (ss, the row's corner) | top | extracted core |
-| supply_current | at most 9 uA | 6.82 uA | tt alone | top | extracted core |
-| stability | at least 45 deg | 56.9 deg | 56.1 deg (ff) | loop | extracted core |
+| supply_current | at most 9 uA | 8.28 uA | tt alone | top | extracted core |
+| stability | at least 45 deg | 63.4 deg | 62.4 deg (ff) | loop | extracted core |
 | startup | at most 20 us | 8.8 us | 9.7 us (ss) | startup | schematic (the bench holds the bias alone) |
 | model | at most 2 mV | 0.039 mV | 0.388 mV (ss) | model | model against transistors, extracted core |
 | sequencer_bench, sequencer_reset | no failure, no unknown output | 0 failures, 0 unknown outputs | one run, around the model at the three corners' parameters | sequencer | RTL in the model; RTL and synthesised netlist in Icarus |
@@ -74,7 +78,7 @@ The project holds itself to a few rows of its own, in the same run:
 
 | own row | limit | figure | corners | bench | view |
 |---|---|---|---|---|---|
-| ready_error, largest VREF error while READY is asserted, from EN | at most 6 mV | 0.26 mV at tt, 0.41 mV worst (ff) | tt, ss, ff | top | extracted core |
+| ready_error, largest VREF error while READY is asserted, from EN | at most 6 mV | 0.29 mV at tt, 0.43 mV worst (ff) | tt, ss, ff | top | extracted core |
 | ramp_ready_error, the same with VDD ramping in 100 us and EN high, from zero and from forced flop states | at most 6 mV | 0.41 mV worst (ff, from zero) | ss, ff | ramp | extracted core |
 | ramp_vref, VREF after that ramp | 0.588 to 0.612 V | 0.59648 to 0.59844 V | ss, ff | ramp | extracted core |
 | ramp_ready_error_1ms and ramp_vref_1ms, a 1 ms ramp | at most 6 mV; 0.588 to 0.612 V | 0.39 mV worst (ff); 0.59683 to 0.59830 V | ss, ff | ramp | extracted core |
@@ -133,11 +137,11 @@ Beyond the 1.022 fF that every unit carries alike, the extraction puts 0.08 fF f
 to E, 0.08 fF to C2L, 0.04 fF to C34F and 0.081 fF to O, against bounds of 5, 0.5, 0.5
 and 0.5 fF, and 581 fF from X to VSS, which cancels in the ratio (note on the drawn core).
 
-The top bench of the same run also prints each block's average supply current at tt
-(extracted core): 2.92 uA in the op-amp, 2.06 uA in the core, 1.27 uA in the bias,
-0.50 uA in the brown-out detector, 0.06 uA in the sequencer and 0.02 uA in the power-on
-reset. From EN, the bias gets two periods to settle before the first sample. The first
-hold update starts from the cleared output and lands high (35.8 mV at ss in this run, the
+The top bench of the CI run of commit 95e2258 also prints each block's average supply
+current at tt (extracted core): 4.38 uA in the op-amp, 2.06 uA in the core, 1.27 uA in the
+bias, 0.50 uA in the brown-out detector, 0.06 uA in the sequencer and 0.02 uA in the
+power-on reset. From EN, the bias gets two periods to settle before the first sample. The first
+hold update starts from the cleared output and lands high (16.5 mV at ss in that run, the
 top bench's `vref_update_1`). The second starts near O and settles, and READY waits for it.
 
 The sampled noise of the held output is an estimate, because ngspice has no periodic

@@ -128,20 +128,22 @@ from the CI run named under Sources, with the extracted core.
 | temperature coefficient, box over -40, 0, 27, 55, 85 C | 20.5 (ss) | 20.9 | 23.3 (ff) | ppm/C | tc |
 | mismatch sigma of VREF, 30 samples at tt, untrimmed | | 1.67 | | mV | mc |
 | VREF change, 1.62 to 1.98 V | 0.10 (tt) | 0.10 | 0.18 (ss) | mV | line |
-| held-output ripple into 2 pF | 0.17 (ss) | 0.30 | 0.41 (ff) | mV p-p | top |
+| held-output ripple into 2 pF | 0.17 (ss) | 0.29 | 0.43 (ff) | mV p-p | top |
 | held output, 20 mV peak on VDD at 10 and 12.5 kHz | 0.14 (ff) | 0.18 | 0.26 (ss) | mV p-p | supply |
 | EN to READY, VREF within 1 % | | 15.2 | 15.2 (ss) | clock periods | top |
 | largest VREF error while READY is asserted | 0.17 (ss) | 0.25 | 0.40 (ff) | mV | top |
-| supply current, sequencer included | 5.03 (ss) | 6.82 | 8.98 (ff) | uA | top |
+| supply current, sequencer included | 6.12 (ss) | 8.28 | 10.91 (ff) | uA | top |
 | bias start-up from BIAS_EN | 7.9 (ff) | 8.8 | 9.7 (ss) | us | startup |
-| phase margin, autozero | 56.1 (ff) | 56.9 | 56.9 (ss) | deg | loop |
+| phase margin, autozero | 62.4 (ff) | 63.4 | 63.4 (tt) | deg | loop |
 | power-on reset release | 1.32 (ff) | 1.40 | 1.48 (ss) | V | por |
 | brown-out release, rising supply | 1.459 (ss) | 1.460 | 1.465 (ff) | V | bor |
 | brown-out trip, falling supply | 1.412 (ff) | 1.414 | 1.414 (ss) | V | bor |
 
 The specification's limits are 0.588 to 0.612 V, 60 ppm/C, 5 mV sigma, 3 mV over the
-supply, 2 mV ripple, 25 periods from EN and 9 uA at tt. The transfer loop's phase margin
-is 104 to 106 deg. The startup, por and bor benches hold the bias, the power-on reset and
+supply, 2 mV ripple, 25 periods from EN and 9 uA at tt. The ripple, supply-current and
+phase-margin rows are from the CI run of commit 95e2258, after the op-amp's tail went to six
+units; the other rows are from the run named under Sources. The transfer loop's phase margin
+is 110.6 to 113.2 deg. The startup, por and bor benches hold the bias, the power-on reset and
 the brown-out detector alone, as schematics. The brown-out detector takes 0.50 uA at tt
 (0.36 at ss, 0.70 at ff) of the supply current above.
 
