@@ -271,9 +271,9 @@ two identical switches cancel there (note on the averaging hold).
 | a, share of a step taken each update | 1 | 0.127 (tt), 0.140 (ss), 0.126 (ff) | | quiet bench |
 | settling of a step after READY | one update | 1 - a an update, 24 updates to 4 % | | quiet bench |
 | VREF, tt | 0.59880 | 0.59902 | V | quiet bench |
-| held-output ripple into 2 pF, tt | 0.31 | 0.10 | mV p-p | top bench |
+| held-output ripple into 2 pF, tt | 0.29 | 0.10 | mV p-p | top bench |
 | largest charge per update for 1 mV, tt | about 4 | 0.65 | fC | load bench |
-| supply current, tt | 6.822 | 6.824 | uA | top bench |
+| supply current, tt | 8.283 | 8.285 | uA | top bench |
 
 The step a is read from the first two updates after VREF is preset 2 mV above Cs's sample,
 as VREF's move over Cs's held sample less VREF. Cs's own sample switch leaves its charge on
@@ -284,7 +284,8 @@ updates VREF stands within 0.044 mV of Cs's sample at the end of P4 at every cor
 ss and ff, VREF stays within 0.41 mV of its value while READY is asserted. These figures
 are from the CI run named under Sources for the quiet mode (extracted core), and the rest of
 the table from runs of the top and load benches on the commits that built the quiet mode
-(800a166 to f508362).
+(800a166 to f508362), except the ripple and supply current, which are the top bench's at tt
+on commit 95e2258 (the CI run in the direct mode, `signoff sim` with QUIET high).
 
 From EN in quiet mode at tt the two updates behind READY are direct (the hold closes from
 80 to 90 us and from 140 to 150 us), READY rises at 155 us, and from then on the hold switch
