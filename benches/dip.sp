@@ -4,6 +4,7 @@ MEESA supply dip with EN high, from the running reference
 * keep their own clean supply.
 .include $ROOT/spice/meesa_top.sp
 .include $ROOT/benches/include/preset.inc
+.include $ROOT/benches/include/preset_flops.inc
 
 .option klu
 .nodeset v(xtop.x)=0.9 v(xtop.o)=0

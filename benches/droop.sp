@@ -2,6 +2,7 @@ MEESA held output with the clock stopped after an update
 .include $ROOT/spice/meesa_top.sp
 .include $ROOT/benches/include/reference.inc
 .include $ROOT/benches/include/preset.inc
+.include $ROOT/benches/include/preset_flops.inc
 VENS ens 0 {vdd}
 
 .control

@@ -2,7 +2,9 @@ MEESA LEVEL changed with EN high
 * From the running reference (preset fixture) at the deck's level, LEVEL changes
 * 5 us in, during P1 of cycle 1. It passes the synchroniser and is registered at the
 * P1 rise of cycle 2, 1 us + cycle, where READY must fall before VREF moves.
-.include $ROOT/spice/meesa_top.sp
+* the sequencer as its logic view, as VDD holds steady in each transient and no figure
+* reads the supply current (design note CI time)
+.include $ROOT/build/rtl/meesa_top_logic.sp
 .include $ROOT/benches/include/reference.inc
 .include $ROOT/benches/include/preset.inc
 

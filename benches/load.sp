@@ -1,5 +1,7 @@
 MEESA ADC-like load on VREF, in the deck's mode
-.include $ROOT/spice/meesa_top.sp
+* the sequencer as its logic view, as VDD holds steady in each transient and no figure
+* reads the supply current (design note CI time)
+.include $ROOT/build/rtl/meesa_top_logic.sp
 .include $ROOT/benches/include/reference.inc
 .include $ROOT/benches/include/preset.inc
 

@@ -3,7 +3,9 @@ MEESA QUIET changed with EN high
 * of cycle 2, once cycle 1 has moved VREF off the preset. It passes the synchroniser and is
 * registered at the P1 rise of cycle 3, 1 us + 2 cycles, where READY must fall; READY
 * returns two cycles later, and in quiet mode the cycle after that averages.
-.include $ROOT/spice/meesa_top.sp
+* the sequencer as its logic view, as VDD holds steady in each transient and no figure
+* reads the supply current (design note CI time)
+.include $ROOT/build/rtl/meesa_top_logic.sp
 .include $ROOT/benches/include/reference.inc
 .include $ROOT/benches/include/preset.inc
 

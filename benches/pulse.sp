@@ -5,6 +5,7 @@ MEESA EN low for a given time in a given phase
 .include $ROOT/spice/meesa_top.sp
 .include $ROOT/benches/include/reference.inc
 .include $ROOT/benches/include/preset.inc
+.include $ROOT/benches/include/preset_flops.inc
 
 * KLU in place of the default sparse solver gives the same timesteps and figures
 * in about three quarters of the time a step (design note on short-bench run time)

@@ -1,5 +1,7 @@
 MEESA quiet mode from the running reference: a, the fixed point and the shift from direct
-.include $ROOT/spice/meesa_top.sp
+* the sequencer as its logic view, as VDD holds steady in each transient and no figure
+* reads the supply current (design note CI time)
+.include $ROOT/build/rtl/meesa_top_logic.sp
 .include $ROOT/benches/include/reference.inc
 .include $ROOT/benches/include/preset.inc
 

@@ -2,6 +2,7 @@ MEESA held output on a rippling supply
 .include $ROOT/spice/meesa_top.sp
 .include $ROOT/benches/include/reference.inc
 .include $ROOT/benches/include/preset.inc
+.include $ROOT/benches/include/preset_flops.inc
 
 * KLU in place of the default sparse solver gives the same timesteps and figures
 * in about three quarters of the time a step (design note on short-bench run time)

@@ -20,44 +20,44 @@ RTICKB tickb 0 1meg
 * transfer half set, falling-edge az and g2 halves set, READY set (two whole cycles
 * counted), and the deck's level, quiet mode and trim code already through the
 * synchronisers and registered, so the first P1 rise sees no change of setting.
-* Q of a kit flop is its slave node a_1108_47#; a falling-edge flop's slave is
-* transparent while the clock is low, so its master node a_761_289# is set too.
-.ic v(xtop.xseq.xff_sync1.a_1108_47#)={vdd}
-.ic v(xtop.xseq.xff_bias_en.a_1108_47#)={vdd}
-.ic v(xtop.xseq.xff_warm_0.a_1108_47#)=0
-.ic v(xtop.xseq.xff_warm_1.a_1108_47#)={vdd}
-.ic v(xtop.xseq.xff_count_0.a_1108_47#)={vdd}
-.ic v(xtop.xseq.xff_count_1.a_1108_47#)=0
-.ic v(xtop.xseq.xff_count_2.a_1108_47#)={vdd}
-.ic v(xtop.xseq.xff_rise_sample.a_1108_47#)=0
-.ic v(xtop.xseq.xff_rise_transfer.a_1108_47#)={vdd}
-.ic v(xtop.xseq.xff_fall_az.a_1108_47#)={vdd} v(xtop.xseq.xff_fall_az.a_761_289#)={vdd}
-.ic v(xtop.xseq.xff_hi.a_1108_47#)=0 v(xtop.xseq.xff_hi.a_761_289#)=0
-.ic v(xtop.xseq.xff_fall_g2.a_1108_47#)={vdd} v(xtop.xseq.xff_fall_g2.a_761_289#)={vdd}
-.ic v(xtop.xseq.xff_hold.a_1108_47#)=0 v(xtop.xseq.xff_hold.a_761_289#)=0
-.ic v(xtop.xseq.xff_cycles_0.a_1108_47#)=0
-.ic v(xtop.xseq.xff_cycles_1.a_1108_47#)={vdd}
-.ic v(xtop.xseq.xff_whole_cycle.a_1108_47#)={vdd}
+* Each ff_<Q net> is a flop's state: the logic view takes it as the flop's initial
+* state, and a deck on the kit cells adds preset_flops.inc, which sets their nodes.
+.param ff_sync1=1
+.param ff_bias_en=1
+.param ff_warm_0=0
+.param ff_warm_1=1
+.param ff_count_0=1
+.param ff_count_1=0
+.param ff_count_2=1
+.param ff_rise_sample=0
+.param ff_rise_transfer=1
+.param ff_fall_az=1
+.param ff_hi=0
+.param ff_fall_g2=1
+.param ff_hold=0
+.param ff_cycles_0=0
+.param ff_cycles_1=1
+.param ff_whole_cycle=1
 
 * C4's switches as P5 leaves them: at level 0 g4 open and o4 closed, at level 1 the reverse
-.ic v(xtop.xseq.xff_rise_g4.a_1108_47#)={vdd*level}
-.ic v(xtop.xseq.xff_fall_g4.a_1108_47#)={vdd*level} v(xtop.xseq.xff_fall_g4.a_761_289#)={vdd*level}
-.ic v(xtop.xseq.xff_rise_o4.a_1108_47#)={vdd*(1 - level)}
-.ic v(xtop.xseq.xff_fall_o4.a_1108_47#)={vdd*(1 - level)} v(xtop.xseq.xff_fall_o4.a_761_289#)={vdd*(1 - level)}
+.param ff_rise_g4={level}
+.param ff_fall_g4={level}
+.param ff_rise_o4={1 - level}
+.param ff_fall_o4={1 - level}
 
 * quiet: both synchroniser stages and the register; with READY up, quiet mode averages,
 * so the share switch is closed in the second half of P5
-.ic v(xtop.xseq.xff_quiet_sync1.a_1108_47#)={vdd*quiet}
-.ic v(xtop.xseq.xff_quiet_sync2.a_1108_47#)={vdd*quiet}
-.ic v(xtop.xseq.xff_cycle_quiet.a_1108_47#)={vdd*quiet}
-.ic v(xtop.xseq.xff_samp.a_1108_47#)=0
-.ic v(xtop.xseq.xff_rise_share.a_1108_47#)={vdd}
-.ic v(xtop.xseq.xff_fall_share.a_1108_47#)={vdd*quiet} v(xtop.xseq.xff_fall_share.a_761_289#)={vdd*quiet}
+.param ff_quiet_sync1={quiet}
+.param ff_quiet_sync2={quiet}
+.param ff_cycle_quiet={quiet}
+.param ff_samp=0
+.param ff_rise_share=1
+.param ff_fall_share={quiet}
 
 * level: both synchroniser stages and the register
-.ic v(xtop.xseq.xff_level_sync1.a_1108_47#)={vdd*level}
-.ic v(xtop.xseq.xff_level_sync2.a_1108_47#)={vdd*level}
-.ic v(xtop.xseq.xff_cycle_level.a_1108_47#)={vdd*level}
+.param ff_level_sync1={level}
+.param ff_level_sync2={level}
+.param ff_cycle_level={level}
 
 * trim code, bit by bit: both synchroniser stages and the register (t0 to t4)
 .param trim_bit0={floor(trim) - 2*floor(trim/2)}
@@ -65,11 +65,11 @@ RTICKB tickb 0 1meg
 .param trim_bit2={floor(trim/4) - 2*floor(trim/8)}
 .param trim_bit3={floor(trim/8) - 2*floor(trim/16)}
 .param trim_bit4={floor(trim/16) - 2*floor(trim/32)}
-.ic v(xtop.xseq.xff_trim_sync1_0.a_1108_47#)={vdd*trim_bit0} v(xtop.xseq.xff_trim_sync2_0.a_1108_47#)={vdd*trim_bit0} v(xtop.xseq.xff_t0.a_1108_47#)={vdd*trim_bit0}
-.ic v(xtop.xseq.xff_trim_sync1_1.a_1108_47#)={vdd*trim_bit1} v(xtop.xseq.xff_trim_sync2_1.a_1108_47#)={vdd*trim_bit1} v(xtop.xseq.xff_t1.a_1108_47#)={vdd*trim_bit1}
-.ic v(xtop.xseq.xff_trim_sync1_2.a_1108_47#)={vdd*trim_bit2} v(xtop.xseq.xff_trim_sync2_2.a_1108_47#)={vdd*trim_bit2} v(xtop.xseq.xff_t2.a_1108_47#)={vdd*trim_bit2}
-.ic v(xtop.xseq.xff_trim_sync1_3.a_1108_47#)={vdd*trim_bit3} v(xtop.xseq.xff_trim_sync2_3.a_1108_47#)={vdd*trim_bit3} v(xtop.xseq.xff_t3.a_1108_47#)={vdd*trim_bit3}
-.ic v(xtop.xseq.xff_trim_sync1_4.a_1108_47#)={vdd*trim_bit4} v(xtop.xseq.xff_trim_sync2_4.a_1108_47#)={vdd*trim_bit4} v(xtop.xseq.xff_t4.a_1108_47#)={vdd*trim_bit4}
+.param ff_trim_sync1_0={trim_bit0} ff_trim_sync2_0={trim_bit0} ff_t0={trim_bit0}
+.param ff_trim_sync1_1={trim_bit1} ff_trim_sync2_1={trim_bit1} ff_t1={trim_bit1}
+.param ff_trim_sync1_2={trim_bit2} ff_trim_sync2_2={trim_bit2} ff_t2={trim_bit2}
+.param ff_trim_sync1_3={trim_bit3} ff_trim_sync2_3={trim_bit3} ff_t3={trim_bit3}
+.param ff_trim_sync1_4={trim_bit4} ff_trim_sync2_4={trim_bit4} ff_t4={trim_bit4}
 
 * preset hold voltage, at the deck's level, on Cs too; preset_mv moves both
 .param preset_mv=0

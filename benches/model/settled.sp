@@ -1,7 +1,9 @@
 MEESA held output at one level and trim code from the running reference, for the model's comparison
 .include @HEADER@
 .include @NETLIST@
-.include @ROOT@/spice/meesa_top.sp
+* the sequencer as its logic view, as VDD holds steady in each transient and no figure
+* reads the supply current (design note CI time)
+.include @ROOT@/build/rtl/meesa_top_logic.sp
 .include @ROOT@/benches/include/reference.inc
 .include @ROOT@/benches/include/preset.inc
 .param level=@LEVEL@ trim=@TRIM@

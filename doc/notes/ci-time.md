@@ -55,6 +55,59 @@ with KLU in the top and line benches and a third tick source in the fixtures) th
 took 465 core-minutes, top 24 against 37 and line 17 against 21, and the whole `.ci/run`
 76 min.
 
+## The sequencer as a logic view
+
+Profiles of the tc deck put almost all of a step's cost in the sequencer's transistors, and
+d_cosim (the RTL in Icarus through XSPICE bridges) could not hold the preset state: its
+outputs take no part in the DC operating point. XSPICE's own gates and flops do. So `make
+seq` now also writes the synthesised netlist, cell for cell, as XSPICE (`rtl/json2xspice.py`
+to `build/rtl/meesa_seq_logic.sp`): each combinational cell a `d_lut` with the truth table
+of its Liberty function, each flop a `d_dff` whose initial state is a parameter
+`ff_<Q net>`, inputs through `adc_bridge`s at VDD/2, and outputs through `dac_bridge`s that
+swing from 0 to the corner's VDD with 0.2 ns edges. `build/rtl/meesa_top_logic.sp` is the
+top netlist with only the sequencer's cell changed, remade from `spice/meesa_top.sp` by
+every `make seq`. The preset fixture gives the flop states as those parameters;
+`benches/include/preset_flops.inc` sets the kit flops' nodes from them.
+
+The logic view draws no current, does not follow a moving VDD, has no mismatch and drives
+the switches through ideal sources. So it serves only benches that hold VDD steady in each
+transient and read no supply current: tc, mc, trim, line, quiet, load, level and mode, and
+the model bench's runs from the running reference (its tc, line and settled decks). The top
+bench (supply current and the whole-circuit ripple), ramp, dip, supply ripple, pulse (an
+EN pulse of 2 ns, shorter than a kit cell's response at ss) and droop keep the kit cells,
+as does the model bench's run from EN.
+
+**Check.** `make seq` runs `rtl/check_logic.py` on every new logic view: one stimulus
+(seed 20261227; EN, POR_N and BOR_N pulses, LEVEL, QUIET and the trim code, each changed
+1.5 us after a clock edge) drives the logic view in ngspice and the synthesised netlist on
+the kit cells' Verilog in Icarus, and every output is compared 3 us after each of 1200
+clock edges. On commit 92c3a2b's sequencer: 1200 samples of 31 outputs, 540 changes of
+state, every output changing at least 9 times, no difference. With the truth tables'
+input order reversed (the planted fault `logic_lut_order`) 920 samples differ.
+
+**Against the kit cells.** Each bench that moved, run by `signoff sim` at every corner and
+setting that its rows use (extracted core), against the same runs in the CI run of commit
+95e2258 on the kit cells (same circuit):
+
+| bench | runs | largest difference of a row's figure | largest VREF difference |
+|---|---|---|---|
+| tc | 6 (tt, ss, ff at levels 0 and 1; ss level 1 timed out in that CI run) | 0.21 ppm/C (ff, level 1: 29.07 to 29.28) | 16 uV (ss, -40 C) |
+| line | 6 | 0.020 mV (ss: 0.092 to 0.112) | 37 uV (ss, 1.98 V) |
+| trim | 4 (tt step, range at tt, ss, ff) | 0.0006 mV in the step, 0.002 mV in the range | 6 uV |
+| quiet | 6 | 0.00005 in a, 0.0055 mV in the settled figure | below 5 uV |
+| load | 1 | 0.0018 mV | |
+| level | 4 | 0.007 % in READY's error (ss, level 0) | 16 uV |
+| mode | 4 | 0.016 mV in READY's error (ss, quiet 0: 0.183 to 0.167) | 16 uV |
+| mc | MC_RUNS | MC_DIFF | MC_VREF |
+
+The largest differences are at ss, -40 C, where the kit cells' slow edges put a little
+more charge on the switches than the view's 0.2 ns edges; each is under 2 % of its row's
+limit. Every row's verdict is the same.
+
+**Time.** In the same `signoff sim` runs, with 30 to 35 ngspice runs sharing the 8 cores,
+the six tc runs took about 1.5 min together against 753 to 1739 s each in that CI run, and
+the three 30-update quiet runs about 4 min against 37 to 41 min.
+
 ## What is left
 
 The check is bound by the cores: 465 core-minutes on 8 cores is 58 min even when perfectly
@@ -63,18 +116,3 @@ a third of today's transistor-level run time. The rows that cost it (30 trimmed 
 three temperatures, the 1 ms ramp and the 600 us stall, five EN phases at three corners)
 are the specification's and the review's, and every bench runs the transistor-level
 sequencer. The CI time stays on the open-items list.
-
-## A digital view of the sequencer
-
-Profiles of the tc deck put almost all of a step's cost in the sequencer's transistors, so a
-bench that reads only analog figures would run several times faster with the sequencer as
-logic inside ngspice (XSPICE's d_cosim, which runs the RTL in Icarus through bridges). A small
-test on this machine's ngspice 45 showed the obstacle for our short benches: d_cosim's outputs
-take no part in the DC operating point. They read 0 V in the initial transient solution and
-take the Verilog's values only after the model's delay (1 ns by default). The preset fixture
-needs the running sequencer's switch states, BIAS_EN and CLEAR in the operating point, and with
-every output at 0 V there every transmission gate's pmos is on and the bias is powered down.
-We did not take it further. XSPICE's own flops do take part in the operating point (a d_dff
-with ic=1, through a dac_bridge, read 1.8 V in the same kind of test), so a view of the
-synthesised logic in XSPICE gates and flops, each flop with the preset as its initial state,
-is the next thing to try.
