@@ -43,23 +43,25 @@ ready_error) give the CI run of commit 95e2258 on 2026-12-27. That run measured 
 minutes (open items, ci-time). Wherever a bench
 holds the core, `meesa_core`, it simulates the extracted layout (Magic, capacitance only,
 drawn by `make core`); the other blocks are their transistor-level schematics with
-estimated wire loads, the sequencer synthesised to kit cells. The view column says which
-for each row. The worst corner is over tt (1.8 V, 27 C), ss (1.62 V, -40 C) and ff
+estimated wire loads, the sequencer synthesised to kit cells. The benches that hold VDD
+steady in each transient and read no supply current take the sequencer as its logic view
+instead: the same cell netlist as XSPICE gates and flops, which `make seq` checks against
+the kit cells' Verilog (design note CI time). The view column says which for each row. The worst corner is over tt (1.8 V, 27 C), ss (1.62 V, -40 C) and ff
 (1.98 V, 85 C).
 
 | row | limit | tt | worst corner | bench | view |
 |---|---|---|---|---|---|
 | function_typical | 0.588 to 0.612 V | 0.59880 V | tt alone | top | extracted core |
 | vref | 0.588 to 0.612 V | 0.59880 V | 0.59650 V (ff) | top | extracted core |
-| tc | at most 60 ppm/C (30 stretch) | 20.8 ppm/C | 23.3 ppm/C (ff) | tc | extracted core |
-| sigma | at most 5 mV (3 stretch) | 1.49 mV over 30 samples, untrimmed | tt alone | mc | extracted core |
-| line | at most 3 mV | 0.10 mV | 0.18 mV (ss) | line | extracted core |
+| tc | at most 60 ppm/C (30 stretch) | 20.8 ppm/C | 23.3 ppm/C (ff) | tc | extracted core, sequencer as logic view |
+| sigma | at most 5 mV (3 stretch) | 1.49 mV over 30 samples, untrimmed | tt alone | mc | extracted core, sequencer as logic view |
+| line | at most 3 mV | 0.10 mV | 0.18 mV (ss) | line | extracted core, sequencer as logic view |
 | ripple | at most 2 mV peak to peak | 0.29 mV | 0.43 mV (ff) | top | extracted core |
 | settling | at most 25 periods | 15.2 periods | 15.2 periods (ss, the row's corner) | top | extracted core |
 | supply_current | at most 9 uA | 8.28 uA | tt alone | top | extracted core |
 | stability | at least 45 deg | 63.4 deg | 62.4 deg (ff) | loop | extracted core |
 | startup | at most 20 us | 8.8 us | 9.7 us (ss) | startup | schematic (the bench holds the bias alone) |
-| model | at most 2 mV | 0.039 mV | 0.388 mV (ss) | model | model against transistors, extracted core |
+| model | at most 2 mV | 0.039 mV | 0.388 mV (ss) | model | model against transistors, extracted core (sequencer as logic view from the running reference) |
 | sequencer_bench, sequencer_reset | no failure, no unknown output | 0 failures, 0 unknown outputs | one run, around the model at the three corners' parameters | sequencer | RTL in the model; RTL and synthesised netlist in Icarus |
 | setup_slack, hold_slack, routing | slack at least 0 ns, no violation | 48.16 ns setup, 0.097 ns hold, 0 violations | slow and fast Liberty, timed by the flow script | flow | routed layout, the flow's own parasitics |
 
@@ -99,25 +101,25 @@ The project holds itself to a few rows of its own, in the same run:
 | level1_settling, EN to READY at level 1 | at most 25 periods | 19.2 periods | ss | top | extracted core |
 | level1_ready_error | at most 12 mV | 0.22 to 1.16 mV | tt, ss, ff | top | extracted core |
 | level1_stability | at least 45 deg | 56.1 to 56.9 deg | tt, ss, ff | loop | extracted core |
-| level1_tc | at most 60 ppm/C (30 stretch) | 19.4 to 28.0 ppm/C | tt, ss, ff | tc | extracted core |
-| level1_line | at most 6 mV | 0.37 to 0.58 mV | tt, ss, ff | line | extracted core |
-| level_change_ready_error, LEVEL changed with EN high, both ways | at most 1 % of the new level | 0.68 % worst | ss, ff | level | extracted core |
-| trim_step, VREF a code around code 16 | 0.3 to 1.0 mV | 0.632 mV | tt | trim | extracted core |
-| trim_range_low and trim_range_high, codes 0 and 31 at 27 C | at most 0.594 V; at least 0.606 V | 0.58809 to 0.58909 V; 0.60772 to 0.60865 V | tt, ss, ff | trim | extracted core |
-| trimmed_error, each sample trimmed at 27 C | at most 0.5 mV | 0.32 mV worst, 30 samples | tt | mc | extracted core |
-| trimmed_box, each trimmed sample at -40, 27 and 85 C | at most 3 mV (2 mV stretch) | 0.99 to 2.20 mV over 30 samples; the stretch is missed by one sample, 2.20 mV (sample 7) | tt | mc | extracted core |
+| level1_tc | at most 60 ppm/C (30 stretch) | 19.4 to 28.0 ppm/C | tt, ss, ff | tc | extracted core, sequencer as logic view |
+| level1_line | at most 6 mV | 0.37 to 0.58 mV | tt, ss, ff | line | extracted core, sequencer as logic view |
+| level_change_ready_error, LEVEL changed with EN high, both ways | at most 1 % of the new level | 0.68 % worst | ss, ff | level | extracted core, sequencer as logic view |
+| trim_step, VREF a code around code 16 | 0.3 to 1.0 mV | 0.632 mV | tt | trim | extracted core, sequencer as logic view |
+| trim_range_low and trim_range_high, codes 0 and 31 at 27 C | at most 0.594 V; at least 0.606 V | 0.58809 to 0.58909 V; 0.60772 to 0.60865 V | tt, ss, ff | trim | extracted core, sequencer as logic view |
+| trimmed_error, each sample trimmed at 27 C | at most 0.5 mV | 0.32 mV worst, 30 samples | tt | mc | extracted core, sequencer as logic view |
+| trimmed_box, each trimmed sample at -40, 27 and 85 C | at most 3 mV (2 mV stretch) | 0.99 to 2.20 mV over 30 samples; the stretch is missed by one sample, 2.20 mV (sample 7) | tt | mc | extracted core, sequencer as logic view |
 
 The quiet mode's rows and the model's rows at level 1 and at the trim's ends, in the same run:
 
 | own row | limit | figure | corners | bench | view |
 |---|---|---|---|---|---|
-| quiet_alpha, VREF's move in one averaging update over Cs's held sample less VREF | 0.10 to 0.16 | 0.127, 0.140, 0.126 | tt, ss, ff | quiet, three updates | extracted core |
-| quiet_settled, VREF less Cs's sample at the end of P4 after 30 averaging updates | at most 0.1 mV either way | +0.044, +0.022, +0.039 mV | tt, ss, ff | quiet | extracted core |
-| quiet_vref_shift, VREF in quiet mode less VREF in the direct mode | at most 1 mV either way | +0.21, +0.15, +0.34 mV | tt, ss, ff | quiet | extracted core |
-| quiet_ready_error, QUIET turned on and off with EN high | at most 6 mV | 0.24 and 0.19 mV (ss), 0.41 and 0.41 mV (ff) | ss, ff | mode | extracted core |
-| quiet_load, VREF less Cs's sample after 24 updates with an ADC-like load drawing 0.65 fC an update | at most 1 mV either way | -0.91 mV | tt | load | extracted core |
-| model_level1, model against transistors at level 1, five temperatures | at most 2 mV | 0.19, 0.97, 0.21 mV | tt, ss, ff | model | model against transistors, extracted core |
-| model_trim, model against transistors at codes 0 and 31, 27 C | at most 2 mV | 0.002 and 0.004 mV | tt | model | model against transistors, extracted core |
+| quiet_alpha, VREF's move in one averaging update over Cs's held sample less VREF | 0.10 to 0.16 | 0.127, 0.140, 0.126 | tt, ss, ff | quiet, three updates | extracted core, sequencer as logic view |
+| quiet_settled, VREF less Cs's sample at the end of P4 after 30 averaging updates | at most 0.1 mV either way | +0.044, +0.022, +0.039 mV | tt, ss, ff | quiet | extracted core, sequencer as logic view |
+| quiet_vref_shift, VREF in quiet mode less VREF in the direct mode | at most 1 mV either way | +0.21, +0.15, +0.34 mV | tt, ss, ff | quiet | extracted core, sequencer as logic view |
+| quiet_ready_error, QUIET turned on and off with EN high | at most 6 mV | 0.24 and 0.19 mV (ss), 0.41 and 0.41 mV (ff) | ss, ff | mode | extracted core, sequencer as logic view |
+| quiet_load, VREF less Cs's sample after 24 updates with an ADC-like load drawing 0.65 fC an update | at most 1 mV either way | -0.91 mV | tt | load | extracted core, sequencer as logic view |
+| model_level1, model against transistors at level 1, five temperatures | at most 2 mV | 0.19, 0.97, 0.21 mV | tt, ss, ff | model | model against transistors, extracted core (sequencer as logic view from the running reference) |
+| model_trim, model against transistors at codes 0 and 31, 27 C | at most 2 mV | 0.002 and 0.004 mV | tt | model | model against transistors, extracted core (sequencer as logic view from the running reference) |
 
 The quiet-mode noise estimate, 0.22 mV rms at tt (`make noise`, schematic), has no row yet
 (open items).
