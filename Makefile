@@ -105,7 +105,7 @@ TRIM_RUNS := build/run/trim-sweep
 # non-zero; the collector then fails on any code that a run did not print.
 trim-sweep: seq core
 	-signoff sim $(CONFIG) trim --corner tt --at temp=27 --at group=1,2,3,4,5,6,7,8 -j $(JOBS) --out $(TRIM_RUNS)
-	python3 benches/trim_sweep.py $(TRIM_RUNS) "make trim-sweep (signoff sim $(CONFIG) trim --corner tt --at temp=27 --at group=1,2,3,4,5,6,7,8)" doc/trim-sweep.csv --view "extracted core"
+	python3 benches/trim_sweep.py $(TRIM_RUNS) "make trim-sweep (signoff sim $(CONFIG) trim --corner tt --at temp=27 --at group=1,2,3,4,5,6,7,8)" doc/trim-sweep.csv --view "extracted core, sequencer as logic view"
 
 # LEVEL changed with EN high, from level 0 and from level 1
 level: seq core

@@ -408,6 +408,10 @@ with a 120 kHz clock and 5 % derates (`make flow`).
 
 ## Sources
 
+Every run below simulated the sequencer on its kit cells. From commit bbf949d on, the tc,
+mc, trim, line, quiet, load, level and mode benches, and the model bench's runs from the
+running reference, take the sequencer as its logic view (design note CI time).
+
 | figures | run | view |
 |---|---|---|
 | electrical characteristics, second level, trim over the samples, brown-out, dip, model and the plots of temperature, mismatch and start-up | `.ci/run` of 2026-12-25 on commit ee51a8f (`signoff run signoff/meesa.toml`, whole, on a fresh clone; SIGNOFF PASS) | extracted core; startup, por and bor schematic |

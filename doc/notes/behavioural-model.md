@@ -204,7 +204,9 @@ At another code it runs both at the corner's temperature only, the transistors i
 `model_trim` read. At level 0 and code 16 it also prints, from EN at the corner's
 temperature, the first two updates on the model and on transistors (`enable.sp`, the
 top bench's drivers, 156 us), and the change from 1.62 to 1.98 V against the line
-bench's deck.
+bench's deck. The tc, settled and line decks take the sequencer as its logic view and the
+run from EN its kit cells (design note CI time); the tables below come from runs on the
+kit cells throughout.
 
 Level 0, code 16 (row `model`):
 

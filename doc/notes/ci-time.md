@@ -98,11 +98,20 @@ setting that its rows use (extracted core), against the same runs in the CI run 
 | load | 1 | 0.0018 mV | |
 | level | 4 | 0.007 % in READY's error (ss, level 0) | 16 uV |
 | mode | 4 | 0.016 mV in READY's error (ss, quiet 0: 0.183 to 0.167) | 16 uV |
-| mc | MC_RUNS | MC_DIFF | MC_VREF |
+| mc | 30 samples | other draws: see below | |
 
-The largest differences are at ss, -40 C, where the kit cells' slow edges put a little
-more charge on the switches than the view's 0.2 ns edges; each is under 2 % of its row's
-limit. Every row's verdict is the same.
+The largest differences are at ss, at -40 C; why was not looked into (the view's edges are
+0.2 ns at every corner, the kit cells' slower at ss). Each is under 2 % of its row's limit,
+and every row's verdict is the same.
+
+The mc bench's samples are not the same samples on the two views. Each sample's seed is the
+same, but the kit draws every device's mismatch in turn, and the sequencer's 1541
+transistors, which stand before the bias, op-amp, core and hold in the top netlist, no longer
+take draws, so the analog devices get other values. On the logic view the 30 samples give
+sigma 1.30 mV untrimmed (1.49 mV on the kit cells' draws) and a trimmed box of 1.03 to 1.83
+mV (1.00 to 2.18 mV), trimmed_error at most 0.27 mV (0.30 mV). The one sample over the
+trimmed box's 2 mV stretch, 2.18 mV, belongs to the kit cells' draws; it stays on the
+open-items list (trimmed-box-stretch), as a miss of 1 in the 60 samples of the two runs.
 
 **Time.** In the same `signoff sim` runs, with 30 to 35 ngspice runs sharing the 8 cores,
 the six tc runs took about 1.5 min together against 753 to 1739 s each in that CI run, and
