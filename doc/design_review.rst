@@ -431,11 +431,12 @@ in that reading, and the failing cases of R25 to R29 are hand estimates.
        row (``benches/mc.sp``). ``make test`` prints each bench's run times
        (``benches/run_times.py``). The quiet-mode noise is the noise bench's estimate
        times sqrt(a/(2 - a)), with a from a hold block's step in the same deck: 0.22 mV
-       rms at tt (``make noise``, schematic), labelled an estimate.
-     - The CI log's bench times and the total of ``make test``. The whole CI takes
-       76 min on 8 cores (CI run of commit ee51a8f), over the 30-minute aim; three
-       attempts at a shorter run are in the note on CI time, and the item is on the
-       open-items list.
+       rms at tt (``make noise``, schematic), labelled an estimate. Benches that hold
+       VDD steady take the sequencer as its logic view (``rtl/json2xspice.py``).
+     - The CI log's bench times and the total of ``make test``; ``rtl/check_logic.py``
+       in ``make seq``. The whole CI took 91 min on 8 cores (``.ci/run`` of commit
+       edc1f41), over the 30-minute aim; the note on CI time has the attempts, and the
+       item is on the open-items list.
    * - R30
      - At ff, 85 C with res and cap high the bias current is lowest, and O was 2.5 mV
        short at the hold's closing (2.2 mV ripple).

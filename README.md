@@ -33,14 +33,10 @@ while the supply is too low for the reference to hold 1 %.
 
 ## Results
 
-Figures come from the CI run of 2026-12-26 on commit b4972f2 (`signoff run
-signoff/meesa.toml` and `signoff run signoff/core.toml`, whole, in `.ci/run` on a fresh
-clone with an empty HOME), at level 0 and code 16 unless a row says otherwise. Both
-configurations ended in SIGNOFF PASS. The op-amp's tail then went from four units to six
-(crossings note), and the rows that this moved (ripple, supply_current, stability,
-ready_error) give the CI run of commit 95e2258 on 2026-12-27. That run measured 51 of the
-56 rows of `signoff/meesa.toml` and met each, and five runs at ss timed out after 30
-minutes (open items, ci-time). Wherever a bench
+Figures come from the `.ci/run` of commit edc1f41 on 2026-12-27 (`signoff run
+signoff/meesa.toml` and `signoff run signoff/core.toml`, whole, on a fresh clone with an
+empty HOME), at level 0 and code 16 unless a row says otherwise. Both configurations
+ended in SIGNOFF PASS. Wherever a bench
 holds the core, `meesa_core`, it simulates the extracted layout (Magic, capacitance only,
 drawn by `make core`); the other blocks are their transistor-level schematics with
 estimated wire loads, the sequencer synthesised to kit cells. The benches that hold VDD
@@ -52,16 +48,16 @@ the kit cells' Verilog (design note CI time). The view column says which for eac
 | row | limit | tt | worst corner | bench | view |
 |---|---|---|---|---|---|
 | function_typical | 0.588 to 0.612 V | 0.59880 V | tt alone | top | extracted core |
-| vref | 0.588 to 0.612 V | 0.59880 V | 0.59650 V (ff) | top | extracted core |
-| tc | at most 60 ppm/C (30 stretch) | 20.8 ppm/C | 23.3 ppm/C (ff) | tc | extracted core, sequencer as logic view |
-| sigma | at most 5 mV (3 stretch) | 1.49 mV over 30 samples, untrimmed | tt alone | mc | extracted core, sequencer as logic view |
-| line | at most 3 mV | 0.10 mV | 0.18 mV (ss) | line | extracted core, sequencer as logic view |
+| vref | 0.588 to 0.612 V | 0.59880 V | 0.59648 V (ff) | top | extracted core |
+| tc | at most 60 ppm/C (30 stretch) | 20.8 ppm/C | 23.7 ppm/C (ff) | tc | extracted core, sequencer as logic view |
+| sigma | at most 5 mV (3 stretch) | 1.30 mV over 30 samples, untrimmed | tt alone | mc | extracted core, sequencer as logic view |
+| line | at most 3 mV | 0.12 mV | 0.15 mV (ff) | line | extracted core, sequencer as logic view |
 | ripple | at most 2 mV peak to peak | 0.29 mV | 0.43 mV (ff) | top | extracted core |
 | settling | at most 25 periods | 15.2 periods | 15.2 periods (ss, the row's corner) | top | extracted core |
 | supply_current | at most 9 uA | 8.28 uA | tt alone | top | extracted core |
 | stability | at least 45 deg | 63.4 deg | 62.4 deg (ff) | loop | extracted core |
 | startup | at most 20 us | 8.8 us | 9.7 us (ss) | startup | schematic (the bench holds the bias alone) |
-| model | at most 2 mV | 0.039 mV | 0.388 mV (ss) | model | model against transistors, extracted core (sequencer as logic view from the running reference) |
+| model | at most 2 mV | 0.054 mV | 0.24 mV (ff) | model | model against transistors, extracted core (sequencer as logic view from the running reference) |
 | sequencer_bench, sequencer_reset | no failure, no unknown output | 0 failures, 0 unknown outputs | one run, around the model at the three corners' parameters | sequencer | RTL in the model; RTL and synthesised netlist in Icarus |
 | setup_slack, hold_slack, routing | slack at least 0 ns, no violation | 48.16 ns setup, 0.097 ns hold, 0 violations | slow and fast Liberty, timed by the flow script | flow | routed layout, the flow's own parasitics |
 
@@ -81,45 +77,45 @@ The project holds itself to a few rows of its own, in the same run:
 | own row | limit | figure | corners | bench | view |
 |---|---|---|---|---|---|
 | ready_error, largest VREF error while READY is asserted, from EN | at most 6 mV | 0.29 mV at tt, 0.43 mV worst (ff) | tt, ss, ff | top | extracted core |
-| ramp_ready_error, the same with VDD ramping in 100 us and EN high, from zero and from forced flop states | at most 6 mV | 0.41 mV worst (ff, from zero) | ss, ff | ramp | extracted core |
-| ramp_vref, VREF after that ramp | 0.588 to 0.612 V | 0.59648 to 0.59844 V | ss, ff | ramp | extracted core |
-| ramp_ready_error_1ms and ramp_vref_1ms, a 1 ms ramp | at most 6 mV; 0.588 to 0.612 V | 0.39 mV worst (ff); 0.59683 to 0.59830 V | ss, ff | ramp | extracted core |
-| ramp_ready_error_stall and ramp_vref_stall, VDD stalled 600 us at 1.50 V (ss) or 1.35 V (ff) | at most 6 mV; 0.588 to 0.612 V | 0.41 mV worst (ff); 0.59649 to 0.59830 V | ss, ff | ramp | extracted core |
+| ramp_ready_error, the same with VDD ramping in 100 us and EN high, from zero and from forced flop states | at most 6 mV | 0.43 mV worst (ff, from zero) | ss, ff | ramp | extracted core |
+| ramp_vref, VREF after that ramp | 0.588 to 0.612 V | 0.59645 to 0.59865 V | ss, ff | ramp | extracted core |
+| ramp_ready_error_1ms and ramp_vref_1ms, a 1 ms ramp | at most 6 mV; 0.588 to 0.612 V | 0.40 mV worst (ff); 0.59680 to 0.59851 V | ss, ff | ramp | extracted core |
+| ramp_ready_error_stall and ramp_vref_stall, VDD stalled 600 us at 1.50 V (ss) or 1.35 V (ff) | at most 6 mV; 0.588 to 0.612 V | 0.43 mV worst (ff); 0.59646 to 0.59851 V | ss, ff | ramp | extracted core |
 | dip_ready_error, VDD dipped for 20 us to 1.35 V and to 1.0 V with EN high | at most 6 mV | 0.37 mV worst (ff) | ss, ff | dip | extracted core |
-| dip_vref and dip_bias, VREF and the bias current after the dip | 0.588 to 0.612 V; 0.95 to 1.05 of before | 0.59682 to 0.59844 V; 0.99999 to 1.00012 | ss, ff | dip | extracted core |
+| dip_vref and dip_bias, VREF and the bias current after the dip | 0.588 to 0.612 V; 0.95 to 1.05 of before | 0.59683 to 0.59865 V; 0.999997 to 1.00020 | ss, ff | dip | extracted core |
 | brown_out_release, supply at which BOR_N rises on a slow ramp | at most 1.6 V | 1.460 V at tt, 1.465 V worst (ff) | tt, ss, ff | bor | schematic (the bench holds the bias and the detector alone) |
 | bias_restart, bias current after the loop was stopped with BIAS_EN high | 0.95 to 1.05 of before | 1.000 at every corner | tt, ss, ff | startup | schematic |
-| pulse_ready_error, after EN low for 2 ns, 20 ns and one period in each phase | at most 6 mV | 0.19 mV worst, 15 runs | ss | pulse | extracted core |
-| pulse_vref, VREF after that restart | 0.588 to 0.612 V | 0.59831 to 0.59843 V | ss | pulse | extracted core |
+| pulse_ready_error, after EN low for 2 ns, 20 ns and one period in each phase | at most 6 mV | 0.16 mV worst, 15 runs | ss | pulse | extracted core |
+| pulse_vref, VREF after that restart | 0.588 to 0.612 V | 0.59851 to 0.59864 V | ss | pulse | extracted core |
 | pulse_ready_fall, READY's fall after EN's, from the driver's input | at most 100 ns | 0.93 ns | ss | pulse | extracted core |
-| supply_ripple, held output with 20 mV peak on VDD at 10 and 12.5 kHz | at most 2 mV (0.5 mV stretch at tt) | 0.18 mV at tt, 0.26 mV worst (ss) | tt, ss, ff | supply | extracted core |
+| supply_ripple, held output with 20 mV peak on VDD at 10 and 12.5 kHz | at most 2 mV (0.5 mV stretch at tt) | 0.19 mV at tt, 0.30 mV worst (ss) | tt, ss, ff | supply | extracted core |
 | por_release, supply at which the power-on reset releases | 1.2 to 1.55 V | 1.40 V at tt, 1.32 to 1.48 V | tt, ss, ff | por | schematic (the bench holds the power-on reset alone) |
 | por_current, the power-on reset's own current at 1.98 V | at most 50 nA | 17.9 nA at tt, 31.7 nA worst (ff) | tt, ss, ff | por | schematic (the same bench) |
-| sequence and level1_sequence, the fifth hold closing from EN in the top bench | 319.9 to 320.1 us; 419.9 to 420.1 us | 320.004 us; 420.004 us at every corner | tt, ss, ff | top | extracted core |
-| level1_vref, VREF at level 1 | 1.176 to 1.224 V | 1.19212 to 1.19724 V | tt, ss, ff | top | extracted core |
-| level1_ripple | at most 2 mV | 0.23 to 1.15 mV | tt, ss, ff | top | extracted core |
+| sequence and level1_sequence, the fifth hold closing from EN in the top bench | 319.9 to 320.1 us; 419.9 to 420.1 us | 320.004 to 320.005 us; 420.004 to 420.005 us | tt, ss, ff | top | extracted core |
+| level1_vref, VREF at level 1 | 1.176 to 1.224 V | 1.19197 to 1.19731 V | tt, ss, ff | top | extracted core |
+| level1_ripple | at most 2 mV | 0.165 to 0.234 mV | tt, ss, ff | top | extracted core |
 | level1_settling, EN to READY at level 1 | at most 25 periods | 19.2 periods | ss | top | extracted core |
-| level1_ready_error | at most 12 mV | 0.22 to 1.16 mV | tt, ss, ff | top | extracted core |
-| level1_stability | at least 45 deg | 56.1 to 56.9 deg | tt, ss, ff | loop | extracted core |
-| level1_tc | at most 60 ppm/C (30 stretch) | 19.4 to 28.0 ppm/C | tt, ss, ff | tc | extracted core, sequencer as logic view |
-| level1_line | at most 6 mV | 0.37 to 0.58 mV | tt, ss, ff | line | extracted core, sequencer as logic view |
+| level1_ready_error | at most 12 mV | 0.16 to 0.24 mV | tt, ss, ff | top | extracted core |
+| level1_stability | at least 45 deg | 62.4 to 63.4 deg | tt, ss, ff | loop | extracted core |
+| level1_tc | at most 60 ppm/C (30 stretch) | 19.6 to 29.3 ppm/C | tt, ss, ff | tc | extracted core, sequencer as logic view |
+| level1_line | at most 6 mV | 0.41 to 0.51 mV | tt, ss, ff | line | extracted core, sequencer as logic view |
 | level_change_ready_error, LEVEL changed with EN high, both ways | at most 1 % of the new level | 0.68 % worst | ss, ff | level | extracted core, sequencer as logic view |
-| trim_step, VREF a code around code 16 | 0.3 to 1.0 mV | 0.632 mV | tt | trim | extracted core, sequencer as logic view |
-| trim_range_low and trim_range_high, codes 0 and 31 at 27 C | at most 0.594 V; at least 0.606 V | 0.58809 to 0.58909 V; 0.60772 to 0.60865 V | tt, ss, ff | trim | extracted core, sequencer as logic view |
-| trimmed_error, each sample trimmed at 27 C | at most 0.5 mV | 0.32 mV worst, 30 samples | tt | mc | extracted core, sequencer as logic view |
-| trimmed_box, each trimmed sample at -40, 27 and 85 C | at most 3 mV (2 mV stretch) | 0.99 to 2.20 mV over 30 samples; the stretch is missed by one sample, 2.20 mV (sample 7) | tt | mc | extracted core, sequencer as logic view |
+| trim_step, VREF a code around code 16 | 0.3 to 1.0 mV | 0.631 mV | tt | trim | extracted core, sequencer as logic view |
+| trim_range_low and trim_range_high, codes 0 and 31 at 27 C | at most 0.594 V; at least 0.606 V | 0.58810 to 0.58935 V; 0.60773 to 0.60896 V | tt, ss, ff | trim | extracted core, sequencer as logic view |
+| trimmed_error, each sample trimmed at 27 C | at most 0.5 mV | 0.27 mV worst, 30 samples | tt | mc | extracted core, sequencer as logic view |
+| trimmed_box, each trimmed sample at -40, 27 and 85 C | at most 3 mV (2 mV stretch) | 1.03 to 1.83 mV over 30 samples, the stretch met on these draws (missed by one sample, 2.18 mV, on the kit cells' draws: open items) | tt | mc | extracted core, sequencer as logic view |
 
 The quiet mode's rows and the model's rows at level 1 and at the trim's ends, in the same run:
 
 | own row | limit | figure | corners | bench | view |
 |---|---|---|---|---|---|
 | quiet_alpha, VREF's move in one averaging update over Cs's held sample less VREF | 0.10 to 0.16 | 0.127, 0.140, 0.126 | tt, ss, ff | quiet, three updates | extracted core, sequencer as logic view |
-| quiet_settled, VREF less Cs's sample at the end of P4 after 30 averaging updates | at most 0.1 mV either way | +0.044, +0.022, +0.039 mV | tt, ss, ff | quiet | extracted core, sequencer as logic view |
-| quiet_vref_shift, VREF in quiet mode less VREF in the direct mode | at most 1 mV either way | +0.21, +0.15, +0.34 mV | tt, ss, ff | quiet | extracted core, sequencer as logic view |
-| quiet_ready_error, QUIET turned on and off with EN high | at most 6 mV | 0.24 and 0.19 mV (ss), 0.41 and 0.41 mV (ff) | ss, ff | mode | extracted core, sequencer as logic view |
+| quiet_settled, VREF less Cs's sample at the end of P4 after 30 averaging updates | at most 0.1 mV either way | +0.041, +0.019, +0.033 mV | tt, ss, ff | quiet | extracted core, sequencer as logic view |
+| quiet_vref_shift, VREF in quiet mode less VREF in the direct mode | at most 1 mV either way | +0.26, +0.15, +0.35 mV | tt, ss, ff | quiet | extracted core, sequencer as logic view |
+| quiet_ready_error, QUIET turned on and off with EN high | at most 6 mV | 0.17 and 0.17 mV (ss), 0.42 and 0.43 mV (ff) | ss, ff | mode | extracted core, sequencer as logic view |
 | quiet_load, VREF less Cs's sample after 24 updates with an ADC-like load drawing 0.65 fC an update | at most 1 mV either way | -0.91 mV | tt | load | extracted core, sequencer as logic view |
-| model_level1, model against transistors at level 1, five temperatures | at most 2 mV | 0.19, 0.97, 0.21 mV | tt, ss, ff | model | model against transistors, extracted core (sequencer as logic view from the running reference) |
-| model_trim, model against transistors at codes 0 and 31, 27 C | at most 2 mV | 0.002 and 0.004 mV | tt | model | model against transistors, extracted core (sequencer as logic view from the running reference) |
+| model_level1, model against transistors at level 1, five temperatures | at most 2 mV | 0.16, 0.28, 0.24 mV | tt, ss, ff | model | model against transistors, extracted core (sequencer as logic view from the running reference) |
+| model_trim, model against transistors at codes 0 and 31, 27 C | at most 2 mV | 0.010 and 0.011 mV | tt | model | model against transistors, extracted core (sequencer as logic view from the running reference) |
 
 The quiet-mode noise estimate, 0.22 mV rms at tt (`make noise`, schematic), has no row yet
 (open items).
@@ -139,7 +135,7 @@ Beyond the 1.022 fF that every unit carries alike, the extraction puts 0.08 fF f
 to E, 0.08 fF to C2L, 0.04 fF to C34F and 0.081 fF to O, against bounds of 5, 0.5, 0.5
 and 0.5 fF, and 581 fF from X to VSS, which cancels in the ratio (note on the drawn core).
 
-The top bench of the CI run of commit 95e2258 also prints each block's average supply
+The top bench of the same run also prints each block's average supply
 current at tt (extracted core): 4.38 uA in the op-amp, 2.06 uA in the core, 1.27 uA in the
 bias, 0.50 uA in the brown-out detector, 0.06 uA in the sequencer and 0.02 uA in the
 power-on reset. From EN, the bias gets two periods to settle before the first sample. The first
@@ -161,33 +157,37 @@ ripple at that crossing is 2.10 mV, so 100 kHz is the highest clock over the who
 
 | bench | runs | time a run, one thread | in all |
 |---|---|---|---|
-| bor | 3 | 1 to 1 s | 0.0 min |
-| dip | 4 | 352 to 402 s | 25.3 min |
-| level | 4 | 179 to 218 s | 13.3 min |
-| line | 6 | 143 to 225 s | 18.6 min |
-| load | 1 | 1800 to 1800 s | 30.0 min |
-| loop | 6 | 0 to 1 s | 0.1 min |
-| mc | 30 | 315 to 671 s | 185.6 min |
-| mode | 4 | 225 to 286 s | 16.3 min |
-| por | 3 | 3 to 4 s | 0.2 min |
-| pulse | 15 | 354 to 395 s | 93.5 min |
-| quiet | 6 | 165 to 1476 s | 79.4 min |
-| ramp | 8 | 425 to 1189 s | 105.4 min |
-| startup | 3 | 3 to 3 s | 0.1 min |
-| supply | 6 | 254 to 314 s | 28.3 min |
-| tc | 6 | 530 to 679 s | 60.0 min |
-| top | 6 | 268 to 323 s | 29.5 min |
-| trim | 4 | 137 to 191 s | 10.1 min |
-| all | 115 |  | 695.9 min |
+| bor | 3 | 1 to 2 s | 0.1 min |
+| dip | 4 | 613 to 880 s | 49.1 min |
+| level | 4 | 14 to 18 s | 1.1 min |
+| line | 6 | 14 to 16 s | 1.5 min |
+| load | 1 | 117 s | 1.9 min |
+| loop | 6 | 1 s | 0.1 min |
+| mc | 30 | 19 to 35 s | 12.5 min |
+| mode | 4 | 16 to 20 s | 1.1 min |
+| por | 3 | 8 to 11 s | 0.5 min |
+| pulse | 15 | 564 to 670 s | 157.7 min |
+| quiet | 6 | 13 to 110 s | 5.9 min |
+| ramp | 8 | 875 to 2461 s | 219.0 min |
+| startup | 3 | 7 to 8 s | 0.4 min |
+| supply | 6 | 415 to 647 s | 50.2 min |
+| tc | 6 | 35 to 43 s | 3.9 min |
+| top | 6 | 438 to 618 s | 52.2 min |
+| trim | 4 | 14 to 17 s | 1.0 min |
+| all | 115 |  | 558.1 min |
 
 Times are wall-clock times of the CI run above, from each run's start to its log, with up
 to eight runs sharing the machine; the CI log prints them after every sign-off run. The
-command benches (model, sequencer, flow) are not in the table. The whole `.ci/run`
-took 112 min (its spec check of `signoff/meesa.toml` 99 min, its faults check 13 min), over
-the 30-minute aim, and the open-items list carries it with three attempts at a shorter
-run (design note CI time). The tc, line,
-supply, pulse and mc benches start from the running reference and are over the one-minute
-aim for such a bench, which the open-items list also carries.
+command benches (model, sequencer, flow) are not in the table. The benches on the
+sequencer's logic view (level, line, load, mc, mode, quiet, tc, trim) took 29 core-minutes
+together, where the same benches took 727 on the kit cells in the CI run of commit 95e2258
+on the same machine (which other runs shared for part of its time, and whose one tc run that
+timed out is not counted). The whole `.ci/run` took 91 min (its spec check of `signoff/meesa.toml` 81 min,
+its faults check 9 min), over the 30-minute aim, and the open-items list carries it
+(design note CI time): the runs that keep the kit cells because VDD or EN moves (ramp,
+pulse, dip, supply ripple) and the top bench make 528 of the 558 core-minutes. The supply,
+pulse and dip benches start from the running reference and are over the one-minute aim for
+such a bench, which the open-items list also carries.
 
 ## Use
 

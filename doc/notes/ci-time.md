@@ -119,9 +119,14 @@ the three 30-update quiet runs about 4 min against 37 to 41 min.
 
 ## What is left
 
-The check is bound by the cores: 465 core-minutes on 8 cores is 58 min even when perfectly
-packed, and the spec check of commit ee51a8f took 66. Under 30 minutes for the whole CI needs about
-a third of today's transistor-level run time. The rows that cost it (30 trimmed samples at
-three temperatures, the 1 ms ramp and the 600 us stall, five EN phases at three corners)
-are the specification's and the review's, and every bench runs the transistor-level
-sequencer. The CI time stays on the open-items list.
+In the `.ci/run` of commit edc1f41 on a fresh clone, with nothing else on the machine, the
+benches ran 558 core-minutes, and the spec check took 81 min and the whole run 91 min.
+The benches on the logic view took 29 core-minutes (mc 12.5, quiet 5.9, tc 3.9, load 1.9,
+line 1.5, level, mode and trim about 1 each), where the same benches took 727 on the kit
+cells in the CI run of commit 95e2258 on the same machine (which other runs shared for part
+of its time). What is left is the kit cells' runs where VDD or EN moves: ramp 219
+core-minutes (its 1 ms ramp and 600 us stall take 34 to 41 min a run at ss and ff, which
+is why the ramp bench has a 60-minute time-out), pulse 158, supply 50 and dip 49, and the
+top bench, 52. The longest single run, 2461 s, bounds the check however it is packed. The
+30-minute aim stays out of reach with the kit cells in those benches, and the CI time stays
+on the open-items list.
