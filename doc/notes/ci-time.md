@@ -73,8 +73,9 @@ The logic view draws no current, does not follow a moving VDD, has no mismatch a
 the switches through ideal sources. So it serves only benches that hold VDD steady in each
 transient and read no supply current: tc, mc, trim, line, quiet, load, level and mode, and
 the model bench's runs from the running reference (its tc, line and settled decks). The top
-bench (supply current and the whole-circuit ripple), ramp, dip, supply ripple, pulse (an
-EN pulse of 2 ns, shorter than a kit cell's response at ss) and droop keep the kit cells,
+bench (supply current and the whole-circuit ripple), ramp, dip, supply ripple, pulse (EN
+pulses down to 2 ns, where the kit cells' own response decides what the flops see) and
+droop keep the kit cells,
 as does the model bench's run from EN.
 
 **Check.** `make seq` runs `rtl/check_logic.py` on every new logic view: one stimulus
@@ -92,17 +93,18 @@ setting that its rows use (extracted core), against the same runs in the CI run 
 | bench | runs | largest difference of a row's figure | largest VREF difference |
 |---|---|---|---|
 | tc | 6 (tt, ss, ff at levels 0 and 1; ss level 1 timed out in that CI run) | 0.21 ppm/C (ff, level 1: 29.07 to 29.28) | 16 uV (ss, -40 C) |
-| line | 6 | 0.020 mV (ss: 0.092 to 0.112) | 37 uV (ss, 1.98 V) |
+| line | 6 | 0.020 mV (ss: 0.092 to 0.112) | 36 uV (ss, 1.98 V) |
 | trim | 4 (tt step, range at tt, ss, ff) | 0.0006 mV in the step, 0.002 mV in the range | 6 uV |
-| quiet | 6 | 0.00005 in a, 0.0055 mV in the settled figure | below 5 uV |
+| quiet | 6 | 0.00005 in a, 0.0055 mV in the settled figure | 16 uV (ss) |
 | load | 1 | 0.0018 mV | |
 | level | 4 | 0.007 % in READY's error (ss, level 0) | 16 uV |
 | mode | 4 | 0.016 mV in READY's error (ss, quiet 0: 0.183 to 0.167) | 16 uV |
 | mc | 30 samples | other draws: see below | |
 
 The largest differences are at ss, at -40 C; why was not looked into (the view's edges are
-0.2 ns at every corner, the kit cells' slower at ss). Each is under 2 % of its row's limit,
-and every row's verdict is the same.
+0.2 ns at every corner, the kit cells' slower at ss). Each is under 1 % of its row's limit
+but for the quiet mode's settled figure (0.0055 of 0.1 mV), and every row's verdict is the
+same.
 
 The mc bench's samples are not the same samples on the two views. Each sample's seed is the
 same, but the kit draws every device's mismatch in turn, and the sequencer's 1541
