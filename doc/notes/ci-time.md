@@ -106,6 +106,13 @@ The largest differences are at ss, at -40 C; why was not looked into (the view's
 but for the quiet mode's settled figure (0.0055 of 0.1 mV), and every row's verdict is the
 same.
 
+Waveforms, from hand copies of the two tc decks at tt (logic view: the `signoff sim` run
+above; kit cells: the CI run of commit 95e2258), cut to 27 C and written with `wrdata`: VREF
+differs by at most 11 uV over the 121 us; O and X by up to 2.8 mV while they slew in the
+first microseconds of a phase (the views' edges fall at slightly different instants), and by
+at most 0.05 mV 20 ns before each clock edge, where the phases end; READY is the same, the
+kit cells' 0.5 mV sag below 1.8 V aside.
+
 The mc bench's samples are not the same samples on the two views. Each sample's seed is the
 same, but the kit draws every device's mismatch in turn, and the sequencer's 1541
 transistors, which stand before the bias, op-amp, core and hold in the top netlist, no longer
