@@ -109,7 +109,7 @@ same.
 Waveforms, from hand copies of the two tc decks at tt (logic view: the `signoff sim` run
 above; kit cells: the CI run of commit 95e2258), cut to 27 C and written with `wrdata`: VREF
 differs by at most 11 uV over the 121 us; O and X by up to 2.8 mV while they slew in the
-first microseconds of a phase (the views' edges fall at slightly different instants), and by
+first microseconds of a phase (why was not looked into), and by
 at most 0.05 mV 20 ns before each clock edge, where the phases end; READY is the same, the
 kit cells' 0.5 mV sag below 1.8 V aside.
 
