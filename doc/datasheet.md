@@ -120,18 +120,19 @@ over the whole range.
 ## Electrical characteristics
 
 Over tt (1.8 V, 27 C), ss (1.62 V, -40 C) and ff (1.98 V, 85 C), at level 0 and code 16,
-from the CI run named under Sources, with the extracted core.
+from the runs of commit 1f5147e named under Sources (the mismatch row from an earlier run,
+below), with the extracted core.
 
 | parameter | min | typ (tt) | max | unit | bench |
 |---|---|---|---|---|---|
-| VREF, held | 0.59650 (ff) | 0.59880 | 0.59880 | V | top |
-| temperature coefficient, box over -40, 0, 27, 55, 85 C | 20.5 (ss) | 20.9 | 23.3 (ff) | ppm/C | tc |
-| mismatch sigma of VREF, 30 samples at tt, untrimmed | | 1.67 | | mV | mc |
-| VREF change, 1.62 to 1.98 V | 0.10 (tt) | 0.10 | 0.18 (ss) | mV | line |
+| VREF, held | 0.59648 (ff) | 0.59880 | 0.59880 | V | top |
+| temperature coefficient, box over -40, 0, 27, 55, 85 C | 19.8 (ss) | 20.8 | 23.7 (ff) | ppm/C | tc |
+| mismatch sigma of VREF, 30 samples at tt, untrimmed, four-unit op-amp | | 1.67 | | mV | mc |
+| VREF change, 1.62 to 1.98 V | 0.11 (ss) | 0.12 | 0.15 (ff) | mV | line |
 | held-output ripple into 2 pF | 0.17 (ss) | 0.29 | 0.43 (ff) | mV p-p | top |
-| held output, 20 mV peak on VDD at 10 and 12.5 kHz | 0.14 (ff) | 0.18 | 0.26 (ss) | mV p-p | supply |
+| held output, 20 mV peak on VDD at 10 and 12.5 kHz | 0.14 (ff) | 0.19 | 0.30 (ss) | mV p-p | supply |
 | EN to READY, VREF within 1 % | | 15.2 | 15.2 (ss) | clock periods | top |
-| largest VREF error while READY is asserted | 0.17 (ss) | 0.25 | 0.40 (ff) | mV | top |
+| largest VREF error while READY is asserted | 0.17 (ss) | 0.29 | 0.43 (ff) | mV | top |
 | supply current, sequencer included | 6.12 (ss) | 8.28 | 10.91 (ff) | uA | top |
 | bias start-up from BIAS_EN | 7.9 (ff) | 8.8 | 9.7 (ss) | us | startup |
 | phase margin, autozero | 62.4 (ff) | 63.4 | 63.4 (tt) | deg | loop |
@@ -140,11 +141,12 @@ from the CI run named under Sources, with the extracted core.
 | brown-out trip, falling supply | 1.412 (ff) | 1.414 | 1.414 (ss) | V | bor |
 
 The specification's limits are 0.588 to 0.612 V, 60 ppm/C, 5 mV sigma, 3 mV over the
-supply, 2 mV ripple, 25 periods from EN and 9 uA at tt. The ripple, supply-current and
-phase-margin rows are from the CI run of commit 95e2258, after the op-amp's tail went to six
-units; the other rows are from the run named under Sources. The transfer loop's phase margin
-is 110.6 to 113.2 deg. The startup, por and bor benches hold the bias, the power-on reset and
-the brown-out detector alone, as schematics. The brown-out detector takes 0.50 uA at tt
+supply, 2 mV ripple, 25 periods from EN and 9 uA at tt. The mismatch row is from the CI
+run of commit ee51a8f, before the op-amp's tail went from four units to six, on the
+sequencer's kit cells. The transfer loop's phase margin is 110.6 to 113.2 deg. The
+loop bench holds the op-amp, the bias and the hold as schematics, and the startup, por and
+bor benches hold the bias, the power-on reset and the brown-out detector alone, as
+schematics. The brown-out detector takes 0.50 uA at tt
 (0.36 at ss, 0.70 at ff) of the supply current above.
 
 ## Start-up
@@ -168,18 +170,19 @@ With LEVEL high, C4's far plate stays on VSS in every phase, so only C3 takes th
 back to O. C3 equals C4 exactly (43 units each), so VREF doubles. C4 stays on X, and the
 op-amp sees the same load at both levels. The feedback factor halves, though, and O
 travels twice as far, so P3 lasts four periods at level 1 and a cycle takes eight.
-Over the corners, from the CI run with the extracted core:
+Over the corners, from the runs of commit 1f5147e named under Sources, with the extracted
+core:
 
 | parameter | tt | ss | ff | unit | bench |
 |---|---|---|---|---|---|
-| VREF, held | 1.19724 | 1.19546 | 1.19212 | V | top |
-| temperature coefficient, box over -40 to 85 C | 21.3 | 19.4 | 28.0 | ppm/C | tc |
-| VREF change, 1.62 to 1.98 V | 0.36 | 0.58 | 0.51 | mV | line |
-| held-output ripple into 2 pF | 0.55 | 1.15 | 0.23 | mV p-p | top |
+| VREF, held | 1.19731 | 1.19649 | 1.19197 | V | top |
+| temperature coefficient, box over -40 to 85 C | 21.4 | 19.6 | 29.3 | ppm/C | tc |
+| VREF change, 1.62 to 1.98 V | 0.43 | 0.41 | 0.51 | mV | line |
+| held-output ripple into 2 pF | 0.165 | 0.234 | 0.192 | mV p-p | top |
 | EN to READY, VREF within 1 % | 19.2 | 19.2 | 19.2 | clock periods | top |
-| largest VREF error while READY is asserted | 0.55 | 1.15 | 0.22 | mV | top |
-| supply current | 6.81 | 5.02 | 8.97 | uA | top |
-| phase margin, autozero | 56.9 | 56.9 | 56.1 | deg | loop |
+| largest VREF error while READY is asserted | 0.165 | 0.236 | 0.186 | mV | top |
+| supply current, sequencer included | 8.27 | 6.11 | 10.89 | uA | top |
+| phase margin, autozero | 63.4 | 63.1 | 62.4 | deg | loop |
 
 The specification's limits at level 1 are 1.176 to 1.224 V, 60 ppm/C, 6 mV over the
 supply, 2 mV of ripple, 25 periods from EN at ss and 12 mV of error while READY is
@@ -318,7 +321,8 @@ the next, and those points are drawn apart. The held value is shifted instead, b
 that follows the ripple's phase at the cycle. `make ripple-phases` records that shift
 against a clean supply at four phases (`doc/ripple-phases.csv`, tt, extracted core). It is
 -0.13 to +0.13 mV at 100 kHz and largest at 66.7 kHz, 0.24 mV either way. Sign-off holds
-the held output at 10 and 12.5 kHz at every corner (0.26 mV worst, at ss).
+the held output at 10 and 12.5 kHz at every corner (0.30 mV worst, at ss and 12.5 kHz, in the
+supply bench's run of commit 1f5147e named under Sources).
 
 ![Held output against ripple frequency at tt](plots/supply-ripple.png)
 
@@ -408,13 +412,15 @@ with a 120 kHz clock and 5 % derates (`make flow`).
 
 ## Sources
 
-Every run below simulated the sequencer on its kit cells. From commit bbf949d on, the tc,
-mc, trim, line, quiet, load, level and mode benches, and the model bench's runs from the
-running reference, take the sequencer as its logic view (design note CI time).
+Every run below before commit bbf949d simulated the sequencer on its kit cells. From that
+commit on, the tc, mc, trim, line, quiet, load, level and mode benches, and the model
+bench's runs from the running reference, take the sequencer as its logic view (design note
+CI time).
 
 | figures | run | view |
 |---|---|---|
-| electrical characteristics, second level, trim over the samples, brown-out, dip, model and the plots of temperature, mismatch and start-up | `.ci/run` of 2026-12-25 on commit ee51a8f (`signoff run signoff/meesa.toml`, whole, on a fresh clone; SIGNOFF PASS) | extracted core; startup, por and bor schematic |
+| electrical characteristics but the mismatch row, second level (its table), and the supply ripple's sign-off figure | `signoff sim signoff/meesa.toml` on commit 1f5147e, 2026-12-27, at tt, ss and ff: top at level 0 and 1, tc, line and loop at level 0 and 1, supply at 10 and 12.5 kHz, startup, por and bor; each figure that the project overview, MEESA, gives under Results from the `.ci/run` of commit edc1f41, whose per-corner figures are not kept, reads the same at the digits given there | extracted core, tc and line with the sequencer as logic view; loop, startup, por and bor schematic |
+| mismatch sigma, the level change, trim over the samples, brown-out, dip, model, the start-up section and the plots of temperature, mismatch and start-up | `.ci/run` of 2026-12-25 on commit ee51a8f (`signoff run signoff/meesa.toml`, whole, on a fresh clone; SIGNOFF PASS) | extracted core; bor schematic |
 | error budget | the model bench's parameters at each corner in the CI run of commit 8e7b997 through `make budget`, and that run's tc, line and mc benches | as in its table |
 | model sweeps | `make sweep` on the earlier array | model |
 | VREF against trim code | `make trim-sweep` on commit ee51a8f (`doc/trim-sweep.csv`) | extracted core |
